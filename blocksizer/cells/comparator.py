@@ -1,0 +1,135 @@
+# ============================================================================
+# comparator.py : strong-arm comparator cell adc_comparator
+# ============================================================================
+
+from dataclasses import dataclass, field, fields
+
+from blocksizer.devices import Mos, check_length
+from blocksizer.kit import RULES
+from blocksizer.layout.canvas import Canvas
+from blocksizer.layout.rows import Row, Tub, draw_stack, strap
+from blocksizer.netlist import render
+
+NAME  = "adc_comparator"
+PORTS = ["INP", "INN", "CLK", "OUTP", "OUTN", "VDD", "VSS"]
+
+
+@dataclass(frozen=True)
+class Size:
+    """Total width, length and fingers of one device, in um."""
+
+    width:   float
+    length:  float = 0.13
+    fingers: int = 1
+
+
+@dataclass(frozen=True)
+class Comparator:
+    """Sizes of the strong-arm comparator, its SR latch and buffers."""
+
+    input_pair:     Size = Size(6.0, 1.0, 2)
+    tail:           Size = Size(2.0, 0.13, 2)
+    latch_n:        Size = Size(1.0, 0.13, 1)
+    latch_p:        Size = Size(1.0, 0.13, 1)
+    reset:          Size = Size(0.5, 0.13, 1)
+    sr_n:           Size = Size(0.5, 0.13, 1)
+    sr_p:           Size = Size(0.5, 0.13, 1)
+    output_n:       Size = Size(0.5, 0.13, 1)
+    output_p:       Size = Size(1.0, 0.13, 1)
+    clock_n:        Size = Size(1.0, 0.13, 1)
+    clock_p:        Size = Size(2.0, 0.13, 1)
+    ptap_ring:      float = RULES.ptap_width
+    ntap_ring:      float = RULES.ntap_width
+
+    def __post_init__(self):
+        for item in fields(self):
+            value = getattr(self, item.name)
+            if isinstance(value, Size):
+                continue
+            check_length(NAME, item.name, value)
+        if self.ptap_ring != RULES.ptap_width or self.ntap_ring != RULES.ntap_width:
+            raise ValueError(f"{NAME}: ring widths other than ptap {RULES.ptap_width} um and "
+                             f"ntap {RULES.ntap_width} um are not drawn yet")
+        self.devices()
+
+    # ------------------------------------------------------------- devices ---
+
+    def devices(self) -> list:
+        return [device for _, group in self.groups() for device in group]
+
+    def groups(self) -> list:
+        """Every transistor with its terminals, as (group name, devices)."""
+
+        def n(name, drain, gate, source, size):
+            return Mos(name, "nmos", drain, gate, source, "VSS", size.width, size.length, size.fingers)
+
+        def p(name, drain, gate, source, size):
+            return Mos(name, "pmos", drain, gate, source, "VDD", size.width, size.length, size.fingers)
+
+        return [
+            ("clock buffer", [
+            n("MCN1", "clkb", "CLK", "VSS", self.clock_n),
+            p("MCP1", "clkb", "CLK", "VDD", self.clock_p),
+            n("MCN2", "clki", "clkb", "VSS", self.clock_n),
+            p("MCP2", "clki", "clkb", "VDD", self.clock_p)]),
+            ("strong-arm latch", [
+            n("MT",  "tail", "clki", "VSS", self.tail),
+            n("MI1", "p1", "INP", "tail", self.input_pair),
+            n("MI2", "p2", "INN", "tail", self.input_pair),
+            n("ML1", "x1", "x2", "p1", self.latch_n),
+            n("ML2", "x2", "x1", "p2", self.latch_n),
+            p("ML3", "x1", "x2", "VDD", self.latch_p),
+            p("ML4", "x2", "x1", "VDD", self.latch_p),
+            p("MR1", "x1", "clki", "VDD", self.reset),
+            p("MR2", "x2", "clki", "VDD", self.reset),
+            p("MR3", "p1", "clki", "VDD", self.reset),
+            p("MR4", "p2", "clki", "VDD", self.reset)]),
+            ("SR latch of two NAND gates", [
+            n("MSN1", "q1", "x1", "s1", self.sr_n),
+            n("MSN2", "s1", "q2", "VSS", self.sr_n),
+            p("MSP1", "q1", "x1", "VDD", self.sr_p),
+            p("MSP2", "q1", "q2", "VDD", self.sr_p),
+            n("MSN3", "q2", "x2", "s2", self.sr_n),
+            n("MSN4", "s2", "q1", "VSS", self.sr_n),
+            p("MSP3", "q2", "x2", "VDD", self.sr_p),
+            p("MSP4", "q2", "q1", "VDD", self.sr_p)]),
+            ("output inverters", [
+            n("MON1", "OUTP", "q2", "VSS", self.output_n),
+            p("MOP1", "OUTP", "q2", "VDD", self.output_p),
+            n("MON2", "OUTN", "q1", "VSS", self.output_n),
+            p("MOP2", "OUTN", "q1", "VDD", self.output_p)]),
+        ]
+
+    def device(self, name: str) -> Mos:
+        return next(device for device in self.devices() if device.name == name)
+
+    # ------------------------------------------------------------- netlist ---
+
+    def netlist(self) -> str:
+        return render("adc_comparator.spice.j2", name=NAME, ports=PORTS, groups=self.groups())
+
+    # -------------------------------------------------------------- layout ---
+
+    def tubs(self) -> list:
+        """Strong-arm rows below, logic rows above, one ntap tub in the middle."""
+        d = self.device
+        return [
+            Tub([Row([d("ML1"), d("MI1"), d("MT"), d("MI2"), d("ML2")], +1)], "VSS"),
+            Tub([Row([d("MR3"), d("MR1"), d("ML3"), d("ML4"), d("MR2"), d("MR4")], -1),
+                 Row([d("MCP1"), d("MCP2"), d("MSP1"), d("MSP2"), d("MSP3"), d("MSP4"), d("MOP1"), d("MOP2")], +1)], "VDD"),
+            Tub([Row([d("MCN1"), d("MCN2"), d("MSN1"), d("MSN2"), d("MSN3"), d("MSN4"), d("MON1"), d("MON2")], -1)], "VSS"),
+        ]
+
+    def layout(self) -> Canvas:
+        canvas = Canvas(NAME)
+        stack = draw_stack(canvas, self.tubs(), set(PORTS))
+        strap(canvas, stack.rings, "VSS", self.ptap_ring / 2)
+        for ring in stack.rings:
+            x1, y1, x2, y2 = ring.pieces[0]
+            if ring.supply not in canvas.ports:
+                canvas.label(ring.supply, "Metal1", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+        missing = [port for port in PORTS if port not in canvas.ports]
+        if missing:
+            raise ValueError(f"{NAME}: ports {missing} have no label")
+        canvas.stack = stack
+        return canvas

@@ -1,0 +1,47 @@
+# ============================================================================
+# cli.py : blocksizer command line
+# ============================================================================
+
+import argparse
+import sys
+from pathlib import Path
+
+from blocksizer.cells.comparator import NAME as COMPARATOR, Comparator
+from blocksizer.kit import KitError, kit_root
+
+
+def build(out: Path) -> list:
+    """Every view of the default design, into out."""
+    kit_root()
+    written = []
+    comparator = Comparator()
+    spice = out / "spice" / f"{COMPARATOR}.spice"
+    gds = out / "gds" / f"{COMPARATOR}.gds"
+    canvas = comparator.layout()
+    netlist = comparator.netlist()
+    for path in (spice, gds):
+        path.parent.mkdir(parents=True, exist_ok=True)
+    spice.write_text(netlist)
+    canvas.write(gds)
+    written += [spice, gds]
+    return written
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="blocksizer", description="Sizes and draws the column converter cells.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("build", help="write every view of the default design")
+    command.add_argument("--out", type=Path, default=Path("build"), help="build folder (default build)")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "build":
+            for path in build(arguments.out):
+                print(f"wrote {path}")
+    except (KitError, ValueError) as error:
+        print(f"blocksizer: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

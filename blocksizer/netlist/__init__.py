@@ -1,0 +1,18 @@
+# ============================================================================
+# netlist : SPICE netlists from jinja2 templates
+# ============================================================================
+
+import jinja2
+
+_ENVIRONMENT = jinja2.Environment(
+    loader=jinja2.PackageLoader("blocksizer.netlist", "templates"),
+    undefined=jinja2.StrictUndefined,
+    trim_blocks=True,
+    lstrip_blocks=True,
+    keep_trailing_newline=True,
+)
+_ENVIRONMENT.filters["um"] = lambda value: f"{value:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+def render(template: str, **values) -> str:
+    return _ENVIRONMENT.get_template(template).render(**values)

@@ -1,0 +1,161 @@
+=================================================
+blocksizer: Design Review of the Column Converter
+=================================================
+
+1 Scope
+=======
+
+This table follows each finding of the design review of the plan through to
+its check. A row gives the failing case, its severity, the fix and the test or
+run that covers it. Where that test belongs to a part that is not built yet,
+the row names the part that will carry it.
+
+The findings were made by reading and hand calculation. No simulation or
+layout stood behind them. At the time of writing, only the comparator cell
+(adc_comparator) is built. It is generated, and ``signoff run signoff/adc.toml``
+judges its DRC, LVS and extraction in CI. Nothing else of the slice exists yet.
+
+2 Findings of the Design Review
+===============================
+
+The twelve findings are listed in the following table, with the severity that
+the design review of the plan gave them.
+
+.. list-table:: Findings of the design review of the plan
+   :header-rows: 1
+   :widths: 4 8 34 30 24
+
+   * - No
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - high
+     - The cmim PCell places TopVia1 and TopMetal1 on each MIM (MIM.h). A sheet over MIM dummies ties 54 to 56 of them to the top plate (0.76 pF). The attenuation drops from 0.94 to 0.52, and the offset and total noise read 5.5 LSB and 0.79 LSB.
+     - The dummy ring is drawn as Metal5 plates with no MIM, tied to VSS. Cp is held under 100 fF, which keeps the attenuation at 0.9 or more.
+     - not built yet: noise bench on adc_slice prints the extracted attenuation, and a pytest reads Cp from the extracted slice
+   * - 2
+     - high
+     - An offset bench on adc_comparator alone gives 2.25 mV, or 2.9 LSB at the pins. The offset at VIN is that figure divided by the attenuation, and kickback and meta carry the same error.
+     - The offset, kickback and meta benches run on adc_slice, and each LSB figure is referred to VIN. The locked offset row names adc_slice.
+     - not built yet: offset bench on adc_slice, with one sample checked by hand as the pin offset over the attenuation
+   * - 3
+     - high
+     - A ramp unit that goes from VIN directly onto the RAMP line at the start of the SAR phase steps the line, loaded by 1024 columns, by 0.42 V to 0.48 V. The first decisions then see 8 to 10 LSB of unsettled ramp.
+     - The ramp unit rests at VREFN through the SAR phase and joins the RAMP line at tap 0 when the ramp starts. The line then carries only steps that do not depend on the input.
+     - not built yet: ramp bench on adc_ramp into the 1024-column load, with the first two-tap drop
+   * - 4
+     - medium
+     - With the ramp unit at tap 0 during the SAR phase, the residue occupies taps 0 to 16 and leaves no overrange below. A SAR error of +0.7 LSB at 509.4 LSB gives code 510, and a settling error of 1.5 LSB loses code 509.
+     - The ramp unit rests at tap 2 (VREFN), the residue lies in taps 2 to 18, and two spare steps remain at each side.
+     - not built yet: convert bench on adc_slice at both edges of a SAR code, and the dnl loop with decision errors
+   * - 5
+     - high
+     - At ss, -40 C and 1.08 V, Vtn plus Vtp exceeds VDD at L = 0.13 um. A transmission gate then conducts through neither device from about 0.4 V to 0.67 V, which covers VCM, mid-scale VIN and ramp taps 7 to 12.
+     - Mid-rail switches use longer channels (Vth near 0.35 V at L = 0.5 um) and a bootstrapped drive where that is short. VCM is set for 150 mV of overdrive.
+     - VCM and the input pair type are chosen for 150 mV of top-plate switch overdrive at ss, -40 C, 1.08 V (datasheet of the column converter, section on VCM). Switch bench not built yet.
+   * - 6
+     - high
+     - The benches as first drawn (convert on 16 codes at three corners, a slow-ramp offset search on 40 samples) need about 257 CPU minutes, or 130 minutes on 2 cores, against a CI limit of 60 minutes.
+     - CI runs short forms (three convert inputs and one beyond each end, offset by bisection). The long forms run outside CI. The measured CPU time stays under 45 minutes on 2 cores.
+     - not built yet: CPU time of each bench in the datasheet, and the time of the CI run
+   * - 7
+     - high
+     - The sum 16 K + R - 2 ranges from -2 to 1026. An input at VREFP gives 1024, which wraps to 0 in a 10-bit word.
+     - The result is saturated to 0..1023, and the DNL sweep runs beyond both ends of the range.
+     - not built yet: convert bench inputs beyond each end, and a pytest of the adder at -2, 0, 1023 and 1026
+   * - 8
+     - medium
+     - A doubled tail current raises sigma by 2^(1/4) at most. A patch that doubles a triode tail switch adds only about 6% of current, so the total noise goes from 0.51 LSB to 0.57 LSB at most and the fault passes.
+     - The patch doubles the current itself, and the bench prints it. The fault is gated on comparator_t1 and is listed as a miss if it still passes. The design is not sized closer to a limit.
+     - not built yet: comparator benches (t1 row comparator_t1) and [[fault]] tail current
+   * - 9
+     - medium
+     - The XSPICE logic draws no current. A simulated 36 uA passes while the column takes about 51.6 uA with logic and ladder.
+     - supply_ua adds the logic estimate from toggles and Liberty energies and the ladder share to the slice current. The logic estimate is checked once against one kit flip-flop at transistor level.
+     - not built yet: current bench on adc_slice and its pytest
+   * - 10
+     - medium
+     - An overrange patch that keeps the offset loses code 16 K + 15 by truncation, and a clean removal passes because the DNL loop holds no decision errors.
+     - The patch removes the overrange cleanly. The loop takes the comparator noise, the offset difference between phases and the settling residue. A clean removal that still passes is listed as a miss.
+     - not built yet: [[fault]] overrange removed, gated on missing codes from the dnl loop with decision errors
+   * - 11
+     - medium
+     - At ss_hot a 1.8 kOhm ladder, 340 Ohm tap gates and 20 pF of load give a time constant of 20.6 ns. The lag is 0.31 LSB at tap 10 and 0.06 LSB at tap 1, which adds 0.11 LSB of DNL at each SAR transition.
+     - The ladder is 0.8 kOhm, tap gates are 250 Ohm or less at ss_hot, and the line is on TopMetal2. The measured lags go into the DNL loop.
+     - not built yet: ramp bench on adc_ramp (settle_lsb), and the dnl loop reading its lags
+   * - 12
+     - medium
+     - A 3.81 um pitch leaves 0.21 um between 3.6 um Metal5 plates where M5.e asks 0.24 um, and the kit deck does not flag it. A sheet to the slice edge leaves 1.04 um to the next sheet where TM1.b asks 1.64 um.
+     - The pitch is 3.84 um with three active columns, and the sheet ends 0.82 um or more inside the slice edge. adc_slice_pair carries the edge into DRC.
+     - not built yet: DRC of adc_slice_pair, and a pytest of the plate spacing in the adc_cdac generator
+
+3 Cases from the Second Review of the Plan
+==========================================
+
+A second review of the plan found three cases in which a bench could pass a
+failing design. They are listed in the following table. Each is open until the
+part in the status column is built to the rule given there.
+
+.. list-table:: Cases from the second review of the plan
+   :header-rows: 1
+   :widths: 4 8 30 26 32
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Status
+   * - 1
+     - high
+     - The noise check is circular. A strong-arm latch has no DC operating point while it amplifies, so a .noise run rests on a bias chosen by hand. The trnoise sources are sized from that .noise result and the input sits at +1 sigma of it, so both scale together. A noise that is wrong by a factor of 2 still gives about 84% ones.
+     - The .noise run is biased from the transient, and the trnoise check is sized from an independent device noise. The input pair, reset and latch terms follow "An 11-bit 2MS/s column parallel SAR-RAMP ADC for ToF imager readout", section 3.4.
+     - not built yet: noise and trnoise benches on adc_slice. Rule: .noise is biased at the node voltages and currents that the transient shows during t1. The trnoise sources are sized from a separate calculation of the input pair, latch and reset device noise, and the two sigmas are compared with a tolerance that a factor of 2 exceeds.
+   * - 2
+     - high
+     - The offset search range is too small. One unit's bottom plate moves the top plate by 16 LSB at most (+/-8 LSB when centred, 24 LSB rail to rail), while a sigma of 5 LSB reaches +/-12 LSB in 40 samples. A bisection that does not bracket the trip point ends at the range limit, and a sigma of 5.9 LSB can read 4.99 LSB.
+     - The search range is widened and each trip point must be bracketed.
+     - not built yet: offset bench on adc_slice. Rule: the search spans +/-25 LSB or more (more units or the sampled VIN are moved), both ends are tested first, and a sample whose trip point is not bracketed fails.
+   * - 3
+     - high
+     - The three mismatch rows (worst DNL, missing codes and offset sigma) run with mismatch at the typical corner only, while the binding rows of the specification hold at each corner.
+     - Mismatch runs at all three CI corners, and the worst corner gates.
+     - not built yet: offset bench and dnl loop on adc_slice. Rule: the 40 offset samples run at tt, ss_hot and ff_cold. The 40 sets of capacitor weights are reused in the DNL loop with the ramp lags, settling and decision errors of each corner, and the worst corner is gated.
+
+4 Pending Rows
+==============
+
+The items above stay in the pending list of sign-off until they are met. The
+rows that carry them are given in the following table.
+
+.. list-table:: Pending rows
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Pending row
+     - Items carried
+   * - adc:spec:offset_sigma
+     - finding 2, cases 2 and 3
+   * - adc:spec:dnl_worst
+     - findings 4 and 11, case 3
+   * - adc:spec:missing_codes
+     - findings 4, 7 and 10, case 3
+   * - adc:spec:noise_total
+     - findings 1 and 8, case 1
+   * - plan:offset_bracket
+     - case 2
+   * - plan:noise_bias
+     - case 1
+   * - plan:mismatch_corners
+     - case 3
+   * - plan:slice
+     - findings 1, 2, 6, 7 and 9
+   * - plan:cdac
+     - findings 1 and 12
+   * - plan:switches
+     - finding 5
+   * - plan:ramp
+     - findings 3 and 11
+   * - plan:faults
+     - findings 8 and 10
