@@ -16,7 +16,7 @@ install:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 
 views:
-	$(PYTHON) -m blocksizer build --out $(BUILD)
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m blocksizer build --out $(BUILD)
 
 test:
 	$(PYTHON) -m pytest -q

@@ -1,0 +1,51 @@
+# blocksizer
+
+blocksizer sizes analog blocks from design equations and Monte Carlo, and then
+draws them with a typed generator: a dataclass goes in, and a SPICE netlist and
+a GDS layout come out of the same decision. Its first block is a 10-bit
+single-ended hybrid SAR-ramp column converter on IHP SG13G2. The cell built so
+far is the strong-arm comparator adc_comparator (doc/datasheet.rst).
+
+## 1 Set-up
+
+The package is installed and every view of the default design is built into
+build/ by the first command. The tests are run by the second.
+
+```
+make
+make test
+```
+
+## 2 Tools
+
+The project needs the following tools on the machine.
+
+| tool | use |
+|------|-----|
+| signoff | the project's sign-off: DRC, LVS, extraction, benches against the locked limits |
+| ngspice 45 | simulation of the benches |
+| KLayout 0.30 (and its Python module klayout) | layout generation with the kit's PCells |
+| IHP SG13G2 kit under PDK_ROOT | devices, PCells, models and rule decks |
+| Python 3.11 | numpy, scipy, optuna, jinja2, klayout, pytest (installed by `make`) |
+
+The Makefile and CI export PDK=ihp-sg13g2.
+
+## 3 Sign-off
+
+`signoff run signoff/adc.toml` judges what `make` has built. Only a last line
+of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every
+failing item is listed in signoff/pending, which CI prints. The limits file
+signoff/adc.limits.toml is locked and is never edited.
+
+## 4 Layout of the repository
+
+The repository is laid out as follows.
+
+| path | contents |
+|------|----------|
+| blocksizer/ | the package: kit facts, devices, cells/, layout/, netlist/ |
+| signoff/ | adc.toml, the locked adc.limits.toml and the pending list |
+| tests/ | pytest, tests/cases, tests/fixtures and the planted faults in tests/faults |
+| tools/ | ngspice decks run by hand for the kit's device facts |
+| doc/ | datasheet.rst and design_review.rst |
+| .ci/run | CI: install, build, test, sign off, print the pending list |
