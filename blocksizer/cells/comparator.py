@@ -27,11 +27,12 @@ class Size:
 class Comparator:
     """Sizes of the strong-arm comparator, its SR latch and buffers."""
 
-    input_pair:     Size = Size(6.0, 1.0, 2)
-    tail:           Size = Size(2.0, 0.13, 2)
-    latch_n:        Size = Size(1.0, 0.13, 1)
-    latch_p:        Size = Size(1.0, 0.13, 1)
-    reset:          Size = Size(0.5, 0.13, 1)
+    input_pair:     Size = Size(8.0, 1.2, 1)
+    integrator:     Size = Size(6.0, 1.3, 1)
+    tail:           Size = Size(2.0, 0.13, 1)
+    latch_n:        Size = Size(3.0, 0.6, 1)
+    latch_p:        Size = Size(1.5, 0.13, 1)
+    reset:          Size = Size(1.0, 0.13, 1)
     sr_n:           Size = Size(0.5, 0.13, 1)
     sr_p:           Size = Size(0.5, 0.13, 1)
     output_n:       Size = Size(0.5, 0.13, 1)
@@ -78,6 +79,8 @@ class Comparator:
             n("MI2", "p2", "INN", "tail", self.input_pair),
             n("ML1", "x1", "x2", "p1", self.latch_n),
             n("ML2", "x2", "x1", "p2", self.latch_n),
+            n("MC1", "VSS", "p1", "VSS", self.integrator),
+            n("MC2", "VSS", "p2", "VSS", self.integrator),
             p("ML3", "x1", "x2", "VDD", self.latch_p),
             p("ML4", "x2", "x1", "VDD", self.latch_p),
             p("MR1", "x1", "clki", "VDD", self.reset),
@@ -111,10 +114,11 @@ class Comparator:
     # -------------------------------------------------------------- layout ---
 
     def tubs(self) -> list:
-        """Strong-arm rows below, logic rows above, one ntap tub in the middle."""
+        """Integration capacitors and strong-arm rows below, logic rows above, one ntap tub in the middle."""
         d = self.device
         return [
-            Tub([Row([d("ML1"), d("MI1"), d("MT"), d("MI2"), d("ML2")], +1)], "VSS"),
+            Tub([Row([d("MC1"), d("MC2")], -1),
+                 Row([d("ML1"), d("MI1"), d("MT"), d("MI2"), d("ML2")], +1)], "VSS"),
             Tub([Row([d("MR3"), d("MR1"), d("ML3"), d("ML4"), d("MR2"), d("MR4")], -1),
                  Row([d("MCP1"), d("MCP2"), d("MSP1"), d("MSP2"), d("MSP3"), d("MSP4"), d("MOP1"), d("MOP2")], +1)], "VDD"),
             Tub([Row([d("MCN1"), d("MCN2"), d("MSN1"), d("MSN2"), d("MSN3"), d("MSN4"), d("MON1"), d("MON2")], -1)], "VSS"),

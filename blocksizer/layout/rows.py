@@ -237,96 +237,135 @@ def draw_ring(canvas: Canvas, tub: Tub, width: float, segments: list) -> Ring:
 
 # ------------------------------------------------------------------- stack ---
 
-def channel_nets(lower: Tub, upper: Tub) -> set:
-    devices = lower.rows[-1].devices + upper.rows[0].devices
-    nets = {net for device in devices for net in (device.drain, device.gate, device.source)}
-    return nets - {lower.supply, upper.supply}
+def channel_nets(lower, upper) -> set:
+    """Nets of the rows that face one channel, less the supplies."""
+    devices = (lower.rows[-1].devices if lower else []) + (upper.rows[0].devices if upper else [])
+    supplies = {tub.supply for tub in (lower, upper) if tub}
+    return {net for device in devices for net in (device.drain, device.gate, device.source)} - supplies
+
+
+def pack_columns(spans: dict) -> dict:
+    """Give each net's (low, high) span the first column whose spans it clears."""
+    columns = []
+    found = {}
+    for net in sorted(spans, key=lambda net: (spans[net][0], net)):
+        low, high = spans[net]
+        for index, taken in enumerate(columns):
+            if all(low > other_high + RULES.metal_space or high < other_low - RULES.metal_space
+                   for other_low, other_high in taken):
+                taken.append((low, high))
+                found[net] = index
+                break
+        else:
+            columns.append([(low, high)])
+            found[net] = len(columns) - 1
+    return found
 
 
 def draw_stack(canvas: Canvas, tubs: list, ports: set) -> Stack:
-    """Tubs from the bottom up with a routing channel between each pair."""
-    if len(tubs) < 2:
-        raise ValueError("a stack needs at least two tubs with a channel between them")
+    """Tubs from the bottom up, with a routing channel wherever a row faces one."""
+    if not tubs:
+        raise ValueError("a stack needs at least one tub")
     for lower, upper in zip(tubs, tubs[1:]):
         if lower.rows[-1].facing != +1 or upper.rows[0].facing != -1:
-            raise ValueError("each channel needs the row below facing up and the row above facing down")
+            raise ValueError("each channel between two tubs needs the row below facing up and the row above facing down")
 
     margin = max(tub.ring_width + tub.gap for tub in tubs)
     plans = [[plan_row(canvas, row, margin) for row in tub.rows] for tub in tubs]
     content = max(row_right(placed) for plan in plans for placed in plan)
 
-    # nets that reach two channels cross on Metal5 right of the rows
-    channels = [channel_nets(lower, upper) for lower, upper in zip(tubs, tubs[1:])]
-    crossing = sorted(net for net in set().union(*channels) if sum(net in nets for nets in channels) > 1)
-    crossing_x = {net: centre(content + (index + 1) * RULES.column_pitch) for index, net in enumerate(crossing)}
-    inner = max([content] + [x + RULES.via_pad / 2 for x in crossing_x.values()])
-    width = centre(inner + margin)
-    stack = Stack(width=width, height=0.0, crossing=crossing_x)
+    # channels: below the first tub, between tubs, above the last, where a row faces one
+    pairs = [(None, tubs[0])] if tubs[0].rows[0].facing < 0 else []
+    pairs += list(zip(tubs, tubs[1:]))
+    pairs += [(tubs[-1], None)] if tubs[-1].rows[-1].facing > 0 else []
+    channels = [channel_nets(lower, upper) for lower, upper in pairs]
 
-    # tubs and channels, bottom up
-    y, spans, below, above = 0.0, [], [], []
-    for index, (tub, plan) in enumerate(zip(tubs, plans)):
+    # rows and the heights of rings and channels, bottom up
+    below_of = {id(upper): index for index, (_, upper) in enumerate(pairs) if upper}
+    above_of = {id(lower): index for index, (lower, _) in enumerate(pairs) if lower}
+    y, spans, segments_of, terminals = 0.0, {}, [], [[] for _ in pairs]
+
+    def open_channel(y: float, index: int) -> float:
+        lower, upper = pairs[index]
+        start = centre(y + (RULES.nwell_margin if lower and lower.kind == "pmos" else 0.0) + TRACK_MARGIN)
+        end = start + len(channels[index]) * RULES.track_pitch
+        spans[index] = (start, end)
+        return centre(end + TRACK_MARGIN + (RULES.nwell_margin if upper and upper.kind == "pmos" else 0.0))
+
+    if pairs and pairs[0][0] is None:
+        y = open_channel(y, 0)
+    for tub, plan in zip(tubs, plans):
         segments = [(y, y + tub.ring_width)]
         y += tub.ring_width
         for row, placed in zip(tub.rows, plan):
             _, top = row_extent(placed)
-            band = tub.gap + top + tub.gap
-            band = centre(band)
+            band = centre(tub.gap + top + tub.gap)
             if row.facing > 0:
                 baseline, rail = centre(y + tub.gap), segments[-1]
             else:
                 baseline, rail = centre(y + band - tub.gap), (y + band, y + band + tub.ring_width)
-            terminals = draw_row(canvas, placed, row.facing, baseline, (rail[0] + rail[1]) / 2, tub.supply)
-            if row.facing > 0:
-                below.append(terminals)
-            else:
-                above.append(terminals)
+            faced = above_of[id(tub)] if row.facing > 0 else below_of[id(tub)]
+            terminals[faced] += draw_row(canvas, placed, row.facing, baseline, (rail[0] + rail[1]) / 2, tub.supply)
             y += band
             segments.append((y, y + tub.ring_width))
             y += tub.ring_width
+        segments_of.append(segments)
+        if id(tub) in above_of:
+            y = open_channel(y, above_of[id(tub)])
+    height = y
+
+    # track heights, one a net, ordered by the leftmost terminal
+    track_y = []
+    for index in range(len(pairs)):
+        start = spans[index][0]
+        order = sorted(channels[index], key=lambda net: (min([t.x for t in terminals[index] if t.net == net] + [1e9]), net))
+        track_y.append({net: centre(start + (rank + 0.5) * RULES.track_pitch) for rank, net in enumerate(order)})
+
+    # nets that reach two channels cross on Metal5, right of the rows
+    crossing = {}
+    for net in sorted(set().union(*channels)) if channels else []:
+        heights = [tracks[net] for tracks in track_y if net in tracks]
+        if len(heights) > 1:
+            crossing[net] = (min(heights) - RULES.inner_pad[1] / 2, max(heights) + RULES.inner_pad[1] / 2)
+    columns = pack_columns(crossing)
+    crossing_x = {net: centre(content + (column + 1) * RULES.column_pitch) for net, column in columns.items()}
+    width = centre(max([content] + [x + RULES.via_pad / 2 for x in crossing_x.values()]) + margin)
+    stack = Stack(width=width, height=height, crossing=crossing_x)
+
+    for tub, segments in zip(tubs, segments_of):
         stack.rings.append(draw_ring(canvas, tub, width, segments))
 
-        if index < len(tubs) - 1:
-            start = centre(y + (RULES.nwell_margin if tub.kind == "pmos" else 0.0) + TRACK_MARGIN)
-            end = start + len(channels[index]) * RULES.track_pitch
-            spans.append((start, end))
-            y = centre(end + TRACK_MARGIN + (RULES.nwell_margin if tubs[index + 1].kind == "pmos" else 0.0))
-    stack.height = y
-
-    # tracks, one a net, ordered by their leftmost landing
-    for index, (start, _) in enumerate(spans):
-        terminals = [t for t in below[index] + above[index] if t.net in channels[index]]
-        nets = sorted(channels[index], key=lambda net: (min([t.x for t in terminals if t.net == net]
-                                                                + [crossing_x.get(net, 1e9)]), net))
-        for order, net in enumerate(nets):
-            track_y = centre(start + (order + 0.5) * RULES.track_pitch)
+    # tracks and their landings
+    for index in range(len(pairs)):
+        for net, y in track_y[index].items():
             xs = []
-            for t in (t for t in terminals if t.net == net):
+            for t in (t for t in terminals[index] if t.net == net):
                 if t.facing > 0:
-                    canvas.rect("Metal2", t.x - RULES.metal_width / 2, t.y, t.x + RULES.metal_width / 2, track_y)
-                    canvas.via_stack(t.x, track_y, "Metal2", "Metal3")
+                    canvas.rect("Metal2", t.x - RULES.metal_width / 2, t.y, t.x + RULES.metal_width / 2, y)
+                    canvas.via_stack(t.x, y, "Metal2", "Metal3")
                 else:
-                    canvas.rect("Metal4", t.x - RULES.metal_width / 2, track_y, t.x + RULES.metal_width / 2, t.y)
-                    canvas.via_stack(t.x, track_y, "Metal3", "Metal4")
+                    canvas.rect("Metal4", t.x - RULES.metal_width / 2, y, t.x + RULES.metal_width / 2, t.y)
+                    canvas.via_stack(t.x, y, "Metal3", "Metal4")
                 xs.append(t.x)
             if net in crossing_x:
-                canvas.via_stack(crossing_x[net], track_y, "Metal3", "Metal5")
+                canvas.via_stack(crossing_x[net], y, "Metal3", "Metal5")
                 xs.append(crossing_x[net])
             if len(xs) < 2 and net not in ports:
                 raise ValueError(f"net {net} has only one terminal in channel {index} and is not a port")
             x1, x2 = min(xs), max(xs)
             if net in ports:
                 x2 = max(x2, x1 + 1.0)
+
             # tracks are as wide as the via pads, which leaves no notch between two landings
             half = RULES.via_pad / 2
-            canvas.rect("Metal3", x1 - half, track_y - half, x2 + half, track_y + half)
+            canvas.rect("Metal3", x1 - half, y - half, x2 + half, y + half)
             if net in ports:
-                canvas.label(net, "Metal3", x1 - half, track_y - half, x2 + half, track_y + half)
-            stack.tracks.setdefault(net, []).append((index, track_y, x1, x2))
+                canvas.label(net, "Metal3", x1 - half, y - half, x2 + half, y + half)
+            stack.tracks.setdefault(net, []).append((index, y, x1, x2))
 
     # crossings on Metal5
     for net, x in crossing_x.items():
-        heights = [track_y for _, track_y, _, _ in stack.tracks[net]]
+        heights = [y for _, y, _, _ in stack.tracks[net]]
         canvas.rect("Metal5", x - RULES.metal_width / 2, min(heights), x + RULES.metal_width / 2, max(heights))
     return stack
 

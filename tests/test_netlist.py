@@ -1,0 +1,104 @@
+# ============================================================================
+# test_netlist.py : SPICE netlist of adc_comparator
+# ============================================================================
+
+import dataclasses
+import re
+
+import pytest
+
+from blocksizer.cells.comparator import Comparator, Size
+
+PORTS = ["INP", "INN", "CLK", "OUTP", "OUTN", "VDD", "VSS"]
+BULKS = {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "VDD"}
+SCALE = {"u": 1.0, "n": 1e-3}
+
+# Every device with the Comparator field that sizes it.
+FIELDS = {
+    "MCN1": "clock_n",  "MCN2": "clock_n",  "MCP1": "clock_p",  "MCP2": "clock_p",
+    "MT":   "tail",     "MI1":  "input_pair", "MI2": "input_pair",
+    "ML1":  "latch_n",  "ML2":  "latch_n",  "ML3":  "latch_p",  "ML4":  "latch_p",
+    "MR1":  "reset",    "MR2":  "reset",    "MR3":  "reset",    "MR4":  "reset",
+    "MSN1": "sr_n",     "MSN2": "sr_n",     "MSN3": "sr_n",     "MSN4": "sr_n",
+    "MSP1": "sr_p",     "MSP2": "sr_p",     "MSP3": "sr_p",     "MSP4": "sr_p",
+    "MON1": "output_n", "MON2": "output_n", "MOP1": "output_p", "MOP2": "output_p",
+}
+
+
+# ----------------------------------------------------------------- parsing ---
+
+def body(netlist: str) -> list:
+    """Lines between .subckt and .ends, without comments and blank lines."""
+    lines = [line.strip() for line in netlist.splitlines()]
+    start = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt"))
+    end = next(i for i, line in enumerate(lines) if line.lower().startswith(".ends"))
+    return [line for line in lines[start + 1:end] if line and not line.startswith("*")]
+
+
+def um(text: str) -> float:
+    match = re.fullmatch(r"([0-9.eE+-]+)([un]?)", text)
+    assert match, f"cannot read the size {text!r}"
+    number, suffix = match.groups()
+    return float(number) * SCALE[suffix] if suffix else float(number) * 1e6
+
+
+def parse(line: str) -> dict:
+    """One X line as name, nodes, model and parameters."""
+    words = line.split()
+    nodes = [word for word in words[1:] if "=" not in word]
+    values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+    return {"name": words[0], "nodes": nodes[:-1], "model": nodes[-1], "values": values}
+
+
+# ------------------------------------------------------------------- tests ---
+
+def test_ports_in_order():
+    subckt = [line for line in Comparator().netlist().splitlines() if line.lower().startswith(".subckt")]
+    assert len(subckt) == 1
+    assert subckt[0].split()[1:] == ["adc_comparator"] + PORTS
+
+
+def test_device_count_and_models():
+    lines = body(Comparator().netlist())
+    assert all(line.startswith("X") for line in lines), lines
+    models = [parse(line)["model"] for line in lines]
+    assert len(models) == 27
+    assert models.count("sg13_lv_nmos") == 13
+    assert models.count("sg13_lv_pmos") == 14
+
+
+def test_no_multiplier():
+    offenders = [line for line in Comparator().netlist().splitlines() if re.search(r"\bm\s*=", line)]
+    assert offenders == []
+
+
+def test_bulks_on_supplies():
+    for line in body(Comparator().netlist()):
+        device = parse(line)
+        assert device["nodes"][3] == BULKS[device["model"]], line
+
+
+@pytest.mark.parametrize("design", [Comparator(),
+                                    dataclasses.replace(Comparator(), input_pair=Size(8.0, 1.0, 2))],
+                         ids=["default", "input_pair_8u"])
+def test_sizes_match_design(design):
+    seen = set()
+    for line in body(design.netlist()):
+        device = parse(line)
+        name = device["name"][1:]
+        size = getattr(design, FIELDS[name])
+        values = device["values"]
+        assert abs(um(values["w"]) - size.width) < 1e-9, line
+        assert abs(um(values["l"]) - size.length) < 1e-9, line
+        assert int(values["ng"]) == size.fingers, line
+        seen.add(name)
+    assert seen == set(FIELDS)
+
+
+def test_changed_size_shows():
+    design = dataclasses.replace(Comparator(), input_pair=Size(8.0, 1.0, 2))
+    netlist = design.netlist()
+    assert netlist != Comparator().netlist()
+    lines = {parse(line)["name"]: parse(line)["values"] for line in body(netlist)}
+    for name in ("XMI1", "XMI2"):
+        assert abs(um(lines[name]["w"]) - 8.0) < 1e-9
