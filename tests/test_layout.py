@@ -12,12 +12,12 @@ import pytest
 
 from blocksizer.cells.comparator import Comparator, Size
 
-PROJECT   = Path(__file__).resolve().parents[1]
-PORTS     = {"INP", "INN", "CLK", "OUTP", "OUTN", "VDD", "VSS"}
-ACTIV     = (1, 0)
-METAL1    = (8, 0)
-TEXTS     = [(8, 25), (10, 25), (30, 25), (50, 25), (67, 25)]
-TAPS      = {"nmos": "ptap1", "pmos": "ntap1"}
+PROJECT = Path(__file__).resolve().parents[1]
+PORTS   = {"INP", "INN", "CLK", "OUTP", "OUTN", "VDD", "VSS"}
+ACTIV   = (1, 0)
+METAL1  = (8, 0)
+TEXTS   = [(8, 25), (10, 25), (30, 25), (50, 25), (67, 25)]
+TAPS    = {"nmos": "ptap1", "pmos": "ntap1"}
 
 
 # ----------------------------------------------------------------- helpers ---
@@ -50,7 +50,7 @@ def ring_box(ring) -> db.Box:
 
 
 def ring_polygon(shapes: db.Region, box: db.Box) -> list:
-    """Polygons of shapes inside the box that reach near its edge."""
+    """Polygons of shapes inside the box that reach within 0.1 um of its edge."""
     frame = db.Region(box) - db.Region(box.enlarged(-100, -100))
     return list((shapes & db.Region(box)).interacting(frame).each())
 
@@ -100,7 +100,7 @@ def test_transistors_inside_own_ring(canvas):
         for polygon in ring_polygon(activ, ring_box(ring)):
             openings[ring.kind] += holes(polygon)
     devices = transistors(canvas.top)
-    assert len(devices) == 27
+    assert len(devices) == 29
     for instance in devices:
         kind = instance.cell.name[:4]
         outline = db.Region(instance.bbox())
@@ -127,7 +127,7 @@ def test_labels_on_metal(canvas):
     assert PORTS <= labelled, f"ports without a label: {sorted(PORTS - labelled)}"
 
 
-# ------------------------------------------------------------ design values ---
+# ----------------------------------------------------------- design values ---
 
 @pytest.mark.parametrize("size, message", [
     (Size(-1.0, 1.0, 2),          r"MI1: width"),
@@ -161,7 +161,8 @@ def test_builds_twice_identically(canvas):
 
 
 def test_build_independent_of_hash_seed(canvas, tmp_path):
-    """Rebuild in a fresh interpreter with another string hash seed, through the command line."""
+    """Rebuild through the command line in a fresh interpreter. Another string
+    hash seed changes the order of sets of net names, which must not show."""
     environment = dict(os.environ, PYTHONHASHSEED="12345")
     subprocess.run([sys.executable, "-m", "blocksizer", "build", "--out", str(tmp_path)],
                    cwd=PROJECT, env=environment, check=True, capture_output=True, timeout=120)

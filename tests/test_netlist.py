@@ -9,19 +9,21 @@ import pytest
 
 from blocksizer.cells.comparator import Comparator, Size
 
-PORTS = ["INP", "INN", "CLK", "OUTP", "OUTN", "VDD", "VSS"]
-BULKS = {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "VDD"}
-SCALE = {"u": 1.0, "n": 1e-3}
+PORTS   = ["INP", "INN", "CLK", "OUTP", "OUTN", "VDD", "VSS"]
+BULKS   = {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "VDD"}
+UNITS   = {"u": 1.0, "n": 1e-3, "": 1e6}
+CHANGE  = Size(8.0, 1.0, 2)
 
-# Every device with the Comparator field that sizes it.
+# sizing field of each device
 FIELDS = {
-    "MCN1": "clock_n",  "MCN2": "clock_n",  "MCP1": "clock_p",  "MCP2": "clock_p",
-    "MT":   "tail",     "MI1":  "input_pair", "MI2": "input_pair",
-    "ML1":  "latch_n",  "ML2":  "latch_n",  "ML3":  "latch_p",  "ML4":  "latch_p",
-    "MR1":  "reset",    "MR2":  "reset",    "MR3":  "reset",    "MR4":  "reset",
-    "MSN1": "sr_n",     "MSN2": "sr_n",     "MSN3": "sr_n",     "MSN4": "sr_n",
-    "MSP1": "sr_p",     "MSP2": "sr_p",     "MSP3": "sr_p",     "MSP4": "sr_p",
-    "MON1": "output_n", "MON2": "output_n", "MOP1": "output_p", "MOP2": "output_p",
+    "MCN1": "clock_n",     "MCN2": "clock_n",     "MCP1": "clock_p",     "MCP2": "clock_p",
+    "MT":   "tail",        "MI1":  "input_pair",  "MI2":  "input_pair",
+    "ML1":  "latch_n",     "ML2":  "latch_n",     "ML3":  "latch_p",     "ML4":  "latch_p",
+    "MC1":  "integrator",  "MC2":  "integrator",
+    "MR1":  "reset",       "MR2":  "reset",       "MR3":  "reset",       "MR4":  "reset",
+    "MSN1": "sr_n",        "MSN2": "sr_n",        "MSN3": "sr_n",        "MSN4": "sr_n",
+    "MSP1": "sr_p",        "MSP2": "sr_p",        "MSP3": "sr_p",        "MSP4": "sr_p",
+    "MON1": "output_n",    "MON2": "output_n",    "MOP1": "output_p",    "MOP2": "output_p",
 }
 
 
@@ -36,10 +38,11 @@ def body(netlist: str) -> list:
 
 
 def um(text: str) -> float:
+    """A SPICE size such as 0.13u, in um."""
     match = re.fullmatch(r"([0-9.eE+-]+)([un]?)", text)
     assert match, f"cannot read the size {text!r}"
     number, suffix = match.groups()
-    return float(number) * SCALE[suffix] if suffix else float(number) * 1e6
+    return float(number) * UNITS[suffix]
 
 
 def parse(line: str) -> dict:
@@ -62,8 +65,8 @@ def test_device_count_and_models():
     lines = body(Comparator().netlist())
     assert all(line.startswith("X") for line in lines), lines
     models = [parse(line)["model"] for line in lines]
-    assert len(models) == 27
-    assert models.count("sg13_lv_nmos") == 13
+    assert len(models) == 29
+    assert models.count("sg13_lv_nmos") == 15
     assert models.count("sg13_lv_pmos") == 14
 
 
@@ -79,8 +82,8 @@ def test_bulks_on_supplies():
 
 
 @pytest.mark.parametrize("design", [Comparator(),
-                                    dataclasses.replace(Comparator(), input_pair=Size(8.0, 1.0, 2))],
-                         ids=["default", "input_pair_8u"])
+                                    dataclasses.replace(Comparator(), input_pair=CHANGE)],
+                         ids=["default", "input_pair_changed"])
 def test_sizes_match_design(design):
     seen = set()
     for line in body(design.netlist()):
@@ -96,9 +99,11 @@ def test_sizes_match_design(design):
 
 
 def test_changed_size_shows():
-    design = dataclasses.replace(Comparator(), input_pair=Size(8.0, 1.0, 2))
-    netlist = design.netlist()
+    assert Comparator().input_pair != CHANGE
+    netlist = dataclasses.replace(Comparator(), input_pair=CHANGE).netlist()
     assert netlist != Comparator().netlist()
     lines = {parse(line)["name"]: parse(line)["values"] for line in body(netlist)}
     for name in ("XMI1", "XMI2"):
-        assert abs(um(lines[name]["w"]) - 8.0) < 1e-9
+        assert abs(um(lines[name]["w"]) - CHANGE.width) < 1e-9
+        assert abs(um(lines[name]["l"]) - CHANGE.length) < 1e-9
+        assert int(lines[name]["ng"]) == CHANGE.fingers

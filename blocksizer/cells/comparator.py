@@ -28,10 +28,10 @@ class Comparator:
     """Sizes of the strong-arm comparator, its SR latch and buffers."""
 
     input_pair:     Size = Size(8.0, 1.2, 1)
-    integrator:     Size = Size(6.0, 1.3, 1)
+    integrator:     Size = Size(7.0, 1.3, 1)
     tail:           Size = Size(2.0, 0.13, 1)
     latch_n:        Size = Size(3.0, 0.6, 1)
-    latch_p:        Size = Size(1.5, 0.13, 1)
+    latch_p:        Size = Size(1.5, 0.3, 1)
     reset:          Size = Size(1.0, 0.13, 1)
     sr_n:           Size = Size(0.5, 0.13, 1)
     sr_p:           Size = Size(0.5, 0.13, 1)
