@@ -1,0 +1,312 @@
+===============================================
+blocksizer: Column Converter Datasheet
+===============================================
+
+1 Comparator adc_comparator
+===========================
+
+The comparator of the column converter is a strong-arm latch with an NMOS
+input pair. Its two latch nodes (p1, p2) carry an integration capacitor each,
+which sets the integration time t1 and so the noise. The latch outputs (x1, x2)
+drive an SR latch of two NAND gates, and two inverters buffer the SR latch to
+the output pins. The clock input passes through two inverters of the cell, so
+the XSPICE logic of the slice drives only gate loads. The latch evaluates
+while CLK is high and resets while it is low. OUTP goes high when INP is above
+INN.
+
+The cell is generated from the dataclass Comparator in
+blocksizer/cells/comparator.py. The SPICE netlist (build/spice/adc_comparator.spice)
+comes from a jinja2 template, and the layout (build/gds/adc_comparator.gds) from
+the kit's PCells sg13_lv_nmos, sg13_lv_pmos, ptap1 and ntap1, both written by
+``make``.
+
+The ports of the cell are listed in the following table, in the order of the
+subcircuit.
+
+.. list-table:: Ports of adc_comparator
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - INP
+     - input
+     - top plate of the DAC, sampled at VCM
+   * - INN
+     - input
+     - reference input, tied to the VCM pin
+   * - CLK
+     - input
+     - 1.2 V CMOS clock, evaluation while high
+   * - OUTP, OUTN
+     - output
+     - latched decision, held through the reset phase
+   * - VDD, VSS
+     - supply
+     - 1.2 V (1.08 V to 1.32 V) and 0 V
+
+2 VCM and the input pair
+========================
+
+VCM is 0.45 V, and the input pair is NMOS. The top-plate switch is an
+sg13_lv_nmos device of L = 0.5 um. The choice follows from the switch overdrive
+at ss, -40 C and VDD = 1.08 V, which must be at least 150 mV. The overdrive is
+|Vgs| less the threshold with the source at VCM (body effect included,
+threshold at Id = 100 nA W/L and |Vds| = 50 mV). It is given in the following
+table for the four candidate switches.
+
+.. list-table:: Top-plate switch overdrive at ss, -40 C, 1.08 V (mV)
+   :header-rows: 1
+
+   * - VCM
+     - NMOS L 0.13 um
+     - NMOS L 0.5 um
+     - PMOS L 0.13 um
+     - PMOS L 0.5 um
+   * - 0.35 V
+     - 141
+     - 319
+     - -315
+     - -222
+   * - 0.45 V
+     - 31
+     - 208
+     - -203
+     - -108
+   * - 0.50 V
+     - -24
+     - 152
+     - -147
+     - -51
+   * - 0.70 V
+     - -242
+     - -69
+     - 79
+     - 178
+   * - 0.80 V
+     - -351
+     - -179
+     - 192
+     - 293
+
+The NMOS switch of L = 0.5 um holds 150 mV up to VCM = 0.502 V, and the PMOS
+switch of L = 0.5 um from 0.676 V. The top plate swings about VCM +/- 0.36 V in
+the first decision, so it stays between the rails only for VCM from 0.36 V to
+0.72 V at 1.08 V. The PMOS window (0.676 V to 0.72 V) leaves no margin, while
+the NMOS window (0.36 V to 0.50 V) does. VCM = 0.45 V gives the NMOS switch
+208 mV of overdrive at ss, -40 C, 331 mV at ss, 125 C, and 6.6 kOhm um of
+on-resistance at the cold corner. The lowest top-plate level is then 0.09 V.
+
+At VCM = 0.45 V an NMOS input pair of long channel works near threshold, where
+its gm/Id is high (7.8 at ss, 125 C and 9.6 at tt for Vgs = 0.40 V), and its
+channel noise factor is 0.8 against 1.2 to 1.5 for sg13_lv_pmos. A PMOS pair at
+a high VCM would have about 0.38 V of source-gate voltage at 1.08 V.
+
+The figures of this section were made by
+``PDK=ihp-sg13g2 ngspice -b tools/vcm_overdrive.sp`` and
+``PDK=ihp-sg13g2 ngspice -b tools/comparator_devices.sp``, run by hand, each in
+a folder holding a copy of the kit's .spiceinit.
+
+3 Device sizes
+==============
+
+The sizes below were set by the hand calculation of section 4. They are the
+defaults of the dataclass until the optimiser of release 1 writes
+design/adc.toml.
+
+.. list-table:: Device sizes of adc_comparator
+   :header-rows: 1
+
+   * - Devices
+     - Group
+     - Type
+     - W (um)
+     - L (um)
+     - Fingers
+   * - MI1, MI2
+     - input pair
+     - nmos
+     - 8.0
+     - 1.2
+     - 1
+   * - MC1, MC2
+     - integration capacitors on p1, p2
+     - nmos
+     - 7.0
+     - 1.3
+     - 1
+   * - MT
+     - tail
+     - nmos
+     - 2.0
+     - 0.13
+     - 1
+   * - ML1, ML2
+     - latch
+     - nmos
+     - 3.0
+     - 0.6
+     - 1
+   * - ML3, ML4
+     - latch
+     - pmos
+     - 1.5
+     - 0.3
+     - 1
+   * - MR1 to MR4
+     - reset of x1, x2, p1, p2
+     - pmos
+     - 1.0
+     - 0.13
+     - 1
+   * - MSN1 to MSN4, MSP1 to MSP4
+     - SR latch
+     - nmos, pmos
+     - 0.5
+     - 0.13
+     - 1
+   * - MON1, MON2 and MOP1, MOP2
+     - output inverters
+     - nmos, pmos
+     - 0.5 and 1.0
+     - 0.13
+     - 1
+   * - MCN1, MCN2 and MCP1, MCP2
+     - clock buffer
+     - nmos, pmos
+     - 1.0 and 2.0
+     - 0.13
+     - 1
+
+4 Hand calculation
+==================
+
+All LSB figures below are 10-bit LSB (781 uV) referred to VIN through the
+plan's attenuation of 0.9, so 1 LSB at VIN is 703 uV at the pins. The device
+figures come from ``PDK=ihp-sg13g2 ngspice -b tools/comparator_bias.sp``, run by
+hand. During t1 the input pair sees Vgs of about 0.40 V (VCM less the drop of
+the tail switch), the latch nmos has its source near 0.7 V, and the
+integration capacitor its gate between 0.76 V and VDD.
+
+4.1 Offset
+----------
+
+The pin offset is the input pair's threshold mismatch together with the latch
+nmos mismatch divided by the gain of the first integration phase. The kit's
+coefficient for sg13_lv_nmos is 3.9 mV um, so the pair of W L = 9.6 um2 gives
+3.9 x sqrt(2) / sqrt(9.6) = 1.78 mV. The latch nmos pair (W L = 1.8 um2) gives
+4.11 mV at p1, p2. The gain of the first phase is A1 = gm t1 / C = (gm/Id) Vth,
+with Vth that of the latch nmos. At tt, A1 = 9.60 x 0.343 V = 3.3, which refers
+the latch mismatch to 1.25 mV at the pins.
+
+The pin offset sigma is therefore sqrt(1.78^2 + 1.25^2) = 2.17 mV, or 3.09 LSB
+at VIN, against the target of 3 LSB (2.1 mV at the pins) and the limit of
+5 LSB. The latch pmos pair (W L = 0.45 um2, 4.6 mV) acts after the gain of both
+phases and adds about 0.05 mV if that gain is 3 x A1. These figures are hand
+estimates. The mismatch Monte Carlo of the comparator benches replaces them.
+
+4.2 Noise
+---------
+
+The comparator noise is sigma^2 = 4 k T gamma / (gm t1) with t1 = Vth C / I
+(study 3.4, "An 11-bit 2MS/s column parallel SAR-RAMP ADC for ToF imager
+readout", section 3.4), which gives gm t1 = (gm/Id) Vth C. The allocation of
+0.40 LSB at VIN is 281 uV at the pins, and it holds at 125 C. The figures at
+ss, 125 C and at tt are given in the following table.
+
+.. list-table:: Comparator noise by hand
+   :header-rows: 1
+
+   * - Figure
+     - ss, 125 C
+     - tt, 27 C
+   * - gm/Id of the input pair at Vgs 0.40 V
+     - 7.75
+     - 9.60
+   * - gamma of the input pair (model sid / 4 k T gm)
+     - 0.807
+     - 0.791
+   * - Vth of the latch nmos, source at 0.7 V
+     - 0.324 V
+     - 0.343 V
+   * - integration capacitor at 0.9 V
+     - 108.5 fF
+     - 114.5 fF
+   * - other capacitance on p1 (estimate)
+     - 10 fF
+     - 10 fF
+   * - gm t1
+     - 2.98e-13 F
+     - 3.82e-13 F
+   * - sigma at the pins
+     - 244 uV
+     - 179 uV
+   * - sigma at VIN
+     - 0.347 LSB
+     - 0.254 LSB
+
+The 10 fF on p1 beside the capacitor (input pair drain, latch nmos source,
+reset pmos drain and wiring) is an estimate, not an extracted value. Without
+the two integration capacitors, C would be about 10 fF and sigma about 0.8 mV
+at the pins, which is why they are drawn.
+
+4.3 Decision time
+-----------------
+
+The input pair carries 32.9 uA a side at ss, 125 C and Vgs = 0.40 V, so
+t1 = 0.324 V x 118.5 fF / 32.9 uA = 1.17 ns. The regeneration that follows
+starts from A1 times the input, which for a 0.25 LSB input is about 0.5 mV at
+p1, p2. The half-clock budget is 15.6 ns at ss_hot. The decision time measured
+on the schematic is given in section 4.5.
+
+4.4 Current
+-----------
+
+Each decision discharges p1, p2 and x1, x2 and the reset recharges them. With
+118.5 fF on each latch node and a full swing at 1.2 V, the latch nodes take
+about 2 x 0.12 pF x 1.2 V = 0.28 pC a decision. At 27 decisions a conversion
+and 1 MS/s this is 7.7 uA, inside the comparator budget of 10 uA of the plan.
+The clock buffer, the SR latch and the output inverters add their gate
+charges, which the current bench measures.
+
+4.5 Schematic check
+-------------------
+
+The schematic check of the decision time and current is run by
+``tools/comparator_decision.sp`` (by hand). Its figures are entered here with
+the run that made them once it has run on the present sizes.
+
+5 Layout
+========
+
+The layout is a stack of tap rings from the bottom up: the integration
+capacitors and the strong-arm nmos row in one ptap ring, the strong-arm pmos
+row and the logic pmos row in one ntap ring with a shared VDD rail in its
+middle, and the logic nmos row in a second ptap ring. The rings are the cell's
+only body ties, and the two ptap rings are joined by a Metal2 line on the left
+edge. The rows face routing channels. A row below a channel climbs to it on
+Metal2, a row above descends on Metal4, the tracks run on Metal3, and a net
+that reaches two channels crosses on Metal5 to the right of the rows. Every
+port is labelled on its Metal3 track or, for VDD and VSS, on the ring's
+Metal1.
+
+The built cell is 18.12 um wide and 48.47 um tall (``make``). signoff gives an
+area of 878 um2 and 106.7 fF of extracted wiring capacitance.
+
+6 Sign-off
+==========
+
+``signoff run signoff/adc.toml`` runs the kit's DRC and LVS on the built cell,
+extracts it with wire resistance, and plants the fault guard_ring_deleted. The
+fault's patch (tests/faults/guard_ring_deleted.patch) removes every tap ring
+piece and keeps the Metal1 frame over them, and LVS of adc_comparator catches
+it: the transistor bodies are left off VDD and VSS. The locked rows of the
+slice are open and listed in signoff/pending, since no bench and no slice
+exists yet.
+
+7 CI
+====
+
+CI (.ci/run) installs the package, builds every view, runs the tests and
+signoff, and prints signoff/pending. Its wall time is recorded here from the
+run on a clean clone. The plan sets 45 minutes on 2 cores for the final suite.
