@@ -290,8 +290,9 @@ that reaches two channels crosses on Metal5 to the right of the rows. Every
 port is labelled on its Metal3 track or, for VDD and VSS, on the ring's
 Metal1.
 
-The built cell is 18.12 um wide and 48.47 um tall (``make``). signoff gives an
-area of 878 um2 and 106.7 fF of extracted wiring capacitance.
+The built cell is 18.12 um wide and 48.47 um tall between its ring edges
+(``make``). In the CI run on a clean clone, signoff gave an area of 902 um2,
+which includes the n-well margin.
 
 6 Sign-off
 ==========

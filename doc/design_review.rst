@@ -54,7 +54,7 @@ the design review of the plan gave them.
      - high
      - At ss, -40 C and 1.08 V, Vtn plus Vtp exceeds VDD at L = 0.13 um. A transmission gate then conducts through neither device from about 0.4 V to 0.67 V, which covers VCM, mid-scale VIN and ramp taps 7 to 12.
      - Mid-rail switches use longer channels (Vth near 0.35 V at L = 0.5 um) and a bootstrapped drive where that is short. VCM is set for 150 mV of overdrive.
-     - VCM and the input pair type are chosen for 150 mV of top-plate switch overdrive at ss, -40 C, 1.08 V (datasheet of the column converter, section on VCM). Switch bench not built yet.
+     - VCM and the input pair type are chosen for 150 mV of top-plate switch overdrive at ss, -40 C, 1.08 V (datasheet, section 2). Switch bench not built yet.
    * - 6
      - high
      - The benches as first drawn (convert on 16 codes at three corners, a slow-ramp offset search on 40 samples) need about 257 CPU minutes, or 130 minutes on 2 cores, against a CI limit of 60 minutes.
@@ -149,13 +149,19 @@ rows that carry them are given in the following table.
      - case 1
    * - plan:mismatch_corners
      - case 3
-   * - plan:slice
-     - findings 1, 2, 6, 7 and 9
-   * - plan:cdac
+   * - plan:adc_slice
+     - findings 1, 2 and 9
+   * - plan:adc_cdac
      - findings 1 and 12
-   * - plan:switches
+   * - plan:adc_switches and plan:switch
      - finding 5
-   * - plan:ramp
+   * - plan:adc_ramp and plan:ramp
      - findings 3 and 11
-   * - plan:faults
-     - findings 8 and 10
+   * - plan:convert
+     - findings 4 and 7
+   * - plan:cpu_table
+     - finding 6
+   * - plan:comparator_t1 and plan:fault_tail_current
+     - finding 8
+   * - plan:fault_overrange
+     - finding 10
