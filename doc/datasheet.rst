@@ -232,29 +232,37 @@ ss, 125 C and at tt are given in the following table.
    * - integration capacitor at 0.9 V
      - 108.5 fF
      - 114.5 fF
-   * - other capacitance on p1 (estimate)
-     - 10 fF
-     - 10 fF
+   * - extracted wiring on p1
+     - 16.6 fF
+     - 16.6 fF
+   * - devices on p1 (estimate)
+     - 6 fF
+     - 6 fF
    * - gm t1
-     - 2.98e-13 F
-     - 3.82e-13 F
+     - 3.29e-13 F
+     - 4.52e-13 F
    * - sigma at the pins
-     - 244 uV
-     - 179 uV
+     - 232 uV
+     - 170 uV
    * - sigma at VIN
-     - 0.347 LSB
-     - 0.254 LSB
+     - 0.330 LSB
+     - 0.242 LSB
 
-The 10 fF on p1 beside the capacitor (input pair drain, latch nmos source,
-reset pmos drain and wiring) is an estimate, not an extracted value. Without
-the two integration capacitors, C would be about 10 fF and sigma about 0.8 mV
-at the pins, which is why they are drawn.
+The wiring on p1 is the sum of the capacitors on p1 in the netlist that
+signoff extracts (build/signoff/adc/netlists/adc_comparator.spice, from
+``signoff run signoff/adc.toml``). The 6 fF of the input pair drain, the latch
+nmos source and the reset pmos drain is an estimate from the junction figures
+of tools/comparator_devices.sp. Without the integration capacitors, C would be
+about 23 fF and sigma about 0.55 mV at the pins, which is why they are drawn.
+The same netlist gives 27.1 fF of wiring on x1 and 22.4 fF on x2. That
+difference is a systematic offset source of the present routing, which the
+offset bench of the comparator will measure.
 
 4.3 Decision time
 -----------------
 
 The input pair carries 32.9 uA a side at ss, 125 C and Vgs = 0.40 V, so
-t1 = 0.324 V x 118.5 fF / 32.9 uA = 1.17 ns. The regeneration that follows
+t1 = 0.324 V x 131 fF / 32.9 uA = 1.29 ns. The regeneration that follows
 starts from A1 times the input, which for a 0.25 LSB input is about 0.5 mV at
 p1, p2. The half-clock budget is 15.6 ns at ss_hot. The decision time measured
 on the schematic is given in section 4.5.
@@ -263,9 +271,9 @@ on the schematic is given in section 4.5.
 -----------
 
 Each decision discharges p1, p2 and x1, x2 and the reset recharges them. With
-118.5 fF on each latch node and a full swing at 1.2 V, the latch nodes take
-about 2 x 0.12 pF x 1.2 V = 0.28 pC a decision. At 27 decisions a conversion
-and 1 MS/s this is 7.7 uA, inside the comparator budget of 10 uA of the plan.
+131 fF on each of p1 and p2 and a full swing at 1.2 V, these nodes take about
+2 x 0.131 pF x 1.2 V = 0.31 pC a decision. At 27 decisions a conversion and
+1 MS/s this is 8.5 uA, inside the comparator budget of 10 uA of the plan.
 The clock buffer, the SR latch and the output inverters add their gate
 charges, which the current bench measures.
 
