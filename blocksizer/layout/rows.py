@@ -377,8 +377,7 @@ def strap(canvas: Canvas, rings: list, supply: str, x: float) -> None:
         return
     centres = []
     for ring in mine:
-        _, y1, _, _ = ring.pieces[0]
-        _, _, _, y2 = ring.pieces[0]
+        _, y1, _, y2 = ring.pieces[0]
         centres.append((y1 + y2) / 2)
-        canvas.via_stack(x, (y1 + y2) / 2, "Metal1", "Metal2")
+        canvas.via_stack(x, centres[-1], "Metal1", "Metal2")
     canvas.rect("Metal2", x - RULES.metal_width / 2, min(centres), x + RULES.metal_width / 2, max(centres))
