@@ -8,8 +8,10 @@ blocksizer: Column Converter Datasheet
 The comparator of the column converter is a strong-arm latch with an NMOS
 input pair. Its two latch nodes (p1, p2) carry an integration capacitor each,
 which sets the integration time t1 and so the noise. The latch outputs (x1, x2)
-drive an SR latch of two NAND gates, and two inverters buffer the SR latch to
-the output pins. The clock input passes through two inverters of the cell, so
+drive two equal inverters, which drive an SR latch of two NOR gates, and two
+more inverters buffer the SR latch to the output pins. The inverters between
+the latch and the SR latch keep the load on x1 and x2 the same whatever the
+SR latch holds (section 4.5). The clock input passes through two inverters of the cell, so
 the XSPICE logic of the slice drives only gate loads. The latch evaluates
 while CLK is high and resets while it is low. OUTP goes high when INP is above
 INN.
@@ -159,10 +161,16 @@ design/adc.toml.
      - 1.0
      - 0.13
      - 1
-   * - MSN1 to MSN4, MSP1 to MSP4
-     - SR latch
+   * - MXN1, MXN2 and MXP1, MXP2
+     - latch output buffers
      - nmos, pmos
-     - 0.5
+     - 0.5 and 1.0
+     - 0.13
+     - 1
+   * - MSN1 to MSN4 and MSP1 to MSP4
+     - SR latch of NOR gates
+     - nmos, pmos
+     - 0.5 and 1.0
      - 0.13
      - 1
    * - MON1, MON2 and MOP1, MOP2
@@ -280,17 +288,80 @@ charges, which the current bench measures.
 4.5 Schematic check
 -------------------
 
-The schematic check of the decision time and current is run by
-``tools/comparator_decision.sp`` (by hand). Its figures are entered here with
-the run that made them once it has run on the present sizes.
+The schematic netlist was simulated at the three corners by
+``PDK=ihp-sg13g2 ngspice -b tools/comparator_decision.sp`` (run by hand, 62 s of
+CPU, in a folder holding the kit's .spiceinit). The clock is a 32 MHz d_osc
+into a dac_bridge, INN is at VCM = 0.45 V, and each output drives 5 fF. Each
+measured decision follows a decision of the opposite sign at 10 mV, and the
+input is 0.25 LSB at VIN (0.176 mV at the pins). The figures are given in the
+following table.
+
+.. list-table:: Schematic check of adc_comparator
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - decision time, CLK edge to output at VDD/2
+     - 3.06 ns
+     - 3.80 ns
+     - 2.39 ns
+   * - decision of the right sign at +/-0.176 mV
+     - yes
+     - yes
+     - yes
+   * - input that reverses the previous decision
+     - 0.02 mV or less
+     - 0.02 mV or less
+     - 0.02 mV or less
+   * - p1 down to VDD - 0.4 V after the CLK edge
+     - 1.25 ns
+     - 1.63 ns
+     - 0.93 ns
+   * - tail current, first 1 ns
+     - 106 uA
+     - 81 uA
+     - 145 uA
+   * - VDD charge a decision
+     - 406 fC
+     - 366 fC
+     - 469 fC
+   * - current at 27 decisions a 1 us conversion
+     - 11.0 uA
+     - 9.9 uA
+     - 12.7 uA
+
+The decision at ss_hot takes 3.80 ns of the 15.6 ns half clock. The reversal
+search resolves 20 uV, so the previous decision shifts the trip point by no
+more than that. A first version of the cell drove the SR latch (then of NAND
+gates) from x1 and x2 directly. Its input load depended on the state of the SR
+latch, and the same deck found that an input of 0.82 mV (tt) to 1.04 mV
+(ss_hot) was needed to reverse the previous decision. The inverters between
+the latch and the SR latch were added for that reason.
+
+The schematic has no wiring, so the hand figures of sections 4.2 to 4.4 are
+compared here without it. By hand, 114.5 fF on p1 and 32.9 uA a side give
+0.324 V x 114.5 fF / 32.9 uA = 1.13 ns for a fall of one latch threshold, or
+1.39 ns for the 0.4 V fall that the deck times, against 1.63 ns simulated. The
+simulated tail current of 81 uA is 41 uA a side against 32.9 uA by hand, since
+the drain of the input pair starts at VDD and not at 0.6 V. The simulated charge
+of 366 fC to 469 fC a decision includes the latch outputs, the clock buffer and
+the logic, against 0.31 pC by hand for p1 and p2 alone.
+
+The current of the comparator at tt and ff_cold exceeds the plan's allocation
+of 10 uA by 1.0 uA and 2.7 uA. The allocation is not a row of the
+specification. The row of the column (50 uA) is open until the current bench
+on adc_slice exists, and the excess is listed in signoff/pending.
 
 5 Layout
 ========
 
-The layout is a stack of tap rings from the bottom up: the integration
-capacitors and the strong-arm nmos row in one ptap ring, the strong-arm pmos
-row and the logic pmos row in one ntap ring with a shared VDD rail in its
-middle, and the logic nmos row in a second ptap ring. The rings are the cell's
+The layout is a stack of tap rings from the bottom up. The first ptap ring
+holds a row of the integration capacitors and the clock buffer nmos and the
+strong-arm nmos row, with a shared VSS rail between them. The ntap ring holds
+the clock buffer and strong-arm pmos row and the logic pmos row, with a shared
+VDD rail. The second ptap ring holds the logic nmos row. The rings are the cell's
 only body ties, and the two ptap rings are joined by a Metal2 line on the left
 edge. The rows face routing channels. A row below a channel climbs to it on
 Metal2, a row above descends on Metal4, the tracks run on Metal3, and a net
@@ -298,9 +369,8 @@ that reaches two channels crosses on Metal5 to the right of the rows. Every
 port is labelled on its Metal3 track or, for VDD and VSS, on the ring's
 Metal1.
 
-The built cell is 18.12 um wide and 48.47 um tall between its ring edges
-(``make``). In the CI run on a clean clone, signoff gave an area of 902 um2,
-which includes the n-well margin.
+The built cell is 18.98 um wide and 49.47 um tall between its ring edges
+(``make``).
 
 6 Sign-off
 ==========

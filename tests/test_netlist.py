@@ -21,6 +21,7 @@ FIELDS = {
     "ML1":  "latch_n",     "ML2":  "latch_n",     "ML3":  "latch_p",     "ML4":  "latch_p",
     "MC1":  "integrator",  "MC2":  "integrator",
     "MR1":  "reset",       "MR2":  "reset",       "MR3":  "reset",       "MR4":  "reset",
+    "MXN1": "buffer_n",    "MXN2": "buffer_n",    "MXP1": "buffer_p",    "MXP2": "buffer_p",
     "MSN1": "sr_n",        "MSN2": "sr_n",        "MSN3": "sr_n",        "MSN4": "sr_n",
     "MSP1": "sr_p",        "MSP2": "sr_p",        "MSP3": "sr_p",        "MSP4": "sr_p",
     "MON1": "output_n",    "MON2": "output_n",    "MOP1": "output_p",    "MOP2": "output_p",
@@ -65,9 +66,9 @@ def test_device_count_and_models():
     lines = body(Comparator().netlist())
     assert all(line.startswith("X") for line in lines), lines
     models = [parse(line)["model"] for line in lines]
-    assert len(models) == 29
-    assert models.count("sg13_lv_nmos") == 15
-    assert models.count("sg13_lv_pmos") == 14
+    assert len(models) == 33
+    assert models.count("sg13_lv_nmos") == 17
+    assert models.count("sg13_lv_pmos") == 16
 
 
 def test_no_multiplier():

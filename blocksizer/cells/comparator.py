@@ -10,8 +10,8 @@ from blocksizer.layout.canvas import Canvas
 from blocksizer.layout.rows import Row, Tub, draw_stack, strap
 from blocksizer.netlist import render
 
-NAME  = "adc_comparator"
-PORTS = ["INP", "INN", "CLK", "OUTP", "OUTN", "VDD", "VSS"]
+NAME    = "adc_comparator"
+PORTS   = ["INP", "INN", "CLK", "OUTP", "OUTN", "VDD", "VSS"]
 
 
 @dataclass(frozen=True)
@@ -33,8 +33,10 @@ class Comparator:
     latch_n:        Size = Size(3.0, 0.6, 1)
     latch_p:        Size = Size(1.5, 0.3, 1)
     reset:          Size = Size(1.0, 0.13, 1)
+    buffer_n:       Size = Size(0.5, 0.13, 1)
+    buffer_p:       Size = Size(1.0, 0.13, 1)
     sr_n:           Size = Size(0.5, 0.13, 1)
-    sr_p:           Size = Size(0.5, 0.13, 1)
+    sr_p:           Size = Size(1.0, 0.13, 1)
     output_n:       Size = Size(0.5, 0.13, 1)
     output_p:       Size = Size(1.0, 0.13, 1)
     clock_n:        Size = Size(1.0, 0.13, 1)
@@ -87,15 +89,22 @@ class Comparator:
             p("MR2", "x2", "clki", "VDD", self.reset),
             p("MR3", "p1", "clki", "VDD", self.reset),
             p("MR4", "p2", "clki", "VDD", self.reset)]),
-            ("SR latch of two NAND gates", [
-            n("MSN1", "q1", "x1", "s1", self.sr_n),
-            n("MSN2", "s1", "q2", "VSS", self.sr_n),
-            p("MSP1", "q1", "x1", "VDD", self.sr_p),
-            p("MSP2", "q1", "q2", "VDD", self.sr_p),
-            n("MSN3", "q2", "x2", "s2", self.sr_n),
-            n("MSN4", "s2", "q1", "VSS", self.sr_n),
-            p("MSP3", "q2", "x2", "VDD", self.sr_p),
-            p("MSP4", "q2", "q1", "VDD", self.sr_p)]),
+            # Equal inverters isolate x1 and x2 from the SR latch, whose input
+            # load depends on its state and would favour the last decision.
+            ("latch output buffers", [
+            n("MXN1", "y1", "x1", "VSS", self.buffer_n),
+            p("MXP1", "y1", "x1", "VDD", self.buffer_p),
+            n("MXN2", "y2", "x2", "VSS", self.buffer_n),
+            p("MXP2", "y2", "x2", "VDD", self.buffer_p)]),
+            ("SR latch of two NOR gates", [
+            n("MSN1", "q1", "y2", "VSS", self.sr_n),
+            n("MSN2", "q1", "q2", "VSS", self.sr_n),
+            p("MSP1", "s1", "y2", "VDD", self.sr_p),
+            p("MSP2", "q1", "q2", "s1", self.sr_p),
+            n("MSN3", "q2", "y1", "VSS", self.sr_n),
+            n("MSN4", "q2", "q1", "VSS", self.sr_n),
+            p("MSP3", "s2", "y1", "VDD", self.sr_p),
+            p("MSP4", "q2", "q1", "s2", self.sr_p)]),
             ("output inverters", [
             n("MON1", "OUTP", "q2", "VSS", self.output_n),
             p("MOP1", "OUTP", "q2", "VDD", self.output_p),
@@ -114,14 +123,14 @@ class Comparator:
     # -------------------------------------------------------------- layout ---
 
     def tubs(self) -> list:
-        """Integration capacitors and strong-arm rows below, logic rows above, one ntap tub in the middle."""
+        """Strong-arm rows and the clock buffer below, logic rows above, one ntap tub in the middle."""
         d = self.device
         return [
-            Tub([Row([d("MC1"), d("MC2")], -1),
+            Tub([Row([d("MC1"), d("MC2"), d("MCN1"), d("MCN2")], -1),
                  Row([d("ML1"), d("MI1"), d("MT"), d("MI2"), d("ML2")], +1)], "VSS"),
-            Tub([Row([d("MR3"), d("MR1"), d("ML3"), d("ML4"), d("MR2"), d("MR4")], -1),
-                 Row([d("MCP1"), d("MCP2"), d("MSP1"), d("MSP2"), d("MSP3"), d("MSP4"), d("MOP1"), d("MOP2")], +1)], "VDD"),
-            Tub([Row([d("MCN1"), d("MCN2"), d("MSN1"), d("MSN2"), d("MSN3"), d("MSN4"), d("MON1"), d("MON2")], -1)], "VSS"),
+            Tub([Row([d("MCP1"), d("MCP2"), d("MR3"), d("MR1"), d("ML3"), d("ML4"), d("MR2"), d("MR4")], -1),
+                 Row([d("MXP1"), d("MXP2"), d("MSP1"), d("MSP2"), d("MSP3"), d("MSP4"), d("MOP1"), d("MOP2")], +1)], "VDD"),
+            Tub([Row([d("MXN1"), d("MXN2"), d("MSN1"), d("MSN2"), d("MSN3"), d("MSN4"), d("MON1"), d("MON2")], -1)], "VSS"),
         ]
 
     def layout(self) -> Canvas:
