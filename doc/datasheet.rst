@@ -241,20 +241,20 @@ ss, 125 C and at tt are given in the following table.
      - 108.5 fF
      - 114.5 fF
    * - extracted wiring on p1
-     - 16.6 fF
-     - 16.6 fF
+     - 17.6 fF
+     - 17.6 fF
    * - devices on p1 (estimate)
      - 6 fF
      - 6 fF
    * - gm t1
-     - 3.29e-13 F
-     - 4.52e-13 F
+     - 3.32e-13 F
+     - 4.55e-13 F
    * - sigma at the pins
-     - 232 uV
+     - 231 uV
      - 170 uV
    * - sigma at VIN
-     - 0.330 LSB
-     - 0.242 LSB
+     - 0.329 LSB
+     - 0.241 LSB
 
 The wiring on p1 is the sum of the capacitors on p1 in the netlist that
 signoff extracts (build/signoff/adc/netlists/adc_comparator.spice, from
@@ -262,15 +262,16 @@ signoff extracts (build/signoff/adc/netlists/adc_comparator.spice, from
 nmos source and the reset pmos drain is an estimate from the junction figures
 of tools/comparator_devices.sp. Without the integration capacitors, C would be
 about 23 fF and sigma about 0.55 mV at the pins, which is why they are drawn.
-The same netlist gives 27.1 fF of wiring on x1 and 22.4 fF on x2. That
-difference is a systematic offset source of the present routing, which the
-offset bench of the comparator will measure.
+The same netlist gives 22.0 fF of wiring on p2, and 24.6 fF on x1 against
+23.6 fF on x2, because the routing is not mirror symmetric. That difference is
+a systematic offset source, which the offset bench of the comparator will
+measure.
 
 4.3 Decision time
 -----------------
 
 The input pair carries 32.9 uA a side at ss, 125 C and Vgs = 0.40 V, so
-t1 = 0.324 V x 131 fF / 32.9 uA = 1.29 ns. The regeneration that follows
+t1 = 0.324 V x 132 fF / 32.9 uA = 1.30 ns. The regeneration that follows
 starts from A1 times the input, which for a 0.25 LSB input is about 0.5 mV at
 p1, p2. The half-clock budget is 15.6 ns at ss_hot. The decision time measured
 on the schematic is given in section 4.5.
@@ -279,11 +280,11 @@ on the schematic is given in section 4.5.
 -----------
 
 Each decision discharges p1, p2 and x1, x2 and the reset recharges them. With
-131 fF on each of p1 and p2 and a full swing at 1.2 V, these nodes take about
-2 x 0.131 pF x 1.2 V = 0.31 pC a decision. At 27 decisions a conversion and
-1 MS/s this is 8.5 uA, inside the comparator budget of 10 uA of the plan.
-The clock buffer, the SR latch and the output inverters add their gate
-charges, which the current bench measures.
+132 fF on each of p1 and p2 and a full swing at 1.2 V, these nodes take about
+2 x 0.132 pF x 1.2 V = 0.32 pC a decision. At 27 decisions a conversion and
+1 MS/s this is 8.5 uA of the plan's comparator allocation of 10 uA. The
+latch outputs, the clock buffer and the logic add their own charge, and section
+4.5 gives the simulated whole.
 
 4.5 Schematic check
 -------------------
@@ -347,7 +348,7 @@ compared here without it. By hand, 114.5 fF on p1 and 32.9 uA a side give
 simulated tail current of 81 uA is 41 uA a side against 32.9 uA by hand, since
 the drain of the input pair starts at VDD and not at 0.6 V. The simulated charge
 of 366 fC to 469 fC a decision includes the latch outputs, the clock buffer and
-the logic, against 0.31 pC by hand for p1 and p2 alone.
+the logic, against 0.32 pC by hand for p1 and p2 with their wiring.
 
 The current of the comparator at tt and ff_cold exceeds the plan's allocation
 of 10 uA by 1.0 uA and 2.7 uA. The allocation is not a row of the
