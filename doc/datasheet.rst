@@ -388,5 +388,9 @@ exists yet.
 ====
 
 CI (.ci/run) installs the package, builds every view, runs the tests and
-signoff, and prints signoff/pending. Its wall time is recorded here from the
-run on a clean clone. The plan sets 45 minutes on 2 cores for the final suite.
+signoff, and prints signoff/pending. On a clean clone of main with an empty
+HOME, on this machine of 8 cores with the Python packages already installed,
+it took 19 s of wall time and 28 s of CPU (measured with ``time`` around
+``CI=true bash .ci/run``). signoff took about 11 s of that, most of it the
+kit's DRC. The plan sets 45 minutes on 2 cores for the final suite. No bench
+runs in CI yet, so the CPU time of each bench is not recorded.
