@@ -53,9 +53,10 @@ subcircuit.
 VCM is 0.45 V, and the input pair is NMOS. The top-plate switch is an
 sg13_lv_nmos device of L = 0.5 um. The choice follows from the switch overdrive
 at ss, -40 C and VDD = 1.08 V, which must be at least 150 mV. The overdrive is
-|Vgs| less the threshold with the source at VCM (body effect included,
-threshold at Id = 100 nA W/L and |Vds| = 50 mV). It is given in the following
-table for the four candidate switches.
+the gate-source voltage less the threshold, both as magnitudes, with the source
+at VCM (body effect included, threshold at Id = 100 nA W/L and a drain-source
+voltage of 50 mV). It is given in the following table for the four candidate
+switches.
 
 .. list-table:: Top-plate switch overdrive at ss, -40 C, 1.08 V (mV)
    :header-rows: 1
