@@ -169,3 +169,24 @@ def test_build_independent_of_hash_seed(canvas, tmp_path):
     layout = db.Layout()
     layout.read(str(tmp_path / "gds" / "adc_comparator.gds"))
     assert_same(canvas.layout, canvas.top, layout, layout.cell("adc_comparator"))
+
+
+# -------------------------------------------------------------- ring width ---
+
+@pytest.mark.parametrize("values, message", [
+    ({"ptap_ring": 0.775},  r"ring widths must be at least"),
+    ({"ntap_ring": 0.995},  r"ring widths must be at least"),
+    ({"ptap_ring": "wide"}, r"ptap_ring"),
+], ids=["ptap_just_under", "ntap_just_under", "text"])
+def test_ring_width_rejected(values, message):
+    with pytest.raises(ValueError, match=message):
+        Comparator(**values)
+
+
+def test_ring_width_drawn():
+    canvas = Comparator(ptap_ring=1.0, ntap_ring=1.2).layout()
+    widths = {ring.kind: round(ring.pieces[0][3] - ring.pieces[0][1], 3) for ring in canvas.stack.rings}
+    assert widths == {"nmos": 1.0, "pmos": 1.2}
+    for ring in canvas.stack.rings:
+        polygons = ring_polygon(region(canvas.layout, canvas.top, 1, 0), ring_box(ring))
+        assert len(polygons) == 1 and polygons[0].holes() > 0, f"{ring.kind} ring is not closed"

@@ -50,9 +50,9 @@ class Comparator:
             if isinstance(value, Size):
                 continue
             check_length(NAME, item.name, value)
-        if self.ptap_ring != RULES.ptap_width or self.ntap_ring != RULES.ntap_width:
-            raise ValueError(f"{NAME}: ring widths other than ptap {RULES.ptap_width} um and "
-                             f"ntap {RULES.ntap_width} um are not drawn yet")
+        if self.ptap_ring < RULES.ptap_width or self.ntap_ring < RULES.ntap_width:
+            raise ValueError(f"{NAME}: ring widths must be at least ptap {RULES.ptap_width} um and "
+                             f"ntap {RULES.ntap_width} um, not {self.ptap_ring} and {self.ntap_ring}")
         self.devices()
 
     # ------------------------------------------------------------- devices ---
@@ -127,10 +127,10 @@ class Comparator:
         d = self.device
         return [
             Tub([Row([d("MC1"), d("MC2"), d("MCN1"), d("MCN2")], -1),
-                 Row([d("ML1"), d("MI1"), d("MT"), d("MI2"), d("ML2")], +1)], "VSS"),
+                 Row([d("ML1"), d("MI1"), d("MT"), d("MI2"), d("ML2")], +1)], "VSS", self.ptap_ring),
             Tub([Row([d("MCP1"), d("MCP2"), d("MR3"), d("MR1"), d("ML3"), d("ML4"), d("MR2"), d("MR4")], -1),
-                 Row([d("MXP1"), d("MXP2"), d("MSP1"), d("MSP2"), d("MSP3"), d("MSP4"), d("MOP1"), d("MOP2")], +1)], "VDD"),
-            Tub([Row([d("MXN1"), d("MXN2"), d("MSN1"), d("MSN2"), d("MSN3"), d("MSN4"), d("MON1"), d("MON2")], -1)], "VSS"),
+                 Row([d("MXP1"), d("MXP2"), d("MSP1"), d("MSP2"), d("MSP3"), d("MSP4"), d("MOP1"), d("MOP2")], +1)], "VDD", self.ntap_ring),
+            Tub([Row([d("MXN1"), d("MXN2"), d("MSN1"), d("MSN2"), d("MSN3"), d("MSN4"), d("MON1"), d("MON2")], -1)], "VSS", self.ptap_ring),
         ]
 
     def layout(self) -> Canvas:

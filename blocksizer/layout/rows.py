@@ -51,22 +51,24 @@ class Row:
 class Tub:
     """One or two rows inside one closed tap ring (ptap for nmos, ntap for pmos)."""
 
-    rows:   list
-    supply: str
+    rows:       list
+    supply:     str
+    ring_width: float | None = None
 
     def __post_init__(self):
         if not 1 <= len(self.rows) <= 2 or len({row.kind for row in self.rows}) != 1:
             raise ValueError("a tub holds one or two rows of one kind")
         if len(self.rows) == 2 and (self.rows[0].facing, self.rows[1].facing) != (-1, +1):
             raise ValueError("two rows in a tub face away from their shared rail")
+        least = RULES.ptap_width if self.kind == "nmos" else RULES.ntap_width
+        if self.ring_width is None:
+            self.ring_width = least
+        if self.ring_width < least - 1e-9:
+            raise ValueError(f"a {self.kind} tub's ring is {self.ring_width} um wide, under the {least} um that its tap needs")
 
     @property
     def kind(self) -> str:
         return self.rows[0].kind
-
-    @property
-    def ring_width(self) -> float:
-        return RULES.ptap_width if self.kind == "nmos" else RULES.ntap_width
 
     @property
     def gap(self) -> float:
