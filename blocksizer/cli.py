@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 from blocksizer.cells.comparator import NAME as COMPARATOR, Comparator
+from blocksizer.extracted import wiring
 from blocksizer.kit import KitError, kit_root
 
 
@@ -32,11 +33,17 @@ def main(argv=None) -> int:
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("build", help="write every view of the default design")
     command.add_argument("--out", type=Path, default=Path("build"), help="build folder (default build)")
+    command = commands.add_parser("wiring", help="wiring capacitance of nets in an extracted netlist")
+    command.add_argument("netlist", type=Path)
+    command.add_argument("nets", nargs="+")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "build":
             for path in build(arguments.out):
                 print(f"wrote {path}")
+        elif arguments.command == "wiring":
+            for net, value in wiring(arguments.netlist, arguments.nets).items():
+                print(f"{net}.wiring_ff = {value * 1e15:.2f}")
     except (KitError, ValueError) as error:
         print(f"blocksizer: {error}", file=sys.stderr)
         return 2

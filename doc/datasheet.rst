@@ -257,9 +257,11 @@ ss, 125 C and at tt are given in the following table.
      - 0.329 LSB
      - 0.241 LSB
 
-The wiring on p1 is the sum of the capacitors on p1 in the netlist that
-signoff extracts (build/signoff/adc/netlists/adc_comparator.spice, from
-``signoff run signoff/adc.toml``). The 6 fF of the input pair drain, the latch
+The wiring on p1 is the sum of the capacitors with one end on p1 in the
+netlist that signoff extracts, given by
+``python3 -m blocksizer wiring build/signoff/adc/netlists/adc_comparator.spice p1 p2 x1 x2``
+after ``signoff run signoff/adc.toml``. Its test holds the sum against a
+hand-added netlist (tests/cases/extracted_small.spice). The 6 fF of the input pair drain, the latch
 nmos source and the reset pmos drain is an estimate from the junction figures
 of tools/comparator_devices.sp. Without the integration capacitors, C would be
 about 23 fF and sigma about 0.55 mV at the pins, which is why they are drawn.
@@ -390,8 +392,8 @@ exists yet.
 
 CI (.ci/run) installs the package, builds every view, runs the tests and
 signoff, and prints signoff/pending. On a clean clone of main with an empty
-HOME, on this machine of 8 cores with the Python packages already installed,
-it took 19 s of wall time and 28 s of CPU (measured with ``time`` around
-``CI=true bash .ci/run``). signoff took about 11 s of that, most of it the
-kit's DRC. The plan sets 45 minutes on 2 cores for the final suite. No bench
+HOME and a copy of the shared folder beside it, on this machine of 8 cores
+with the Python packages already installed, it took 18 s of wall time and 25 s
+of CPU (measured with ``time`` around ``CI=true bash .ci/run``). signoff took
+about 11 s of that, most of it the kit's DRC. The plan sets 45 minutes on 2 cores for the final suite. No bench
 runs in CI yet, so the CPU time of each bench is not recorded.

@@ -43,7 +43,7 @@ The repository is laid out as follows.
 
 | path | contents |
 |------|----------|
-| blocksizer/ | the package: kit facts, devices, cells/, layout/, netlist/ |
+| blocksizer/ | the package: kit facts, devices, cells/, layout/, netlist/, extracted-netlist figures |
 | signoff/ | adc.toml, the locked adc.limits.toml and the pending list |
 | tests/ | pytest, tests/cases, tests/fixtures and the planted faults in tests/faults |
 | tools/ | ngspice decks run by hand for the kit's device facts |
