@@ -2,7 +2,7 @@
 # comparator.py : strong-arm comparator cell adc_comparator
 # ============================================================================
 
-from dataclasses import dataclass, field, fields
+from dataclasses import dataclass, fields
 
 from blocksizer.devices import Mos, check_length
 from blocksizer.kit import RULES
