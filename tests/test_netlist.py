@@ -17,7 +17,7 @@ CHANGE  = Size(8.0, 1.0, 2)
 # sizing field of each device
 FIELDS = {
     "MCN1": "clock_n",     "MCN2": "clock_n",     "MCP1": "clock_p",     "MCP2": "clock_p",
-    "MT":   "tail",        "MI1":  "input_pair",  "MI2":  "input_pair",
+    "MT1":  "tail",        "MT2":  "tail",        "MI1":  "input_pair",  "MI2":  "input_pair",
     "ML1":  "latch_n",     "ML2":  "latch_n",     "ML3":  "latch_p",     "ML4":  "latch_p",
     "MC1":  "integrator",  "MC2":  "integrator",
     "MR1":  "reset",       "MR2":  "reset",       "MR3":  "reset",       "MR4":  "reset",
@@ -25,7 +25,11 @@ FIELDS = {
     "MSN1": "sr_n",        "MSN2": "sr_n",        "MSN3": "sr_n",        "MSN4": "sr_n",
     "MSP1": "sr_p",        "MSP2": "sr_p",        "MSP3": "sr_p",        "MSP4": "sr_p",
     "MON1": "output_n",    "MON2": "output_n",    "MOP1": "output_p",    "MOP2": "output_p",
+    "MDN1": "dummy_n",     "MDN2": "dummy_n",     "MDP1": "dummy_p",     "MDP2": "dummy_p",
 }
+
+# the tail is drawn as two halves of the design's width
+SHARE = {"MT1": 0.5, "MT2": 0.5}
 
 
 # ----------------------------------------------------------------- parsing ---
@@ -66,9 +70,9 @@ def test_device_count_and_models():
     lines = body(Comparator().netlist())
     assert all(line.startswith("X") for line in lines), lines
     models = [parse(line)["model"] for line in lines]
-    assert len(models) == 33
-    assert models.count("sg13_lv_nmos") == 17
-    assert models.count("sg13_lv_pmos") == 16
+    assert len(models) == 38
+    assert models.count("sg13_lv_nmos") == 20
+    assert models.count("sg13_lv_pmos") == 18
 
 
 def test_no_multiplier():
@@ -92,7 +96,7 @@ def test_sizes_match_design(design):
         name = device["name"][1:]
         size = getattr(design, FIELDS[name])
         values = device["values"]
-        assert abs(um(values["w"]) - size.width) < 1e-9, line
+        assert abs(um(values["w"]) - size.width * SHARE.get(name, 1.0)) < 1e-9, line
         assert abs(um(values["l"]) - size.length) < 1e-9, line
         assert int(values["ng"]) == size.fingers, line
         seen.add(name)
@@ -108,3 +112,17 @@ def test_changed_size_shows():
         assert abs(um(lines[name]["w"]) - CHANGE.width) < 1e-9
         assert abs(um(lines[name]["l"]) - CHANGE.length) < 1e-9
         assert int(lines[name]["ng"]) == CHANGE.fingers
+
+
+def test_dummies_tied_to_their_supply():
+    for line in body(Comparator().netlist()):
+        device = parse(line)
+        if device["name"].startswith("XMD"):
+            assert set(device["nodes"]) == {BULKS[device["model"]]}, line
+
+
+@pytest.mark.parametrize("width", [2.01, 0.58], ids=["odd_half", "half_under_finger"])
+def test_tail_halves_rejected(width):
+    """A tail whose half is off the 10 nm finger step or under the finger floor fails."""
+    with pytest.raises(ValueError, match=r"MT1: finger width"):
+        Comparator(tail=Size(width))

@@ -7,7 +7,7 @@ from dataclasses import dataclass, fields
 from blocksizer.devices import Mos, check_length
 from blocksizer.kit import RULES
 from blocksizer.layout.canvas import Canvas
-from blocksizer.layout.rows import Row, Tub, draw_stack, strap
+from blocksizer.layout.rows import Row, Tub, draw_stack
 from blocksizer.netlist import render
 
 NAME    = "adc_comparator"
@@ -41,6 +41,8 @@ class Comparator:
     output_p:       Size = Size(1.0, 0.13, 1)
     clock_n:        Size = Size(1.0, 0.13, 1)
     clock_p:        Size = Size(2.0, 0.13, 1)
+    dummy_n:        Size = Size(3.0, 0.13, 1)
+    dummy_p:        Size = Size(1.0, 0.13, 1)
     ptap_ring:      float = RULES.ptap_width
     ntap_ring:      float = RULES.ntap_width
 
@@ -69,6 +71,10 @@ class Comparator:
         def p(name, drain, gate, source, size):
             return Mos(name, "pmos", drain, gate, source, "VDD", size.width, size.length, size.fingers)
 
+        # The tail is drawn as two mirrored halves, so that the core has no
+        # device on its axis.
+        half_tail = Size(round(self.tail.width / 2, 4), self.tail.length, self.tail.fingers)
+
         return [
             ("clock buffer", [
             n("MCN1", "clkb", "CLK", "VSS", self.clock_n),
@@ -76,7 +82,8 @@ class Comparator:
             n("MCN2", "clki", "clkb", "VSS", self.clock_n),
             p("MCP2", "clki", "clkb", "VDD", self.clock_p)]),
             ("strong-arm latch", [
-            n("MT",  "tail", "clki", "VSS", self.tail),
+            n("MT1", "tail", "clki", "VSS", half_tail),
+            n("MT2", "tail", "clki", "VSS", half_tail),
             n("MI1", "p1", "INP", "tail", self.input_pair),
             n("MI2", "p2", "INN", "tail", self.input_pair),
             n("ML1", "x1", "x2", "p1", self.latch_n),
@@ -110,6 +117,11 @@ class Comparator:
             p("MOP1", "OUTP", "q2", "VDD", self.output_p),
             n("MON2", "OUTN", "q1", "VSS", self.output_n),
             p("MOP2", "OUTN", "q1", "VDD", self.output_p)]),
+            ("dummies at the ends of the latch rows", [
+            n("MDN1", "VSS", "VSS", "VSS", self.dummy_n),
+            n("MDN2", "VSS", "VSS", "VSS", self.dummy_n),
+            p("MDP1", "VDD", "VDD", "VDD", self.dummy_p),
+            p("MDP2", "VDD", "VDD", "VDD", self.dummy_p)]),
         ]
 
     def device(self, name: str) -> Mos:
@@ -123,20 +135,23 @@ class Comparator:
     # -------------------------------------------------------------- layout ---
 
     def tubs(self) -> list:
-        """Strong-arm rows and the clock buffer below, logic rows above, one ntap tub in the middle."""
+        """Clock buffer at the bottom, the strong-arm core in the middle, logic on top, all mirrored."""
         d = self.device
         return [
-            Tub([Row([d("MC1"), d("MC2"), d("MCN1"), d("MCN2")], -1),
-                 Row([d("ML1"), d("MI1"), d("MT"), d("MI2"), d("ML2")], +1)], "VSS", self.ptap_ring),
-            Tub([Row([d("MCP1"), d("MCP2"), d("MR3"), d("MR1"), d("ML3"), d("ML4"), d("MR2"), d("MR4")], -1),
-                 Row([d("MXP1"), d("MXP2"), d("MSP1"), d("MSP2"), d("MSP3"), d("MSP4"), d("MOP1"), d("MOP2")], +1)], "VDD", self.ntap_ring),
-            Tub([Row([d("MXN1"), d("MXN2"), d("MSN1"), d("MSN2"), d("MSN3"), d("MSN4"), d("MON1"), d("MON2")], -1)], "VSS", self.ptap_ring),
+            Tub([Row([d("MCP1"), d("MCP2")], +1, pairs=1, matched=0)], "VDD", self.ntap_ring),
+            Tub([Row([d("MC1"), d("MCN1"), d("MCN2"), d("MC2")], -1, pairs=2, matched=1),
+                 Row([d("MDN1"), d("ML1"), d("MI1"), d("MT1"), d("MT2"), d("MI2"), d("ML2"), d("MDN2")], +1, pairs=4)],
+                "VSS", self.ptap_ring),
+            Tub([Row([d("MDP1"), d("MR3"), d("MR1"), d("ML3"), d("ML4"), d("MR2"), d("MR4"), d("MDP2")], -1, pairs=4),
+                 Row([d("MXP1"), d("MSP3"), d("MSP4"), d("MOP1"), d("MOP2"), d("MSP2"), d("MSP1"), d("MXP2")], +1, pairs=4)],
+                "VDD", self.ntap_ring),
+            Tub([Row([d("MXN1"), d("MSN3"), d("MSN4"), d("MON1"), d("MON2"), d("MSN2"), d("MSN1"), d("MXN2")], -1, pairs=4)],
+                "VSS", self.ptap_ring),
         ]
 
     def layout(self) -> Canvas:
         canvas = Canvas(NAME)
         stack = draw_stack(canvas, self.tubs(), set(PORTS))
-        strap(canvas, stack.rings, "VSS", self.ptap_ring / 2)
         for ring in stack.rings:
             x1, y1, x2, y2 = ring.pieces[0]
             if ring.supply not in canvas.ports:

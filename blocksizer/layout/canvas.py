@@ -70,9 +70,13 @@ class Canvas:
             raise ValueError(f"the kit's {name} PCell did not build with {params}")
         return cell
 
-    def place(self, cell: db.Cell, x: float, y: float, mirror: bool = False) -> None:
-        """Place a cell with its origin at (x, y), mirrored about its x axis if asked."""
-        transform = db.Trans(0, mirror, nm(x), nm(y))
+    def place(self, cell: db.Cell, x: float, y: float, mirror: bool = False, flip: bool = False) -> None:
+        """Place a cell with its origin at (x, y), mirrored about its x axis (mirror)
+        or its y axis (flip) if asked."""
+        if flip:
+            transform = db.Trans(2, not mirror, nm(x), nm(y))
+        else:
+            transform = db.Trans(0, mirror, nm(x), nm(y))
         self.top.insert(db.CellInstArray(cell.cell_index(), transform))
 
     def shapes_of(self, cell: db.Cell, layer: str) -> list[db.Box]:

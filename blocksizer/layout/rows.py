@@ -2,6 +2,7 @@
 # rows.py : transistor rows in tap rings, routed in channels
 # ============================================================================
 
+import math
 from dataclasses import dataclass, field
 
 from blocksizer.devices import Mos
@@ -13,6 +14,13 @@ from blocksizer.layout.canvas import DBU, Canvas, centre
 # climb on Metal2, those of a row above it descend on Metal4, tracks run on
 # Metal3, and nets that reach two channels cross on Metal5. These layers meet
 # only at vias, so no ordering constraint arises between the two rows.
+#
+# Every row is centred on one vertical axis. A row's mirrored pairs are its
+# first and last devices: the right device of a pair is the mirror image of the
+# left one, and the nets in the same places of the two form a net pair. A net
+# pair shares one track level where its halves stay apart, and crosses on
+# mirrored Metal5 columns, so that the two nets see the same wiring. Inner
+# pairs may be mirrored in drawing only, where their nets do not correspond.
 
 VERTICAL     = {+1: "Metal2", -1: "Metal4"}
 GATE_BAR     = (0.17, 0.47)     # poly bar, y' above the finger top
@@ -22,16 +30,23 @@ STRIP_HALF   = 0.08             # half width of a source or drain strip
 TRACK_MARGIN = 0.40
 RING_INSET   = 0.05             # ring Metal1 inside the tap Activ, over the PCells' own
 CORNER_GAP   = 0.20             # side pieces stop short of the segments
+PORT_REACH   = 1.00             # a port's track runs at least this far
+STRAP_X      = 0.25             # first supply strap from the cell edge
+STRAP_PITCH  = 0.50
 
 
 # ------------------------------------------------------------------ records ---
 
 @dataclass
 class Row:
-    """Transistors of one kind in a line, facing their channel."""
+    """Transistors of one kind in a line, facing their channel. The first and
+    last `pairs` devices are mirrored pairs about the row's centre, and the
+    outermost `matched` of them (all by default) also pair their nets."""
 
     devices: list
     facing:  int
+    pairs:   int = 0
+    matched: int | None = None
 
     def __post_init__(self):
         if self.facing not in (+1, -1):
@@ -41,10 +56,23 @@ class Row:
         kinds = {device.kind for device in self.devices}
         if len(kinds) != 1:
             raise ValueError(f"a row holds one kind of device, not {sorted(kinds)}")
+        if isinstance(self.pairs, bool) or not isinstance(self.pairs, int) or not 0 <= 2 * self.pairs <= len(self.devices):
+            raise ValueError(f"a row of {len(self.devices)} devices holds 0 to {len(self.devices) // 2} mirrored pairs, not {self.pairs!r}")
+        if self.matched is None:
+            self.matched = self.pairs
+        if isinstance(self.matched, bool) or not isinstance(self.matched, int) or not 0 <= self.matched <= self.pairs:
+            raise ValueError(f"a row of {self.pairs} mirrored pairs matches the nets of 0 to {self.pairs} of them, not {self.matched!r}")
+        for left, right in self.mirrored():
+            if (left.width, left.length, left.fingers) != (right.width, right.length, right.fingers):
+                raise ValueError(f"mirrored devices {left.name} and {right.name} differ in size")
 
     @property
     def kind(self) -> str:
         return self.devices[0].kind
+
+    def mirrored(self) -> list:
+        """(left, right) device pairs, outermost first."""
+        return [(self.devices[i], self.devices[-1 - i]) for i in range(self.pairs)]
 
 
 @dataclass
@@ -85,7 +113,8 @@ class Terminal:
 
 @dataclass
 class Placed:
-    """A device's PCell and its strip and gate positions, in um, for origin x = 0."""
+    """A device's PCell and its strip and gate positions, in um, for origin x = 0.
+    A flipped device is drawn at its partner's shift and mirrored about the axis."""
 
     device: Mos
     cell:   object
@@ -96,10 +125,33 @@ class Placed:
     bottom: float
     top:    float
     shift:  float = 0.0
+    flip:   bool = False
+    axis:   float = 0.0
 
     @property
     def gate_x(self) -> float:
         return self.strips[-1] + RULES.column_pitch
+
+    def x(self, local: float) -> float:
+        drawn = self.shift + local
+        return 2 * self.axis - drawn if self.flip else drawn
+
+    def move(self, offset: float) -> None:
+        self.shift += offset
+        self.axis += offset
+
+    def span(self) -> tuple:
+        ends = (self.x(self.left), self.x(self.right))
+        return min(ends), max(ends)
+
+    def terminals(self, supply: str) -> list:
+        """(net, x) of the gate column and of every strip off the supply."""
+        found = [] if self.device.gate == supply else [(self.device.gate, self.x(self.gate_x))]
+        for index, strip in enumerate(self.strips):
+            net = self.device.source if index % 2 == 0 else self.device.drain
+            if net != supply:
+                found.append((net, self.x(strip)))
+        return found
 
 
 @dataclass
@@ -116,9 +168,11 @@ class Stack:
 
     width:    float
     height:   float
+    axis:     float = 0.0
     rings:    list = field(default_factory=list)
     tracks:   dict = field(default_factory=dict)
     crossing: dict = field(default_factory=dict)
+    levels:   list = field(default_factory=list)
 
 
 # ------------------------------------------------------------------ device ---
@@ -143,22 +197,39 @@ def make_device(canvas: Canvas, device: Mos) -> Placed:
     return placed
 
 
-def plan_row(canvas: Canvas, row: Row, left: float) -> list:
-    """The row's PCells from left to right, shifted to their x positions."""
-    placed, cursor = [], None
-    for device in row.devices:
+def plan_row(canvas: Canvas, row: Row) -> list:
+    """The row's PCells with their x positions, centred on x = 0. The left
+    devices and the middle run left to right; the right devices mirror the left."""
+    placed, cursor, inner = [], None, None
+    for device in row.devices[:len(row.devices) - row.pairs]:
         one = make_device(canvas, device)
-        if cursor is None:
-            one.shift = centre(left - one.left)
-        else:
-            one.shift = centre(cursor - one.strips[0])
+        one.shift = centre(-one.left) if cursor is None else centre(cursor - one.strips[0])
         cursor = one.shift + one.gate_x + RULES.column_pitch
         placed.append(one)
+        if len(placed) == row.pairs:
+            inner = cursor
+
+    # The gate columns of the innermost pair face each other one column pitch
+    # apart, rounded up to the 10 nm grid that keeps mirrored shapes on the grid.
+    if row.pairs:
+        axis = (inner + cursor - RULES.column_pitch) / 2
+        step = 2 * RULES.grid
+        axis = math.ceil(round(axis / step, 6)) * step
+    else:
+        spans = [one.span() for one in placed]
+        axis = centre((min(low for low, _ in spans) + max(high for _, high in spans)) / 2)
+    for index, (_, device) in enumerate(row.mirrored()):
+        one = make_device(canvas, device)
+        one.shift, one.flip, one.axis = placed[index].shift, True, axis
+        placed.append(one)
+    for one in placed:
+        one.move(-axis)
     return placed
 
 
-def row_right(placed: list) -> float:
-    return max(one.shift + one.right for one in placed)
+def row_half(placed: list) -> float:
+    """Half width of a row about the axis x = 0."""
+    return max(max(-low, high) for low, high in (one.span() for one in placed))
 
 
 def row_extent(placed: list) -> tuple:
@@ -167,7 +238,7 @@ def row_extent(placed: list) -> tuple:
 
 
 def draw_row(canvas: Canvas, placed: list, facing: int, baseline: float, rail_y: float, supply: str) -> list:
-    """Place the PCells, contact the gates, tie supply strips to the rail, and return terminals."""
+    """Place the PCells, contact the gates, tie supply terminals to the rail, and return terminals."""
     terminals = []
     metal = VERTICAL[facing]
 
@@ -175,21 +246,24 @@ def draw_row(canvas: Canvas, placed: list, facing: int, baseline: float, rail_y:
         return baseline + facing * local
 
     for one in placed:
-        device, finger, shift = one.device, one.device.finger_width, one.shift
-        gate_x = shift + one.gate_x
-        canvas.place(one.cell, shift, baseline, mirror=facing < 0)
+        device, finger = one.device, one.device.finger_width
+        gate_x = one.x(one.gate_x)
+        canvas.place(one.cell, one.x(0.0), baseline, mirror=facing < 0, flip=one.flip)
 
         # gate bar and contact
-        first_gate = shift + min(left for left, _ in one.gates)
-        canvas.rect("GatPoly", first_gate, y(finger + GATE_BAR[0]), gate_x + POLY_END, y(finger + GATE_BAR[1]))
+        first_gate = min(left for left, _ in one.gates)
+        canvas.rect("GatPoly", one.x(first_gate), y(finger + GATE_BAR[0]), one.x(one.gate_x + POLY_END), y(finger + GATE_BAR[1]))
         canvas.square("Cont", gate_x, y(finger + GATE_PAD), RULES.cont)
         canvas.square("Metal1", gate_x, y(finger + GATE_PAD), RULES.gate_pad)
-        canvas.via_stack(gate_x, y(finger + GATE_PAD), "Metal1", metal)
-        terminals.append(Terminal(device.gate, gate_x, y(finger + GATE_PAD), facing))
+        if device.gate == supply:
+            canvas.rect("Metal1", gate_x - STRIP_HALF, y(finger + GATE_PAD), gate_x + STRIP_HALF, rail_y)
+        else:
+            canvas.via_stack(gate_x, y(finger + GATE_PAD), "Metal1", metal)
+            terminals.append(Terminal(device.gate, gate_x, y(finger + GATE_PAD), facing))
 
         # source and drain strips
         for index, strip in enumerate(one.strips):
-            x = shift + strip
+            x = one.x(strip)
             net = device.source if index % 2 == 0 else device.drain
             if net == supply:
                 canvas.rect("Metal1", x - STRIP_HALF, y(0.0), x + STRIP_HALF, rail_y)
@@ -237,7 +311,7 @@ def draw_ring(canvas: Canvas, tub: Tub, width: float, segments: list) -> Ring:
     return Ring(tub.kind, tub.supply, box, pieces)
 
 
-# ------------------------------------------------------------------- stack ---
+# ---------------------------------------------------------------- channels ---
 
 def channel_nets(lower, upper) -> set:
     """Nets of the rows that face one channel, less the supplies."""
@@ -246,16 +320,66 @@ def channel_nets(lower, upper) -> set:
     return {net for device in devices for net in (device.drain, device.gate, device.source)} - supplies
 
 
-def pack_columns(spans: dict) -> dict:
+def mirror_map(tubs: list) -> dict:
+    """{net: net in the same place of the mirrored device} over every mirrored pair."""
+    found = {}
+    for tub in tubs:
+        for row in tub.rows:
+            for left, right in row.mirrored()[:row.matched]:
+                for a, b in ((left.gate, right.gate), (left.drain, right.drain), (left.source, right.source)):
+                    for one, other in ((a, b), (b, a)):
+                        if found.setdefault(one, other) != other:
+                            raise ValueError(f"net {one} mirrors both {found[one]} and {other}")
+    return found
+
+
+def plan_levels(nets: set, xs: dict, mirror: dict, below: set, above: set, shield: str | None) -> list:
+    """Track levels of one channel about the axis x = 0. A net pair shares a level
+    where each net stays on its own side. Otherwise its two levels are flanked by
+    shield levels of a supply, so that each net sees the other on one side and
+    the shield on the other. Nets that also reach the channel below come first
+    and those that reach the one above last, so that their crossings stay short;
+    then the leftmost terminal orders."""
+    clearance = (RULES.via_pad + RULES.metal_space) / 2
+
+    def apart(left: str, right: str) -> bool:
+        return bool(xs.get(left)) and bool(xs.get(right)) and max(xs[left]) <= -clearance and min(xs[right]) >= clearance
+
+    def key(net: str) -> tuple:
+        side = 0 if net in below else 2 if net in above else 1
+        return side, min(xs.get(net, [1e9])), net
+
+    levels, done = [], set()
+    for net in sorted(nets, key=key):
+        if net in done:
+            continue
+        other = mirror.get(net, net)
+        if other != net and other in nets and apart(net, other):
+            levels.append((net, other))
+        elif other != net and other in nets and apart(other, net):
+            levels.append((other, net))
+        elif other != net and other in nets:
+            if shield is None:
+                raise ValueError(f"nets {net} and {other} need a shield, and no supply reaches their channel")
+            if not levels or levels[-1] != (shield,):
+                levels.append((shield,))
+            levels += [(net,), (other,), (shield,)]
+        else:
+            levels.append((net,))
+        done.update(levels[-1] if levels[-1] != (shield,) else (net, other))
+    return levels
+
+
+def pack_columns(spans: dict, taken: list | None = None) -> dict:
     """Give each net's (low, high) span the first column whose spans it clears."""
-    columns = []
+    columns = [list(column) for column in taken or []]
     found = {}
     for net in sorted(spans, key=lambda net: (spans[net][0], net)):
         low, high = spans[net]
-        for index, taken in enumerate(columns):
+        for index, column in enumerate(columns):
             if all(low > other_high + RULES.metal_space or high < other_low - RULES.metal_space
-                   for other_low, other_high in taken):
-                taken.append((low, high))
+                   for other_low, other_high in column):
+                column.append((low, high))
                 found[net] = index
                 break
         else:
@@ -264,8 +388,25 @@ def pack_columns(spans: dict) -> dict:
     return found
 
 
+def column_sides(crossing: dict, xs: dict, mirror: dict) -> dict:
+    """{net: sides} of the Metal5 columns: a self-mirrored net crosses on both
+    sides, a net of a pair on its own side, any other net on the right."""
+    sides = {}
+    for net in crossing:
+        other = mirror.get(net)
+        if other == net:
+            sides[net] = (-1, +1)
+        elif other is not None:
+            sides[net] = (-1,) if sum(xs[net]) / len(xs[net]) < 0 else (+1,)
+        else:
+            sides[net] = (+1,)
+    return sides
+
+
+# ------------------------------------------------------------------- stack ---
+
 def draw_stack(canvas: Canvas, tubs: list, ports: set) -> Stack:
-    """Tubs from the bottom up, with a routing channel wherever a row faces one."""
+    """Tubs from the bottom up, centred on one axis, with a routing channel wherever a row faces one."""
     if not tubs:
         raise ValueError("a stack needs at least one tub")
     for lower, upper in zip(tubs, tubs[1:]):
@@ -273,24 +414,52 @@ def draw_stack(canvas: Canvas, tubs: list, ports: set) -> Stack:
             raise ValueError("each channel between two tubs needs the row below facing up and the row above facing down")
 
     margin = max(tub.ring_width + tub.gap for tub in tubs)
-    plans = [[plan_row(canvas, row, margin) for row in tub.rows] for tub in tubs]
-    content = max(row_right(placed) for plan in plans for placed in plan)
+    mirror = mirror_map(tubs)
+    plans = [[plan_row(canvas, row) for row in tub.rows] for tub in tubs]
+    step = 2 * RULES.grid
+    half = math.ceil(round(max(row_half(placed) for plan in plans for placed in plan) / step, 6)) * step
 
     # channels: below the first tub, between tubs, above the last, where a row faces one
     pairs = [(None, tubs[0])] if tubs[0].rows[0].facing < 0 else []
     pairs += list(zip(tubs, tubs[1:]))
     pairs += [(tubs[-1], None)] if tubs[-1].rows[-1].facing > 0 else []
     channels = [channel_nets(lower, upper) for lower, upper in pairs]
+    facing_rows = []
+    for lower, upper in pairs:
+        rows = []
+        if lower:
+            rows.append((plans[tubs.index(lower)][-1], lower.supply))
+        if upper:
+            rows.append((plans[tubs.index(upper)][0], upper.supply))
+        facing_rows.append(rows)
+
+    # levels of each channel from the terminals' x about the axis
+    channel_xs = []
+    for rows in facing_rows:
+        xs = {}
+        for placed, supply in rows:
+            for one in placed:
+                for net, x in one.terminals(supply):
+                    xs.setdefault(net, []).append(x)
+        channel_xs.append(xs)
+    supplies = sorted({tub.supply for tub in tubs})
+    levels = [plan_levels(nets, xs, mirror, set().union(set(), *channels[:index]), set().union(set(), *channels[index + 1:]),
+                          shield_supply(tubs, lower, upper))
+              for index, (nets, xs, (lower, upper)) in enumerate(zip(channels, channel_xs, pairs))]
+    all_xs = {}
+    for xs in channel_xs:
+        for net, values in xs.items():
+            all_xs.setdefault(net, []).extend(values)
 
     # rows and the heights of rings and channels, bottom up
     below_of = {id(upper): index for index, (_, upper) in enumerate(pairs) if upper}
     above_of = {id(lower): index for index, (lower, _) in enumerate(pairs) if lower}
-    y, spans, segments_of, terminals = 0.0, {}, [], [[] for _ in pairs]
+    y, spans, segments_of, rows_at = 0.0, {}, [], []
 
     def open_channel(y: float, index: int) -> float:
         lower, upper = pairs[index]
         start = centre(y + (RULES.nwell_margin if lower and lower.kind == "pmos" else 0.0) + TRACK_MARGIN)
-        end = start + len(channels[index]) * RULES.track_pitch
+        end = start + len(levels[index]) * RULES.track_pitch
         spans[index] = (start, end)
         return centre(end + TRACK_MARGIN + (RULES.nwell_margin if upper and upper.kind == "pmos" else 0.0))
 
@@ -307,7 +476,7 @@ def draw_stack(canvas: Canvas, tubs: list, ports: set) -> Stack:
             else:
                 baseline, rail = centre(y + band - tub.gap), (y + band, y + band + tub.ring_width)
             faced = above_of[id(tub)] if row.facing > 0 else below_of[id(tub)]
-            terminals[faced] += draw_row(canvas, placed, row.facing, baseline, (rail[0] + rail[1]) / 2, tub.supply)
+            rows_at.append((placed, row.facing, baseline, (rail[0] + rail[1]) / 2, tub.supply, faced))
             y += band
             segments.append((y, y + tub.ring_width))
             y += tub.ring_width
@@ -316,30 +485,62 @@ def draw_stack(canvas: Canvas, tubs: list, ports: set) -> Stack:
             y = open_channel(y, above_of[id(tub)])
     height = y
 
-    # track heights, one a net, ordered by the leftmost terminal
+    # track heights, one a level
     track_y = []
     for index in range(len(pairs)):
         start = spans[index][0]
-        order = sorted(channels[index], key=lambda net: (min([t.x for t in terminals[index] if t.net == net] + [1e9]), net))
-        track_y.append({net: centre(start + (rank + 0.5) * RULES.track_pitch) for rank, net in enumerate(order)})
+        track_y.append([(net, centre(start + (rank + 0.5) * RULES.track_pitch))
+                        for rank, level in enumerate(levels[index]) for net in level])
 
-    # nets that reach two channels cross on Metal5, right of the rows
+    # nets that reach two channels cross on Metal5 columns beside the rows,
+    # the left side packed first and mirrored onto the right
     crossing = {}
     for net in sorted(set().union(*channels)) if channels else []:
-        heights = [tracks[net] for tracks in track_y if net in tracks]
+        heights = [y for tracks in track_y for other, y in tracks if other == net]
         if len(heights) > 1:
             crossing[net] = (min(heights) - RULES.inner_pad[1] / 2, max(heights) + RULES.inner_pad[1] / 2)
-    columns = pack_columns(crossing)
-    crossing_x = {net: centre(content + (column + 1) * RULES.column_pitch) for net, column in columns.items()}
-    width = centre(max([content] + [x + RULES.via_pad / 2 for x in crossing_x.values()]) + margin)
-    stack = Stack(width=width, height=height, crossing=crossing_x)
+    sides = column_sides(crossing, all_xs, mirror)
+    left = pack_columns({net: crossing[net] for net in crossing if -1 in sides[net]})
+    right = {}
+    for net, index in left.items():
+        if mirror[net] not in crossing:
+            raise ValueError(f"net {net} crosses channels and its mirror {mirror[net]} does not")
+        right[mirror[net]] = index
+    taken = [[] for _ in range(max(right.values(), default=-1) + 1)]
+    for net, index in right.items():
+        taken[index].append(crossing[net])
+    right.update(pack_columns({net: crossing[net] for net in crossing if sides[net] == (+1,) and net not in right}, taken))
+    count = max([index + 1 for index in list(left.values()) + list(right.values())] + [0])
+    axis = centre(half + max(margin, count * RULES.column_pitch + RULES.via_pad / 2))
+    columns = {net: [] for net in crossing}
+    for net, index in left.items():
+        columns[net].append(axis - half - (index + 1) * RULES.column_pitch)
+    for net, index in right.items():
+        columns[net].append(axis + half + (index + 1) * RULES.column_pitch)
+    width = 2 * axis
+    stack = Stack(width=width, height=height, axis=axis, crossing=columns, levels=levels)
 
+    # rows, moved onto the axis
+    terminals = [[] for _ in pairs]
+    for placed, facing, baseline, rail_y, supply, faced in rows_at:
+        for one in placed:
+            one.move(axis)
+        terminals[faced] += draw_row(canvas, placed, facing, baseline, rail_y, supply)
     for tub, segments in zip(tubs, segments_of):
         stack.rings.append(draw_ring(canvas, tub, width, segments))
+    straps = {supply: strap(canvas, stack, supply, STRAP_X + STRAP_PITCH * number) for number, supply in enumerate(supplies)}
+    straps = {supply: x for supply, x in straps.items() if x is not None}
 
     # tracks and their landings
     for index in range(len(pairs)):
-        for net, y in track_y[index].items():
+        for net, y in track_y[index]:
+            if net in straps:
+                x = straps[net]
+                for end in (x, width - x):
+                    canvas.via_stack(end, y, "Metal2", "Metal3")
+                canvas.rect("Metal3", x - RULES.via_pad / 2, y - RULES.via_pad / 2, width - x + RULES.via_pad / 2, y + RULES.via_pad / 2)
+                stack.tracks.setdefault(net, []).append((index, y, x, width - x))
+                continue
             xs = []
             for t in (t for t in terminals[index] if t.net == net):
                 if t.facing > 0:
@@ -349,37 +550,55 @@ def draw_stack(canvas: Canvas, tubs: list, ports: set) -> Stack:
                     canvas.rect("Metal4", t.x - RULES.metal_width / 2, y, t.x + RULES.metal_width / 2, t.y)
                     canvas.via_stack(t.x, y, "Metal3", "Metal4")
                 xs.append(t.x)
-            if net in crossing_x:
-                canvas.via_stack(crossing_x[net], y, "Metal3", "Metal5")
-                xs.append(crossing_x[net])
+            for x in columns.get(net, []):
+                canvas.via_stack(x, y, "Metal3", "Metal5")
+                xs.append(x)
             if len(xs) < 2 and net not in ports:
                 raise ValueError(f"net {net} has only one terminal in channel {index} and is not a port")
             x1, x2 = min(xs), max(xs)
+
+            # a port's track reaches away from the axis when its net has a mirror
             if net in ports:
-                x2 = max(x2, x1 + 1.0)
+                if mirror.get(net, net) != net and x2 < axis:
+                    x1 = min(x1, x2 - PORT_REACH)
+                else:
+                    x2 = max(x2, x1 + PORT_REACH)
 
             # tracks are as wide as the via pads, which leaves no notch between two landings
-            half = RULES.via_pad / 2
-            canvas.rect("Metal3", x1 - half, y - half, x2 + half, y + half)
+            half_pad = RULES.via_pad / 2
+            canvas.rect("Metal3", x1 - half_pad, y - half_pad, x2 + half_pad, y + half_pad)
             if net in ports:
-                canvas.label(net, "Metal3", x1 - half, y - half, x2 + half, y + half)
+                canvas.label(net, "Metal3", x1 - half_pad, y - half_pad, x2 + half_pad, y + half_pad)
             stack.tracks.setdefault(net, []).append((index, y, x1, x2))
 
     # crossings on Metal5
-    for net, x in crossing_x.items():
+    for net, xs in columns.items():
         heights = [y for _, y, _, _ in stack.tracks[net]]
-        canvas.rect("Metal5", x - RULES.metal_width / 2, min(heights), x + RULES.metal_width / 2, max(heights))
+        for x in xs:
+            canvas.rect("Metal5", x - RULES.metal_width / 2, min(heights), x + RULES.metal_width / 2, max(heights))
     return stack
 
 
-def strap(canvas: Canvas, rings: list, supply: str, x: float) -> None:
-    """Join the rings of one supply with a Metal2 line and a via on each."""
-    mine = [ring for ring in rings if ring.supply == supply]
+def shield_supply(tubs: list, lower, upper) -> str | None:
+    """A supply whose strap runs through the channel between two tubs, the lower's first."""
+    if lower is None or upper is None:
+        return None
+    below, above = tubs[:tubs.index(upper)], tubs[tubs.index(upper):]
+    for supply in (lower.supply, upper.supply):
+        if any(tub.supply == supply for tub in below) and any(tub.supply == supply for tub in above):
+            return supply
+    return None
+
+
+def strap(canvas: Canvas, stack: Stack, supply: str, x: float) -> float | None:
+    """Join the rings of one supply with a Metal2 line and a via on each, at x from
+    both sides; the x, or None where the supply has one ring."""
+    mine = [ring for ring in stack.rings if ring.supply == supply]
     if len(mine) < 2:
-        return
-    centres = []
-    for ring in mine:
-        _, y1, _, y2 = ring.pieces[0]
-        centres.append((y1 + y2) / 2)
-        canvas.via_stack(x, centres[-1], "Metal1", "Metal2")
-    canvas.rect("Metal2", x - RULES.metal_width / 2, min(centres), x + RULES.metal_width / 2, max(centres))
+        return None
+    centres = [(ring.pieces[0][1] + ring.pieces[0][3]) / 2 for ring in mine]
+    for end in (x, stack.width - x):
+        for y in centres:
+            canvas.via_stack(end, y, "Metal1", "Metal2")
+        canvas.rect("Metal2", end - RULES.metal_width / 2, min(centres), end + RULES.metal_width / 2, max(centres))
+    return x

@@ -1,0 +1,173 @@
+# ============================================================================
+# test_symmetry.py : mirrored rows, net pairs and the balanced core
+# ============================================================================
+
+import klayout.db as db
+import pytest
+
+from blocksizer.devices import Mos
+from blocksizer.kit import RULES
+from blocksizer.layout.rows import Row, Tub, column_sides, mirror_map, pack_columns, plan_levels, shield_supply
+
+CLEARANCE = (RULES.via_pad + RULES.metal_space) / 2
+
+
+def n(name, drain, gate, source, width=1.0, length=0.13):
+    return Mos(name, "nmos", drain, gate, source, "VSS", width, length)
+
+
+def p(name, drain, gate, source, width=1.0, length=0.13):
+    return Mos(name, "pmos", drain, gate, source, "VDD", width, length)
+
+
+# -------------------------------------------------------------------- rows ---
+
+@pytest.mark.parametrize("pairs", [-1, 2, True, 1.0], ids=["negative", "too_many", "bool", "float"])
+def test_pairs_out_of_range_rejected(pairs):
+    with pytest.raises(ValueError, match="mirrored pairs"):
+        Row([n("A", "a", "g", "VSS"), n("B", "b", "g", "VSS"), n("C", "c", "g", "VSS")], +1, pairs=pairs)
+
+
+def test_pairs_at_the_limit_accepted():
+    row = Row([n("A", "a", "g", "VSS"), n("B", "b", "g", "VSS")], +1, pairs=1)
+    assert [(left.name, right.name) for left, right in row.mirrored()] == [("A", "B")]
+    assert row.matched == 1
+
+
+@pytest.mark.parametrize("right", [n("B", "b", "g", "VSS", width=1.01), n("B", "b", "g", "VSS", length=0.135)],
+                         ids=["wider", "longer"])
+def test_mirrored_pair_of_unequal_size_rejected(right):
+    with pytest.raises(ValueError, match="A and B differ in size"):
+        Row([n("A", "a", "g", "VSS"), right], +1, pairs=1)
+
+
+@pytest.mark.parametrize("matched", [-1, 2, True], ids=["negative", "above_pairs", "bool"])
+def test_matched_out_of_range_rejected(matched):
+    with pytest.raises(ValueError, match="matches the nets"):
+        Row([n("A", "a", "g", "VSS"), n("B", "b", "g", "VSS")], +1, pairs=1, matched=matched)
+
+
+# -------------------------------------------------------------- net pairs ---
+
+def test_mirror_map_pairs_nets_both_ways():
+    row = Row([n("A", "a", "ga", "t"), n("B", "b", "gb", "t")], +1, pairs=1)
+    found = mirror_map([Tub([row], "VSS")])
+    assert found == {"a": "b", "b": "a", "ga": "gb", "gb": "ga", "t": "t"}
+
+
+def test_mirror_map_conflict_rejected():
+    outer = [n("A", "a", "g", "VSS"), n("B", "b", "g", "VSS")]
+    inner = [n("C", "a", "g", "VSS"), n("D", "c", "g", "VSS")]
+    row = Row([outer[0], inner[0], inner[1], outer[1]], +1, pairs=2)
+    with pytest.raises(ValueError, match="net a mirrors both b and c"):
+        mirror_map([Tub([row], "VSS")])
+
+
+def test_unmatched_pair_gives_no_net_pair():
+    outer = [n("A", "a", "g", "VSS"), n("B", "b", "g", "VSS")]
+    inner = [n("C", "a", "g", "VSS"), n("D", "c", "g", "VSS")]
+    row = Row([outer[0], inner[0], inner[1], outer[1]], +1, pairs=2, matched=1)
+    assert mirror_map([Tub([row], "VSS")])["a"] == "b"
+
+
+# ------------------------------------------------------------------ levels ---
+
+MIRROR = {"a": "b", "b": "a"}
+
+
+@pytest.mark.parametrize("xs, shared", [
+    ({"a": [-3.0, -CLEARANCE], "b": [CLEARANCE, 3.0]},                 True),
+    ({"a": [-3.0, -CLEARANCE + 0.005], "b": [CLEARANCE - 0.005, 3.0]}, False),
+    ({"b": [-3.0, -CLEARANCE], "a": [CLEARANCE, 3.0]},                 True),
+    ({"b": [-3.0, -CLEARANCE + 0.005], "a": [CLEARANCE - 0.005, 3.0]}, False),
+], ids=["apart_at_limit", "just_past", "apart_reversed", "just_past_reversed"])
+def test_pair_shares_a_level_only_when_apart(xs, shared):
+    levels = plan_levels({"a", "b"}, xs, MIRROR, set(), set(), "VSS")
+    if shared:
+        assert len(levels) == 1 and set(levels[0]) == {"a", "b"}
+    else:
+        assert levels[0] == ("VSS",) and levels[-1] == ("VSS",) and len(levels) == 4
+
+
+def test_shared_level_names_the_left_net_first():
+    for left, right in (("a", "b"), ("b", "a")):
+        levels = plan_levels({"a", "b"}, {left: [-2.0], right: [2.0]}, MIRROR, set(), set(), None)
+        assert levels == [(left, right)]
+
+
+def test_overlapping_pair_without_shield_rejected():
+    with pytest.raises(ValueError, match="need a shield"):
+        plan_levels({"a", "b"}, {"a": [-2.0, 1.0], "b": [-1.0, 2.0]}, MIRROR, set(), set(), None)
+
+
+def test_shields_between_two_overlapping_pairs_merge():
+    mirror = dict(MIRROR, c="d", d="c")
+    xs = {"a": [-2.0, 1.0], "b": [-1.0, 2.0], "c": [-1.5, 1.5], "d": [-1.4, 1.4]}
+    levels = plan_levels({"a", "b", "c", "d"}, xs, mirror, set(), set(), "VSS")
+    assert levels == [("VSS",), ("a",), ("b",), ("VSS",), ("c",), ("d",), ("VSS",)]
+
+
+def test_levels_order_by_neighbouring_channel():
+    xs = {"low": [5.0], "high": [-5.0], "local": [0.0]}
+    levels = plan_levels({"low", "high", "local"}, xs, {}, {"low"}, {"high"}, None)
+    assert levels == [("low",), ("local",), ("high",)]
+
+
+def test_shield_supply_needs_rings_on_both_sides():
+    row_n, row_p = Row([n("A", "a", "g", "VSS")], +1), Row([p("B", "a", "g", "VDD")], -1)
+    lower, upper = Tub([row_n], "VSS"), Tub([row_p], "VDD")
+    assert shield_supply([lower, upper], lower, upper) is None
+    top = Tub([Row([n("C", "a", "g", "VSS")], -1)], "VSS")
+    assert shield_supply([lower, upper, top], lower, upper) == "VSS"
+
+
+# ----------------------------------------------------------------- columns ---
+
+def test_pack_columns_respects_taken_spans():
+    taken = [[(0.0, 1.0)]]
+    assert pack_columns({"a": (0.5, 2.0)}, taken) == {"a": 1}
+    assert pack_columns({"a": (1.0 + RULES.metal_space + 0.005, 2.0)}, taken) == {"a": 0}
+
+
+def test_column_sides_follow_the_pair():
+    xs = {"a": [-3.0, -1.0], "b": [1.0, 3.0], "t": [-1.0, 1.0], "u": [-2.0]}
+    sides = column_sides({"a": (0, 1), "b": (0, 1), "t": (0, 1), "u": (0, 1)}, xs, dict(MIRROR, t="t"))
+    assert sides == {"a": (-1,), "b": (+1,), "t": (-1, +1), "u": (+1,)}
+
+
+# ------------------------------------------------------------ drawn core ---
+
+def test_core_mirror_symmetric(canvas):
+    """Rows of the strong-arm core and the channel between them equal their mirror
+    image, but for the band between the shields, where x1 and x2 have a level each."""
+    stack = canvas.stack
+    core = stack.rings[1:3]
+    shields = [y for index, y, _, _ in stack.tracks["VSS"] if index == 1]
+    assert len(shields) == 2
+    low, high = min(shields), max(shields)
+    bottom = (core[0].pieces[0][1] + core[0].pieces[0][3]) / 2
+    top = (core[1].box[3] + core[1].box[1]) / 2
+    band = db.Region()
+    for y1, y2 in ((bottom, low), (high, top)):
+        band.insert(db.Box(0, round(y1 * 1000), round(stack.width * 1000), round(y2 * 1000)))
+    mirror = db.Trans(2, True, round(2 * stack.axis * 1000), 0)
+    checked = 0
+    for index in canvas.layout.layer_indexes():
+        info = canvas.layout.get_info(index)
+        if info.datatype != 0:
+            continue
+        shapes = db.Region(canvas.top.begin_shapes_rec(index)).merged() & band
+        if shapes.is_empty():
+            continue
+        difference = shapes ^ shapes.transformed(mirror)
+        assert difference.is_empty(), f"layer {info.layer}/{info.datatype} is not mirrored at {difference.bbox()}"
+        checked += 1
+    assert checked >= 8
+
+
+def test_core_nets_share_levels(canvas):
+    levels = canvas.stack.levels
+    assert ("p1", "p2") in levels[0] and ("p1", "p2") in levels[1] and ("INP", "INN") in levels[1]
+    core = levels[1]
+    first, second = core.index(("x1",)), core.index(("x2",))
+    assert second == first + 1 and core[first - 1] == core[second + 1] == ("VSS",)
