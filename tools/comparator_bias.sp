@@ -1,70 +1,107 @@
 comparator_bias
 *******************************************************************************
 * comparator_bias.sp
-* Hand-calculation figures of the drawn comparator devices
+* Bias figures of the built comparator devices
+* Run from a folder holding the kit's .spiceinit:
+*   PDK=ihp-sg13g2 ngspice -b [-D netlist=/absolute/path.spice] path/to/tools/comparator_bias.sp | grep ' = '
 *******************************************************************************
-* Run by hand from a folder that holds a copy of the kit's .spiceinit:
-*   PDK=ihp-sg13g2 ngspice -b /work/main/tools/comparator_bias.sp | grep ' = '
-* Sizes follow blocksizer/cells/comparator.py. Biases are those of the first
-* integration phase at VCM = 0.45 V: input pair Vgs 0.35 to 0.45 V at Vds
-* 0.6 V, latch nmos source at 0.7 V, integration capacitor gate at 0.76 to 1.08 V.
 
 .control
 set num_threads = 1
-setcs libfile = cornerMOSlv.lib
+
+*==============================================================================
+* Corners and biases
+*==============================================================================
 
 set conditions = ( ss_hot  tt     )
 set corners    = ( mos_ss  mos_tt )
 set temps      = ( 125     27     )
 set supplies   = ( 1.08    1.2    )
 
+* Keep file names in case-sensitive variables, because circbyline
+* lowercases its line and the kit's file name is mixed case.
+setcs libfile = cornerMOSlv.lib
+if $?netlist
+  setcs dutfile = $netlist
+else
+  setcs dutfile = $inputdir/../build/spice/adc_comparator.spice
+end
+
+* Op-point keys
+set ids_key   = [ids]
+set gm_key    = [gm]
+set sid_key   = [sid]
+set vth_key   = [vth]
+set cgg_key   = [cgg]
+set cgsol_key = [cgsol]
+set cgdol_key = [cgdol]
+
+*==============================================================================
+* Runs
+*==============================================================================
+
 let c = 1
 while c le 2
   set condition = $conditions[$&c]
+  let supply    = $supplies[$&c]
+
+  * Built comparator with its inner nodes held
+  * Inner nodes are driven by their flattened names (xdut.p1), which ngspice
+  * joins to the nodes of the subcircuit. The tail is held at VSS to bias the
+  * pair with its source on its bulk, and the drop of the tail switch (about
+  * 50 mV) is left out of Vgs.
   circbyline comparator_bias $condition
   circbyline .lib $libfile $corners[$&c]
-  circbyline VDL dl 0 $supplies[$&c]
-  circbyline VSL sl 0 0.7
-  circbyline XML  dl dl sl 0 sg13_lv_nmos w=3u l=0.6u ng=1
-  circbyline XML0 dl dl 0  0 sg13_lv_nmos w=3u l=0.6u ng=1
-  circbyline VDI di 0 0.6
-  circbyline VGI gi 0 0.40
-  circbyline XI di gi 0 0 sg13_lv_nmos w=8u l=1.2u ng=1
-  circbyline VGC gc 0 0.9
-  circbyline XC 0 gc 0 0 sg13_lv_nmos w=7u l=1.3u ng=1
+  circbyline .include $dutfile
+  circbyline VDD  vdd       0 $&supply
+  circbyline VCLK clk       0 $&supply
+  circbyline VINP inp       0 0.40
+  circbyline VINN inn       0 0.40
+  circbyline VT   xdut.tail 0 0
+  circbyline VP1  xdut.p1   0 0.6
+  circbyline VP2  xdut.p2   0 0.7
+  circbyline VX1  xdut.x1   0 $&supply
+  circbyline VX2  xdut.x2   0 $&supply
+  circbyline XDUT inp inn clk outp outn vdd 0 adc_comparator
   circbyline .end
   option temp=$temps[$&c]
 
-  * latch nmos threshold with and without the source at 0.7 V
+  * Latch nmos ML2, drain and gate at VDD, source at 0.7 V and at VSS
   op
-  let vth_body = @n.xml.nsg13_lv_nmos[vth]
-  let vth_zero = @n.xml0.nsg13_lv_nmos[vth]
+  let vth_body = @n.xdut.xml2.nsg13_lv_nmos$vth_key
   echo $condition{.}latch_vth_vsb700mv_v = $&vth_body
+  alter vp2 dc = 0
+  op
+  let vth_zero = @n.xdut.xml2.nsg13_lv_nmos$vth_key
   echo $condition{.}latch_vth_vsb0_v = $&vth_zero
 
-  * input pair device
+  * Input pair device MI1, drain at 0.6 V
   foreach vgs 0.35 0.40 0.45
-    alter vgi dc = $vgs
+    alter vinp dc = $vgs
     op
-    let ids   = @n.xi.nsg13_lv_nmos[ids]
-    let gm    = @n.xi.nsg13_lv_nmos[gm]
+    let ids   = @n.xdut.xmi1.nsg13_lv_nmos$ids_key
+    let gm    = @n.xdut.xmi1.nsg13_lv_nmos$gm_key
     let gmid  = gm / ids
-    let gamma = @n.xi.nsg13_lv_nmos[sid] / (4 * 1.380649e-23 * ($temps[$&c] + 273.15) * gm)
+    let gamma = @n.xdut.xmi1.nsg13_lv_nmos$sid_key / (4 * 1.380649e-23 * ($temps[$&c] + 273.15) * gm)
     let level = floor($vgs * 1000 + 0.5)
     echo $condition{.}pair_vgs$&level{mv}.ids_a = $&ids
     echo $condition{.}pair_vgs$&level{mv}.gm_over_id = $&gmid
     echo $condition{.}pair_vgs$&level{mv}.gamma = $&gamma
   end
 
-  * integration capacitor, gate to grounded source, drain and bulk
+  * Integration capacitor MC2, gate on p2, source, drain and bulk on VSS
   foreach vg 0.76 0.9 $supplies[$&c]
-    alter vgc dc = $vg
+    alter vp2 dc = $vg
     op
-    let cgg = @n.xc.nsg13_lv_nmos[cgg] + @n.xc.nsg13_lv_nmos[cgsol] + @n.xc.nsg13_lv_nmos[cgdol]
+    let cgg   = @n.xdut.xmc2.nsg13_lv_nmos$cgg_key + @n.xdut.xmc2.nsg13_lv_nmos$cgsol_key + @n.xdut.xmc2.nsg13_lv_nmos$cgdol_key
     let level = floor($vg * 1000 + 0.5)
     echo $condition{.}integrator_vg$&level{mv}.cgg_f = $&cgg
   end
+
+  destroy all
+  remcirc
   let c = c + 1
 end
 .endc
+
 .end
