@@ -43,7 +43,7 @@ class Mos:
         check_length(self.name, "length", self.length)
         if isinstance(self.fingers, bool) or not isinstance(self.fingers, int) or self.fingers < 1:
             raise ValueError(f"{self.name}: fingers must be a whole number from 1, not {self.fingers!r}")
-        if self.length < RULES.min_length:
+        if self.length < RULES.min_length - 1e-9:
             raise ValueError(f"{self.name}: length {self.length} um is under the kit's {RULES.min_length} um")
         finger = self.width / self.fingers
         if finger < RULES.min_finger - 1e-9:

@@ -59,9 +59,8 @@ def test_length_at_minimum_accepted(kind):
     assert device(kind, length=0.13).length == 0.13
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the length guard has no rounding tolerance, "
-                                       "so 0.30 - 0.17 um, on the grid at 0.13 um, is rejected")
 def test_length_at_minimum_after_arithmetic():
+    """0.30 - 0.17 um is 0.13 um less a rounding error, on the grid, and must pass."""
     assert device(length=0.30 - 0.17).length == pytest.approx(0.13)
 
 
@@ -171,9 +170,8 @@ def test_tub_ring_defaults_to_tap(kind, least):
     assert tub(kind, +1).ring_width == least
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: Tub does not check its ring width against the 5 nm grid, "
-                                       "and a ring of 0.783 um draws tap Activ off the grid")
 def test_tub_ring_off_grid_rejected():
+    """A ring of 0.783 um would draw tap Activ off the 5 nm grid."""
     with pytest.raises(ValueError, match=r"grid"):
         tub("nmos", +1, ring_width=0.783)
 
@@ -249,8 +247,9 @@ def test_stack_margin_follows_larger_ring(ptap, ntap, margin, ptap_below):
     draw_stack(canvas, tubs, set())
     lefts = transistor_lefts(canvas)
     assert len(lefts) == 2
-    for left in lefts:
-        assert left == pytest.approx(margin, abs=RULES.grid + 1e-9)
+
+    # Rows are centred on one axis, so the widest row's outer device sits at the margin.
+    assert min(lefts) == pytest.approx(margin, abs=RULES.grid + 1e-9)
 
 
 # -------------------------------------------------------------- comparator ---
@@ -289,7 +288,6 @@ def test_comparator_ntap_at_ptap_floor_rejected():
         Comparator(ntap_ring=0.78)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the comparator's ring guard has no rounding tolerance, "
-                                       "so 0.82 - 0.04 um is rejected although Tub accepts it")
 def test_comparator_ring_at_floor_after_arithmetic():
+    """0.82 - 0.04 um is the ptap floor less a rounding error, and must pass as Tub passes it."""
     assert Comparator(ptap_ring=0.82 - 0.04).ptap_ring == pytest.approx(0.78)

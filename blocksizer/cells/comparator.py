@@ -52,7 +52,7 @@ class Comparator:
             if isinstance(value, Size):
                 continue
             check_length(NAME, item.name, value)
-        if self.ptap_ring < RULES.ptap_width or self.ntap_ring < RULES.ntap_width:
+        if self.ptap_ring < RULES.ptap_width - 1e-9 or self.ntap_ring < RULES.ntap_width - 1e-9:
             raise ValueError(f"{NAME}: ring widths must be at least ptap {RULES.ptap_width} um and "
                              f"ntap {RULES.ntap_width} um, not {self.ptap_ring} and {self.ntap_ring}")
         self.devices()

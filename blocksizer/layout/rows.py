@@ -5,7 +5,7 @@
 import math
 from dataclasses import dataclass, field
 
-from blocksizer.devices import Mos
+from blocksizer.devices import Mos, check_length
 from blocksizer.kit import RULES
 from blocksizer.layout.canvas import DBU, Canvas, centre
 
@@ -91,6 +91,7 @@ class Tub:
         least = RULES.ptap_width if self.kind == "nmos" else RULES.ntap_width
         if self.ring_width is None:
             self.ring_width = least
+        check_length(f"a {self.kind} tub", "ring width", self.ring_width)
         if self.ring_width < least - 1e-9:
             raise ValueError(f"a {self.kind} tub's ring is {self.ring_width} um wide, under the {least} um that its tap needs")
 
