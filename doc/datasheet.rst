@@ -138,10 +138,10 @@ design/adc.toml.
      - 7.0
      - 1.3
      - 1
-   * - MT
-     - tail
+   * - MT1, MT2
+     - tail, drawn as two halves
      - nmos
-     - 2.0
+     - 1.0 each
      - 0.13
      - 1
    * - ML1, ML2
@@ -180,10 +180,16 @@ design/adc.toml.
      - 0.5 and 1.0
      - 0.13
      - 1
-   * - MCN1, MCN2 and MCP1, MCP2
-     - clock buffer
+   * - MCN1A, MCN1B, MCN2A, MCN2B and MCP1A, MCP1B, MCP2A, MCP2B
+     - clock buffer, each inverter drawn as two halves
      - nmos, pmos
-     - 1.0 and 2.0
+     - 0.5 and 1.0 each
+     - 0.13
+     - 1
+   * - MDN1, MDN2 and MDP1, MDP2
+     - dummies at the ends of the strong-arm rows, every terminal on the supply
+     - nmos, pmos
+     - 3.0 and 1.0
      - 0.13
      - 1
 
@@ -361,20 +367,41 @@ on adc_slice exists, and the excess is listed in signoff/pending.
 5 Layout
 ========
 
-The layout is a stack of tap rings from the bottom up. The first ptap ring
-holds a row of the integration capacitors and the clock buffer nmos and the
-strong-arm nmos row, with a shared VSS rail between them. The ntap ring holds
-the clock buffer and strong-arm pmos row and the logic pmos row, with a shared
-VDD rail. The second ptap ring holds the logic nmos row. The rings are the cell's
-only body ties, and the two ptap rings are joined by a Metal2 line on the left
-edge. The rows face routing channels. A row below a channel climbs to it on
-Metal2, a row above descends on Metal4, the tracks run on Metal3, and a net
-that reaches two channels crosses on Metal5 to the right of the rows. Every
-port is labelled on its Metal3 track or, for VDD and VSS, on the ring's
-Metal1.
+The layout is a stack of four tap rings, centred on one vertical axis. From
+the bottom up, an ntap ring holds the clock buffer pmos. A ptap ring holds the
+row of the integration capacitors and the clock buffer nmos and, over a shared
+VSS rail, the strong-arm nmos row. An ntap ring holds the strong-arm pmos row
+and, over a shared VDD rail, the logic pmos row, and the last ptap ring holds
+the logic nmos row. The rings are the cell's only body ties. The rings of one
+supply are joined by Metal2 straps at both edges of the cell.
 
-The built cell is 18.98 um wide and 49.47 um tall between its ring edges
-(``make``).
+Every row is mirror symmetric about the axis. The right device of a mirrored
+pair is drawn as the mirror image of the left one, so MI2, ML2, MC2, ML4, MR2
+and MR4 mirror MI1, ML1, MC1, ML3, MR1 and MR3. The logic is mirrored in the
+same way, with the NOR gate and output inverter that drive q2 and OUTP facing
+those that drive q1 and OUTN. The tail is drawn as two halves (MT1, MT2), so
+that no device lies on the axis, and a dummy of minimum length ends each
+strong-arm row. Each inverter of the clock buffer is drawn as two halves in
+the same way, so that CLK, clkb and clki mirror themselves.
+
+The rows face routing channels. A row below a channel climbs to it on Metal2, a
+row above descends on Metal4, and the tracks run on Metal3. The nets in the
+same places of a mirrored pair form a net pair (p1 and p2, x1 and x2, INP and
+INN, y1 and y2, and so on). A net pair shares one track level where each net
+stays on its own side of the axis. The cross-coupled x1 and x2 reach both
+sides, so they take two adjacent levels, and a VSS shield level is drawn on
+each side of the two. Each of them then sees the other on one side and the
+shield on the other, and the nets beyond the shields see both alike. A
+mirrored layout cannot give the two nets one level, because any path that
+crosses the axis meets its own mirror image there. Nets that reach two
+channels cross on Metal5 columns beside the rows, the nets of a pair on
+mirrored columns and the self-mirrored clki on both sides. Every port is
+labelled on its Metal3 track or, for VDD and VSS, on the ring's Metal1.
+
+The test tests/test_symmetry.py holds the drawn cell equal to its mirror image
+on every drawing layer, less the two bands between shields (x1 and x2, q1 and
+q2). Within those bands the vertical wires of both nets run to the farther of
+the two levels, so that only the vias and the tracks themselves differ.
 
 6 Sign-off
 ==========

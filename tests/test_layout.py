@@ -100,7 +100,7 @@ def test_transistors_inside_own_ring(canvas):
         for polygon in ring_polygon(activ, ring_box(ring)):
             openings[ring.kind] += holes(polygon)
     devices = transistors(canvas.top)
-    assert len(devices) == 38
+    assert len(devices) == 42
     for instance in devices:
         kind = instance.cell.name[:4]
         outline = db.Region(instance.bbox())

@@ -16,7 +16,8 @@ CHANGE  = Size(8.0, 1.0, 2)
 
 # sizing field of each device
 FIELDS = {
-    "MCN1": "clock_n",     "MCN2": "clock_n",     "MCP1": "clock_p",     "MCP2": "clock_p",
+    "MCN1A": "clock_n",    "MCN1B": "clock_n",    "MCN2A": "clock_n",    "MCN2B": "clock_n",
+    "MCP1A": "clock_p",    "MCP1B": "clock_p",    "MCP2A": "clock_p",    "MCP2B": "clock_p",
     "MT1":  "tail",        "MT2":  "tail",        "MI1":  "input_pair",  "MI2":  "input_pair",
     "ML1":  "latch_n",     "ML2":  "latch_n",     "ML3":  "latch_p",     "ML4":  "latch_p",
     "MC1":  "integrator",  "MC2":  "integrator",
@@ -28,8 +29,8 @@ FIELDS = {
     "MDN1": "dummy_n",     "MDN2": "dummy_n",     "MDP1": "dummy_p",     "MDP2": "dummy_p",
 }
 
-# the tail is drawn as two halves of the design's width
-SHARE = {"MT1": 0.5, "MT2": 0.5}
+# the tail and the clock inverters are drawn as two halves of the design's width
+SHARE = {name: 0.5 for name in FIELDS if name.startswith(("MT", "MCN", "MCP"))}
 
 
 # ----------------------------------------------------------------- parsing ---
@@ -70,9 +71,9 @@ def test_device_count_and_models():
     lines = body(Comparator().netlist())
     assert all(line.startswith("X") for line in lines), lines
     models = [parse(line)["model"] for line in lines]
-    assert len(models) == 38
-    assert models.count("sg13_lv_nmos") == 20
-    assert models.count("sg13_lv_pmos") == 18
+    assert len(models) == 42
+    assert models.count("sg13_lv_nmos") == 22
+    assert models.count("sg13_lv_pmos") == 20
 
 
 def test_no_multiplier():

@@ -137,19 +137,19 @@ def test_column_sides_follow_the_pair():
 
 # ------------------------------------------------------------ drawn core ---
 
-def test_core_mirror_symmetric(canvas):
-    """Rows of the strong-arm core and the channel between them equal their mirror
-    image, but for the band between the shields, where x1 and x2 have a level each."""
+def test_cell_mirror_symmetric(canvas):
+    """The drawn cell equals its mirror image on every drawing layer, but for the
+    bands between two shields, where a net pair has a level each."""
     stack = canvas.stack
-    core = stack.rings[1:3]
-    shields = [y for index, y, _, _ in stack.tracks["VSS"] if index == 1]
-    assert len(shields) == 2
-    low, high = min(shields), max(shields)
-    bottom = (core[0].pieces[0][1] + core[0].pieces[0][3]) / 2
-    top = (core[1].box[3] + core[1].box[1]) / 2
-    band = db.Region()
-    for y1, y2 in ((bottom, low), (high, top)):
-        band.insert(db.Box(0, round(y1 * 1000), round(stack.width * 1000), round(y2 * 1000)))
+    band = db.Region(db.Box(-1000, -1000, round(stack.width * 1000) + 1000, round(stack.height * 1000) + 1000))
+    shielded = 0
+    for channel in range(len(stack.levels)):
+        shields = sorted(y for index, y, _, _ in stack.tracks.get("VSS", []) if index == channel)
+        for low, high in zip(shields, shields[1:]):
+            if high - low < 3.5 * RULES.track_pitch:
+                band -= db.Region(db.Box(-1000, round(low * 1000), round(stack.width * 1000) + 1000, round(high * 1000)))
+                shielded += 1
+    assert shielded == 2
     mirror = db.Trans(2, True, round(2 * stack.axis * 1000), 0)
     checked = 0
     for index in canvas.layout.layer_indexes():
@@ -162,7 +162,7 @@ def test_core_mirror_symmetric(canvas):
         difference = shapes ^ shapes.transformed(mirror)
         assert difference.is_empty(), f"layer {info.layer}/{info.datatype} is not mirrored at {difference.bbox()}"
         checked += 1
-    assert checked >= 8
+    assert checked >= 10
 
 
 def test_core_nets_share_levels(canvas):

@@ -55,7 +55,7 @@ echo "hysteresis_definition = smallest input beyond VCM that reverses the previo
 echo "t_decide_reversal_definition = t_decide for an input of the reversal level plus 0.176 mV, signed"
 echo "t1_definition = CLK edge to v(xdut.p1) falling through VDD - 0.4 V, a proxy for a fall of one latch NMOS threshold"
 echo "tx_definition = CLK edge to the first of v(xdut.x1) or v(xdut.x2) falling through VDD - 0.1 V"
-echo "i_tail_definition = mean PSP op-point ids of xdut.xmt over 1 ns from the CLK edge, mean of the two runs at +/-0.176 mV"
+echo "i_tail_definition = mean PSP op-point ids of the tail halves xdut.xmt1 and xdut.xmt2 together over 1 ns from the CLK edge, mean of the two runs at +/-0.176 mV"
 echo "charge_definition = VDD charge from the CLK edge to the next CLK edge in the reversal runs, outputs toggling, clock pin charge excluded"
 echo "i_conversion_definition = i_vdd x 27 / 32, 27 decisions in a 1 us conversion"
 echo "reset_definition = latest return of x1, x2, p1, p2 to VDD - 10 mV after the second CLK fall, both runs at +/-0.176 mV, tt only"
@@ -113,7 +113,7 @@ while c le 3
 
     * A maximum step is set because the PWL corners otherwise leave a
     * later bridge event with a timestep too small.
-    save all @n.xdut.xmt.nsg13_lv_nmos$ids_key
+    save all @n.xdut.xmt1.nsg13_lv_nmos$ids_key @n.xdut.xmt2.nsg13_lv_nmos$ids_key
     tran 10p 80n 0 20p
 
     * Edges
@@ -157,7 +157,7 @@ while c le 3
     end
 
     * Tail current and charge
-    let tail       = @n.xdut.xmt.nsg13_lv_nmos$ids_key
+    let tail       = @n.xdut.xmt1.nsg13_lv_nmos$ids_key + @n.xdut.xmt2.nsg13_lv_nmos$ids_key
     let window_end = edge + window
     meas tran tail_charge   integ tail       from=$&edge to=$&window_end
     meas tran supply_charge integ vdd#branch from=$&edge to=$&next_edge

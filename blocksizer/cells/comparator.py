@@ -71,19 +71,24 @@ class Comparator:
         def p(name, drain, gate, source, size):
             return Mos(name, "pmos", drain, gate, source, "VDD", size.width, size.length, size.fingers)
 
-        # The tail is drawn as two mirrored halves, so that the core has no
-        # device on its axis.
-        half_tail = Size(round(self.tail.width / 2, 4), self.tail.length, self.tail.fingers)
+        # The tail and the clock inverters are drawn as two mirrored halves,
+        # so that no device lies on the axis and the clock nets mirror themselves.
+        def half(size):
+            return Size(round(size.width / 2, 4), size.length, size.fingers)
 
         return [
-            ("clock buffer", [
-            n("MCN1", "clkb", "CLK", "VSS", self.clock_n),
-            p("MCP1", "clkb", "CLK", "VDD", self.clock_p),
-            n("MCN2", "clki", "clkb", "VSS", self.clock_n),
-            p("MCP2", "clki", "clkb", "VDD", self.clock_p)]),
+            ("clock buffer, each inverter in two halves", [
+            n("MCN1A", "clkb", "CLK", "VSS", half(self.clock_n)),
+            n("MCN1B", "clkb", "CLK", "VSS", half(self.clock_n)),
+            p("MCP1A", "clkb", "CLK", "VDD", half(self.clock_p)),
+            p("MCP1B", "clkb", "CLK", "VDD", half(self.clock_p)),
+            n("MCN2A", "clki", "clkb", "VSS", half(self.clock_n)),
+            n("MCN2B", "clki", "clkb", "VSS", half(self.clock_n)),
+            p("MCP2A", "clki", "clkb", "VDD", half(self.clock_p)),
+            p("MCP2B", "clki", "clkb", "VDD", half(self.clock_p))]),
             ("strong-arm latch", [
-            n("MT1", "tail", "clki", "VSS", half_tail),
-            n("MT2", "tail", "clki", "VSS", half_tail),
+            n("MT1", "tail", "clki", "VSS", half(self.tail)),
+            n("MT2", "tail", "clki", "VSS", half(self.tail)),
             n("MI1", "p1", "INP", "tail", self.input_pair),
             n("MI2", "p2", "INN", "tail", self.input_pair),
             n("ML1", "x1", "x2", "p1", self.latch_n),
@@ -138,8 +143,8 @@ class Comparator:
         """Clock buffer at the bottom, the strong-arm core in the middle, logic on top, all mirrored."""
         d = self.device
         return [
-            Tub([Row([d("MCP1"), d("MCP2")], +1, pairs=1, matched=0)], "VDD", self.ntap_ring),
-            Tub([Row([d("MC1"), d("MCN1"), d("MCN2"), d("MC2")], -1, pairs=2, matched=1),
+            Tub([Row([d("MCP1A"), d("MCP2A"), d("MCP2B"), d("MCP1B")], +1, pairs=2)], "VDD", self.ntap_ring),
+            Tub([Row([d("MC1"), d("MCN1A"), d("MCN2A"), d("MCN2B"), d("MCN1B"), d("MC2")], -1, pairs=3),
                  Row([d("MDN1"), d("ML1"), d("MI1"), d("MT1"), d("MT2"), d("MI2"), d("ML2"), d("MDN2")], +1, pairs=4)],
                 "VSS", self.ptap_ring),
             Tub([Row([d("MDP1"), d("MR3"), d("MR1"), d("ML3"), d("ML4"), d("MR2"), d("MR4"), d("MDP2")], -1, pairs=4),

@@ -534,6 +534,7 @@ def draw_stack(canvas: Canvas, tubs: list, ports: set) -> Stack:
 
     # tracks and their landings
     for index in range(len(pairs)):
+        reach = pair_reach(levels[index], track_y[index], mirror)
         for net, y in track_y[index]:
             if net in straps:
                 x = straps[net]
@@ -545,10 +546,12 @@ def draw_stack(canvas: Canvas, tubs: list, ports: set) -> Stack:
             xs = []
             for t in (t for t in terminals[index] if t.net == net):
                 if t.facing > 0:
-                    canvas.rect("Metal2", t.x - RULES.metal_width / 2, t.y, t.x + RULES.metal_width / 2, y)
+                    end = max(y, reach.get(net, y))
+                    canvas.rect("Metal2", t.x - RULES.metal_width / 2, t.y, t.x + RULES.metal_width / 2, end)
                     canvas.via_stack(t.x, y, "Metal2", "Metal3")
                 else:
-                    canvas.rect("Metal4", t.x - RULES.metal_width / 2, y, t.x + RULES.metal_width / 2, t.y)
+                    end = min(y, reach.get(net, y))
+                    canvas.rect("Metal4", t.x - RULES.metal_width / 2, end, t.x + RULES.metal_width / 2, t.y)
                     canvas.via_stack(t.x, y, "Metal3", "Metal4")
                 xs.append(t.x)
             for x in columns.get(net, []):
@@ -578,6 +581,16 @@ def draw_stack(canvas: Canvas, tubs: list, ports: set) -> Stack:
         for x in xs:
             canvas.rect("Metal5", x - RULES.metal_width / 2, min(heights), x + RULES.metal_width / 2, max(heights))
     return stack
+
+
+def pair_reach(levels: list, heights: list, mirror: dict) -> dict:
+    """{net: height of its partner's level} for a net pair on two levels. The
+    verticals of both nets run to the farther of the two levels, past their own
+    via, so that the two nets' verticals are equal in length."""
+    single = {level[0] for level in levels if len(level) == 1}
+    at = dict(heights)
+    return {net: at[mirror[net]] for net in single
+            if mirror.get(net, net) != net and mirror[net] in single}
 
 
 def shield_supply(tubs: list, lower, upper) -> str | None:

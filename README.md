@@ -26,7 +26,7 @@ The project needs the following tools on the machine.
 | ngspice 45 | simulation of the benches |
 | KLayout 0.30 (and its Python module klayout) | layout generation with the kit's PCells |
 | IHP SG13G2 kit under PDK_ROOT | devices, PCells, models and rule decks |
-| Python 3.11 | numpy, scipy, optuna, jinja2, klayout, pytest (installed by `make`) |
+| Python 3.11 | jinja2, klayout and pytest (installed by `make`) |
 
 The Makefile and CI export PDK=ihp-sg13g2.
 
@@ -46,6 +46,7 @@ The repository is laid out as follows.
 | blocksizer/ | the package: kit facts, devices, cells/, layout/, netlist/, extracted-netlist figures |
 | signoff/ | adc.toml, the locked adc.limits.toml and the pending list |
 | tests/ | pytest, tests/cases, tests/fixtures and the planted faults in tests/faults |
-| tools/ | ngspice decks run by hand for the kit's device facts |
+| benches/ | ngspice decks that signoff runs on the extracted cells |
+| tools/ | ngspice decks run by hand for the kit's device facts and schematic checks |
 | doc/ | datasheet.rst and design_review.rst |
 | .ci/run | CI: install, build, test, sign off, print the pending list |
