@@ -45,6 +45,7 @@ The repository is laid out as follows.
 |------|----------|
 | blocksizer/ | the package: kit facts, devices, cells/, layout/, netlist/, extracted-netlist figures |
 | signoff/ | adc.toml, the locked adc.limits.toml and the pending list |
+| benches/ | ngspice decks that signoff runs on the extracted cells |
 | tests/ | pytest, tests/cases, tests/fixtures and the planted faults in tests/faults |
 | tools/ | ngspice decks run by hand for the kit's device facts |
 | doc/ | datasheet.rst and design_review.rst |
