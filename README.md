@@ -45,6 +45,7 @@ The repository is laid out as follows.
 |------|----------|
 | blocksizer/ | the package: kit facts, devices, cells/, layout/, netlist/, extracted-netlist figures |
 | signoff/ | adc.toml, the locked adc.limits.toml and the pending list |
+| benches/ | ngspice decks that signoff runs on the extracted cells |
 | tests/ | pytest, tests/cases, tests/fixtures and the planted faults in tests/faults |
 | benches/ | ngspice decks that signoff runs on the extracted cells |
 | tools/ | ngspice decks run by hand for the kit's device facts and schematic checks |
