@@ -248,33 +248,33 @@ ss, 125 C and at tt are given in the following table.
      - 108.5 fF
      - 114.5 fF
    * - extracted wiring on p1
-     - 17.6 fF
-     - 17.6 fF
+     - 14.2 fF
+     - 14.2 fF
    * - devices on p1 (estimate)
      - 6 fF
      - 6 fF
    * - gm t1
-     - 3.32e-13 F
-     - 4.55e-13 F
+     - 3.23e-13 F
+     - 4.44e-13 F
    * - sigma at the pins
-     - 231 uV
-     - 170 uV
+     - 234 uV
+     - 172 uV
    * - sigma at VIN
-     - 0.329 LSB
-     - 0.241 LSB
+     - 0.333 LSB
+     - 0.244 LSB
 
 The wiring on p1 is the sum of the capacitors with one end on p1 in the
 netlist that signoff extracts, given by
 ``python3 -m blocksizer wiring build/signoff/adc/netlists/adc_comparator.spice p1 p2 x1 x2``
-after ``signoff run signoff/adc.toml``. Its test holds the sum against a
+after ``signoff run signoff/adc.toml`` (section 6.1). Its test holds the sum against a
 hand-added netlist (tests/cases/extracted_small.spice). The 6 fF of the input pair drain, the latch
 nmos source and the reset pmos drain is an estimate from the junction figures
 of tools/comparator_devices.sp. Without the integration capacitors, C would be
-about 23 fF and sigma about 0.55 mV at the pins, which is why they are drawn.
-The same netlist gives 22.0 fF of wiring on p2, and 24.6 fF on x1 against
-23.6 fF on x2, because the routing is not mirror symmetric. That difference is
-a systematic offset source, which the offset bench of the comparator will
-measure.
+about 20 fF and sigma about 0.6 mV at the pins, which is why they are drawn.
+The mirrored layout lowered the wiring on p1 from 17.6 fF to 14.2 fF, which
+raised sigma at ss_hot from 0.329 LSB to 0.333 LSB, within the allocation of
+0.40 LSB. These are hand figures. The noise bench of the comparator will
+replace them.
 
 4.3 Decision time
 -----------------
@@ -291,16 +291,18 @@ on the schematic is given in section 4.5.
 Each decision discharges p1, p2 and x1, x2 and the reset recharges them. With
 132 fF on each of p1 and p2 and a full swing at 1.2 V, these nodes take about
 2 x 0.132 pF x 1.2 V = 0.32 pC a decision. At 27 decisions a conversion and
-1 MS/s this is 8.5 uA of the plan's comparator allocation of 10 uA. The
-latch outputs, the clock buffer and the logic add their own charge, and section
-4.5 gives the simulated whole.
+1 MS/s this is 8.5 uA of the comparator's allocation of 16 uA in the plan's
+current budget. The latch outputs, the clock buffer and the logic add their
+own charge. Section 4.5 gives the simulated whole of the schematic, and
+section 6.3 that of the extracted cell.
 
 4.5 Schematic check
 -------------------
 
 The schematic netlist was simulated at the three corners by
-``PDK=ihp-sg13g2 ngspice -b tools/comparator_decision.sp`` (run by hand, 62 s of
-CPU, in a folder holding the kit's .spiceinit). The clock is a 32 MHz d_osc
+``PDK=ihp-sg13g2 ngspice -b tools/comparator_decision.sp`` (run by hand on the
+netlist of the mirrored cell, with the tail and the clock inverters in halves
+and the dummies, 55 s of CPU, in a folder holding the kit's .spiceinit). The clock is a 32 MHz d_osc
 into a dac_bridge, INN is at VCM = 0.45 V, and each output drives 5 fF. Each
 measured decision follows a decision of the opposite sign at 10 mV, and the
 input is 0.25 LSB at VIN (0.176 mV at the pins). The figures are given in the
@@ -314,9 +316,9 @@ following table.
      - ss_hot
      - ff_cold
    * - decision time, CLK edge to output at VDD/2
-     - 3.06 ns
-     - 3.80 ns
-     - 2.39 ns
+     - 3.10 ns
+     - 3.86 ns
+     - 2.42 ns
    * - decision of the right sign at +/-0.176 mV
      - yes
      - yes
@@ -326,23 +328,23 @@ following table.
      - 0.02 mV or less
      - 0.02 mV or less
    * - p1 down to VDD - 0.4 V after the CLK edge
-     - 1.25 ns
-     - 1.63 ns
-     - 0.93 ns
+     - 1.27 ns
+     - 1.66 ns
+     - 0.95 ns
    * - tail current, first 1 ns
-     - 106 uA
-     - 81 uA
-     - 145 uA
+     - 104 uA
+     - 80 uA
+     - 143 uA
    * - VDD charge a decision
      - 406 fC
-     - 366 fC
-     - 469 fC
+     - 365 fC
+     - 468 fC
    * - current at 27 decisions a 1 us conversion
      - 11.0 uA
      - 9.9 uA
-     - 12.7 uA
+     - 12.6 uA
 
-The decision at ss_hot takes 3.80 ns of the 15.6 ns half clock. The reversal
+The decision at ss_hot takes 3.86 ns of the 15.6 ns half clock. The reversal
 search resolves 20 uV, so the previous decision shifts the trip point by no
 more than that. A first version of the cell drove the SR latch (then of NAND
 gates) from x1 and x2 directly. Its input load depended on the state of the SR
@@ -353,16 +355,12 @@ the latch and the SR latch were added for that reason.
 The schematic has no wiring, so the hand figures of sections 4.2 to 4.4 are
 compared here without it. By hand, 114.5 fF on p1 and 32.9 uA a side give
 0.324 V x 114.5 fF / 32.9 uA = 1.13 ns for a fall of one latch threshold, or
-1.39 ns for the 0.4 V fall that the deck times, against 1.63 ns simulated. The
-simulated tail current of 81 uA is 41 uA a side against 32.9 uA by hand, since
+1.39 ns for the 0.4 V fall that the deck times, against 1.66 ns simulated. The
+simulated tail current of 80 uA is 40 uA a side against 32.9 uA by hand, since
 the drain of the input pair starts at VDD and not at 0.6 V. The simulated charge
-of 366 fC to 469 fC a decision includes the latch outputs, the clock buffer and
-the logic, against 0.32 pC by hand for p1 and p2 with their wiring.
-
-The current of the comparator at tt and ff_cold exceeds the plan's allocation
-of 10 uA by 1.0 uA and 2.7 uA. The allocation is not a row of the
-specification. The row of the column (50 uA) is open until the current bench
-on adc_slice exists, and the excess is listed in signoff/pending.
+of 365 fC to 468 fC a decision includes the latch outputs, the clock buffer and
+the logic, against 0.32 pC by hand for p1 and p2 with their wiring. The
+extracted figures are given in section 6.
 
 5 Layout
 ========
@@ -398,23 +396,236 @@ channels cross on Metal5 columns beside the rows, the nets of a pair on
 mirrored columns and the self-mirrored clki on both sides. Every port is
 labelled on its Metal3 track or, for VDD and VSS, on the ring's Metal1.
 
+The cell measures 19.34 um by 52.19 um with its n-well, as signoff measures
+it in ``signoff run signoff/adc.toml`` (the row comparator_width gives the
+width, and the height is the area adc_comparator.area_um2 of 1009.35 um2 in
+report.json divided by it). The layout before the repair measured 19.60 um by
+49.13 um in the same way.
+
 The test tests/test_symmetry.py holds the drawn cell equal to its mirror image
 on every drawing layer, less the two bands between shields (x1 and x2, q1 and
 q2). Within those bands the vertical wires of both nets run to the farther of
 the two levels, so that only the vias and the tracks themselves differ.
 
-6 Sign-off
+6 After extraction
+==================
+
+The figures of this section come from the netlist that signoff extracts from
+the built layout with wire resistance (``signoff run signoff/adc.toml``). The
+layout before the repair of this section is that of commit af54486, whose
+figures were taken by the same commands.
+
+6.1 Wiring of the latch nodes
+-----------------------------
+
+The wiring capacitance of each latch node is given in the following table, by
+``python3 -m blocksizer wiring build/signoff/adc/netlists/adc_comparator.spice p1 p2 x1 x2``.
+
+.. list-table:: Extracted wiring of the latch nodes (fF)
+   :header-rows: 1
+
+   * - Layout
+     - p1
+     - p2
+     - x1
+     - x2
+   * - before, routed in channels from the left
+     - 17.64
+     - 21.96
+     - 24.63
+     - 23.62
+   * - mirrored (section 5)
+     - 14.22
+     - 14.22
+     - 20.57
+     - 20.52
+
+The two latch nodes of each pair now agree within 0.05 fF. The couplings of p1
+and p2 to every other net agree within 0.005 fF, net by net. Those of x1 and x2
+agree within 0.05 fF, the largest difference being to clki (section 6.2).
+
+6.2 Trip point
+--------------
+
+The bench benches/comparator_trip.sp finds the trip point (VINP - VINN at the
+pins) of the extracted cell at each corner. Each step of the search is one
+transient of three decisions at a static input, of which the first is
+discarded. Both ends of a +/-20 mV bracket are tried first, and where they do
+not give opposite decisions no figure is printed, which fails the row. A
+bisection then narrows to 10 uV the lowest input at which the decisions are
+not all low and the highest at which they are not all high. The trip point is
+the middle of the two, and half their distance is printed as memory_mv. The
+own row comparator_trip holds the trip point within +/-0.35 mV (+/-0.5 LSB at
+VIN), since a balanced layout leaves only the mismatch, whose sigma is the
+offset row. The figures are given in the following table.
+
+.. list-table:: Trip point VINP - VINN at the pins (mV)
+   :header-rows: 1
+
+   * - Netlist
+     - tt
+     - ss_hot
+     - ff_cold
+   * - schematic
+     - 0.000
+     - not run
+     - not run
+   * - extracted, before the repair
+     - -3.701
+     - -3.174
+     - -4.165
+   * - extracted, mirrored layout
+     - +0.200
+     - +0.234
+     - +0.205
+
+Before the repair, the hand value from the wiring difference of p1 and p2 was
+(4.32 fF / 140 fF) (Id / gm) = 0.031 / 9.6 = 3.2 mV at tt, against 3.70 mV
+simulated. The hand value counts only the difference of the total
+capacitance, and that layout also coupled p1 and p2 unequally to the clock
+nets (clkb 3.3 fF to p1 and 5.9 fF to p2), which was not simulated apart. A second
+simulation, made outside the project with its own decks, had found -3.71 mV,
+-3.18 mV and -4.16 mV, within 0.01 mV of the bench. The mirrored layout leaves
+0.003 fF between p1 and p2, which gives 0.002 mV by the same hand value, so
+the remaining 0.2 mV does not come from the latch nodes' capacitance.
+
+The remaining trip point was traced at tt by running the deck by hand on
+copies of the extracted netlist with parts of the wiring taken out. All but
+the last row were run on the netlist before the last change of section 5
+(crossing columns of a pair to the farther level), where the trip point read
+0.210 mV, and the last on the present one (0.200 mV). The results are given in
+the following table.
+
+.. list-table:: Trip point of extracted netlists with parts of the wiring taken out, tt
+   :header-rows: 1
+
+   * - Taken out
+     - Trip point
+   * - nothing (netlist before the last change)
+     - 0.210 mV
+   * - every wiring capacitor
+     - 0.000 mV
+   * - every wire resistance (shorted)
+     - 0.215 mV
+   * - the capacitors between x1 or x2 and CLK, clkb or clki
+     - 0.000 mV
+   * - the capacitors on x1 or x2
+     - 0.005 mV
+   * - the capacitors on p1 or p2
+     - 0.239 mV
+   * - the capacitors on the logic nets (q, y, s, OUTP, OUTN)
+     - 0.225 mV
+   * - the capacitors on clki (present netlist)
+     - -0.020 mV
+
+The trip point therefore comes from clki, which couples 1.55 fF to x1 and
+1.50 fF to x2, and whose edge kicks the latch outputs at the start of each
+decision. A KLayout net extraction of the drawn cell (run by hand) shows the
+overlaps of clki with x1 and x2 on every pair of layers, and their same-layer
+neighbours within 0.3 um, to be mirror images. With the levels of x1 and x2
+exchanged, the extra 0.05 fF moved to x2. It follows whichever net of the pair
+takes the lower level, which points to the longer-range fringe terms of the
+extraction (the kit's Magic rules use a side halo of 8 um). The row holds at
+every corner with 0.12 mV to spare, and the figure is left as measured.
+
+6.3 Decision time and current
+-----------------------------
+
+The same bench times a decision at 0.1 mV beyond the trip point, and takes the
+VDD charge of that decision from one CLK edge to the next (the CLK pin is
+driven by the bench and not counted). The current is that charge at 27
+decisions a 1 us conversion. The figures are given in the following table.
+
+.. list-table:: Extracted decision time and current of adc_comparator
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - decision time at 0.1 mV, before the repair
+     - 4.25 ns
+     - 5.53 ns
+     - 3.30 ns
+   * - decision time at 0.1 mV, mirrored layout
+     - 4.33 ns
+     - 5.63 ns
+     - 3.35 ns
+   * - VDD charge a decision, before the repair
+     - 579.7 fC
+     - 526.0 fC
+     - 657.7 fC
+   * - VDD charge a decision, mirrored layout
+     - 627.4 fC
+     - 568.3 fC
+     - 714.1 fC
+   * - current at 27 decisions a conversion, mirrored layout
+     - 16.94 uA
+     - 15.34 uA
+     - 19.28 uA
+
+The decision at ss_hot takes 5.63 ns of the 15.6 ns half clock. The
+comparator's allocation in the plan's current budget (section 4.4 of the
+plan) is 16 uA, within a column budget of 48.5 uA against the specification's
+50 uA. At tt the excess of 0.94 uA is taken by the budget's margin, which
+leaves the column at 49.44 uA. At ff_cold the comparator draws 19.28 uA, 3.28 uA
+over its allocation, and no allocation of the plan has been shown to absorb
+that. This stays open in signoff/pending (plan:comparator_current) for the
+optimiser, whose current model is calibrated on these figures.
+
+The mirrored layout draws 48 fC more a decision than the one before, although
+its switched wiring is smaller (p1 and p2 11 fF less, x1 and x2 7 fF less,
+clki 12 fF more and clkb 12 fF less). Taking out the capacitors on clki lowered
+the charge at tt from 627.4 fC to 504.2 fC, three times the 42.5 fC of clki's
+own wiring at 1.2 V. A clock output inverter of twice the width (tried once,
+not kept) raised it to 636.8 fC, so the clki edge rate is not the cause. The
+coupling of clki to p1 and p2 (7.3 fF each) is the next suspect, and was not
+tried. The noise
+after extraction holds its allocation (0.333 LSB at ss_hot, section 4.2).
+
+6.4 Step control and CPU time
+-----------------------------
+
+The bench limits the time step to 20 ps. On the layout before the repair, at
+tt, the same search with a 10 ps limit gave -3.711 mV against -3.701 mV at
+20 ps (0.014 LSB), for 164.5 s of CPU against 85.2 s, and a 100 ps limit gave
+-3.770 mV (0.08 LSB off). On the mirrored layout a corner takes 114 s of CPU at
+tt, 123 s at ss_hot and 104 s at ff_cold, extraction included
+(``signoff sim signoff/adc.toml comparator_trip --corner C``, timed with
+/usr/bin/time), in 12 to 15 search steps besides the two ends of the bracket.
+signoff runs the three corners side by side.
+
+7 Sign-off
 ==========
 
 ``signoff run signoff/adc.toml`` runs the kit's DRC and LVS on the built cell,
-extracts it with wire resistance, and plants the fault guard_ring_deleted. The
-fault's patch (tests/faults/guard_ring_deleted.patch) removes every tap ring
-piece and keeps the Metal1 frame over them, and LVS of adc_comparator catches
-it: the transistor bodies are left off VDD and VSS. The locked rows of the
-slice are open and listed in signoff/pending, since no bench and no slice
-exists yet.
+extracts it with wire resistance, runs the bench comparator_trip on the
+extracted cell at tt, ss_hot and ff_cold, and plants the fault
+guard_ring_deleted. The fault's patch (tests/faults/guard_ring_deleted.patch)
+removes every tap ring piece and keeps the Metal1 frame over them, and LVS of
+adc_comparator catches it, because the transistor bodies are left off VDD and
+VSS. The project's own rows are given in the following table.
 
-7 CI
+.. list-table:: Own rows of signoff/adc.toml
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Bound
+     - Reason
+   * - comparator_trip
+     - comparator_trip.trip_mv
+     - -0.35 mV to 0.35 mV
+     - +/-0.5 LSB at VIN, since a balanced layout leaves only the mismatch
+   * - comparator_width
+     - adc_comparator.width_um
+     - at most 20 um
+     - the comparator is placed in the slice of 20 um pitch
+
+The locked rows of the slice are open and listed in signoff/pending, since no
+slice bench and no slice exists yet.
+
+8 CI
 ====
 
 CI (.ci/run) installs the package, builds every view, runs the tests and

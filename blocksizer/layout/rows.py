@@ -495,9 +495,11 @@ def draw_stack(canvas: Canvas, tubs: list, ports: set) -> Stack:
 
     # nets that reach two channels cross on Metal5 columns beside the rows,
     # the left side packed first and mirrored onto the right
+    reaches = [pair_reach(levels[index], track_y[index], mirror) for index in range(len(pairs))]
     crossing = {}
     for net in sorted(set().union(*channels)) if channels else []:
         heights = [y for tracks in track_y for other, y in tracks if other == net]
+        heights += [reach[net] for reach in reaches if net in reach]
         if len(heights) > 1:
             crossing[net] = (min(heights) - RULES.inner_pad[1] / 2, max(heights) + RULES.inner_pad[1] / 2)
     sides = column_sides(crossing, all_xs, mirror)
@@ -533,8 +535,7 @@ def draw_stack(canvas: Canvas, tubs: list, ports: set) -> Stack:
     straps = {supply: x for supply, x in straps.items() if x is not None}
 
     # tracks and their landings
-    for index in range(len(pairs)):
-        reach = pair_reach(levels[index], track_y[index], mirror)
+    for index, reach in enumerate(reaches):
         for net, y in track_y[index]:
             if net in straps:
                 x = straps[net]
@@ -575,9 +576,9 @@ def draw_stack(canvas: Canvas, tubs: list, ports: set) -> Stack:
                 canvas.label(net, "Metal3", x1 - half_pad, y - half_pad, x2 + half_pad, y + half_pad)
             stack.tracks.setdefault(net, []).append((index, y, x1, x2))
 
-    # crossings on Metal5
+    # crossings on Metal5, those of a net pair on two levels to the farther one
     for net, xs in columns.items():
-        heights = [y for _, y, _, _ in stack.tracks[net]]
+        heights = [y for _, y, _, _ in stack.tracks[net]] + [reach[net] for reach in reaches if net in reach]
         for x in xs:
             canvas.rect("Metal5", x - RULES.metal_width / 2, min(heights), x + RULES.metal_width / 2, max(heights))
     return stack

@@ -47,7 +47,6 @@ The repository is laid out as follows.
 | signoff/ | adc.toml, the locked adc.limits.toml and the pending list |
 | benches/ | ngspice decks that signoff runs on the extracted cells |
 | tests/ | pytest, tests/cases, tests/fixtures and the planted faults in tests/faults |
-| benches/ | ngspice decks that signoff runs on the extracted cells |
 | tools/ | ngspice decks run by hand for the kit's device facts and schematic checks |
 | doc/ | datasheet.rst and design_review.rst |
 | .ci/run | CI: install, build, test, sign off, print the pending list |
