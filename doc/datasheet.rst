@@ -399,8 +399,8 @@ labelled on its Metal3 track or, for VDD and VSS, on the ring's Metal1.
 The cell measures 19.34 um by 52.19 um with its n-well, as signoff measures
 it in ``signoff run signoff/adc.toml`` (the row comparator_width gives the
 width, and the height is the area adc_comparator.area_um2 of 1009.35 um2 in
-report.json divided by it). The layout before the repair measured 19.60 um by
-49.13 um in the same way.
+report.json divided by it). The layout before the repair had an area of
+962.95 um2 in the same run.
 
 The test tests/test_symmetry.py holds the drawn cell equal to its mirror image
 on every drawing layer, less the two bands between shields (x1 and x2, q1 and

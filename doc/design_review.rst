@@ -13,7 +13,8 @@ the row names the part that will carry it.
 The findings were made by reading and hand calculation. No simulation or
 layout stood behind them. At the time of writing, only the comparator cell
 (adc_comparator) is built. It is generated, and ``signoff run signoff/adc.toml``
-judges its DRC, LVS and extraction in CI. Nothing else of the slice exists yet.
+judges its DRC, LVS, extraction, trip point and width in CI. Nothing else of
+the slice exists yet.
 
 2 Findings of the Design Review
 ===============================
@@ -123,7 +124,64 @@ part in the status column is built to the rule given there.
      - Mismatch runs at all three CI corners, and the worst corner gates.
      - not built yet: offset bench and dnl loop on adc_slice. Rule: the 40 offset samples run at tt, ss_hot and ff_cold. The 40 sets of capacitor weights are reused in the DNL loop with the ramp lags, settling and decision errors of each corner, and the worst corner is gated.
 
-4 Pending Rows
+4 Later Findings
+================
+
+Measurements after the first cell found eight more cases, which the plan
+took in. They are listed in the following table with their status in this
+project.
+
+.. list-table:: Later findings
+   :header-rows: 1
+   :widths: 4 8 30 26 32
+
+   * - No
+     - Severity
+     - Failing case
+     - Fix
+     - Status
+   * - 16
+     - high
+     - A margin on the mean worst DNL still lets the worst of 40 samples exceed 0.8 LSB in 15% to 44% of sample sets at 9 um2.
+     - The unit (9 um2 to 25 um2) is sized so that this chance is at most 1% at every corner, from 1000 or more behavioural sets of 40.
+     - not built yet: the optimiser (plan:optimiser).
+   * - 17
+     - high
+     - The extracted comparator's latch nodes differed by 4.3 fF of wiring, which moved its trip point to -3.7 mV at tt while the schematic trips at 0.0 mV. No row saw it.
+     - Mirror the strong-arm core and its routing, and hold the nominal trip point with an own row at +/-0.5 LSB.
+     - met: the cell is drawn mirror symmetric (datasheet section 5), p1 and p2 agree within 0.01 fF, and the row comparator_trip reads 0.200 mV, 0.234 mV and 0.205 mV at tt, ss_hot and ff_cold against +/-0.35 mV (datasheet section 6.2).
+   * - 18
+     - medium
+     - The extracted comparator drew 581 fC a decision against 412 fC on its schematic, so the column budget did not close.
+     - Calibrate the optimiser's current model on the extracted comparator and rebalance the budget.
+     - open (plan:comparator_current): the mirrored cell draws 627 fC at tt, 16.94 uA against its allocation of 16 uA, and 19.28 uA at ff_cold (datasheet section 6.3). The optimiser is not built yet.
+   * - 19
+     - high
+     - The slice benches at three corners come to about 567 CPU minutes at a fixed 20 ps step.
+     - One transient an offset sample, error-based step control checked against 10 ps, C-only extraction where it moves no figure, a CPU table from the first extracted slice.
+     - open (plan:cpu_table): only the trip-point bench exists, with its CPU time and its step check in datasheet section 6.4.
+   * - 20
+     - high
+     - With a 20 um2 unit the ramp settles to 0.26 LSB instead of 1/8 LSB at ss_hot.
+     - The optimiser sizes the ladder and tap gates from the unit.
+     - not built yet: plan:adc_ramp and plan:ramp.
+   * - 21
+     - high
+     - The first comparator's n-well left 0.40 um to the next slice, where NW.b asks 0.62 um.
+     - Draw the wells to the slice edge, or keep them inside by those spacings.
+     - not built yet: plan:adc_slice_pair. The mirrored comparator is 19.34 um wide with its n-well, which leaves 0.66 um between the n-wells of two slices of 20 um pitch if it is centred.
+   * - 22
+     - medium
+     - A ladder top at 1.05 V leaves 30 mV to its driver at 1.08 V.
+     - Ladder from VSS to 1.00 V, taps 2 and 18 held at VREFN and VREFP.
+     - not built yet: plan:adc_ramp and plan:ramp.
+   * - 23
+     - medium
+     - A dark row after a bright one draws 1.7 nC from VCM, and the comparator's other input is the same pin.
+     - A refs bench with the 1024-column load and a stated driver model.
+     - not built yet: plan:refs.
+
+5 Pending Rows
 ==============
 
 The items above stay in the pending list of sign-off until they are met. The
@@ -165,3 +223,9 @@ rows that carry them are given in the following table.
      - finding 8
    * - plan:fault_overrange
      - finding 10
+   * - plan:optimiser
+     - finding 16
+   * - plan:comparator_current
+     - finding 18
+   * - plan:refs
+     - finding 23
