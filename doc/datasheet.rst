@@ -437,8 +437,8 @@ The wiring capacitance of each latch node is given in the following table, by
    * - mirrored (section 5)
      - 14.22
      - 14.22
-     - 20.57
-     - 20.52
+     - 20.54
+     - 20.50
 
 The two latch nodes of each pair now agree within 0.05 fF. The couplings of p1
 and p2 to every other net agree within 0.005 fF, net by net. Those of x1 and x2
@@ -475,9 +475,9 @@ offset row. The figures are given in the following table.
      - -3.174
      - -4.165
    * - extracted, mirrored layout
-     - +0.200
-     - +0.234
-     - +0.205
+     - +0.195
+     - +0.229
+     - +0.195
 
 Before the repair, the hand value from the wiring difference of p1 and p2 was
 (4.32 fF / 140 fF) (Id / gm) = 0.031 / 9.6 = 3.2 mV at tt, against 3.70 mV
@@ -486,37 +486,35 @@ capacitance, and that layout also coupled p1 and p2 unequally to the clock
 nets (clkb 3.3 fF to p1 and 5.9 fF to p2), which was not simulated apart. A second
 simulation, made outside the project with its own decks, had found -3.71 mV,
 -3.18 mV and -4.16 mV, within 0.01 mV of the bench. The mirrored layout leaves
-0.003 fF between p1 and p2, which gives 0.002 mV by the same hand value, so
+0.002 fF between p1 and p2, which gives 0.002 mV by the same hand value, so
 the remaining 0.2 mV does not come from the latch nodes' capacitance.
 
-The remaining trip point was traced at tt by running the deck by hand on
-copies of the extracted netlist with parts of the wiring taken out. All but
-the last row were run on the netlist before the last change of section 5
-(crossing columns of a pair to the farther level), where the trip point read
-0.210 mV, and the last on the present one (0.200 mV). The results are given in
-the following table.
+The remaining trip point was traced at tt by running the deck by hand (the
+run folder that signoff writes, with the kit's .spiceinit) on copies of the
+extracted netlist with parts of the wiring taken out. The results are given
+in the following table.
 
 .. list-table:: Trip point of extracted netlists with parts of the wiring taken out, tt
    :header-rows: 1
 
    * - Taken out
      - Trip point
-   * - nothing (netlist before the last change)
-     - 0.210 mV
+   * - nothing
+     - 0.195 mV
    * - every wiring capacitor
      - 0.000 mV
    * - every wire resistance (shorted)
-     - 0.215 mV
+     - 0.195 mV
    * - the capacitors between x1 or x2 and CLK, clkb or clki
-     - 0.000 mV
+     - -0.020 mV
    * - the capacitors on x1 or x2
      - 0.005 mV
    * - the capacitors on p1 or p2
-     - 0.239 mV
-   * - the capacitors on the logic nets (q, y, s, OUTP, OUTN)
      - 0.225 mV
-   * - the capacitors on clki (present netlist)
-     - -0.020 mV
+   * - the capacitors on the logic nets (q, y, s, OUTP, OUTN)
+     - 0.210 mV
+   * - the capacitors on clki
+     - -0.024 mV
 
 The trip point therefore comes from clki, which couples 1.55 fF to x1 and
 1.50 fF to x2, and whose edge kicks the latch outputs at the start of each
@@ -548,37 +546,38 @@ decisions a 1 us conversion. The figures are given in the following table.
      - 5.53 ns
      - 3.30 ns
    * - decision time at 0.1 mV, mirrored layout
-     - 4.33 ns
-     - 5.63 ns
+     - 4.32 ns
+     - 5.62 ns
      - 3.35 ns
    * - VDD charge a decision, before the repair
      - 579.7 fC
      - 526.0 fC
      - 657.7 fC
    * - VDD charge a decision, mirrored layout
-     - 627.4 fC
-     - 568.3 fC
-     - 714.1 fC
+     - 625.7 fC
+     - 566.8 fC
+     - 712.1 fC
    * - current at 27 decisions a conversion, mirrored layout
-     - 16.94 uA
-     - 15.34 uA
-     - 19.28 uA
+     - 16.90 uA
+     - 15.30 uA
+     - 19.23 uA
 
-The decision at ss_hot takes 5.63 ns of the 15.6 ns half clock. The
+The decision at ss_hot takes 5.62 ns of the 15.6 ns half clock. The
 comparator's allocation in the plan's current budget (section 4.4 of the
 plan) is 16 uA, within a column budget of 48.5 uA against the specification's
-50 uA. At tt the excess of 0.94 uA is taken by the budget's margin, which
-leaves the column at 49.44 uA. At ff_cold the comparator draws 19.28 uA, 3.28 uA
+50 uA. At tt the excess of 0.90 uA is taken by the budget's margin, which
+leaves the column at 49.40 uA. At ff_cold the comparator draws 19.23 uA, 3.23 uA
 over its allocation, and no allocation of the plan has been shown to absorb
 that. This stays open in signoff/pending (plan:comparator_current) for the
 optimiser, whose current model is calibrated on these figures.
 
-The mirrored layout draws 48 fC more a decision than the one before, although
+The mirrored layout draws 46 fC more a decision than the one before, although
 its switched wiring is smaller (p1 and p2 11 fF less, x1 and x2 7 fF less,
 clki 12 fF more and clkb 12 fF less). Taking out the capacitors on clki lowered
-the charge at tt from 627.4 fC to 504.2 fC, three times the 42.5 fC of clki's
-own wiring at 1.2 V. A clock output inverter of twice the width (tried once,
-not kept) raised it to 636.8 fC, so the clki edge rate is not the cause. The
+the charge at tt from 625.7 fC to 502.6 fC, three times the 42.5 fC of clki's
+own wiring at 1.2 V. A clock output inverter of twice the width, tried once on
+an intermediate layout that drew 627.4 fC and not kept, raised the charge to
+636.8 fC, so the clki edge rate is not the cause. The
 coupling of clki to p1 and p2 (7.3 fF each) is the next suspect, and was not
 tried. The noise
 after extraction holds its allocation (0.333 LSB at ss_hot, section 4.2).
@@ -589,10 +588,10 @@ after extraction holds its allocation (0.333 LSB at ss_hot, section 4.2).
 The bench limits the time step to 20 ps. On the layout before the repair, at
 tt, the same search with a 10 ps limit gave -3.711 mV against -3.701 mV at
 20 ps (0.014 LSB), for 164.5 s of CPU against 85.2 s, and a 100 ps limit gave
--3.770 mV (0.08 LSB off). On the mirrored layout a corner takes 114 s of CPU at
-tt, 123 s at ss_hot and 104 s at ff_cold, extraction included
+-3.770 mV (0.08 LSB off). On the mirrored layout a corner takes 109 s of CPU at
+tt, 121 s at ss_hot and 109 s at ff_cold, extraction included
 (``signoff sim signoff/adc.toml comparator_trip --corner C``, timed with
-/usr/bin/time), in 12 to 15 search steps besides the two ends of the bracket.
+/usr/bin/time), in 14 or 15 search steps besides the two ends of the bracket.
 signoff runs the three corners side by side.
 
 7 Sign-off

@@ -149,12 +149,12 @@ project.
      - high
      - The extracted comparator's latch nodes differed by 4.3 fF of wiring, which moved its trip point to -3.7 mV at tt while the schematic trips at 0.0 mV. No row saw it.
      - Mirror the strong-arm core and its routing, and hold the nominal trip point with an own row at +/-0.5 LSB.
-     - met: the cell is drawn mirror symmetric (datasheet section 5), p1 and p2 agree within 0.01 fF, and the row comparator_trip reads 0.200 mV, 0.234 mV and 0.205 mV at tt, ss_hot and ff_cold against +/-0.35 mV (datasheet section 6.2).
+     - met: the cell is drawn mirror symmetric (datasheet section 5), p1 and p2 agree within 0.01 fF, and the row comparator_trip reads 0.195 mV, 0.229 mV and 0.195 mV at tt, ss_hot and ff_cold against +/-0.35 mV (datasheet section 6.2).
    * - 18
      - medium
      - The extracted comparator drew 581 fC a decision against 412 fC on its schematic, so the column budget did not close.
      - Calibrate the optimiser's current model on the extracted comparator and rebalance the budget.
-     - open (plan:comparator_current): the mirrored cell draws 627 fC at tt, 16.94 uA against its allocation of 16 uA, and 19.28 uA at ff_cold (datasheet section 6.3). The optimiser is not built yet.
+     - open (plan:comparator_current): the mirrored cell draws 626 fC at tt, 16.90 uA against its allocation of 16 uA, and 19.23 uA at ff_cold (datasheet section 6.3). The optimiser is not built yet.
    * - 19
      - high
      - The slice benches at three corners come to about 567 CPU minutes at a fixed 20 ps step.

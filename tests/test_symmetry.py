@@ -171,3 +171,27 @@ def test_core_nets_share_levels(canvas):
     core = levels[1]
     first, second = core.index(("x1",)), core.index(("x2",))
     assert second == first + 1 and core[first - 1] == core[second + 1] == ("VSS",)
+
+
+def test_only_nets_of_two_channels_cross(canvas):
+    """q1 and q2 take two levels of one channel, which gives them no Metal5 column."""
+    assert set(canvas.stack.crossing) == {"clki", "p1", "p2", "x1", "x2"}
+    assert [len(canvas.stack.crossing[net]) for net in ("clki", "p1", "x1")] == [2, 1, 1]
+
+
+# ------------------------------------------------------------ crossing pair ---
+
+@pytest.mark.parametrize("crossing", ["a", "b"], ids=["left_net_crosses", "right_net_crosses"])
+def test_pair_net_crossing_alone_rejected(crossing):
+    """One net of a pair reaches two channels and its mirror only one."""
+    from blocksizer.layout.canvas import Canvas
+    from blocksizer.layout.rows import draw_stack
+    other = "b" if crossing == "a" else "a"
+    tubs = [
+        Tub([Row([n("A", "a", "g", "VSS"), n("B", "b", "g", "VSS")], +1, pairs=1)], "VSS"),
+        Tub([Row([p("C", crossing, "k", "VDD"), p("E", other, "k", "VDD")], -1),
+             Row([p("D", crossing, "h", "VDD"), p("F", "h", crossing, "VDD")], +1)], "VDD"),
+        Tub([Row([n("G", "h", "h", "VSS")], -1)], "VSS"),
+    ]
+    with pytest.raises(ValueError, match=f"net {crossing} crosses channels and its mirror {other} does not"):
+        draw_stack(Canvas("pair"), tubs, set())

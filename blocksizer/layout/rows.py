@@ -499,16 +499,15 @@ def draw_stack(canvas: Canvas, tubs: list, ports: set) -> Stack:
     crossing = {}
     for net in sorted(set().union(*channels)) if channels else []:
         heights = [y for tracks in track_y for other, y in tracks if other == net]
-        heights += [reach[net] for reach in reaches if net in reach]
         if len(heights) > 1:
+            heights += [reach[net] for reach in reaches if net in reach]
             crossing[net] = (min(heights) - RULES.inner_pad[1] / 2, max(heights) + RULES.inner_pad[1] / 2)
+    for net in crossing:
+        if mirror.get(net, net) not in crossing:
+            raise ValueError(f"net {net} crosses channels and its mirror {mirror[net]} does not")
     sides = column_sides(crossing, all_xs, mirror)
     left = pack_columns({net: crossing[net] for net in crossing if -1 in sides[net]})
-    right = {}
-    for net, index in left.items():
-        if mirror[net] not in crossing:
-            raise ValueError(f"net {net} crosses channels and its mirror {mirror[net]} does not")
-        right[mirror[net]] = index
+    right = {mirror[net]: index for net, index in left.items()}
     taken = [[] for _ in range(max(right.values(), default=-1) + 1)]
     for net, index in right.items():
         taken[index].append(crossing[net])
