@@ -630,7 +630,9 @@ slice bench and no slice exists yet.
 CI (.ci/run) installs the package, builds every view, runs the tests and
 signoff, and prints signoff/pending. On a clean clone of main with an empty
 HOME and a copy of the shared folder beside it, on this machine of 8 cores
-with the Python packages already installed, it took 18 s of wall time and 25 s
-of CPU (measured with ``time`` around ``CI=true bash .ci/run``). signoff took
-about 11 s of that, most of it the kit's DRC. The plan sets 45 minutes on 2 cores for the final suite. No bench
-runs in CI yet, so the CPU time of each bench is not recorded.
+with the Python packages already installed, it took 163 s of wall time and
+442 s of CPU (measured with ``time`` around ``CI=true bash .ci/run``). signoff
+took about 2.5 minutes of that, most of it the bench comparator_trip, whose
+three corners run side by side and take 109 s to 121 s of CPU each (section
+6.4). On 2 cores the run would take about 4 minutes. The plan sets
+45 minutes on 2 cores for the final suite.
