@@ -634,5 +634,6 @@ with the Python packages already installed, it took 163 s of wall time and
 442 s of CPU (measured with ``time`` around ``CI=true bash .ci/run``). signoff
 took about 2.5 minutes of that, most of it the bench comparator_trip, whose
 three corners run side by side and take 109 s to 121 s of CPU each (section
-6.4). On 2 cores the run would take about 4 minutes. The plan sets
+6.4). On 2 cores the run would take about 4 minutes, an estimate from the
+CPU time that was not measured. The plan sets
 45 minutes on 2 cores for the final suite.

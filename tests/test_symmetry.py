@@ -195,3 +195,13 @@ def test_pair_net_crossing_alone_rejected(crossing):
     ]
     with pytest.raises(ValueError, match=f"net {crossing} crosses channels and its mirror {other} does not"):
         draw_stack(Canvas("pair"), tubs, set())
+
+
+def test_shield_supply_tells_equal_tubs_apart():
+    """The last tub equals the first, and the channel below it still has VSS rings on both sides."""
+    first = Tub([Row([n("A", "a", "g", "VSS")], -1), Row([n("B", "a", "g", "VSS")], +1)], "VSS")
+    middle = Tub([Row([p("C", "a", "g", "VDD")], -1), Row([p("D", "b", "h", "VDD")], +1)], "VDD")
+    last = Tub([Row([n("A", "a", "g", "VSS")], -1), Row([n("B", "a", "g", "VSS")], +1)], "VSS")
+    assert last == first and last is not first
+    assert shield_supply([first, middle, last], middle, last) == "VSS"
+    assert shield_supply([first, middle, last], first, middle) == "VSS"

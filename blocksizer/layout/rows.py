@@ -425,13 +425,14 @@ def draw_stack(canvas: Canvas, tubs: list, ports: set) -> Stack:
     pairs += list(zip(tubs, tubs[1:]))
     pairs += [(tubs[-1], None)] if tubs[-1].rows[-1].facing > 0 else []
     channels = [channel_nets(lower, upper) for lower, upper in pairs]
+    plan_of = {id(tub): plan for tub, plan in zip(tubs, plans)}
     facing_rows = []
     for lower, upper in pairs:
         rows = []
         if lower:
-            rows.append((plans[tubs.index(lower)][-1], lower.supply))
+            rows.append((plan_of[id(lower)][-1], lower.supply))
         if upper:
-            rows.append((plans[tubs.index(upper)][0], upper.supply))
+            rows.append((plan_of[id(upper)][0], upper.supply))
         facing_rows.append(rows)
 
     # levels of each channel from the terminals' x about the axis
@@ -597,7 +598,8 @@ def shield_supply(tubs: list, lower, upper) -> str | None:
     """A supply whose strap runs through the channel between two tubs, the lower's first."""
     if lower is None or upper is None:
         return None
-    below, above = tubs[:tubs.index(upper)], tubs[tubs.index(upper):]
+    split = next(index for index, tub in enumerate(tubs) if tub is upper)
+    below, above = tubs[:split], tubs[split:]
     for supply in (lower.supply, upper.supply):
         if any(tub.supply == supply for tub in below) and any(tub.supply == supply for tub in above):
             return supply
