@@ -2,6 +2,8 @@
 # canvas.py : one layout cell with named layers
 # ============================================================================
 
+import math
+
 import klayout.db as db
 
 from blocksizer.kit import LAYERS, METALS, PIN_DATATYPE, RULES, TEXT_DATATYPE, VIAS, pcell_library
@@ -17,6 +19,12 @@ def nm(value: float) -> int:
 def centre(value: float) -> float:
     """Snap a centre to 10 nm, so that a centred shape of any 10 nm size keeps its edges on the grid."""
     return round(value / (2 * RULES.grid)) * 2 * RULES.grid
+
+
+def ceil_grid(value: float) -> float:
+    """Round up to 10 nm, so that shapes mirrored about the value stay on the grid."""
+    step = 2 * RULES.grid
+    return math.ceil(round(value / step, 6)) * step
 
 
 class Canvas:

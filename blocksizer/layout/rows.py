@@ -2,12 +2,11 @@
 # rows.py : transistor rows in tap rings, routed in channels
 # ============================================================================
 
-import math
 from dataclasses import dataclass, field
 
 from blocksizer.devices import Mos, check_length
 from blocksizer.kit import RULES
-from blocksizer.layout.canvas import DBU, Canvas, centre
+from blocksizer.layout.canvas import DBU, Canvas, ceil_grid, centre
 
 # Rows are drawn in a local frame with their channel above (y' up). A row that
 # faces down is mirrored about its baseline. Terminals of a row below a channel
@@ -145,14 +144,16 @@ class Placed:
         ends = (self.x(self.left), self.x(self.right))
         return min(ends), max(ends)
 
+    def nets(self) -> list:
+        """(kind, net, local x) of the gate column and of every strip, sources on the even strips."""
+        found = [("gate", self.device.gate, self.gate_x)]
+        for index, strip in enumerate(self.strips):
+            found.append(("strip", self.device.source if index % 2 == 0 else self.device.drain, strip))
+        return found
+
     def terminals(self, supply: str) -> list:
         """(net, x) of the gate column and of every strip off the supply."""
-        found = [] if self.device.gate == supply else [(self.device.gate, self.x(self.gate_x))]
-        for index, strip in enumerate(self.strips):
-            net = self.device.source if index % 2 == 0 else self.device.drain
-            if net != supply:
-                found.append((net, self.x(strip)))
-        return found
+        return [(net, self.x(local)) for _, net, local in self.nets() if net != supply]
 
 
 @dataclass
@@ -213,9 +214,7 @@ def plan_row(canvas: Canvas, row: Row) -> list:
     # The gate columns of the innermost pair face each other one column pitch
     # apart, rounded up to the 10 nm grid that keeps mirrored shapes on the grid.
     if row.pairs:
-        axis = (inner + cursor - RULES.column_pitch) / 2
-        step = 2 * RULES.grid
-        axis = math.ceil(round(axis / step, 6)) * step
+        axis = ceil_grid((inner + cursor - RULES.column_pitch) / 2)
     else:
         spans = [one.span() for one in placed]
         axis = centre((min(low for low, _ in spans) + max(high for _, high in spans)) / 2)
@@ -247,7 +246,7 @@ def draw_row(canvas: Canvas, placed: list, facing: int, baseline: float, rail_y:
         return baseline + facing * local
 
     for one in placed:
-        device, finger = one.device, one.device.finger_width
+        finger = one.device.finger_width
         gate_x = one.x(one.gate_x)
         canvas.place(one.cell, one.x(0.0), baseline, mirror=facing < 0, flip=one.flip)
 
@@ -256,20 +255,15 @@ def draw_row(canvas: Canvas, placed: list, facing: int, baseline: float, rail_y:
         canvas.rect("GatPoly", one.x(first_gate), y(finger + GATE_BAR[0]), one.x(one.gate_x + POLY_END), y(finger + GATE_BAR[1]))
         canvas.square("Cont", gate_x, y(finger + GATE_PAD), RULES.cont)
         canvas.square("Metal1", gate_x, y(finger + GATE_PAD), RULES.gate_pad)
-        if device.gate == supply:
-            canvas.rect("Metal1", gate_x - STRIP_HALF, y(finger + GATE_PAD), gate_x + STRIP_HALF, rail_y)
-        else:
-            canvas.via_stack(gate_x, y(finger + GATE_PAD), "Metal1", metal)
-            terminals.append(Terminal(device.gate, gate_x, y(finger + GATE_PAD), facing))
 
-        # source and drain strips
-        for index, strip in enumerate(one.strips):
-            x = one.x(strip)
-            net = device.source if index % 2 == 0 else device.drain
+        # gate and strips to the rail or to a via stack
+        for kind, net, local in one.nets():
+            x = one.x(local)
+            pad = finger + GATE_PAD if kind == "gate" else finger - RULES.via_pad / 2
             if net == supply:
-                canvas.rect("Metal1", x - STRIP_HALF, y(0.0), x + STRIP_HALF, rail_y)
+                start = pad if kind == "gate" else 0.0
+                canvas.rect("Metal1", x - STRIP_HALF, y(start), x + STRIP_HALF, rail_y)
                 continue
-            pad = finger - RULES.via_pad / 2
             canvas.via_stack(x, y(pad), "Metal1", metal)
             terminals.append(Terminal(net, x, y(pad), facing))
     return terminals
@@ -417,8 +411,7 @@ def draw_stack(canvas: Canvas, tubs: list, ports: set) -> Stack:
     margin = max(tub.ring_width + tub.gap for tub in tubs)
     mirror = mirror_map(tubs)
     plans = [[plan_row(canvas, row) for row in tub.rows] for tub in tubs]
-    step = 2 * RULES.grid
-    half = math.ceil(round(max(row_half(placed) for plan in plans for placed in plan) / step, 6)) * step
+    half = ceil_grid(max(row_half(placed) for plan in plans for placed in plan))
 
     # channels: below the first tub, between tubs, above the last, where a row faces one
     pairs = [(None, tubs[0])] if tubs[0].rows[0].facing < 0 else []
