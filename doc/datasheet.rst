@@ -457,7 +457,12 @@ not all low and the highest at which they are not all high. The trip point is
 the middle of the two, and half their distance is printed as memory_mv. The
 own row comparator_trip holds the trip point within +/-0.35 mV (+/-0.5 LSB at
 VIN), since a balanced layout leaves only the mismatch, whose sigma is the
-offset row. The figures are given in the following table.
+offset row. The test tests/test_comparator_trip.py runs the deck on an ideal
+clocked stand-in (tests/cases/comparator_standin.spice) with a set offset. It
+reads offsets of +/-1.234 mV and +/-19.9 mV within 10 uV, prints no figure at
++/-20.1 mV, just past the bracket, gives the hand decision time of
+ln 2 x 100 kOhm x 5 fF = 0.347 ns within 0.02 ns, and fails on a missing or
+garbled netlist. The figures of the cell are given in the following table.
 
 .. list-table:: Trip point VINP - VINN at the pins (mV)
    :header-rows: 1
