@@ -3,6 +3,7 @@
 # ============================================================================
 
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -111,3 +112,86 @@ def pcell_library():
 
 def model_folder() -> Path:
     return kit_root() / "libs.tech" / "ngspice" / "models"
+
+
+# --------------------------------------------------------------------- MIM ---
+
+@dataclass(frozen=True)
+class Mim:
+    """cap_cmim facts read from the kit's model libraries."""
+
+    mismatch:   float     # relative sigma of a 1 um^2 unit
+    density:    float     # F/um^2 at the typical corner
+    perimeter:  float     # F/um
+
+    def sigma(self, area_um2: float) -> float:
+        """Relative sigma of one unit of area_um2."""
+        if not area_um2 > 0:
+            raise ValueError(f"MIM area must be positive, not {area_um2!r} um^2")
+        return self.mismatch / area_um2 ** 0.5
+
+    def capacitance(self, width_um: float, length_um: float) -> float:
+        """Capacitance in F of one unit, area and perimeter."""
+        if not (width_um > 0 and length_um > 0):
+            raise ValueError(f"MIM sides must be positive, not {width_um!r} x {length_um!r} um")
+        return self.density * width_um * length_um + self.perimeter * 2 * (width_um + length_um)
+
+
+MIM_SUBCKT   = re.compile(r"^\.subckt\s+cap_cmim\s.*?^\.ends\s+cap_cmim", re.MULTILINE | re.DOTALL)
+MIM_MISMATCH = re.compile(r"\.param\s+cap_carea_mm\s*=\s*'agauss\(\s*1\s*,\s*([0-9.eE+-]+)\s*,"
+                          r"\s*\(mm_ok\s*!=\s*1\s*\?\s*0\s*:\s*1\)\s*\)'")
+MIM_SCALE    = re.compile(r"scale\s*=\s*'\(1\+\(cap_carea_mm-1\)/sqrt\(l\*w\*1e12\)\)'")
+MIM_DENSITY  = re.compile(r"\.LIB\s+cap_typ\s*\n\s*\.param\s+cap_carea\s*=\s*([0-9.eE+-]+)", re.IGNORECASE)
+MIM_CORE     = re.compile(r"\.model\s+cmim_core\s+C\s*\(([^)]*)\)", re.IGNORECASE)
+
+
+def _number(text: str, what: str, path: Path) -> float:
+    try:
+        value = float(text)
+    except ValueError:
+        raise KitError(f"{path}: cannot read {what} from {text!r}") from None
+    if not value > 0:
+        raise KitError(f"{path}: {what} must be positive, not {text!r}")
+    return value
+
+
+def _read(path: Path) -> str:
+    if not path.is_file():
+        raise KitError(f"the kit's model library {path} is missing")
+    return path.read_text()
+
+
+def mim(folder: Path | None = None) -> Mim:
+    """cap_cmim mismatch, density and perimeter term from the kit's model libraries."""
+    folder = Path(folder) if folder else model_folder()
+
+    # mismatch, one sigma of agauss over the square root of the area in um^2
+    path = folder / "capacitors_mod_mismatch.lib"
+    body = MIM_SUBCKT.findall(_read(path))
+    if len(body) != 1:
+        raise KitError(f"{path}: expected one cap_cmim subcircuit, found {len(body)}")
+    text = body[0]
+    found = MIM_MISMATCH.findall(text)
+    if len(found) != 1:
+        raise KitError(f"{path}: expected one cap_carea_mm = agauss(1, sigma, 1) in cap_cmim, found {len(found)}")
+    if len(MIM_SCALE.findall(text)) != 2:
+        raise KitError(f"{path}: cap_cmim does not scale its mismatch by 1/sqrt(l*w*1e12) on both branches")
+    mismatch = _number(found[0], "the cap_cmim mismatch", path)
+
+    # area density of the typical corner
+    path = folder / "cornerCAP.lib"
+    found = MIM_DENSITY.findall(_read(path))
+    if len(found) != 1:
+        raise KitError(f"{path}: expected one cap_carea in .LIB cap_typ, found {len(found)}")
+    density = _number(found[0], "cap_carea", path)
+
+    # perimeter term of the MIM core model, which sees l and w in um
+    path = folder / "capacitors_mod.lib"
+    found = MIM_CORE.findall(_read(path))
+    if len(found) != 1:
+        raise KitError(f"{path}: expected one cmim_core model, found {len(found)}")
+    terms = dict(term.split("=", 1) for term in found[0].split() if "=" in term)
+    if "CJSW" not in terms:
+        raise KitError(f"{path}: cmim_core has no CJSW")
+    perimeter = _number(terms["CJSW"], "CJSW", path)
+    return Mim(mismatch, density, perimeter)

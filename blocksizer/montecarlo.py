@@ -1,0 +1,443 @@
+# ============================================================================
+# montecarlo.py : mismatch Monte Carlo of the DAC and the transfer
+# ============================================================================
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from blocksizer.equations import _count, _values
+
+
+# ------------------------------------------------------------ segmentation ---
+
+@dataclass(frozen=True)
+class Segmentation:
+    """Unit counts of the SAR DAC's groups: unary MSBs, binary LSBs, ramp unit."""
+
+    unary:      tuple = (8,) * 7
+    binary:     tuple = (4, 2, 1)
+    redundant:  int   = 1
+
+    def __post_init__(self):
+        groups = len(self.unary) + 1
+        if groups & (groups - 1):
+            raise ValueError(f"{len(self.unary)} unary groups do not fill a thermometer code (1, 3, 7, 15 ...)")
+        for name, sizes in (("unary", self.unary), ("binary", self.binary)):
+            for size in sizes:
+                _count(f"a {name} group's units", size)
+        _count("redundant units", self.redundant, minimum=0)
+        if self.bits < 1:
+            raise ValueError("the DAC has no bits")
+        if self.units != 2 ** self.bits:
+            raise ValueError(f"the groups add up to {self.units} units, not the {2 ** self.bits} of {self.bits} bits")
+
+    @property
+    def unary_bits(self) -> int:
+        return (len(self.unary) + 1).bit_length() - 1
+
+    @property
+    def bits(self) -> int:
+        return self.unary_bits + len(self.binary)
+
+    @property
+    def units(self) -> int:
+        return sum(self.unary) + sum(self.binary) + self.redundant
+
+    @property
+    def codes(self) -> int:
+        return 2 ** self.bits
+
+    def switching(self) -> np.ndarray:
+        """(codes, groups) 0/1 matrix of the groups at VREFP for each SAR code."""
+        code = np.arange(self.codes)
+        thermometer = code >> len(self.binary)
+        unary = (np.arange(len(self.unary))[None, :] < thermometer[:, None]).astype(float)
+        shifts = np.arange(len(self.binary) - 1, -1, -1)
+        binary = ((code[:, None] >> shifts[None, :]) & 1).astype(float)
+        redundant = np.zeros((self.codes, 1 if self.redundant else 0))
+        return np.hstack([unary, binary, redundant])
+
+    def group_weights(self, units: np.ndarray) -> np.ndarray:
+        """(instances, groups) sums of the unit values of each group, in group order."""
+        if units.ndim != 2 or units.shape[1] != self.units:
+            raise ValueError(f"unit values must be (instances, {self.units}), not {units.shape}")
+        sizes = list(self.unary) + list(self.binary) + ([self.redundant] if self.redundant else [])
+        edges = np.cumsum([0] + sizes)
+        return np.add.reduceat(units, edges[:-1], axis=1)
+
+
+SEGMENTED = Segmentation()
+BINARY    = Segmentation(unary=(), binary=(32, 16, 8, 4, 2, 1), redundant=1)
+
+
+# ------------------------------------------------------------------- draws ---
+
+def draw_units(segmentation: Segmentation, instances: int, sigma_u, seed: int) -> np.ndarray:
+    """(instances, units) relative unit values 1 + sigma_u N(0, 1), from a fixed seed."""
+    instances = _count("instances", instances)
+    sigma_u = _values("sigma_u", sigma_u, inclusive=True)
+    generator = np.random.default_rng(_count("seed", seed, minimum=0))
+    return 1.0 + sigma_u * generator.standard_normal((instances, segmentation.units))
+
+
+def levels(segmentation: Segmentation, units: np.ndarray) -> np.ndarray:
+    """(instances, codes) SAR levels as fractions of full scale.
+
+    Code K puts its groups at VREFP and the rest at VREFN, so the comparator
+    trips where VIN - VREFN equals this fraction of VREFP - VREFN. The
+    parasitic capacitance of the top plate scales both sides and drops out.
+    """
+    weights = segmentation.group_weights(units)
+    if np.any(weights <= 0):
+        raise ValueError("a group has no positive capacitance")
+    return weights @ segmentation.switching().T / units.sum(axis=1, keepdims=True)
+
+
+def differential(positive: np.ndarray, negative: np.ndarray) -> np.ndarray:
+    """Levels of a differential DAC from the levels of its two arrays."""
+    if positive.shape != negative.shape:
+        raise ValueError(f"the two arrays differ in shape: {positive.shape} and {negative.shape}")
+    return 0.5 * (positive + negative)
+
+
+# ------------------------------------------------------------- SAR figures ---
+
+def sar_widths(sar_levels: np.ndarray) -> np.ndarray:
+    """(instances, codes - 1) SAR steps over the instance's mean step."""
+    if sar_levels.ndim != 2 or sar_levels.shape[1] < 3:
+        raise ValueError(f"SAR levels must be (instances, codes) with 3 codes or more, not {sar_levels.shape}")
+    if not np.all(np.isfinite(sar_levels)):
+        raise ValueError("SAR levels must be finite")
+    steps = np.diff(sar_levels, axis=1)
+    mean = (sar_levels[:, -1] - sar_levels[:, 0]) / steps.shape[1]
+    return steps / mean[:, None]
+
+
+def sar_dnl(sar_levels: np.ndarray, ramp_bits: int = 4) -> np.ndarray:
+    """(instances, codes - 1) DNL in LSB of each SAR step, against the instance's mean step."""
+    return 2 ** _count("ramp_bits", ramp_bits) * (sar_widths(sar_levels) - 1.0)
+
+
+def percentile_band(values: np.ndarray, percent: float, spread: float = 3.0) -> tuple:
+    """(low, high) order statistics about a percentile, spread binomial sigmas of rank either side."""
+    values = np.sort(np.asarray(values, dtype=float).ravel())
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("a percentile band needs two or more finite values")
+    if not 0 < percent < 100:
+        raise ValueError(f"percent must lie between 0 and 100, not {percent!r}")
+    share = percent / 100.0
+    rank = share * (values.size - 1)
+    width = spread * math.sqrt(values.size * share * (1 - share))
+    low = int(max(0, math.floor(rank - width)))
+    high = int(min(values.size - 1, math.ceil(rank + width)))
+    return float(values[low]), float(values[high])
+
+
+def sigma_error(sigma, samples: int):
+    """Standard error of a sample sigma of samples normal values, sigma / sqrt(2 (n - 1))."""
+    samples = _count("samples", samples, minimum=2)
+    return _values("sigma", sigma, inclusive=True) / math.sqrt(2.0 * (samples - 1))
+
+
+@dataclass(frozen=True)
+class ThreeSigma:
+    """3 sigma DNL: three times the largest sigma over the transitions."""
+
+    value:       float    # LSB
+    transition:  int      # SAR code below the transition
+    error:       float    # standard error of value, LSB
+    instances:   int
+
+
+def three_sigma_dnl(dnl: np.ndarray) -> ThreeSigma:
+    """The largest sigma of one transition's DNL across instances, times 3."""
+    if dnl.ndim != 2 or dnl.shape[0] < 2 or dnl.shape[1] < 1:
+        raise ValueError(f"DNL must be (instances >= 2, transitions >= 1), not {dnl.shape}")
+    if not np.all(np.isfinite(dnl)):
+        raise ValueError("DNL must be finite")
+    sigmas = dnl.std(axis=0, ddof=1)
+    worst = int(np.argmax(sigmas))
+    return ThreeSigma(3.0 * float(sigmas[worst]), worst, 3.0 * sigma_error(float(sigmas[worst]), dnl.shape[0]),
+                      dnl.shape[0])
+
+
+def widest_code(sar_levels: np.ndarray) -> np.ndarray:
+    """(instances,) widest SAR step of each instance over its mean step."""
+    return sar_widths(sar_levels).max(axis=1)
+
+
+def worst_of_samples(worst: np.ndarray, samples: int) -> np.ndarray:
+    """(sets,) worst of each set of samples consecutive instances; a short last set fails."""
+    samples = _count("samples", samples)
+    if worst.ndim != 1 or worst.size == 0:
+        raise ValueError(f"worst figures must be a non-empty vector, not {worst.shape}")
+    if worst.size % samples:
+        raise ValueError(f"{worst.size} instances do not make whole sets of {samples}")
+    return worst.reshape(-1, samples).max(axis=1)
+
+
+def exceed_chance(set_worst: np.ndarray, limit: float, systematic: float = 0.0) -> float:
+    """Fraction of sets whose worst |DNL| plus a systematic error exceeds limit."""
+    limit = _values("limit", limit)
+    systematic = _values("systematic", systematic, inclusive=True)
+    if set_worst.ndim != 1 or set_worst.size == 0 or not np.all(np.isfinite(set_worst)):
+        raise ValueError("set figures must be a non-empty finite vector")
+    return float(np.mean(set_worst + systematic > limit))
+
+
+# ---------------------------------------------------------------- transfer ---
+
+RAMP_TAPS   = np.arange(1, 21) - 2    # decisions at taps 1 to 20, in steps above tap 2 (VREFN)
+ADDER_SHIFT = 2                       # result 16 K + R - 2
+
+
+def transfer_widths(sar_levels: np.ndarray, ramp_weight, *, taps=RAMP_TAPS, shift: int = ADDER_SHIFT,
+                    ramp_bits: int = 4, bits: int = 10, span: float = 0.01) -> np.ndarray:
+    """(instances, 2^bits) width of every output code as a fraction of full scale.
+
+    SAR word K holds inputs from level K to level K + 1. The ramp unit, of
+    ramp_weight of the whole array, then steps the top plate through the taps,
+    and R counts the decisions that find the input above it. The result
+    16 K + R - shift is saturated to 0 .. 2^bits - 1. Inputs run from -span to
+    1 + span of full scale.
+    """
+    if sar_levels.ndim != 2 or not np.all(np.isfinite(sar_levels)):
+        raise ValueError("SAR levels must be a finite (instances, codes) array")
+    instances, sar_codes = sar_levels.shape
+    steps = 2 ** _count("ramp_bits", ramp_bits)
+    codes = 2 ** _count("bits", bits)
+    if sar_codes * steps != codes:
+        raise ValueError(f"{sar_codes} SAR codes of {steps} ramp steps do not make {codes} codes")
+    if np.any(np.diff(sar_levels, axis=1) <= 0):
+        raise ValueError("the SAR levels are not monotonic, which the SAR search needs here")
+    weight = np.broadcast_to(_values("ramp_weight", ramp_weight), (instances,))
+    taps = np.broadcast_to(np.asarray(taps, dtype=float), (instances, np.shape(taps)[-1]))
+    if not np.all(np.isfinite(taps)) or np.any(np.diff(taps, axis=1) <= 0):
+        raise ValueError("ramp taps must be finite and rising")
+    span = _values("span", span)
+
+    # segment edges of every SAR word
+    low = sar_levels.copy()
+    low[:, 0] = -span
+    high = np.empty_like(sar_levels)
+    high[:, :-1] = sar_levels[:, 1:]
+    high[:, -1] = 1.0 + span
+
+    # thresholds inside each segment, with open ends
+    offsets = weight[:, None] * taps / steps
+    threshold = sar_levels[:, :, None] + offsets[:, None, :]
+    infinite = np.full((instances, sar_codes, 1), np.inf)
+    lower = np.concatenate([-infinite, threshold], axis=2)
+    upper = np.concatenate([threshold, infinite], axis=2)
+    width = np.clip(np.minimum(upper, high[:, :, None]) - np.maximum(lower, low[:, :, None]), 0.0, None)
+
+    # codes 16 K + R - shift, saturated
+    count = np.arange(taps.shape[1] + 1)
+    code = np.clip(steps * np.arange(sar_codes)[:, None] + count[None, :] - shift, 0, codes - 1)
+    index = (np.arange(instances)[:, None, None] * codes + code[None, :, :]).ravel()
+    return np.bincount(index, weights=width.ravel(), minlength=instances * codes).reshape(instances, codes)
+
+
+@dataclass(frozen=True)
+class Transfer:
+    """Figures of a transfer, codes 1 to 2^bits - 2."""
+
+    dnl:      np.ndarray    # (instances, codes - 2) LSB
+    inl:      np.ndarray    # (instances, codes - 1) LSB, end-point line
+    missing:  np.ndarray    # (instances,) count of codes of no width
+
+    @property
+    def worst_dnl(self) -> np.ndarray:
+        return np.abs(self.dnl).max(axis=1)
+
+    @property
+    def worst_inl(self) -> np.ndarray:
+        return np.abs(self.inl).max(axis=1)
+
+
+def transfer_figures(widths: np.ndarray) -> Transfer:
+    """DNL, INL and missing codes from code widths; the two end codes are open."""
+    if widths.ndim != 2 or widths.shape[1] < 4 or not np.all(np.isfinite(widths)) or np.any(widths < 0):
+        raise ValueError("code widths must be a finite, non-negative (instances, codes >= 4) array")
+    inner = widths[:, 1:-1]
+    mean = inner.mean(axis=1, keepdims=True)
+    if np.any(mean <= 0):
+        raise ValueError("an instance has no inner code of any width")
+    dnl = inner / mean - 1.0
+    inl = np.hstack([np.zeros((dnl.shape[0], 1)), np.cumsum(dnl, axis=1)])
+    return Transfer(dnl, inl, np.count_nonzero(inner == 0, axis=1))
+
+
+def transfer_monte_carlo(instances: int, sigma_u, seed: int, segmentation: Segmentation = SEGMENTED) -> Transfer:
+    """Whole 10-bit transfer of a single-ended DAC with the ramp on its redundant unit."""
+    units = draw_units(segmentation, instances, sigma_u, seed)
+    weights = segmentation.group_weights(units)
+    ramp_weight = weights[:, -1] / units.sum(axis=1)
+    return transfer_figures(transfer_widths(levels(segmentation, units), ramp_weight))
+
+
+# ------------------------------------------------------------------ report ---
+
+STUDY_SEED     = 2022
+PORT_SEED      = 1024
+INSTANCES      = 1000
+SETS           = 2000
+SAMPLES        = 40
+PORT_AREAS     = (9.0, 16.0, 20.0)       # um^2
+SYSTEMATIC     = (0.0, 0.1, 0.17)        # LSB
+SINGLE_ENDED   = Segmentation()
+
+
+def study_levels(segmentation: Segmentation, sides: int, sigma_u: float, seed: int) -> np.ndarray:
+    """SAR levels of INSTANCES single-ended (sides 1) or differential (sides 2) DACs."""
+    arrays = [levels(segmentation, draw_units(segmentation, INSTANCES, sigma_u, seed + side)) for side in range(sides)]
+    return arrays[0] if sides == 1 else differential(*arrays)
+
+
+def study_rows() -> list:
+    """[DAC and statistic, reference, figure, tolerance, agrees] rows of the study's Monte Carlo."""
+    from blocksizer.equations import Study, agrees, binary_dnl_sigma, rounding, segmented_dnl_sigma
+    s = Study
+    rows = []
+    transitions = {"binary": [BINARY.codes // 2 - 1],
+                   "segmented": [8 * group - 1 for group in range(1, len(SEGMENTED.unary) + 1)]}
+    formulas = {"binary": [("90 sigma_u", binary_dnl_sigma(s.sar_bits, 1.0, sides=s.sides))],
+                "segmented": [("30 sigma_u, as stated", segmented_dnl_sigma(
+                                  s.binary_bits, s.group_units, 1.0, counted="binary", sides=s.sides)),
+                              ("43.8 sigma_u, with the unary group", segmented_dnl_sigma(
+                                  s.binary_bits, s.group_units, 1.0, counted="full", sides=s.sides))]}
+    for name, segmentation, stated in (("binary", BINARY, s.binary_3sigma),
+                                       ("segmented", SEGMENTED, s.segmented_3sigma)):
+        dnl = sar_dnl(study_levels(segmentation, s.sides, s.sigma_u, STUDY_SEED))
+
+        # the study's figure is a Monte Carlo of as many instances, so both sampling errors count
+        three = three_sigma_dnl(dnl)
+        tolerance = 3.0 * math.sqrt(2.0) * three.error + rounding(stated, 3 if stated >= 1 else 2)
+        rows.append([f"{name}: 3 times the largest sigma of one transition", f"{stated} (study)",
+                     f"{three.value:.3f} at {three.transition} to {three.transition + 1}", f"{tolerance:.3f}",
+                     _yes(agrees(three.value, stated, tolerance))])
+        low, high = percentile_band(np.abs(dnl).max(axis=1), 99.73)
+        middle, half = 0.5 * (low + high), 0.5 * (high - low) + rounding(stated, 3 if stated >= 1 else 2)
+        rows.append([f"{name}: 99.73rd percentile of the worst abs DNL of an instance", f"{stated} (study)",
+                     f"{low:.3f} to {high:.3f}", f"{half:.3f}", _yes(agrees(middle, stated, half))])
+
+        # the formula against the transitions it describes, their variances pooled
+        pooled = 3.0 * float(np.sqrt(dnl[:, transitions[name]].var(axis=0, ddof=1).mean()))
+        tolerance = 3.0 * 3.0 * sigma_error(pooled / 3.0, dnl.shape[0])
+        for formula, sigma in formulas[name]:
+            value = 3.0 * sigma * s.sigma_u
+            label = "the mid-code transition" if name == "binary" else "the 7 unary carries, pooled"
+            rows.append([f"{name}: {label}",
+                         f"{value:.3f} ({formula})", f"{pooled:.3f}", f"{tolerance:.3f}",
+                         _yes(agrees(pooled, value, tolerance))])
+    stated = segmented_dnl_sigma(s.binary_bits, s.group_units, s.sigma_u, counted="binary", sides=s.sides)
+    rows.append(["segmented: the study's Monte Carlo over 30 sigma_u", "1.4 (study)",
+                 f"{s.segmented_3sigma / (3 * stated):.3f}", "", "sqrt(15/7) = 1.464"])
+    return rows
+
+
+def _yes(flag: bool) -> str:
+    return "yes" if flag else "no"
+
+
+def widest_rows() -> list:
+    """[DAC, sigma_u, percentiles of the widest code, steps above] rows."""
+    from blocksizer.equations import Port, Study
+    from blocksizer.kit import mim
+    port_sigma = mim().sigma(Port.unit_width * Port.unit_length)
+    rows = []
+    for name, segmentation, sides, sigma_u in (
+            ("study: segmented, differential", SEGMENTED, 2, Study.sigma_u),
+            ("binary, differential", BINARY, 2, Study.sigma_u),
+            ("segmented, single ended", SEGMENTED, 1, Study.sigma_u),
+            ("binary, single ended", BINARY, 1, Study.sigma_u),
+            ("port: segmented, single ended, 9 um^2", SEGMENTED, 1, port_sigma)):
+        widest = widest_code(study_levels(segmentation, sides, sigma_u, STUDY_SEED))
+        points = np.percentile(widest, [50, 99, 99.9])
+        most = float(widest.max())
+        steps = 2 ** Study.ramp_bits * (most - 1.0)
+        rows.append([name, f"{sigma_u * 100:.3f}"] + [f"{point:.4f}" for point in points] +
+                    [f"{most:.4f}", f"{steps:.2f} ({100 * (most - 1):.1f} %)", f"{2 - steps:.2f}"])
+    return rows
+
+
+def chance_rows() -> list:
+    """[area, systematic, Monte Carlo, normal tail] rows of the worst of 40 samples, port."""
+    from blocksizer.equations import Port, segmented_dnl_sigma, worst_of_samples_chance
+    from blocksizer.kit import mim
+    kit = mim()
+    rows = []
+    for area in PORT_AREAS:
+        sigma_u = kit.sigma(area)
+        units = draw_units(SINGLE_ENDED, SETS * SAMPLES, sigma_u, PORT_SEED)
+        dnl = sar_dnl(levels(SINGLE_ENDED, units))
+        set_worst = worst_of_samples(np.abs(dnl).max(axis=1), SAMPLES)
+        carry = segmented_dnl_sigma(Port.binary_bits, Port.group_units, sigma_u, sides=Port.sides)
+        for systematic in SYSTEMATIC:
+            chance = exceed_chance(set_worst, 0.8, systematic)
+            error = math.sqrt(max(chance * (1 - chance), 1.0 / SETS) / SETS)
+            tail = worst_of_samples_chance(carry, transitions=len(SINGLE_ENDED.unary), samples=SAMPLES, limit=0.8,
+                                           systematic=systematic)
+            rows.append([f"{area:.0f}", f"{sigma_u * 100:.3f}", f"{systematic:.2f}",
+                         f"{chance * 100:.2f} +/- {error * 100:.2f}", f"{tail * 100:.2f}"])
+    return rows
+
+
+def transfer_rows() -> list:
+    """[quantity, value] rows of the whole transfer of the port at 9 um^2."""
+    from blocksizer.equations import Port
+    from blocksizer.kit import mim
+    sigma_u = mim().sigma(Port.unit_width * Port.unit_length)
+    transfer = transfer_monte_carlo(INSTANCES, sigma_u, PORT_SEED)
+    sar = sar_dnl(levels(SINGLE_ENDED, draw_units(SINGLE_ENDED, INSTANCES, sigma_u, PORT_SEED)))
+    worst = transfer.worst_dnl
+    points = np.percentile(worst, [50, 99])
+    return [
+        ["instances, unit sigma", f"{INSTANCES}, {sigma_u * 100:.3f} %"],
+        ["worst abs DNL of an instance, mean (LSB)", f"{worst.mean():.3f}"],
+        ["the same from the SAR steps alone (LSB)", f"{np.abs(sar).max(axis=1).mean():.3f}"],
+        ["worst abs DNL, median and 99th percentile (LSB)", f"{points[0]:.3f}, {points[1]:.3f}"],
+        ["worst abs DNL, largest of the instances (LSB)", f"{worst.max():.3f}"],
+        ["instances above 0.8 LSB", f"{np.count_nonzero(worst > 0.8)}"],
+        ["worst abs INL of an instance, mean and largest (LSB)",
+         f"{transfer.worst_inl.mean():.3f}, {transfer.worst_inl.max():.3f}"],
+        ["instances with a missing code", f"{np.count_nonzero(transfer.missing)}"],
+    ]
+
+
+def report() -> str:
+    """The Monte Carlo tables of doc/sizing.rst."""
+    from blocksizer.equations import list_table
+    command = "python -m blocksizer.montecarlo --report"
+    text = list_table(f"3 sigma DNL of the study's DACs, {INSTANCES} instances, seed {STUDY_SEED} ({command})",
+                      ["DAC and statistic", "Reference", "Monte Carlo", "Tolerance", "Agrees"], study_rows())
+    text += "\n" + list_table(
+        f"Widest SAR code over the mean step, {INSTANCES} instances, seed {STUDY_SEED} ({command})",
+        ["DAC", "sigma_u (%)", "Median", "99th", "99.9th", "Widest", "Steps above at the widest",
+         "Left of 2 steps"], widest_rows())
+    text += "\n" + list_table(
+        f"Chance that the worst of {SAMPLES} samples exceeds 0.8 LSB, {SETS} sets, seed {PORT_SEED} ({command})",
+        ["Unit (um^2)", "sigma_u (%)", "Systematic (LSB)", "Monte Carlo (%)", "Normal tail (%)"], chance_rows())
+    text += "\n" + list_table(f"Whole 10-bit transfer of the port, 9 um^2 units, seed {PORT_SEED} ({command})",
+                              ["Quantity", "Value"], transfer_rows())
+    return text
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m blocksizer.montecarlo",
+                                     description="Mismatch Monte Carlo of the DAC and the transfer.")
+    parser.add_argument("--report", action="store_true", help="print the tables of doc/sizing.rst")
+    arguments = parser.parse_args(argv)
+    if not arguments.report:
+        parser.print_help()
+        return 2
+    print(report(), end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
