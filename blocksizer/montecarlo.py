@@ -334,9 +334,13 @@ def study_rows() -> list:
             rows.append([f"{name}: {label}",
                          f"{value:.3f} ({formula})", f"{pooled:.3f}", f"{tolerance:.3f}",
                          _yes(agrees(pooled, value, tolerance))])
-    stated = segmented_dnl_sigma(s.binary_bits, s.group_units, s.sigma_u, counted="binary", sides=s.sides)
-    rows.append(["segmented: the study's Monte Carlo over 30 sigma_u", "1.4 (study)",
-                 f"{s.segmented_3sigma / (3 * stated):.3f}", "", "sqrt(15/7) = 1.464"])
+    # the study's gap, its figure over the stated formula, against the ratio of the two formulas
+    stated = 3.0 * segmented_dnl_sigma(s.binary_bits, s.group_units, s.sigma_u, counted="binary", sides=s.sides)
+    full = 3.0 * segmented_dnl_sigma(s.binary_bits, s.group_units, s.sigma_u, counted="full", sides=s.sides)
+    tolerance = (3.0 * three.error + rounding(s.segmented_3sigma, 2)) / stated
+    gap = s.segmented_3sigma / stated
+    rows.append(["segmented: the study's 0.67 over 30 sigma_u", f"{full / stated:.3f} (sqrt(15 / 7))",
+                 f"{gap:.3f}", f"{tolerance:.3f}", _yes(agrees(gap, full / stated, tolerance))])
     return rows
 
 

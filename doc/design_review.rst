@@ -144,7 +144,7 @@ project.
      - high
      - A margin on the mean worst DNL still lets the worst of 40 samples exceed 0.8 LSB in 15% to 44% of sample sets at 9 um2.
      - The unit (9 um2 to 25 um2) is sized so that this chance is at most 1% at every corner, from 1000 or more behavioural sets of 40.
-     - not built yet: the optimiser (plan:optimiser).
+     - not built yet: the optimiser (plan:optimiser). The chance itself is computed by blocksizer/montecarlo.py from 2000 sets of 40, and it is 2.40 %, 15.2 % and 44.0 % at 9 um2 with 0, 0.1 and 0.17 LSB of systematic error (sizing, section 3.2).
    * - 17
      - high
      - The extracted comparator's latch nodes differed by 4.3 fF of wiring, which moved its trip point to -3.7 mV at tt while the schematic trips at 0.0 mV. No row saw it.

@@ -1,0 +1,569 @@
+===============================================
+blocksizer: Sizing of the Column Converter
+===============================================
+
+1 Design Equations
+==================
+
+The sizing of every cell rests on the design equations of the study that the
+converter is ported from ("An 11-bit 2MS/s column parallel SAR-RAMP ADC for
+ToF imager readout", chapters 1 to 3). They are blocksizer's own code in
+blocksizer/equations.py, and the mismatch Monte Carlo of the DAC and of the
+whole transfer is in blocksizer/montecarlo.py. Each equation is tested in
+pytest against a hand value (tests/test_equations.py and
+tests/test_montecarlo.py). The equations and their sources are listed in the
+following table.
+
+.. list-table:: Design equations
+   :header-rows: 1
+
+   * - Equation
+     - Function
+     - Source
+   * - code-width variance of a transition that toggles n units, n (16 sigma_u)^2 LSB^2 single ended, half of it differential
+     - ``transition_variance``
+     - study, section 2.2, and architecture, section 4.1
+   * - binary mid-code variance and DNL sigma
+     - ``binary_midcode_variance``, ``binary_dnl_sigma``
+     - study, equations 2.6 and 2.7
+   * - segmented DNL sigma at the unary carries, as stated and with the unary group
+     - ``segmented_dnl_sigma``
+     - study, equation 2.8
+   * - ramp gain, redundant unit against the LSB unit
+     - ``ramp_gain_sigma``
+     - architecture, section 4.1
+   * - chance that the worst DNL of 40 samples exceeds a limit, from the normal tail
+     - ``worst_of_samples_chance``
+     - architecture, section 4.1
+   * - cycles of a single and a two-step ramp, and their ratio R
+     - ``ramp_cycles``, ``two_step_cycles``, ``cycle_ratio``, ``best_split``
+     - study, equation 1.4
+   * - latch integration time t1 = Vth C / I and noise 4 k T gamma / (gm t1)
+     - ``latch_t1``, ``latch_noise_sigma``, ``latch_t1_for_sigma``
+     - study, equations 3.3 and 3.4
+   * - metastability probability and MTTF
+     - ``metastability_probability``, ``regeneration_constants``, ``mttf``
+     - study, equations 3.5 and 3.6
+   * - quantisation, sampling and total noise
+     - ``quantisation_noise``, ``sampling_noise``, ``top_plate_noise``, ``rss``
+     - study, equations 2.9 to 2.12, and architecture, section 4.2
+
+The unit mismatch of the port is the kit's. The function ``mim`` of
+blocksizer/kit.py reads the cap_cmim mismatch (agauss of 1 % over the square
+root of the area in um^2), the area density of the typical corner
+(1.5 fF/um^2) and the perimeter term (0.04 fF/um) from the kit's model
+libraries. A garbled or missing library fails. The test
+test_mim_facts_against_ngspice of tests/test_kit.py checks these figures in
+ngspice on 200 units of 2.4 um x 3.75 um drawn by the kit's mismatch library.
+The same deck run by hand gave a mean of 14.003 fF against 13.992 fF from the
+library's figures, and a sigma of 0.345 % against 0.333 %.
+
+Every table of sections 2 and 3 is printed by the command in its title and is
+copied here unchanged. The test tests/test_sizing_doc.py fails when a table of
+this document differs from what its command prints. Both commands use fixed
+seeds, so their figures repeat.
+
+2 The Study's Numbers
+=====================
+
+2.1 Equations
+-------------
+
+The study's equations give the study's figures, as listed in the following
+tables. The binary DNL sigma of 89.80 sigma_u is the study's 90 sigma_u, and
+the segmented one of 29.93 sigma_u its 30 sigma_u.
+
+.. list-table:: Linearity of the study's DACs (python -m blocksizer.equations --report)
+   :header-rows: 1
+
+   * - Quantity
+     - Study
+     - blocksizer
+   * - binary mid-code variance (sigma_u^2 V_SARLSB^2)
+     - 31.5
+     - 31.50
+   * - binary mid-code variance (sigma_u^2 LSB^2)
+     - 8064
+     - 8064
+   * - binary DNL sigma (sigma_u)
+     - 90
+     - 89.80
+   * - binary 3 sigma DNL at 0.5 % (LSB)
+     - 1.35
+     - 1.347
+   * - segmented DNL sigma, 7 binary units (sigma_u)
+     - 30
+     - 29.93
+   * - segmented DNL sigma, with the unary group of 8 (sigma_u)
+     -
+     - 43.82
+   * - segmented 3 sigma DNL at 0.5 %, 7 units (LSB)
+     - 0.45
+     - 0.449
+   * - segmented 3 sigma DNL at 0.5 %, 15 units (LSB)
+     - 0.67 (Monte Carlo)
+     - 0.657
+   * - 15 units over 7 units, sigma
+     - 1.4 (Monte Carlo over 30 sigma_u)
+     - 1.464
+
+.. list-table:: Cycles of a two-step ramp (python -m blocksizer.equations --report)
+   :header-rows: 1
+
+   * - Quantity
+     - Study
+     - blocksizer
+   * - two-step ramp cycles, a = 5, b = 6
+     - 96
+     - 96
+   * - single ramp cycles, 11 bits
+     - 2048
+     - 2048
+   * - cycle ratio R, a = 5, b = 6
+     -
+     - 21.33
+   * - split with the largest R, 11 and 12 bits (a, b)
+     - a = b
+     - (5, 6), (6, 6)
+
+The study does not state the temperature of its sampling figure. At 300 K the
+equation gives 142.2 uV, and the study's 141 uV corresponds to 294.9 K. The
+total of the study's three figures (quantisation, sampling and its simulated
+comparator noise of 180 uV) is the study's 385 uV. The MTTF of 18 s follows
+from the probability 1.67e-8 at 3.3 MS/s, the rate at which the study states
+its figure of merit (study, section 4.1). At 2 MS/s it would be 29.9 s. The
+study gives neither Tamp nor tau, so only their combination (T/2 - Tamp) / tau
+is derived from its probability.
+
+.. list-table:: Noise and metastability of the study's converter (python -m blocksizer.equations --report)
+   :header-rows: 1
+
+   * - Quantity
+     - Study
+     - blocksizer
+   * - LSB, 2.2 V over 11 bits (uV)
+     -
+     - 1074.2
+   * - quantisation noise (uV rms)
+     - 310
+     - 310.1
+   * - sampling noise, 2 kT over 409.6 fF at 300 K (uV rms)
+     - 141
+     - 142.2
+   * - temperature that gives the study's sampling figure (K)
+     -
+     - 294.9
+   * - total with the comparator's 180 uV (uV rms)
+     - 385
+     - 385.7
+   * - total of the study's three figures (uV rms)
+     - 385
+     - 385.2
+   * - total (LSB rms)
+     - 0.35
+     - 0.359
+   * - (T/2 - Tamp) / tau for P = 1.67e-8
+     -
+     - 24.93
+   * - MTTF at 3.3 MS/s (s)
+     - 18
+     - 18.1
+
+2.2 DAC Linearity by Monte Carlo
+--------------------------------
+
+The Monte Carlo draws every unit as 1 + sigma_u N(0, 1), independently, with
+sigma_u = 0.5 %. A differential DAC is two such arrays, and its levels are the
+mean of the two arrays' levels. The SAR level of code K is the capacitance of
+the groups at VREFP over the whole array, including the redundant unit. The
+DNL of the step from code K to K + 1 is 16 (w_K / w_mean - 1) LSB, where w_K
+is the step and w_mean the mean of the instance's 63 steps (an end-point
+normalisation). The ramp is ideal here, so these are the DNLs at the 63 SAR
+boundaries, and every other code has none.
+
+The statistic that gives the study's 3 sigma DNL is three times the largest
+standard deviation of one transition's DNL across the 1000 instances, over the
+63 transitions. The 99.73rd percentile of each instance's worst abs DNL does
+not give the study's segmented figure, as shown in the following table.
+
+The tolerance is derived from the Monte Carlo's own sampling error. The
+standard error of a sample sigma of N normal values is sigma / sqrt(2 (N - 1)),
+which is 2.2 % at N = 1000. Against the study's figure, which is a Monte Carlo
+of as many instances, both errors count, so the tolerance is 3 sqrt(2) standard
+errors plus half a unit of the study's last digit. Against a formula only this
+Monte Carlo's error counts (3 standard errors). For the percentile, the band is
+that of the order statistics 3 binomial sigmas of rank either side.
+
+.. list-table:: 3 sigma DNL of the study's DACs, 1000 instances, seed 2022 (python -m blocksizer.montecarlo --report)
+   :header-rows: 1
+
+   * - DAC and statistic
+     - Reference
+     - Monte Carlo
+     - Tolerance
+     - Agrees
+   * - binary: 3 times the largest sigma of one transition
+     - 1.35 (study)
+     - 1.370 at 31 to 32
+     - 0.135
+     - yes
+   * - binary: 99.73rd percentile of the worst abs DNL of an instance
+     - 1.35 (study)
+     - 1.162 to 1.358
+     - 0.103
+     - yes
+   * - binary: the mid-code transition
+     - 1.347 (90 sigma_u)
+     - 1.370
+     - 0.092
+     - yes
+   * - segmented: 3 times the largest sigma of one transition
+     - 0.67 (study)
+     - 0.691 at 23 to 24
+     - 0.071
+     - yes
+   * - segmented: 99.73rd percentile of the worst abs DNL of an instance
+     - 0.67 (study)
+     - 0.692 to 0.873
+     - 0.096
+     - no
+   * - segmented: the 7 unary carries, pooled
+     - 0.449 (30 sigma_u, as stated)
+     - 0.665
+     - 0.045
+     - no
+   * - segmented: the 7 unary carries, pooled
+     - 0.657 (43.8 sigma_u, with the unary group)
+     - 0.665
+     - 0.045
+     - yes
+   * - segmented: the study's 0.67 over 30 sigma_u
+     - 1.464 (sqrt(15 / 7))
+     - 1.492
+     - 0.114
+     - yes
+
+The segmented DAC's seven unary carries toggle the seven binary units and the
+unary group of 8 together. Their pooled sigma (no worst is picked) agrees with
+the full expression of 43.8 sigma_u and not with the 30 sigma_u that the study
+states, which counts the binary units alone. The study's gap of 1.49 between
+its Monte Carlo (0.67 LSB) and its formula (0.45 LSB) is therefore the ratio
+sqrt(15 / 7) = 1.464 of the two expressions, within the sampling error. The
+study explains the gap by the unary unit with the worst mismatch. Picking the
+worst of the seven carries adds only 0.691 - 0.665 = 0.026 LSB in this Monte
+Carlo, so it accounts for a small part.
+
+2.3 Ramp Redundancy
+-------------------
+
+A SAR code wider than its mean step leaves a residue above the 16 nominal ramp
+steps, and the ramp needs steps above the residue range to cover it. The
+widest SAR step of each of 1000 instances is given in the following table, in
+units of the instance's mean step. The column "Steps above" is 16 (widest - 1),
+and the last column is what is left of two spare steps at the widest
+instance.
+
+.. list-table:: Widest SAR code over the mean step, 1000 instances, seed 2022 (python -m blocksizer.montecarlo --report)
+   :header-rows: 1
+
+   * - DAC
+     - sigma_u (%)
+     - Median
+     - 99th
+     - 99.9th
+     - Widest
+     - Steps above at the widest
+     - Left of 2 steps
+   * - study: segmented, differential
+     - 0.500
+     - 1.0146
+     - 1.0388
+     - 1.0483
+     - 1.0511
+     - 0.82 (5.1 %)
+     - 1.18
+   * - binary, differential
+     - 0.500
+     - 1.0170
+     - 1.0653
+     - 1.0778
+     - 1.0831
+     - 1.33 (8.3 %)
+     - 0.67
+   * - segmented, single ended
+     - 0.500
+     - 1.0210
+     - 1.0548
+     - 1.0632
+     - 1.0668
+     - 1.07 (6.7 %)
+     - 0.93
+   * - binary, single ended
+     - 0.500
+     - 1.0246
+     - 1.0957
+     - 1.1106
+     - 1.1225
+     - 1.96 (12.2 %)
+     - 0.04
+   * - port: segmented, single ended, 9 um^2
+     - 0.333
+     - 1.0140
+     - 1.0365
+     - 1.0421
+     - 1.0445
+     - 0.71 (4.5 %)
+     - 1.29
+
+For the study's differential segmented DAC, the widest code of 1000 instances
+needs 0.82 of a ramp step (5.1 %), so a 25 % overrange (4 steps) covers it with
+a margin of about 20 %. The study states that 25 % is enough with about 10 %
+of additional margin. That margin is not reproduced by its own DAC. Of the
+DACs in the table, the single-ended binary one comes closest (12.2 %, which
+leaves 12.8 %). The study's Figure 2.7 did not survive the text conversion,
+so which DAC its script drew cannot be read from the study.
+
+The port splits its 4 spare steps into 2 below the residue range and 2 above
+it (architecture, section 1). The mismatch needs steps only above, and at
+9 um^2 the widest code of 1000 instances needs 0.71 of a step. A wrong SAR
+decision moves the residue by as much as the comparator's noise at that
+decision, in either sense. At the comparator's allocation of 0.40 LSB (section 3.1), a
+3 sigma error is 1.2 LSB, which is 1.2 ramp steps. Above the range, the widest
+code and a 3 sigma error need 1.91 of the 2 steps, and below it the error
+needs 1.2 of the 2 steps. One spare step a side (12.5 % in all) would not
+cover the error, so 25 % is the least whole-step overrange that covers both
+with equal steps on each side. It leaves 0.09 of a step above at the widest
+instance and 0.8 of a step below.
+
+3 The Port
+==========
+
+3.1 Equations
+-------------
+
+The same equations, evaluated for the single-ended 10-bit DAC with a 0.8 V
+full scale, a unit of 2.4 um x 3.75 um (9 um^2) and the kit's mismatch, give
+the numbers of architecture sections 4.1 and 4.2, as listed in the following
+tables. The single-ended DAC is worse by sqrt(2) than the differential DAC of
+the study for the same unit, and its unary carry sigma of 61.97 sigma_u is the
+62 sigma_u of the architecture.
+
+.. list-table:: Linearity of the port (python -m blocksizer.equations --report)
+   :header-rows: 1
+
+   * - Quantity
+     - Architecture
+     - blocksizer
+   * - LSB (uV)
+     - 781
+     - 781.2
+   * - unit of 2.4 x 3.75 um (fF)
+     - about 14
+     - 13.99
+   * - array of 64 units (pF)
+     - 0.9
+     - 0.895
+   * - unit sigma, kit mismatch over sqrt(9 um^2) (%)
+     -
+     - 0.333
+   * - unary carry DNL sigma, 15 units single ended (sigma_u)
+     - 62
+     - 61.97
+   * - unary carry DNL sigma (LSB)
+     - 0.21
+     - 0.207
+   * - the same unit in a differential DAC (sigma_u)
+     -
+     - 43.82
+   * - ramp gain, redundant unit against the LSB unit (LSB)
+     - 0.07
+     - 0.071
+   * - worst of 40 above 0.8 LSB, normal tail of 7 carries a sample (%)
+     - 2.5
+     - 3.0
+   * - the same with 0.1 LSB systematic (%)
+     - 15
+     - 17.8
+   * - the same with 0.17 LSB systematic (%)
+     - 44
+     - 47.4
+
+The noise budget is met with the comparator at its allocation of 0.40 LSB,
+which is 281 uV rms at the pins with the attenuation of 0.9. The least product
+gm t1 that this allows at 125 C is given in the table, and it is the value
+that the comparator's t1 row will be held against once the comparator's noise
+bench measures gm and t1. The metastability row needs at least 25.35 time
+constants of regeneration between Tamp and half a clock at the pins' LSB.
+
+.. list-table:: Noise and metastability of the port (python -m blocksizer.equations --report)
+   :header-rows: 1
+
+   * - Quantity
+     - Architecture
+     - blocksizer
+   * - attenuation with Cp = 100 fF
+     - at least 0.9
+     - 0.900
+   * - quantisation (LSB)
+     - 0.289
+     - 0.289
+   * - top-plate kT/C at 125 C, referred to VIN (LSB)
+     - 0.11
+     - 0.106
+   * - comparator allocation (LSB)
+     - 0.40
+     - 0.40
+   * - ramp ladder, references and VCM (LSB)
+     - 0.05
+     - 0.05
+   * - total (LSB)
+     - 0.51
+     - 0.507
+   * - comparator allocation at the pins (uV rms)
+     -
+     - 281
+   * - least gm t1 for that sigma at 125 C, gamma = 1 (uS ns)
+     -
+     - 278
+   * - V_LSB at the pins (uV)
+     -
+     - 703
+   * - least (T/2 - Tamp) / tau for P below 1.67e-8
+     -
+     - 25.35
+
+3.2 Worst of 40 Samples
+-----------------------
+
+The locked DNL row holds only when every one of 40 samples holds at every
+corner, so the unit is sized on the chance that the worst of 40 samples
+exceeds 0.8 LSB. The following table gives that chance from 2000 behavioural
+sets of 40 samples, beside the normal-tail estimate of equations.py. The DNL is
+that of the SAR steps (section 2.2). A systematic error is added to every
+code's abs DNL, in the sense that raises it, as in architecture section 4.1.
+The error column is the binomial standard error of the chance.
+
+.. list-table:: Chance that the worst of 40 samples exceeds 0.8 LSB, 2000 sets, seed 1024 (python -m blocksizer.montecarlo --report)
+   :header-rows: 1
+
+   * - Unit (um^2)
+     - sigma_u (%)
+     - Systematic (LSB)
+     - Monte Carlo (%)
+     - Normal tail (%)
+   * - 9
+     - 0.333
+     - 0.00
+     - 2.40 +/- 0.34
+     - 2.97
+   * - 9
+     - 0.333
+     - 0.10
+     - 15.20 +/- 0.80
+     - 17.85
+   * - 9
+     - 0.333
+     - 0.17
+     - 44.00 +/- 1.11
+     - 47.35
+   * - 16
+     - 0.250
+     - 0.00
+     - 0.00 +/- 0.05
+     - 0.01
+   * - 16
+     - 0.250
+     - 0.10
+     - 0.20 +/- 0.10
+     - 0.17
+   * - 16
+     - 0.250
+     - 0.17
+     - 1.05 +/- 0.23
+     - 1.33
+   * - 20
+     - 0.224
+     - 0.00
+     - 0.00 +/- 0.05
+     - 0.00
+   * - 20
+     - 0.224
+     - 0.10
+     - 0.00 +/- 0.05
+     - 0.01
+   * - 20
+     - 0.224
+     - 0.17
+     - 0.20 +/- 0.10
+     - 0.15
+
+At 9 um^2 the chances are those of architecture section 4.1 (2.5 %, 15 % and
+44 %). At 16 um^2 with 0.17 LSB of systematic error this Monte Carlo gives
+1.05 %, against the 1.8 % of the architecture, which differs by 3 standard
+errors. At 20 um^2 it gives 0.20 % against 0.1 %. The normal tail counts only
+the 7 unary carries of each sample and ignores the normalisation to the mean
+step, so it lies 8 % to 27 % above the Monte Carlo where the chance is not
+small. It is the hand estimate that the Monte Carlo is compared with, and a
+factor of 2 in sigma moves it far outside that band (test
+test_port_worst_of_40_against_the_normal_tail).
+
+3.3 Whole Transfer
+------------------
+
+The transfer Monte Carlo converts inputs from VREFN - 0.01 FS to
+VREFP + 0.01 FS through the SAR levels and the ramp. The SAR word K holds the
+inputs from level K to level K + 1. The ramp unit of each instance, with its
+own mismatch, then steps the top plate from tap 1 to tap 20 (one step below
+VREFN to 18 steps above it), and R counts the decisions that find the input
+above. The result 16 K + R - 2 is saturated to 0..1023. The width of every
+output code is found exactly from the thresholds, not from a sampled input.
+The DNL is taken over codes 1 to 1022 against their mean width, and the INL
+against the end-point line. The figures for the port at 9 um^2 are listed in
+the following table.
+
+.. list-table:: Whole 10-bit transfer of the port, 9 um^2 units, seed 1024 (python -m blocksizer.montecarlo --report)
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - instances, unit sigma
+     - 1000, 0.333 %
+   * - worst abs DNL of an instance, mean (LSB)
+     - 0.344
+   * - the same from the SAR steps alone (LSB)
+     - 0.336
+   * - worst abs DNL, median and 99th percentile (LSB)
+     - 0.325, 0.711
+   * - worst abs DNL, largest of the instances (LSB)
+     - 0.943
+   * - instances above 0.8 LSB
+     - 1
+   * - worst abs INL of an instance, mean and largest (LSB)
+     - 0.378, 0.941
+   * - instances with a missing code
+     - 0
+
+The mean worst DNL of 0.336 LSB from the SAR steps is the 0.33 LSB of
+architecture section 4.1. The whole transfer adds the ramp unit's own
+mismatch (0.008 LSB on the mean). The test test_transfer_agrees_with_the_sar_steps
+checks the transfer against the SAR steps on 50 instances. With the ramp unit
+set to the mean unit, every code at a SAR boundary carries the DNL of its SAR
+step to within 1e-9 LSB.
+
+The Monte Carlo leaves out, for now, what later benches measure: gradients and
+edge effects of the drawn array, the ladder's tap errors and step lags, and
+decision errors from noise, offset and settling. The transfer takes the
+ladder's taps as an input, and the optimiser adds the measured terms.
+
+4 Performance
+=============
+
+The whole-transfer Monte Carlo of 1000 instances must run in under 2 s on one
+core. It is timed by benchmarks/transfer_mc.py, which pins numpy's thread pools
+to one thread. On this machine, pinned to one core, the command below gave a
+median of 0.047 s wall and 0.047 s of CPU over 7 repeats
+(largest 0.070 s).
+
+::
+
+   PYTHONPATH=. taskset -c 0 python3 benchmarks/transfer_mc.py

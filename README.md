@@ -3,8 +3,10 @@
 blocksizer sizes analog blocks from design equations and Monte Carlo, and then
 draws them with a typed generator: a dataclass goes in, and a SPICE netlist and
 a GDS layout come out of the same decision. Its first block is a 10-bit
-single-ended hybrid SAR-ramp column converter on IHP SG13G2. The cell built so
-far is the strong-arm comparator adc_comparator (doc/datasheet.rst).
+single-ended hybrid SAR-ramp column converter on IHP SG13G2. The design
+equations of the converter's source study and the mismatch Monte Carlo of its
+DAC are written as code (doc/sizing.rst). The cell built so far is the
+strong-arm comparator adc_comparator (doc/datasheet.rst).
 
 ## 1 Set-up
 
@@ -14,6 +16,14 @@ build/ by the first command. The tests are run by the second.
 ```
 make
 make test
+```
+
+The tables of doc/sizing.rst are printed by two commands, which need the kit
+for its MIM mismatch.
+
+```
+python -m blocksizer.equations --report
+python -m blocksizer.montecarlo --report
 ```
 
 ## 2 Tools
@@ -26,7 +36,7 @@ The project needs the following tools on the machine.
 | ngspice 45 | simulation of the benches |
 | KLayout 0.30 (and its Python module klayout) | layout generation with the kit's PCells |
 | IHP SG13G2 kit under PDK_ROOT | devices, PCells, models and rule decks |
-| Python 3.11 | jinja2, klayout and pytest (installed by `make`) |
+| Python 3.11 | jinja2, klayout, numpy and pytest (installed by `make`) |
 
 The Makefile and CI export PDK=ihp-sg13g2.
 
@@ -43,10 +53,11 @@ The repository is laid out as follows.
 
 | path | contents |
 |------|----------|
-| blocksizer/ | the package: kit facts, devices, cells/, layout/, netlist/, extracted-netlist figures |
+| blocksizer/ | the package: kit facts, design equations, Monte Carlo, devices, cells/, layout/, netlist/, extracted-netlist figures |
 | signoff/ | adc.toml, the locked adc.limits.toml and the pending list |
 | benches/ | ngspice decks that signoff runs on the extracted cells |
 | tests/ | pytest, tests/cases, tests/fixtures and the planted faults in tests/faults |
 | tools/ | ngspice decks run by hand for the kit's device facts and schematic checks |
-| doc/ | datasheet.rst and design_review.rst |
+| benchmarks/ | timing scripts run by hand, each figure recorded in doc/sizing.rst |
+| doc/ | datasheet.rst, sizing.rst and design_review.rst |
 | .ci/run | CI: install, build, test, sign off, print the pending list |
