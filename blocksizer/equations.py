@@ -122,6 +122,8 @@ def worst_of_samples_chance(sigma, *, transitions: int, samples: int, limit: flo
     systematic error is taken in the sense that adds to the magnitude.
     """
     sigma = _values("sigma", sigma)
+    if not isinstance(sigma, float):
+        raise ValueError("sigma must be one number, not an array")
     transitions = _count("transitions", transitions)
     samples = _count("samples", samples)
     limit = _values("limit", limit)

@@ -63,7 +63,8 @@ class Segmentation:
 
     def group_weights(self, units: np.ndarray) -> np.ndarray:
         """(instances, groups) sums of the unit values of each group, in group order."""
-        if units.ndim != 2 or units.shape[1] != self.units:
+        units = _table("unit values", units, columns=self.units)
+        if units.shape[1] != self.units:
             raise ValueError(f"unit values must be (instances, {self.units}), not {units.shape}")
         sizes = list(self.unary) + list(self.binary) + ([self.redundant] if self.redundant else [])
         edges = np.cumsum([0] + sizes)
@@ -72,6 +73,19 @@ class Segmentation:
 
 SEGMENTED = Segmentation()
 BINARY    = Segmentation(unary=(), binary=(32, 16, 8, 4, 2, 1), redundant=1)
+
+
+def _table(name: str, values, *, columns: int = 1) -> np.ndarray:
+    """values as a finite float array of one or more rows and at least columns columns."""
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be numbers") from None
+    if array.ndim != 2 or array.shape[0] < 1 or array.shape[1] < columns:
+        raise ValueError(f"{name} must be (instances >= 1, {columns} or more), not {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} must be finite")
+    return array
 
 
 # ------------------------------------------------------------------- draws ---
@@ -91,6 +105,7 @@ def levels(segmentation: Segmentation, units: np.ndarray) -> np.ndarray:
     trips where VIN - VREFN equals this fraction of VREFP - VREFN. The
     parasitic capacitance of the top plate scales both sides and drops out.
     """
+    units = _table("unit values", units, columns=segmentation.units)
     weights = segmentation.group_weights(units)
     if np.any(weights <= 0):
         raise ValueError("a group has no positive capacitance")
@@ -108,10 +123,7 @@ def differential(positive: np.ndarray, negative: np.ndarray) -> np.ndarray:
 
 def sar_widths(sar_levels: np.ndarray) -> np.ndarray:
     """(instances, codes - 1) SAR steps over the instance's mean step."""
-    if sar_levels.ndim != 2 or sar_levels.shape[1] < 3:
-        raise ValueError(f"SAR levels must be (instances, codes) with 3 codes or more, not {sar_levels.shape}")
-    if not np.all(np.isfinite(sar_levels)):
-        raise ValueError("SAR levels must be finite")
+    sar_levels = _table("SAR levels", sar_levels, columns=3)
     steps = np.diff(sar_levels, axis=1)
     mean = (sar_levels[:, -1] - sar_levels[:, 0]) / steps.shape[1]
     return steps / mean[:, None]
@@ -205,8 +217,7 @@ def transfer_widths(sar_levels: np.ndarray, ramp_weight, *, taps=RAMP_TAPS, shif
     16 K + R - shift is saturated to 0 .. 2^bits - 1. Inputs run from -span to
     1 + span of full scale.
     """
-    if sar_levels.ndim != 2 or not np.all(np.isfinite(sar_levels)):
-        raise ValueError("SAR levels must be a finite (instances, codes) array")
+    sar_levels = _table("SAR levels", sar_levels, columns=2)
     instances, sar_codes = sar_levels.shape
     steps = 2 ** _count("ramp_bits", ramp_bits)
     codes = 2 ** _count("bits", bits)
@@ -261,8 +272,9 @@ class Transfer:
 
 def transfer_figures(widths: np.ndarray) -> Transfer:
     """DNL, INL and missing codes from code widths; the two end codes are open."""
-    if widths.ndim != 2 or widths.shape[1] < 4 or not np.all(np.isfinite(widths)) or np.any(widths < 0):
-        raise ValueError("code widths must be a finite, non-negative (instances, codes >= 4) array")
+    widths = _table("code widths", widths, columns=4)
+    if np.any(widths < 0):
+        raise ValueError("code widths must not be negative")
     inner = widths[:, 1:-1]
     mean = inner.mean(axis=1, keepdims=True)
     if np.any(mean <= 0):

@@ -56,7 +56,7 @@ def test_segmentation_that_does_not_add_up_fails(arguments, word):
 
 
 def test_unit_values_of_the_wrong_shape_fail():
-    with pytest.raises(ValueError, match="instances, 64"):
+    with pytest.raises(ValueError, match="64"):
         mc.levels(mc.SEGMENTED, np.ones((2, 63)))
 
 
@@ -285,3 +285,26 @@ def test_port_mean_worst_of_one_sample():
     transfer = mc.transfer_monte_carlo(1000, 0.01 / 3, mc.PORT_SEED)
     added = float(transfer.worst_dnl.mean() - worst.mean())
     assert 0.0 < added < eq.ramp_gain_sigma(0.01 / 3)
+
+
+# ----------------------------------------------------------------- inputs ---
+
+@pytest.mark.parametrize("call", [
+    lambda: mc.levels(mc.SEGMENTED, np.ones((0, 64))),
+    lambda: mc.levels(mc.SEGMENTED, np.full((1, 64), np.nan)),
+    lambda: mc.levels(mc.SEGMENTED, [["a"] * 64]),
+    lambda: mc.sar_dnl(np.ones((0, 64))),
+    lambda: mc.sar_dnl(np.array([[0.0, np.inf, 1.0]])),
+    lambda: mc.widest_code(np.zeros((0, 64))),
+    lambda: mc.transfer_widths(np.zeros((0, 64)), 1 / 64),
+    lambda: mc.transfer_figures(np.zeros((0, 1024))),
+    lambda: mc.SEGMENTED.group_weights(np.ones((0, 64))),
+])
+def test_empty_or_garbled_arrays_fail(call):
+    with pytest.raises(ValueError):
+        call()
+
+
+def test_hand_estimate_takes_one_sigma():
+    with pytest.raises(ValueError, match="one number"):
+        eq.worst_of_samples_chance(np.array([0.2, 0.3]), transitions=7, samples=40, limit=0.8)
