@@ -15,12 +15,12 @@ BOLTZMANN = 1.380649e-23    # J/K
 
 def _values(name: str, value, *, minimum: float = 0.0, inclusive: bool = False):
     """value as a float or float array, every element finite and above minimum."""
-    if isinstance(value, (bool, np.bool_)) or value is None:
+    if isinstance(value, (bool, np.bool_, str, bytes)) or value is None:
         raise ValueError(f"{name} must be a number, not {value!r}")
-    try:
-        array = np.asarray(value, dtype=float)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} must be a number, not {value!r}") from None
+    raw = np.asarray(value)
+    if raw.dtype.kind not in "iuf":
+        raise ValueError(f"{name} must be a number, not {value!r}")
+    array = raw.astype(float)
     if array.size == 0:
         raise ValueError(f"{name} is empty")
     if not np.all(np.isfinite(array)):
@@ -32,13 +32,36 @@ def _values(name: str, value, *, minimum: float = 0.0, inclusive: bool = False):
     return float(array) if array.ndim == 0 else array
 
 
-def _count(name: str, value, *, minimum: int = 1) -> int:
-    """value as a whole number of at least minimum."""
+MOST_BITS = 30
+
+
+def _count(name: str, value, *, minimum: int = 1, maximum: int | None = None) -> int:
+    """value as a whole number from minimum to maximum."""
     if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)):
         raise ValueError(f"{name} must be a whole number, not {value!r}")
     if value < minimum:
         raise ValueError(f"{name} must be at least {minimum}, not {value!r}")
+    if maximum is not None and value > maximum:
+        raise ValueError(f"{name} must be at most {maximum}, not {value!r}")
     return int(value)
+
+
+def _bits(name: str, value, *, minimum: int = 1) -> int:
+    return _count(name, value, minimum=minimum, maximum=MOST_BITS)
+
+
+def _sides(value) -> int:
+    sides = _count("sides", value)
+    if sides > 2:
+        raise ValueError(f"sides must be 1 (single ended) or 2 (differential), not {sides}")
+    return sides
+
+
+def _probability(name: str, value):
+    value = _values(name, value)
+    if np.any(np.asarray(value) > 1.0):
+        raise ValueError(f"{name} must be a probability of at most 1, not {value!r}")
+    return value
 
 
 def normal_tail(z):
@@ -56,17 +79,15 @@ def transition_variance(units, sigma_u, *, ramp_bits: int = 4, sides: int = 1):
     """
     units = _values("units", units)
     sigma_u = _values("sigma_u", sigma_u, inclusive=True)
-    _count("ramp_bits", ramp_bits)
-    sides = _count("sides", sides)
-    if sides > 2:
-        raise ValueError(f"sides must be 1 (single ended) or 2 (differential), not {sides}")
+    _bits("ramp_bits", ramp_bits)
+    sides = _sides(sides)
     step = 2 ** ramp_bits / sides
     return sides * units * step ** 2 * sigma_u ** 2
 
 
 def binary_midcode_units(bits: int) -> int:
     """Units toggled at the mid-code transition of a binary DAC of bits bits."""
-    return 2 ** _count("bits", bits) - 1
+    return 2 ** _bits("bits", bits) - 1
 
 
 def binary_midcode_variance(bits: int, sigma_u, *, ramp_bits: int = 4, sides: int = 2):
@@ -86,8 +107,10 @@ def segmented_carry_units(binary_bits: int, group_units: int, *, counted: str = 
     (equation 2.8); "full" adds the unary group that switches at the same
     transition.
     """
-    binary = 2 ** _count("binary_bits", binary_bits) - 1
+    binary = 2 ** _bits("binary_bits", binary_bits) - 1
     group = _count("group_units", group_units)
+    if group != binary + 1:
+        raise ValueError(f"a unary group behind {binary_bits} binary bits holds {binary + 1} units, not {group}")
     if counted == "binary":
         return binary
     if counted == "full":
@@ -107,10 +130,12 @@ def ramp_gain_sigma(sigma_u, *, ramp_bits: int = 4):
 
     The full ramp steps inside one SAR code are set by the redundant unit and
     the SAR step by the LSB unit, so the code at the SAR boundary absorbs
-    (2^ramp_bits - 1) times their difference.
+    (2^ramp_bits - 1) times their difference. The LSB unit's part is already
+    in the SAR step's own DNL, so this figure must not be added to it by root
+    sum of squares; the ramp unit's own part is (2^ramp_bits - 1) sigma_u.
     """
     sigma_u = _values("sigma_u", sigma_u, inclusive=True)
-    steps = 2 ** _count("ramp_bits", ramp_bits) - 1
+    steps = 2 ** _bits("ramp_bits", ramp_bits) - 1
     return steps * math.sqrt(2.0) * sigma_u
 
 
@@ -145,22 +170,22 @@ def unit_sigma(area_um2, mismatch):
 
 def ramp_cycles(bits: int) -> int:
     """Clock cycles of a single ramp of bits bits."""
-    return 2 ** _count("bits", bits)
+    return 2 ** _bits("bits", bits)
 
 
 def two_step_cycles(a: int, b: int) -> int:
     """Clock cycles of a two-step (MRSS) ramp of a coarse and b fine bits."""
-    return 2 ** _count("a", a) + 2 ** _count("b", b)
+    return 2 ** _bits("a", a) + 2 ** _bits("b", b)
 
 
 def cycle_ratio(a: int, b: int) -> float:
     """R = 2^(a+b) / (2^a + 2^b) (study, equation 1.4)."""
-    return ramp_cycles(_count("a", a) + _count("b", b)) / two_step_cycles(a, b)
+    return ramp_cycles(_bits("a", a) + _bits("b", b)) / two_step_cycles(a, b)
 
 
 def best_split(bits: int) -> tuple:
     """(a, b) with a + b = bits that gives the largest cycle ratio, a <= b."""
-    bits = _count("bits", bits, minimum=2)
+    bits = _bits("bits", bits, minimum=2)
     ratios = {(a, bits - a): cycle_ratio(a, bits - a) for a in range(1, bits)}
     largest = max(ratios.values())
     return min(split for split, ratio in ratios.items() if ratio == largest)
@@ -208,21 +233,25 @@ def metastability_probability(*, vdd, v_lsb, t_clock, t_amp, tau):
     margin = 0.5 * t_clock - t_amp
     if np.any(margin <= 0):
         raise ValueError(f"t_amp {t_amp!r} s leaves no regeneration time in half a clock of {t_clock!r} s")
-    return vdd / v_lsb * np.exp(-margin / tau)
+    probability = vdd / v_lsb * np.exp(-margin / tau)
+    if np.any(probability > 1.0):
+        raise ValueError(f"the expression gives P above 1 ({probability!r}): the latch does not regenerate "
+                         f"VDD from one LSB within half a clock, and P holds only where it is small")
+    return probability
 
 
 def regeneration_constants(*, vdd, v_lsb, p_meta):
     """(T/2 - Tamp) / tau that gives p_meta."""
     vdd = _values("vdd", vdd)
     v_lsb = _values("v_lsb", v_lsb)
-    p_meta = _values("p_meta", p_meta)
+    p_meta = _probability("p_meta", p_meta)
     return np.log(vdd / (v_lsb * p_meta))
 
 
 def mttf(*, sample_rate, p_meta):
     """Mean time to failure 1 / (Fs P) in s (study, equation 3.6)."""
     sample_rate = _values("sample_rate", sample_rate)
-    p_meta = _values("p_meta", p_meta)
+    p_meta = _probability("p_meta", p_meta)
     return 1.0 / (sample_rate * p_meta)
 
 
@@ -230,7 +259,7 @@ def mttf(*, sample_rate, p_meta):
 
 def lsb(full_scale, bits: int):
     """LSB in V of bits bits over full_scale."""
-    return _values("full_scale", full_scale) / 2 ** _count("bits", bits)
+    return _values("full_scale", full_scale) / 2 ** _bits("bits", bits)
 
 
 def quantisation_noise(v_lsb):
@@ -242,7 +271,7 @@ def sampling_noise(capacitance, temperature, *, sides: int = 1):
     """sqrt(sides k T / C) of a sampled capacitance (study, equation 2.11 with sides = 2)."""
     capacitance = _values("capacitance", capacitance)
     temperature = _values("temperature", temperature)
-    sides = _count("sides", sides)
+    sides = _sides(sides)
     return np.sqrt(sides * BOLTZMANN * temperature / capacitance)
 
 
@@ -339,7 +368,7 @@ def rounding(reference: float, digits: int) -> float:
     """Half a unit of the last of digits significant digits of reference."""
     if not (math.isfinite(reference) and reference != 0):
         raise ValueError(f"reference must be finite and not zero, not {reference!r}")
-    exponent = math.floor(math.log10(abs(reference))) - _count("digits", digits) + 1
+    exponent = math.floor(math.log10(abs(reference))) - _count("digits", digits, maximum=15) + 1
     return 0.5 * 10.0 ** exponent
 
 
@@ -394,14 +423,20 @@ def study_tables(temperature: float = 300.0) -> dict:
             "Noise and metastability of the study's converter": noise}
 
 
-def port_tables(mismatch: float, density: float, perimeter: float) -> dict:
-    """{title: [quantity, architecture, blocksizer] rows} of the port's equations."""
+def port_tables(mismatch: float, density: float, perimeter: float, least_density: float | None = None) -> dict:
+    """{title: [quantity, architecture, blocksizer] rows} of the port's equations.
+
+    least_density is the MIM density of the capacitor corner that gives the
+    smallest array, for the Cp budget; the typical density stands in without it.
+    """
     p = Port
     v_lsb = lsb(p.full_scale, p.bits)
     area = p.unit_width * p.unit_length
     sigma_u = unit_sigma(area, mismatch)
-    unit = density * area + perimeter * 2 * (p.unit_width + p.unit_length)
+    perimeter_part = perimeter * 2 * (p.unit_width + p.unit_length)
+    unit = density * area + perimeter_part
     c_dac = p.units * unit
+    c_least = p.units * ((least_density or density) * area + perimeter_part)
     gain = attenuation(c_dac, p.c_parasitic)
     carry = segmented_dnl_sigma(p.binary_bits, p.group_units, 1.0, sides=p.sides)
     sampling = top_plate_noise(c_dac, p.c_parasitic, p.temperature) / v_lsb
@@ -422,12 +457,16 @@ def port_tables(mismatch: float, density: float, perimeter: float) -> dict:
         ["the same unit in a differential DAC (sigma_u)", "", f"{carry / math.sqrt(2):.2f}"],
         ["ramp gain, redundant unit against the LSB unit (LSB)", "0.07",
          f"{ramp_gain_sigma(sigma_u, ramp_bits=p.ramp_bits):.3f}"],
+        ["the ramp unit's own part of it, 15 sigma_u (LSB)", "",
+         f"{(2 ** p.ramp_bits - 1) * sigma_u:.3f}"],
         ["worst of 40 above 0.8 LSB, normal tail of 7 carries a sample (%)", "2.5", f"{chance[0] * 100:.1f}"],
         ["the same with 0.1 LSB systematic (%)", "15", f"{chance[1] * 100:.1f}"],
         ["the same with 0.17 LSB systematic (%)", "44", f"{chance[2] * 100:.1f}"],
     ]
     noise = [
-        ["attenuation with Cp = 100 fF", "at least 0.9", f"{gain:.3f}"],
+        ["attenuation with Cp = 100 fF", "at least 0.9", f"{gain:.4f}"],
+        ["largest Cp for an attenuation of 0.9, typical capacitors (fF)", "100", f"{c_dac / 9 * 1e15:.1f}"],
+        ["the same with the capacitors at their least, cap_bcs (fF)", "", f"{c_least / 9 * 1e15:.1f}"],
         ["quantisation (LSB)", "0.289", f"{quantisation:.3f}"],
         ["top-plate kT/C at 125 C, referred to VIN (LSB)", "0.11", f"{sampling:.3f}"],
         ["comparator allocation (LSB)", "0.40", f"{p.comparator_lsb:.2f}"],
@@ -457,7 +496,8 @@ def report() -> str:
     command = "python -m blocksizer.equations --report"
     tables = [(title, ["Quantity", "Study", "blocksizer"], rows) for title, rows in study_tables().items()]
     tables += [(title, ["Quantity", "Architecture", "blocksizer"], rows)
-               for title, rows in port_tables(kit.mismatch, kit.density, kit.perimeter).items()]
+               for title, rows in port_tables(kit.mismatch, kit.density, kit.perimeter,
+                                              min(density for corner, density in kit.corners)).items()]
     return "\n".join(list_table(f"{title} ({command})", header, rows) for title, header, rows in tables)
 
 

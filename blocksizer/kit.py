@@ -2,6 +2,7 @@
 # kit.py : process kit facts, layers and PCell library
 # ============================================================================
 
+import math
 import os
 import re
 import sys
@@ -116,6 +117,22 @@ def model_folder() -> Path:
 
 # --------------------------------------------------------------------- MIM ---
 
+MIM_CORNERS = ("typ", "bcs", "wcs")
+
+# plausible ranges, to catch a figure read in the wrong unit
+MIM_RANGES = {
+    "mismatch":   (1e-4, 0.1),        # relative sigma of 1 um^2
+    "density":    (1e-16, 1e-14),     # F/um^2
+    "perimeter":  (1e-19, 1e-15),     # F/um
+}
+
+
+def _positive_length(name: str, value) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{name} must be a positive finite number, not {value!r}")
+    return float(value)
+
+
 @dataclass(frozen=True)
 class Mim:
     """cap_cmim facts read from the kit's model libraries."""
@@ -123,33 +140,58 @@ class Mim:
     mismatch:   float     # relative sigma of a 1 um^2 unit
     density:    float     # F/um^2 at the typical corner
     perimeter:  float     # F/um
+    corners:    tuple = ()    # (corner, F/um^2) of every capacitor corner
+
+    def __post_init__(self):
+        for name, (low, high) in MIM_RANGES.items():
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not low <= value <= high:
+                raise ValueError(f"MIM {name} {value!r} lies outside {low:g} to {high:g}")
+        for corner, density in self.corners:
+            low, high = MIM_RANGES["density"]
+            if not low <= density <= high:
+                raise ValueError(f"MIM density {density!r} of corner {corner} lies outside {low:g} to {high:g}")
 
     def sigma(self, area_um2: float) -> float:
         """Relative sigma of one unit of area_um2."""
-        if not area_um2 > 0:
-            raise ValueError(f"MIM area must be positive, not {area_um2!r} um^2")
-        return self.mismatch / area_um2 ** 0.5
+        return self.mismatch / _positive_length("MIM area in um^2", area_um2) ** 0.5
 
-    def capacitance(self, width_um: float, length_um: float) -> float:
-        """Capacitance in F of one unit, area and perimeter."""
-        if not (width_um > 0 and length_um > 0):
-            raise ValueError(f"MIM sides must be positive, not {width_um!r} x {length_um!r} um")
-        return self.density * width_um * length_um + self.perimeter * 2 * (width_um + length_um)
+    def capacitance(self, width_um: float, length_um: float, corner: str = "typ") -> float:
+        """Capacitance in F of one unit, area and perimeter, at a capacitor corner."""
+        width_um = _positive_length("MIM width in um", width_um)
+        length_um = _positive_length("MIM length in um", length_um)
+        densities = dict(self.corners) or {"typ": self.density}
+        if corner not in densities:
+            raise ValueError(f"MIM corner {corner!r} is not one of {', '.join(densities)}")
+        return densities[corner] * width_um * length_um + self.perimeter * 2 * (width_um + length_um)
 
 
+NUMBER       = r"[0-9]*\.?[0-9]+(?:[eE][+-]?[0-9]+)?"
 MIM_SUBCKT   = re.compile(r"^\.subckt\s+cap_cmim\s.*?^\.ends\s+cap_cmim", re.MULTILINE | re.DOTALL)
-MIM_MISMATCH = re.compile(r"\.param\s+cap_carea_mm\s*=\s*'agauss\(\s*1\s*,\s*([0-9.eE+-]+)\s*,"
-                          r"\s*\(mm_ok\s*!=\s*1\s*\?\s*0\s*:\s*1\)\s*\)'")
+MIM_MISMATCH = re.compile(r"^\.param\s+cap_carea_mm\s*=\s*'agauss\(\s*1\s*,\s*(" + NUMBER + r")\s*,"
+                          r"\s*\(mm_ok\s*!=\s*1\s*\?\s*0\s*:\s*1\)\s*\)'\s*$", re.MULTILINE)
+MIM_AGAUSS   = re.compile(r"agauss", re.IGNORECASE)
 MIM_SCALE    = re.compile(r"scale\s*=\s*'\(1\+\(cap_carea_mm-1\)/sqrt\(l\*w\*1e12\)\)'")
-MIM_DENSITY  = re.compile(r"\.LIB\s+cap_typ\s*\n\s*\.param\s+cap_carea\s*=\s*([0-9.eE+-]+)", re.IGNORECASE)
-MIM_CORE     = re.compile(r"\.model\s+cmim_core\s+C\s*\(([^)]*)\)", re.IGNORECASE)
+MIM_CORE     = re.compile(r"^\.model\s+cmim_core\s+C\s*\(([^)]*)\)\s*$", re.IGNORECASE | re.MULTILINE)
 
 
-def _number(text: str, what: str, path: Path) -> float:
-    try:
-        value = float(text)
-    except ValueError:
-        raise KitError(f"{path}: cannot read {what} from {text!r}") from None
+def _uncommented(text: str) -> str:
+    """text without SPICE comment lines and without $ or ; comment tails."""
+    lines = []
+    for line in text.splitlines():
+        if line.lstrip().startswith("*"):
+            continue
+        lines.append(re.split(r"\s\$|;", line, maxsplit=1)[0].rstrip())
+    return "\n".join(lines)
+
+
+def _number(text: str, what: str, path: Path, *, product: bool = False) -> float:
+    """A number, or where product is set a product of numbers such as 0.9*1.5E-15."""
+    value = 1.0
+    for factor in text.split("*") if product else [text]:
+        if not re.fullmatch(NUMBER, factor.strip()):
+            raise KitError(f"{path}: cannot read {what} from {text!r}")
+        value *= float(factor)
     if not value > 0:
         raise KitError(f"{path}: {what} must be positive, not {text!r}")
     return value
@@ -158,11 +200,11 @@ def _number(text: str, what: str, path: Path) -> float:
 def _read(path: Path) -> str:
     if not path.is_file():
         raise KitError(f"the kit's model library {path} is missing")
-    return path.read_text()
+    return _uncommented(path.read_text())
 
 
 def mim(folder: Path | None = None) -> Mim:
-    """cap_cmim mismatch, density and perimeter term from the kit's model libraries."""
+    """cap_cmim mismatch, densities and perimeter term from the kit's model libraries."""
     folder = Path(folder) if folder else model_folder()
 
     # mismatch, one sigma of agauss over the square root of the area in um^2
@@ -172,18 +214,24 @@ def mim(folder: Path | None = None) -> Mim:
         raise KitError(f"{path}: expected one cap_cmim subcircuit, found {len(body)}")
     text = body[0]
     found = MIM_MISMATCH.findall(text)
-    if len(found) != 1:
-        raise KitError(f"{path}: expected one cap_carea_mm = agauss(1, sigma, 1) in cap_cmim, found {len(found)}")
+    if len(found) != 1 or len(MIM_AGAUSS.findall(text)) != 1:
+        raise KitError(f"{path}: expected one line cap_carea_mm = agauss(1, sigma, 1) in cap_cmim, "
+                       f"found {len(found)} of {len(MIM_AGAUSS.findall(text))} agauss")
     if len(MIM_SCALE.findall(text)) != 2:
         raise KitError(f"{path}: cap_cmim does not scale its mismatch by 1/sqrt(l*w*1e12) on both branches")
     mismatch = _number(found[0], "the cap_cmim mismatch", path)
 
-    # area density of the typical corner
+    # area density of each capacitor corner
     path = folder / "cornerCAP.lib"
-    found = MIM_DENSITY.findall(_read(path))
-    if len(found) != 1:
-        raise KitError(f"{path}: expected one cap_carea in .LIB cap_typ, found {len(found)}")
-    density = _number(found[0], "cap_carea", path)
+    text = _read(path)
+    corners = []
+    for corner in MIM_CORNERS:
+        pattern = re.compile(r"^\.LIB\s+cap_" + corner + r"\s*\n\s*\.param\s+cap_carea\s*=\s*(\S+)\s*$",
+                             re.IGNORECASE | re.MULTILINE)
+        found = pattern.findall(text)
+        if len(found) != 1:
+            raise KitError(f"{path}: expected one cap_carea in .LIB cap_{corner}, found {len(found)}")
+        corners.append((corner, _number(found[0], f"cap_carea of cap_{corner}", path, product=True)))
 
     # perimeter term of the MIM core model, which sees l and w in um
     path = folder / "capacitors_mod.lib"
@@ -194,4 +242,7 @@ def mim(folder: Path | None = None) -> Mim:
     if "CJSW" not in terms:
         raise KitError(f"{path}: cmim_core has no CJSW")
     perimeter = _number(terms["CJSW"], "CJSW", path)
-    return Mim(mismatch, density, perimeter)
+    try:
+        return Mim(mismatch, dict(corners)["typ"], perimeter, tuple(corners))
+    except ValueError as error:
+        raise KitError(f"{folder}: {error}") from None

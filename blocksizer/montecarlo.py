@@ -9,7 +9,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from blocksizer.equations import _count, _values
+from blocksizer.equations import _bits, _count, _values
 
 
 # ------------------------------------------------------------ segmentation ---
@@ -34,6 +34,14 @@ class Segmentation:
             raise ValueError("the DAC has no bits")
         if self.units != 2 ** self.bits:
             raise ValueError(f"the groups add up to {self.units} units, not the {2 ** self.bits} of {self.bits} bits")
+        weights = tuple(2 ** bit for bit in range(len(self.binary) - 1, -1, -1))
+        if tuple(self.binary) != weights:
+            raise ValueError(f"binary groups must hold {weights} units, MSB first, not {tuple(self.binary)}")
+        group = 2 ** len(self.binary)
+        if any(size != group for size in self.unary):
+            raise ValueError(f"every unary group must hold {group} units, not {tuple(self.unary)}")
+        if self.redundant != 1:
+            raise ValueError(f"the DAC needs one redundant unit for the ramp, not {self.redundant}")
 
     @property
     def unary_bits(self) -> int:
@@ -58,15 +66,15 @@ class Segmentation:
         unary = (np.arange(len(self.unary))[None, :] < thermometer[:, None]).astype(float)
         shifts = np.arange(len(self.binary) - 1, -1, -1)
         binary = ((code[:, None] >> shifts[None, :]) & 1).astype(float)
-        redundant = np.zeros((self.codes, 1 if self.redundant else 0))
+        redundant = np.zeros((self.codes, 1))
         return np.hstack([unary, binary, redundant])
 
     def group_weights(self, units: np.ndarray) -> np.ndarray:
-        """(instances, groups) sums of the unit values of each group, in group order."""
+        """(instances, groups) sums of the unit values of each group, in group order, the ramp unit last."""
         units = _table("unit values", units, columns=self.units)
         if units.shape[1] != self.units:
             raise ValueError(f"unit values must be (instances, {self.units}), not {units.shape}")
-        sizes = list(self.unary) + list(self.binary) + ([self.redundant] if self.redundant else [])
+        sizes = list(self.unary) + list(self.binary) + [self.redundant]
         edges = np.cumsum([0] + sizes)
         return np.add.reduceat(units, edges[:-1], axis=1)
 
@@ -126,12 +134,14 @@ def sar_widths(sar_levels: np.ndarray) -> np.ndarray:
     sar_levels = _table("SAR levels", sar_levels, columns=3)
     steps = np.diff(sar_levels, axis=1)
     mean = (sar_levels[:, -1] - sar_levels[:, 0]) / steps.shape[1]
+    if np.any(mean <= 0):
+        raise ValueError("SAR levels must rise from the first code to the last")
     return steps / mean[:, None]
 
 
 def sar_dnl(sar_levels: np.ndarray, ramp_bits: int = 4) -> np.ndarray:
     """(instances, codes - 1) DNL in LSB of each SAR step, against the instance's mean step."""
-    return 2 ** _count("ramp_bits", ramp_bits) * (sar_widths(sar_levels) - 1.0)
+    return 2 ** _bits("ramp_bits", ramp_bits) * (sar_widths(sar_levels) - 1.0)
 
 
 def percentile_band(values: np.ndarray, percent: float, spread: float = 3.0) -> tuple:
@@ -139,8 +149,9 @@ def percentile_band(values: np.ndarray, percent: float, spread: float = 3.0) -> 
     values = np.sort(np.asarray(values, dtype=float).ravel())
     if values.size < 2 or not np.all(np.isfinite(values)):
         raise ValueError("a percentile band needs two or more finite values")
-    if not 0 < percent < 100:
+    if isinstance(percent, bool) or not 0 < percent < 100:
         raise ValueError(f"percent must lie between 0 and 100, not {percent!r}")
+    spread = _values("spread", spread, inclusive=True)
     share = percent / 100.0
     rank = share * (values.size - 1)
     width = spread * math.sqrt(values.size * share * (1 - share))
@@ -177,6 +188,26 @@ def three_sigma_dnl(dnl: np.ndarray) -> ThreeSigma:
                       dnl.shape[0])
 
 
+def pooled_sigma(dnl: np.ndarray, columns: list) -> tuple:
+    """(sigma, standard error) of the DNL of columns, their variances pooled.
+
+    The error comes from the spread of each instance's share of the pooled
+    variance, so it holds for correlated columns too.
+    """
+    dnl = _table("DNL", dnl)
+    if dnl.shape[0] < 3 or not columns:
+        raise ValueError("a pooled sigma needs three or more instances and one column or more")
+    chosen = dnl[:, list(columns)]
+    centred = chosen - chosen.mean(axis=0)
+    shares = (centred ** 2).mean(axis=1)
+    variance = shares.sum() / (dnl.shape[0] - 1)
+    sigma = math.sqrt(variance)
+    if sigma == 0:
+        raise ValueError("the pooled DNL has no spread")
+    error = shares.std(ddof=1) * math.sqrt(dnl.shape[0]) / (dnl.shape[0] - 1) / (2.0 * sigma)
+    return sigma, error
+
+
 def widest_code(sar_levels: np.ndarray) -> np.ndarray:
     """(instances,) widest SAR step of each instance over its mean step."""
     return sar_widths(sar_levels).max(axis=1)
@@ -185,8 +216,9 @@ def widest_code(sar_levels: np.ndarray) -> np.ndarray:
 def worst_of_samples(worst: np.ndarray, samples: int) -> np.ndarray:
     """(sets,) worst of each set of samples consecutive instances; a short last set fails."""
     samples = _count("samples", samples)
-    if worst.ndim != 1 or worst.size == 0:
-        raise ValueError(f"worst figures must be a non-empty vector, not {worst.shape}")
+    worst = np.asarray(worst, dtype=float)
+    if worst.ndim != 1 or worst.size == 0 or not np.all(np.isfinite(worst)):
+        raise ValueError(f"worst figures must be a non-empty finite vector, not {worst!r}")
     if worst.size % samples:
         raise ValueError(f"{worst.size} instances do not make whole sets of {samples}")
     return worst.reshape(-1, samples).max(axis=1)
@@ -207,28 +239,32 @@ RAMP_TAPS   = np.arange(1, 21) - 2    # decisions at taps 1 to 20, in steps abov
 ADDER_SHIFT = 2                       # result 16 K + R - 2
 
 
-def transfer_widths(sar_levels: np.ndarray, ramp_weight, *, taps=RAMP_TAPS, shift: int = ADDER_SHIFT,
-                    ramp_bits: int = 4, bits: int = 10, span: float = 0.01) -> np.ndarray:
-    """(instances, 2^bits) width of every output code as a fraction of full scale.
-
-    SAR word K holds inputs from level K to level K + 1. The ramp unit, of
-    ramp_weight of the whole array, then steps the top plate through the taps,
-    and R counts the decisions that find the input above it. The result
-    16 K + R - shift is saturated to 0 .. 2^bits - 1. Inputs run from -span to
-    1 + span of full scale.
-    """
+def _segments(sar_levels, ramp_weight, taps, shift, ramp_bits, bits, span) -> tuple:
+    """(width, code): (instances, SAR codes, taps + 1) widths of each count of each SAR word, and its code."""
     sar_levels = _table("SAR levels", sar_levels, columns=2)
     instances, sar_codes = sar_levels.shape
-    steps = 2 ** _count("ramp_bits", ramp_bits)
-    codes = 2 ** _count("bits", bits)
+    steps = 2 ** _bits("ramp_bits", ramp_bits)
+    codes = 2 ** _bits("bits", bits)
     if sar_codes * steps != codes:
         raise ValueError(f"{sar_codes} SAR codes of {steps} ramp steps do not make {codes} codes")
+    if np.any(sar_levels < 0) or np.any(sar_levels > 1):
+        raise ValueError("SAR levels must be fractions of full scale, from 0 to 1")
     if np.any(np.diff(sar_levels, axis=1) <= 0):
         raise ValueError("the SAR levels are not monotonic, which the SAR search needs here")
-    weight = np.broadcast_to(_values("ramp_weight", ramp_weight), (instances,))
-    taps = np.broadcast_to(np.asarray(taps, dtype=float), (instances, np.shape(taps)[-1]))
+    weight = _values("ramp_weight", ramp_weight)
+    if np.any(np.asarray(weight) >= 1):
+        raise ValueError("the ramp unit's weight must be a fraction of the array, below 1")
+    try:
+        weight = np.broadcast_to(weight, (instances,))
+    except ValueError:
+        raise ValueError(f"ramp weights must be one or one an instance, not {np.shape(ramp_weight)}") from None
+    taps = np.asarray(taps, dtype=float)
+    if taps.ndim not in (1, 2) or taps.shape[-1] < 1 or (taps.ndim == 2 and taps.shape[0] not in (1, instances)):
+        raise ValueError(f"ramp taps must be (taps,) or (instances, taps) with one tap or more, not {taps.shape}")
+    taps = np.broadcast_to(taps, (instances, taps.shape[-1]))
     if not np.all(np.isfinite(taps)) or np.any(np.diff(taps, axis=1) <= 0):
         raise ValueError("ramp taps must be finite and rising")
+    shift = _count("shift", shift, minimum=0)
     span = _values("span", span)
 
     # segment edges of every SAR word
@@ -249,17 +285,47 @@ def transfer_widths(sar_levels: np.ndarray, ramp_weight, *, taps=RAMP_TAPS, shif
     # codes 16 K + R - shift, saturated
     count = np.arange(taps.shape[1] + 1)
     code = np.clip(steps * np.arange(sar_codes)[:, None] + count[None, :] - shift, 0, codes - 1)
+    return width, code
+
+
+def transfer_widths(sar_levels, ramp_weight, *, taps=RAMP_TAPS, shift: int = ADDER_SHIFT,
+                    ramp_bits: int = 4, bits: int = 10, span: float = 0.01) -> np.ndarray:
+    """(instances, 2^bits) width of every output code as a fraction of full scale.
+
+    SAR word K holds inputs from level K to level K + 1. The ramp unit, of
+    ramp_weight of the whole array, then steps the top plate through the taps,
+    and R counts the decisions that find the input above it. The result
+    16 K + R - shift is saturated to 0 .. 2^bits - 1. Inputs run from -span to
+    1 + span of full scale.
+    """
+    width, code = _segments(sar_levels, ramp_weight, taps, shift, ramp_bits, bits, span)
+    instances, codes = width.shape[0], 2 ** bits
     index = (np.arange(instances)[:, None, None] * codes + code[None, :, :]).ravel()
     return np.bincount(index, weights=width.ravel(), minlength=instances * codes).reshape(instances, codes)
+
+
+def nonmonotonic(sar_levels, ramp_weight, *, taps=RAMP_TAPS, shift: int = ADDER_SHIFT,
+                 ramp_bits: int = 4, bits: int = 10, span: float = 0.01) -> np.ndarray:
+    """(instances,) True where a SAR word ends on a code above the first of the next word.
+
+    A SAR step wider than the ramp's steps above the residue range repeats
+    codes, which the code widths alone do not show.
+    """
+    width, code = _segments(sar_levels, ramp_weight, taps, shift, ramp_bits, bits, span)
+    present = width > 0
+    highest = np.where(present, code[None, :, :], -1).max(axis=2)
+    lowest = np.where(present, code[None, :, :], 2 ** bits).min(axis=2)
+    return np.any(highest[:, :-1] > lowest[:, 1:], axis=1)
 
 
 @dataclass(frozen=True)
 class Transfer:
     """Figures of a transfer, codes 1 to 2^bits - 2."""
 
-    dnl:      np.ndarray    # (instances, codes - 2) LSB
-    inl:      np.ndarray    # (instances, codes - 1) LSB, end-point line
-    missing:  np.ndarray    # (instances,) count of codes of no width
+    dnl:           np.ndarray    # (instances, codes - 2) LSB
+    inl:           np.ndarray    # (instances, codes - 1) LSB, end-point line
+    missing:       np.ndarray    # (instances,) count of codes of no width
+    nonmonotonic:  np.ndarray | None = None    # (instances,) codes repeat
 
     @property
     def worst_dnl(self) -> np.ndarray:
@@ -284,12 +350,17 @@ def transfer_figures(widths: np.ndarray) -> Transfer:
     return Transfer(dnl, inl, np.count_nonzero(inner == 0, axis=1))
 
 
+def units_transfer(units: np.ndarray, segmentation: Segmentation = SEGMENTED) -> Transfer:
+    """Whole 10-bit transfer of single-ended DACs of given unit values, the ramp on the redundant unit."""
+    sar_levels = levels(segmentation, units)
+    ramp_weight = segmentation.group_weights(units)[:, -1] / units.sum(axis=1)
+    figures = transfer_figures(transfer_widths(sar_levels, ramp_weight))
+    return Transfer(figures.dnl, figures.inl, figures.missing, nonmonotonic(sar_levels, ramp_weight))
+
+
 def transfer_monte_carlo(instances: int, sigma_u, seed: int, segmentation: Segmentation = SEGMENTED) -> Transfer:
-    """Whole 10-bit transfer of a single-ended DAC with the ramp on its redundant unit."""
-    units = draw_units(segmentation, instances, sigma_u, seed)
-    weights = segmentation.group_weights(units)
-    ramp_weight = weights[:, -1] / units.sum(axis=1)
-    return transfer_figures(transfer_widths(levels(segmentation, units), ramp_weight))
+    """Whole 10-bit transfer of instances single-ended DACs drawn from a fixed seed."""
+    return units_transfer(draw_units(segmentation, instances, sigma_u, seed), segmentation)
 
 
 # ------------------------------------------------------------------ report ---
@@ -298,6 +369,7 @@ STUDY_SEED     = 2022
 PORT_SEED      = 1024
 INSTANCES      = 1000
 SETS           = 2000
+CHUNK          = 4000
 SAMPLES        = 40
 PORT_AREAS     = (9.0, 16.0, 20.0)       # um^2
 SYSTEMATIC     = (0.0, 0.1, 0.17)        # LSB
@@ -306,6 +378,8 @@ SINGLE_ENDED   = Segmentation()
 
 def study_levels(segmentation: Segmentation, sides: int, sigma_u: float, seed: int) -> np.ndarray:
     """SAR levels of INSTANCES single-ended (sides 1) or differential (sides 2) DACs."""
+    if sides not in (1, 2):
+        raise ValueError(f"sides must be 1 (single ended) or 2 (differential), not {sides!r}")
     arrays = [levels(segmentation, draw_units(segmentation, INSTANCES, sigma_u, seed + side)) for side in range(sides)]
     return arrays[0] if sides == 1 else differential(*arrays)
 
@@ -338,8 +412,8 @@ def study_rows() -> list:
                      f"{low:.3f} to {high:.3f}", f"{half:.3f}", _yes(agrees(middle, stated, half))])
 
         # the formula against the transitions it describes, their variances pooled
-        pooled = 3.0 * float(np.sqrt(dnl[:, transitions[name]].var(axis=0, ddof=1).mean()))
-        tolerance = 3.0 * 3.0 * sigma_error(pooled / 3.0, dnl.shape[0])
+        sigma, error = pooled_sigma(dnl, transitions[name])
+        pooled, tolerance = 3.0 * sigma, 3.0 * 3.0 * error
         for formula, sigma in formulas[name]:
             value = 3.0 * sigma * s.sigma_u
             label = "the mid-code transition" if name == "binary" else "the 7 unary carries, pooled"
@@ -382,7 +456,7 @@ def widest_rows() -> list:
 
 
 def chance_rows() -> list:
-    """[area, systematic, Monte Carlo, normal tail] rows of the worst of 40 samples, port."""
+    """[area, systematic, SAR steps, whole transfer, normal tail] rows of the worst of 40 samples, port."""
     from blocksizer.equations import Port, segmented_dnl_sigma, worst_of_samples_chance
     from blocksizer.kit import mim
     kit = mim()
@@ -390,16 +464,21 @@ def chance_rows() -> list:
     for area in PORT_AREAS:
         sigma_u = kit.sigma(area)
         units = draw_units(SINGLE_ENDED, SETS * SAMPLES, sigma_u, PORT_SEED)
-        dnl = sar_dnl(levels(SINGLE_ENDED, units))
-        set_worst = worst_of_samples(np.abs(dnl).max(axis=1), SAMPLES)
+        steps = worst_of_samples(np.abs(sar_dnl(levels(SINGLE_ENDED, units))).max(axis=1), SAMPLES)
+
+        # whole transfer in chunks, to bound the memory of the thresholds
+        worst = [units_transfer(units[start:start + CHUNK]).worst_dnl for start in range(0, units.shape[0], CHUNK)]
+        whole = worst_of_samples(np.concatenate(worst), SAMPLES)
         carry = segmented_dnl_sigma(Port.binary_bits, Port.group_units, sigma_u, sides=Port.sides)
         for systematic in SYSTEMATIC:
-            chance = exceed_chance(set_worst, 0.8, systematic)
-            error = math.sqrt(max(chance * (1 - chance), 1.0 / SETS) / SETS)
+            figures = []
+            for sets in (steps, whole):
+                chance = exceed_chance(sets, 0.8, systematic)
+                error = math.sqrt(max(chance * (1 - chance), 1.0 / SETS) / SETS)
+                figures.append(f"{chance * 100:.2f} +/- {error * 100:.2f}")
             tail = worst_of_samples_chance(carry, transitions=len(SINGLE_ENDED.unary), samples=SAMPLES, limit=0.8,
                                            systematic=systematic)
-            rows.append([f"{area:.0f}", f"{sigma_u * 100:.3f}", f"{systematic:.2f}",
-                         f"{chance * 100:.2f} +/- {error * 100:.2f}", f"{tail * 100:.2f}"])
+            rows.append([f"{area:.0f}", f"{sigma_u * 100:.3f}", f"{systematic:.2f}"] + figures + [f"{tail * 100:.2f}"])
     return rows
 
 
@@ -422,6 +501,7 @@ def transfer_rows() -> list:
         ["worst abs INL of an instance, mean and largest (LSB)",
          f"{transfer.worst_inl.mean():.3f}, {transfer.worst_inl.max():.3f}"],
         ["instances with a missing code", f"{np.count_nonzero(transfer.missing)}"],
+        ["instances whose codes repeat (not monotonic)", f"{np.count_nonzero(transfer.nonmonotonic)}"],
     ]
 
 
@@ -437,7 +517,8 @@ def report() -> str:
          "Left of 2 steps"], widest_rows())
     text += "\n" + list_table(
         f"Chance that the worst of {SAMPLES} samples exceeds 0.8 LSB, {SETS} sets, seed {PORT_SEED} ({command})",
-        ["Unit (um^2)", "sigma_u (%)", "Systematic (LSB)", "Monte Carlo (%)", "Normal tail (%)"], chance_rows())
+        ["Unit (um^2)", "sigma_u (%)", "Systematic (LSB)", "SAR steps (%)", "Whole transfer (%)", "Normal tail (%)"],
+        chance_rows())
     text += "\n" + list_table(f"Whole 10-bit transfer of the port, 9 um^2 units, seed {PORT_SEED} ({command})",
                               ["Quantity", "Value"], transfer_rows())
     return text

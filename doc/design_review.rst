@@ -127,9 +127,10 @@ part in the status column is built to the rule given there.
 4 Later Findings
 ================
 
-Measurements after the first cell found eight more cases, which the plan
-took in. They are listed in the following table with their status in this
-project.
+Measurements after the first cell found eight more cases (16 to 23), which
+the plan took in. The equations and the Monte Carlo of release 1 found two
+more (24 and 25, sizing sections 3.1 and 3.2). They are listed in the
+following table with their status in this project.
 
 .. list-table:: Later findings
    :header-rows: 1
@@ -180,6 +181,16 @@ project.
      - A dark row after a bright one draws 1.7 nC from VCM, and the comparator's other input is the same pin.
      - A refs bench with the 1024-column load and a stated driver model.
      - not built yet: plan:refs.
+   * - 24
+     - medium
+     - The 9 um2 array is 0.8955 pF, so the Cp budget of 100 fF gives an attenuation of 0.8995, and with the capacitors at cap_bcs (0.809 pF) 0.9 needs Cp of 89.9 fF or less. Offset, noise and meta figures referred to VIN would read about 1 % high at ff_cold against a budget that assumed 0.9.
+     - Set the Cp budget from the chosen unit at cap_bcs (Ctot / 9), and hold it where the extracted slice gives Cp.
+     - open (plan:optimiser): the port's equations print both limits (sizing, section 3.1).
+   * - 25
+     - medium
+     - The chance that the worst of 40 samples exceeds 0.8 LSB is 2.4 % from the SAR steps and 3.9 % from the whole transfer at 9 um2, because the ramp unit's own mismatch adds to every code at a SAR boundary. The architecture's figures match the SAR steps at 9 um2 and the whole transfer at 16 um2.
+     - Size the unit on the whole transfer, with the systematic terms other than the ramp gain added.
+     - open (plan:optimiser): both columns are printed (sizing, section 3.2).
 
 5 Pending Rows
 ==============
@@ -224,7 +235,7 @@ rows that carry them are given in the following table.
    * - plan:fault_overrange
      - finding 10
    * - plan:optimiser
-     - finding 16
+     - findings 16, 24 and 25
    * - plan:comparator_current
      - finding 18
    * - plan:refs

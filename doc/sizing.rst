@@ -191,8 +191,11 @@ standard error of a sample sigma of N normal values is sigma / sqrt(2 (N - 1)),
 which is 2.2 % at N = 1000. Against the study's figure, which is a Monte Carlo
 of as many instances, both errors count, so the tolerance is 3 sqrt(2) standard
 errors plus half a unit of the study's last digit. Against a formula only this
-Monte Carlo's error counts (3 standard errors). For the percentile, the band is
-that of the order statistics 3 binomial sigmas of rank either side.
+Monte Carlo's error counts (3 standard errors). The seven unary carries share
+the binary units, so the error of their pooled sigma is found from the spread
+of each instance's share of the pooled variance, which holds for correlated
+transitions. For the percentile, the band is that of the order statistics
+3 binomial sigmas of rank either side.
 
 .. list-table:: 3 sigma DNL of the study's DACs, 1000 instances, seed 2022 (python -m blocksizer.montecarlo --report)
    :header-rows: 1
@@ -215,7 +218,7 @@ that of the order statistics 3 binomial sigmas of rank either side.
    * - binary: the mid-code transition
      - 1.347 (90 sigma_u)
      - 1.370
-     - 0.092
+     - 0.085
      - yes
    * - segmented: 3 times the largest sigma of one transition
      - 0.67 (study)
@@ -230,12 +233,12 @@ that of the order statistics 3 binomial sigmas of rank either side.
    * - segmented: the 7 unary carries, pooled
      - 0.449 (30 sigma_u, as stated)
      - 0.665
-     - 0.045
+     - 0.028
      - no
    * - segmented: the 7 unary carries, pooled
      - 0.657 (43.8 sigma_u, with the unary group)
      - 0.665
-     - 0.045
+     - 0.028
      - yes
    * - segmented: the study's 0.67 over 30 sigma_u
      - 1.464 (sqrt(15 / 7))
@@ -378,6 +381,9 @@ the study for the same unit, and its unary carry sigma of 61.97 sigma_u is the
    * - ramp gain, redundant unit against the LSB unit (LSB)
      - 0.07
      - 0.071
+   * - the ramp unit's own part of it, 15 sigma_u (LSB)
+     -
+     - 0.050
    * - worst of 40 above 0.8 LSB, normal tail of 7 carries a sample (%)
      - 2.5
      - 3.0
@@ -387,6 +393,17 @@ the study for the same unit, and its unary carry sigma of 61.97 sigma_u is the
    * - the same with 0.17 LSB systematic (%)
      - 44
      - 47.4
+
+With Cp = 100 fF the 9 um^2 array of 0.8955 pF gives an attenuation of
+0.8995, just under the 0.9 that the noise budget assumes. It reaches 0.9 with
+Cp up to 99.5 fF, and with the capacitors at their least (cap_bcs, 0.809 pF)
+only with Cp up to 89.9 fF. The Cp budget is therefore set from the chosen unit
+at cap_bcs (design review, finding 24).
+
+The ramp gain figure of 0.071 LSB is that of 15 (C_ramp - C_LSB). The LSB
+unit's part of it is already in the SAR step's own DNL, so the ramp unit adds
+only 15 sigma_u (0.050 LSB) to a code at a SAR boundary, which is what the
+whole transfer shows (section 3.3).
 
 The noise budget is met with the comparator at its allocation of 0.40 LSB,
 which is 281 uV rms at the pins with the attenuation of 0.9. The least product
@@ -403,7 +420,13 @@ constants of regeneration between Tamp and half a clock at the pins' LSB.
      - blocksizer
    * - attenuation with Cp = 100 fF
      - at least 0.9
-     - 0.900
+     - 0.8995
+   * - largest Cp for an attenuation of 0.9, typical capacitors (fF)
+     - 100
+     - 99.5
+   * - the same with the capacitors at their least, cap_bcs (fF)
+     -
+     - 89.9
    * - quantisation (LSB)
      - 0.289
      - 0.289
@@ -438,10 +461,13 @@ constants of regeneration between Tamp and half a clock at the pins' LSB.
 The locked DNL row holds only when every one of 40 samples holds at every
 corner, so the unit is sized on the chance that the worst of 40 samples
 exceeds 0.8 LSB. The following table gives that chance from 2000 behavioural
-sets of 40 samples, beside the normal-tail estimate of equations.py. The DNL is
-that of the SAR steps (section 2.2). A systematic error is added to every
-code's abs DNL, in the sense that raises it, as in architecture section 4.1.
-The error column is the binomial standard error of the chance.
+sets of 40 samples, beside the normal-tail estimate of equations.py. The column
+"SAR steps" takes each sample's worst DNL from its SAR steps (section 2.2), and
+the column "Whole transfer" from its whole transfer, in which the ramp unit
+has its own mismatch (section 3.3). Both columns use the same draws. A
+systematic error is added to every code's abs DNL, in the sense that raises
+it, as in architecture section 4.1. Each figure is followed by the binomial
+standard error of the chance.
 
 .. list-table:: Chance that the worst of 40 samples exceeds 0.8 LSB, 2000 sets, seed 1024 (python -m blocksizer.montecarlo --report)
    :header-rows: 1
@@ -449,63 +475,81 @@ The error column is the binomial standard error of the chance.
    * - Unit (um^2)
      - sigma_u (%)
      - Systematic (LSB)
-     - Monte Carlo (%)
+     - SAR steps (%)
+     - Whole transfer (%)
      - Normal tail (%)
    * - 9
      - 0.333
      - 0.00
      - 2.40 +/- 0.34
+     - 3.90 +/- 0.43
      - 2.97
    * - 9
      - 0.333
      - 0.10
      - 15.20 +/- 0.80
+     - 21.40 +/- 0.92
      - 17.85
    * - 9
      - 0.333
      - 0.17
      - 44.00 +/- 1.11
+     - 51.30 +/- 1.12
      - 47.35
    * - 16
      - 0.250
      - 0.00
      - 0.00 +/- 0.05
+     - 0.00 +/- 0.05
      - 0.01
    * - 16
      - 0.250
      - 0.10
      - 0.20 +/- 0.10
+     - 0.25 +/- 0.11
      - 0.17
    * - 16
      - 0.250
      - 0.17
      - 1.05 +/- 0.23
+     - 1.85 +/- 0.30
      - 1.33
    * - 20
      - 0.224
      - 0.00
+     - 0.00 +/- 0.05
      - 0.00 +/- 0.05
      - 0.00
    * - 20
      - 0.224
      - 0.10
      - 0.00 +/- 0.05
+     - 0.05 +/- 0.05
      - 0.01
    * - 20
      - 0.224
      - 0.17
      - 0.20 +/- 0.10
+     - 0.25 +/- 0.11
      - 0.15
 
-At 9 um^2 the chances are those of architecture section 4.1 (2.5 %, 15 % and
-44 %). At 16 um^2 with 0.17 LSB of systematic error this Monte Carlo gives
-1.05 %, against the 1.8 % of the architecture, which differs by 3 standard
-errors. At 20 um^2 it gives 0.20 % against 0.1 %. The normal tail counts only
-the 7 unary carries of each sample and ignores the normalisation to the mean
-step, so it lies 8 % to 27 % above the Monte Carlo where the chance is not
-small. It is the hand estimate that the Monte Carlo is compared with, and a
-factor of 2 in sigma moves it far outside that band (test
-test_port_worst_of_40_against_the_normal_tail).
+At 9 um^2 the SAR steps give the chances of architecture section 4.1 (2.5 %,
+15 % and 44 %). The architecture counts the ramp gain (0.07 LSB) in its
+0.17 LSB of systematic error, while the whole transfer draws it from the ramp
+unit's mismatch, so the whole transfer with 0.10 LSB (21.4 %) is the closer
+model of the same terms. At 16 um^2 with 0.17 LSB, the architecture's 1.8 % is
+the whole transfer's 1.85 % and not the SAR steps' 1.05 %, so the
+architecture's figures do not come from one model. The optimiser is to be
+sized on the whole transfer. At 20 um^2 both columns give 0.20 % to 0.25 %
+against the architecture's 0.1 %.
+
+The normal tail counts only the 7 unary carries of each sample and ignores the
+normalisation to the mean step, so it lies 8 % to 27 % above the SAR-step
+column where the chance is not small. It is the hand estimate that the Monte
+Carlo is compared with, and a factor of 2 in sigma moves it far outside that
+band (test test_port_worst_of_40_against_the_normal_tail). Adding the
+systematic error in the sense that raises the abs DNL is pessimistic, because
+it raises one side of the distribution and lowers the other.
 
 3.3 Whole Transfer
 ------------------
@@ -518,7 +562,9 @@ VREFN to 18 steps above it), and R counts the decisions that find the input
 above. The result 16 K + R - 2 is saturated to 0..1023. The width of every
 output code is found exactly from the thresholds, not from a sampled input.
 The DNL is taken over codes 1 to 1022 against their mean width, and the INL
-against the end-point line. The figures for the port at 9 um^2 are listed in
+against the end-point line. A SAR step wider than 17 ramp steps would end its
+SAR word on a code above the first code of the next word, so that codes
+repeat. The code widths do not show this, so it is counted on its own. The figures for the port at 9 um^2 are listed in
 the following table.
 
 .. list-table:: Whole 10-bit transfer of the port, 9 um^2 units, seed 1024 (python -m blocksizer.montecarlo --report)
@@ -542,13 +588,17 @@ the following table.
      - 0.378, 0.941
    * - instances with a missing code
      - 0
+   * - instances whose codes repeat (not monotonic)
+     - 0
 
 The mean worst DNL of 0.336 LSB from the SAR steps is the 0.33 LSB of
 architecture section 4.1. The whole transfer adds the ramp unit's own
-mismatch (0.008 LSB on the mean). The test test_transfer_agrees_with_the_sar_steps
-checks the transfer against the SAR steps on 50 instances. With the ramp unit
-set to the mean unit, every code at a SAR boundary carries the DNL of its SAR
-step to within 1e-9 LSB.
+mismatch (0.008 LSB on the mean). Two tests check the transfer by a second
+computation. In test_transfer_agrees_with_the_sar_steps, with the ramp unit
+set to the mean unit, every code at a SAR boundary of 50 instances carries the
+DNL of its SAR step to within 1e-9 LSB. In test_transfer_matches_input_sweep
+of tests/test_sizing_guards.py, a bit-by-bit SAR search and ramp count over
+2^19 input points gives the same code widths to within two sweep steps.
 
 The Monte Carlo leaves out, for now, what later benches measure: gradients and
 edge effects of the drawn array, the ladder's tap errors and step lags, and
@@ -560,9 +610,10 @@ ladder's taps as an input, and the optimiser adds the measured terms.
 
 The whole-transfer Monte Carlo of 1000 instances must run in under 2 s on one
 core. It is timed by benchmarks/transfer_mc.py, which pins numpy's thread pools
-to one thread. On this machine, pinned to one core, the command below gave a
-median of 0.047 s wall and 0.047 s of CPU over 7 repeats
-(largest 0.070 s).
+to one thread. The run covers the draws, the SAR levels, the code widths, the
+DNL, INL and missing codes, and the check for repeated codes. On this machine
+(2026-12-22, pinned to one core), the command below gave a median of 0.085 s
+wall and 0.085 s of CPU over 7 repeats, the largest 0.102 s.
 
 ::
 

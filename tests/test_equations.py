@@ -165,7 +165,10 @@ def test_metastability_probability():
 
 
 def test_metastability_with_tamp_and_tau_swapped_fails():
-    p = eq.metastability_probability(vdd=1.2, v_lsb=0.7e-3, t_clock=31.25e-9, t_amp=0.4e-9, tau=5e-9)
+    # swapped, the expression gives 81.6, which is no probability
+    with pytest.raises(ValueError, match="above 1"):
+        eq.metastability_probability(vdd=1.2, v_lsb=0.7e-3, t_clock=31.25e-9, t_amp=0.4e-9, tau=5e-9)
+    p = eq.metastability_probability(vdd=1.2, v_lsb=0.7e-3, t_clock=31.25e-9, t_amp=0.4e-9, tau=1.5e-9)
     assert not near(p, 4.99041e-9)
 
 
@@ -281,3 +284,14 @@ def test_rounding_of_stated_figures():
 
 def test_report_without_flag_fails(capsys):
     assert eq.main([]) == 2
+
+
+def test_cp_budget_takes_the_least_array():
+    # 64 x (1.35 fF/um^2 x 9 + 0.04 fF/um x 12.3) = 809.09 fF, over 9 = 89.899 fF
+    tables = eq.port_tables(0.01, 1.5e-15, 40e-18, 1.35e-15)
+    rows = {row[0]: row[2] for table in tables.values() for row in table}
+    assert rows["the same with the capacitors at their least, cap_bcs (fF)"] == "89.9"
+    assert rows["largest Cp for an attenuation of 0.9, typical capacitors (fF)"] == "99.5"
+    tables = eq.port_tables(0.01, 1.5e-15, 40e-18)
+    rows = {row[0]: row[2] for table in tables.values() for row in table}
+    assert rows["the same with the capacitors at their least, cap_bcs (fF)"] == "99.5"
