@@ -194,7 +194,12 @@ def best_split(bits: int) -> tuple:
 # ------------------------------------------------------------------- latch ---
 
 def latch_t1(*, vth, capacitance, current):
-    """Integration time t1 = Vth C / I of a strong-arm latch (study, equation 3.4)."""
+    """Integration time t1 = Vth C / I of a strong-arm latch (study, equation 3.4).
+
+    current is the current that discharges C. At balance each latch node
+    takes half of the tail current, so passing the tail current (the study
+    names the tail device's current) gives half the t1.
+    """
     vth = _values("vth", vth)
     capacitance = _values("capacitance", capacitance)
     current = _values("current", current)

@@ -48,6 +48,12 @@ following table.
      - ``quantisation_noise``, ``sampling_noise``, ``top_plate_noise``, ``rss``
      - study, equations 2.9 to 2.12, and architecture, section 4.2
 
+In the latch equations, gm is that of one input device during t1, and I is
+the current that discharges the latch node's capacitance C. At balance each
+node takes half of the tail current, so t1 from the tail current is half the
+true t1. The study names the current of its tail device, and the comparator
+benches must state which current they measure.
+
 The unit mismatch of the port is the kit's. The function ``mim`` of
 blocksizer/kit.py reads the cap_cmim mismatch (agauss of 1 % over the square
 root of the area in um^2), the area density of the typical corner
