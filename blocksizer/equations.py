@@ -197,8 +197,8 @@ def latch_t1(*, vth, capacitance, current):
     """Integration time t1 = Vth C / I of a strong-arm latch (study, equation 3.4).
 
     current is the current that discharges C. At balance each latch node
-    takes half of the tail current, so passing the tail current (the study
-    names the tail device's current) gives half the t1.
+    takes half of the tail current, so passing the tail current gives half
+    the t1.
     """
     vth = _values("vth", vth)
     capacitance = _values("capacitance", capacitance)

@@ -51,8 +51,9 @@ following table.
 In the latch equations, gm is that of one input device during t1, and I is
 the current that discharges the latch node's capacitance C. At balance each
 node takes half of the tail current, so t1 from the tail current is half the
-true t1. The study names the current of its tail device, and the comparator
-benches must state which current they measure.
+true t1. The study's I is that of its device M3, which its text places at the
+tail (its figure is lost), so the comparator benches must state which current
+they measure.
 
 The unit mismatch of the port is the kit's. The function ``mim`` of
 blocksizer/kit.py reads the cap_cmim mismatch (agauss of 1 % over the square
