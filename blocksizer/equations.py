@@ -506,16 +506,20 @@ def report() -> str:
     return "\n".join(list_table(f"{title} ({command})", header, rows) for title, header, rows in tables)
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m blocksizer.equations",
-                                     description="Design equations of the SAR-ramp converter.")
+def report_command(argv, module: str, description: str, tables) -> int:
+    """Command line of a module whose --report prints tables of doc/sizing.rst."""
+    parser = argparse.ArgumentParser(prog=f"python -m {module}", description=description)
     parser.add_argument("--report", action="store_true", help="print the tables of doc/sizing.rst")
     arguments = parser.parse_args(argv)
     if not arguments.report:
         parser.print_help()
         return 2
-    print(report(), end="")
+    print(tables(), end="")
     return 0
+
+
+def main(argv=None) -> int:
+    return report_command(argv, "blocksizer.equations", "Design equations of the SAR-ramp converter.", report)
 
 
 if __name__ == "__main__":

@@ -117,7 +117,8 @@ def model_folder() -> Path:
 
 # --------------------------------------------------------------------- MIM ---
 
-MIM_CORNERS = ("typ", "bcs", "wcs")
+MIM_CORNERS   = ("typ", "bcs", "wcs")
+MIM_LIBRARIES = ("capacitors_mod_mismatch.lib", "cornerCAP.lib", "capacitors_mod.lib")
 
 # plausible ranges, to catch a figure read in the wrong unit
 MIM_RANGES = {
@@ -208,7 +209,8 @@ def mim(folder: Path | None = None) -> Mim:
     folder = Path(folder) if folder else model_folder()
 
     # mismatch, one sigma of agauss over the square root of the area in um^2
-    path = folder / "capacitors_mod_mismatch.lib"
+    mismatch_library, corner_library, model_library = MIM_LIBRARIES
+    path = folder / mismatch_library
     body = MIM_SUBCKT.findall(_read(path))
     if len(body) != 1:
         raise KitError(f"{path}: expected one cap_cmim subcircuit, found {len(body)}")
@@ -222,7 +224,7 @@ def mim(folder: Path | None = None) -> Mim:
     mismatch = _number(found[0], "the cap_cmim mismatch", path)
 
     # area density of each capacitor corner
-    path = folder / "cornerCAP.lib"
+    path = folder / corner_library
     text = _read(path)
     corners = []
     for corner in MIM_CORNERS:
@@ -234,7 +236,7 @@ def mim(folder: Path | None = None) -> Mim:
         corners.append((corner, _number(found[0], f"cap_carea of cap_{corner}", path, product=True)))
 
     # perimeter term of the MIM core model, which sees l and w in um
-    path = folder / "capacitors_mod.lib"
+    path = folder / model_library
     found = MIM_CORE.findall(_read(path))
     if len(found) != 1:
         raise KitError(f"{path}: expected one cmim_core model, found {len(found)}")

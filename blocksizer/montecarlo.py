@@ -2,14 +2,13 @@
 # montecarlo.py : mismatch Monte Carlo of the DAC and the transfer
 # ============================================================================
 
-import argparse
 import math
 import sys
 from dataclasses import dataclass
 
 import numpy as np
 
-from blocksizer.equations import _bits, _count, _values
+from blocksizer.equations import _bits, _count, _values, report_command
 
 
 # ------------------------------------------------------------ segmentation ---
@@ -525,15 +524,7 @@ def report() -> str:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m blocksizer.montecarlo",
-                                     description="Mismatch Monte Carlo of the DAC and the transfer.")
-    parser.add_argument("--report", action="store_true", help="print the tables of doc/sizing.rst")
-    arguments = parser.parse_args(argv)
-    if not arguments.report:
-        parser.print_help()
-        return 2
-    print(report(), end="")
-    return 0
+    return report_command(argv, "blocksizer.montecarlo", "Mismatch Monte Carlo of the DAC and the transfer.", report)
 
 
 if __name__ == "__main__":

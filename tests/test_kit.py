@@ -40,17 +40,6 @@ def test_kit_root_unset(monkeypatch):
 
 # --------------------------------------------------------------------- MIM ---
 
-MODELS = ("capacitors_mod_mismatch.lib", "cornerCAP.lib", "capacitors_mod.lib")
-
-
-def kit_models(tmp_path):
-    """A copy of the kit's three MIM model libraries."""
-    from blocksizer.kit import model_folder
-    for name in MODELS:
-        (tmp_path / name).write_text((model_folder() / name).read_text())
-    return tmp_path
-
-
 def test_mim_facts_of_the_kit():
     from blocksizer.kit import mim
     kit = mim()
@@ -70,19 +59,15 @@ def test_mim_facts_of_the_kit():
     ("capacitors_mod.lib", "CJSW=40E-18", "CJSW=forty"),
     ("capacitors_mod.lib", "CJSW=40E-18", "CJX=40E-18"),
 ])
-def test_garbled_mim_library_fails(tmp_path, name, old, new):
+def test_garbled_mim_library_fails(mim_library, name, old, new):
     from blocksizer.kit import mim
-    folder = kit_models(tmp_path)
-    text = (folder / name).read_text()
-    assert old in text
-    (folder / name).write_text(text.replace(old, new))
     with pytest.raises(KitError):
-        mim(folder)
+        mim(mim_library(name, old, new))
 
 
-def test_missing_mim_library_fails(tmp_path):
+def test_missing_mim_library_fails(mim_library):
     from blocksizer.kit import mim
-    folder = kit_models(tmp_path)
+    folder = mim_library()
     (folder / "cornerCAP.lib").unlink()
     with pytest.raises(KitError, match="missing"):
         mim(folder)

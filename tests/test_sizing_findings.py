@@ -3,15 +3,14 @@
 # ============================================================================
 
 import math
-import shutil
 
 import numpy as np
 import pytest
 
 from blocksizer import equations, montecarlo
-from blocksizer.kit import KitError, Mim, mim, model_folder
+from blocksizer.kit import MIM_LIBRARIES, KitError, Mim, mim
 
-LIBRARIES  = ("capacitors_mod_mismatch.lib", "cornerCAP.lib", "capacitors_mod.lib")
+LIBRARIES  = MIM_LIBRARIES
 AGAUSS     = ".param cap_carea_mm='agauss(1, 0.01, (mm_ok != 1 ? 0 : 1))'"
 TYPICAL    = ".LIB cap_typ\n.param cap_carea = 1.5E-15"
 PORT_SIGMA = 0.01 / 3.0          # 9 um^2 cap_cmim unit
@@ -19,16 +18,6 @@ CARRIES    = [8 * group - 1 for group in range(1, 8)]
 
 
 # ----------------------------------------------------------------- helpers ---
-
-def kit_copy(tmp_path, name: str, old: str, new: str):
-    """The three MIM libraries copied, with old replaced by new in name."""
-    for library in LIBRARIES:
-        shutil.copy(model_folder() / library, tmp_path / library)
-    text = (tmp_path / name).read_text()
-    assert old in text
-    (tmp_path / name).write_text(text.replace(old, new, 1))
-    return tmp_path
-
 
 def port_levels(instances: int = 200, sigma_u: float = PORT_SIGMA, seed: int = 11):
     """(levels, ramp weight) of single-ended port DACs."""
@@ -39,17 +28,17 @@ def port_levels(instances: int = 200, sigma_u: float = PORT_SIGMA, seed: int = 1
 
 # --------------------------------------------------------------------- kit ---
 
-def test_mim_reads_commented_agauss_line(tmp_path):
+def test_mim_reads_commented_agauss_line(mim_library):
     """A commented-out agauss line is not read in place of the live line."""
     live   = ".param cap_carea_mm='agauss(1, 0.03, 3*mm_ok)'"
-    folder = kit_copy(tmp_path, LIBRARIES[0], AGAUSS, "*" + AGAUSS + "\n" + live)
+    folder = mim_library(LIBRARIES[0], AGAUSS, "*" + AGAUSS + "\n" + live)
     with pytest.raises(KitError):
         mim(folder)
 
 
-def test_mim_density_expression_cut_short(tmp_path):
+def test_mim_density_expression_cut_short(mim_library):
     """cap_carea = 1.5E-15*1.1 in cap_typ keeps its factor or fails."""
-    folder = kit_copy(tmp_path, LIBRARIES[1], TYPICAL, TYPICAL + "*1.1")
+    folder = mim_library(LIBRARIES[1], TYPICAL, TYPICAL + "*1.1")
     try:
         density = mim(folder).density
     except KitError:

@@ -10,9 +10,9 @@ import numpy as np
 import pytest
 
 from blocksizer import equations, montecarlo
-from blocksizer.kit import KitError, mim, model_folder
+from blocksizer.kit import MIM_LIBRARIES, KitError, mim, model_folder
 
-LIBRARIES = ("capacitors_mod_mismatch.lib", "cornerCAP.lib", "capacitors_mod.lib")
+LIBRARIES = MIM_LIBRARIES
 AGAUSS    = ".param cap_carea_mm='agauss(1, 0.01, (mm_ok != 1 ? 0 : 1))'"
 SCALE     = "scale='(1+(cap_carea_mm-1)/sqrt(l*w*1e12))'"
 SPAN      = 0.01
@@ -20,16 +20,6 @@ CODES     = 1024
 
 
 # ----------------------------------------------------------------- helpers ---
-
-def kit_copy(tmp_path, name: str, old: str, new: str):
-    """The three MIM libraries copied, with old replaced by new in name."""
-    for library in LIBRARIES:
-        shutil.copy(model_folder() / library, tmp_path / library)
-    text = (tmp_path / name).read_text()
-    assert old in text
-    (tmp_path / name).write_text(text.replace(old, new, 1))
-    return tmp_path
-
 
 def random_port(instances: int, sigma_u: float, seed: int):
     """(levels, ramp weight) of single-ended segmented DACs."""
@@ -81,10 +71,10 @@ def test_mim_matches_ngspice(tmp_path):
     (LIBRARIES[0], AGAUSS, AGAUSS.replace("0.01", "-0.01")),
     (LIBRARIES[2], "CJSW=40E-18", "CJSW=40E-18*2"),
 ], ids=["agauss_missing", "agauss_three_sigma", "scale_one_branch", "agauss_negative", "cjsw_expression"])
-def test_mim_changed_library_fails(tmp_path, name, old, new):
+def test_mim_changed_library_fails(mim_library, name, old, new):
     """A library line that mim() cannot read as written stops with KitError."""
     with pytest.raises(KitError):
-        mim(kit_copy(tmp_path, name, old, new))
+        mim(mim_library(name, old, new))
 
 
 def test_mim_missing_library(tmp_path):
