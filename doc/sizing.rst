@@ -62,8 +62,10 @@ root of the area in um^2), the area density of the typical corner
 libraries. A garbled or missing library fails. The test
 test_mim_facts_against_ngspice of tests/test_kit.py checks these figures in
 ngspice on 200 units of 2.4 um x 3.75 um drawn by the kit's mismatch library.
-The same deck run by hand gave a mean of 14.003 fF against 13.992 fF from the
-library's figures, and a sigma of 0.345 % against 0.333 %.
+The test's deck, written out and run by hand in ngspice 45 on 2026-12-22, gave
+a mean of 13.988 fF against 13.992 fF from the library's figures, and a sigma
+of 0.359 % against 0.333 % (the standard error of a sigma of 200 units is
+5 %).
 
 Every table of sections 2 and 3 is printed by the command in its title and is
 copied here unchanged. The test tests/test_sizing_doc.py fails when a table of
