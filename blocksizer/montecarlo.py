@@ -177,10 +177,9 @@ class ThreeSigma:
 
 def three_sigma_dnl(dnl: np.ndarray) -> ThreeSigma:
     """The largest sigma of one transition's DNL across instances, times 3."""
-    if dnl.ndim != 2 or dnl.shape[0] < 2 or dnl.shape[1] < 1:
-        raise ValueError(f"DNL must be (instances >= 2, transitions >= 1), not {dnl.shape}")
-    if not np.all(np.isfinite(dnl)):
-        raise ValueError("DNL must be finite")
+    dnl = _table("DNL", dnl)
+    if dnl.shape[0] < 2:
+        raise ValueError(f"DNL must hold two instances or more, not {dnl.shape[0]}")
     sigmas = dnl.std(axis=0, ddof=1)
     worst = int(np.argmax(sigmas))
     return ThreeSigma(3.0 * float(sigmas[worst]), worst, 3.0 * sigma_error(float(sigmas[worst]), dnl.shape[0]),
@@ -227,6 +226,7 @@ def exceed_chance(set_worst: np.ndarray, limit: float, systematic: float = 0.0) 
     """Fraction of sets whose worst |DNL| plus a systematic error exceeds limit."""
     limit = _values("limit", limit)
     systematic = _values("systematic", systematic, inclusive=True)
+    set_worst = np.asarray(set_worst, dtype=float)
     if set_worst.ndim != 1 or set_worst.size == 0 or not np.all(np.isfinite(set_worst)):
         raise ValueError("set figures must be a non-empty finite vector")
     return float(np.mean(set_worst + systematic > limit))

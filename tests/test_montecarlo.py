@@ -308,3 +308,8 @@ def test_empty_or_garbled_arrays_fail(call):
 def test_hand_estimate_takes_one_sigma():
     with pytest.raises(ValueError, match="one number"):
         eq.worst_of_samples_chance(np.array([0.2, 0.3]), transitions=7, samples=40, limit=0.8)
+
+
+def test_lists_are_read_like_arrays():
+    assert mc.exceed_chance([0.7, 0.9], 0.8) == 0.5
+    assert mc.three_sigma_dnl([[0.0, 0.1], [0.0, -0.1], [0.0, 0.3]]).transition == 1
