@@ -166,6 +166,15 @@ def unit_sigma(area_um2, mismatch):
     return mismatch / np.sqrt(area_um2)
 
 
+def unit_capacitance(width_um, length_um, density, perimeter):
+    """Capacitance in F of a MIM unit, density in F/um^2 and perimeter term in F/um."""
+    width_um = _values("width_um", width_um)
+    length_um = _values("length_um", length_um)
+    density = _values("density", density)
+    perimeter = _values("perimeter", perimeter, inclusive=True)
+    return density * width_um * length_um + perimeter * 2 * (width_um + length_um)
+
+
 # ------------------------------------------------------------------ cycles ---
 
 def ramp_cycles(bits: int) -> int:
@@ -438,10 +447,9 @@ def port_tables(mismatch: float, density: float, perimeter: float, least_density
     v_lsb = lsb(p.full_scale, p.bits)
     area = p.unit_width * p.unit_length
     sigma_u = unit_sigma(area, mismatch)
-    perimeter_part = perimeter * 2 * (p.unit_width + p.unit_length)
-    unit = density * area + perimeter_part
+    unit = unit_capacitance(p.unit_width, p.unit_length, density, perimeter)
     c_dac = p.units * unit
-    c_least = p.units * ((least_density or density) * area + perimeter_part)
+    c_least = p.units * unit_capacitance(p.unit_width, p.unit_length, least_density or density, perimeter)
     gain = attenuation(c_dac, p.c_parasitic)
     carry = segmented_dnl_sigma(p.binary_bits, p.group_units, 1.0, sides=p.sides)
     sampling = top_plate_noise(c_dac, p.c_parasitic, p.temperature) / v_lsb

@@ -2,7 +2,6 @@
 # kit.py : process kit facts, layers and PCell library
 # ============================================================================
 
-import math
 import os
 import re
 import sys
@@ -128,12 +127,6 @@ MIM_RANGES = {
 }
 
 
-def _positive_length(name: str, value) -> float:
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-        raise ValueError(f"{name} must be a positive finite number, not {value!r}")
-    return float(value)
-
-
 @dataclass(frozen=True)
 class Mim:
     """cap_cmim facts read from the kit's model libraries."""
@@ -152,19 +145,21 @@ class Mim:
             low, high = MIM_RANGES["density"]
             if not low <= density <= high:
                 raise ValueError(f"MIM density {density!r} of corner {corner} lies outside {low:g} to {high:g}")
+        if dict(self.corners).get("typ", self.density) != self.density:
+            raise ValueError(f"MIM density {self.density!r} differs from that of corner typ")
 
     def sigma(self, area_um2: float) -> float:
         """Relative sigma of one unit of area_um2."""
-        return self.mismatch / _positive_length("MIM area in um^2", area_um2) ** 0.5
+        from blocksizer.equations import unit_sigma
+        return unit_sigma(area_um2, self.mismatch)
 
     def capacitance(self, width_um: float, length_um: float, corner: str = "typ") -> float:
         """Capacitance in F of one unit, area and perimeter, at a capacitor corner."""
-        width_um = _positive_length("MIM width in um", width_um)
-        length_um = _positive_length("MIM length in um", length_um)
+        from blocksizer.equations import unit_capacitance
         densities = dict(self.corners) or {"typ": self.density}
         if corner not in densities:
             raise ValueError(f"MIM corner {corner!r} is not one of {', '.join(densities)}")
-        return densities[corner] * width_um * length_um + self.perimeter * 2 * (width_um + length_um)
+        return unit_capacitance(width_um, length_um, densities[corner], self.perimeter)
 
 
 NUMBER       = r"[0-9]*\.?[0-9]+(?:[eE][+-]?[0-9]+)?"

@@ -486,8 +486,9 @@ def transfer_rows() -> list:
     from blocksizer.equations import Port
     from blocksizer.kit import mim
     sigma_u = mim().sigma(Port.unit_width * Port.unit_length)
-    transfer = transfer_monte_carlo(INSTANCES, sigma_u, PORT_SEED)
-    sar = sar_dnl(levels(SINGLE_ENDED, draw_units(SINGLE_ENDED, INSTANCES, sigma_u, PORT_SEED)))
+    units = draw_units(SINGLE_ENDED, INSTANCES, sigma_u, PORT_SEED)
+    transfer = units_transfer(units)
+    sar = sar_dnl(levels(SINGLE_ENDED, units))
     worst = transfer.worst_dnl
     points = np.percentile(worst, [50, 99])
     return [

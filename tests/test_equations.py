@@ -295,3 +295,11 @@ def test_cp_budget_takes_the_least_array():
     tables = eq.port_tables(0.01, 1.5e-15, 40e-18)
     rows = {row[0]: row[2] for table in tables.values() for row in table}
     assert rows["the same with the capacitors at their least, cap_bcs (fF)"] == "99.5"
+
+
+def test_unit_capacitance():
+    # 1.5 fF/um^2 x 9 um^2 + 0.04 fF/um x 12.3 um = 13.992 fF; swapping density and perimeter fails
+    assert held(eq.unit_capacitance(2.4, 3.75, 1.5e-15, 40e-18), 13.992e-15)
+    assert not near(eq.unit_capacitance(2.4, 3.75, 40e-18, 1.5e-15), 13.992e-15)
+    with pytest.raises(ValueError, match="width_um"):
+        eq.unit_capacitance(float("inf"), 3.75, 1.5e-15, 40e-18)

@@ -103,3 +103,11 @@ def test_mim_facts_against_ngspice(tmp_path):
     assert capacitance.mean() == pytest.approx(kit.capacitance(2.4, 3.75), rel=5e-3)
     assert sigma == pytest.approx(kit.sigma(9.0), rel=0.25)
     assert not sigma == pytest.approx(2 * kit.sigma(9.0), rel=0.25)
+
+
+def test_mim_typical_density_must_agree():
+    from blocksizer.kit import Mim
+    with pytest.raises(ValueError, match="corner typ"):
+        Mim(0.01, 1.5e-15, 40e-18, (("typ", 1.6e-15), ("bcs", 1.35e-15)))
+    with pytest.raises(ValueError):
+        Mim(0.01, 1.5e-15, 40e-18).capacitance(2.4, 3.75, "nocorner")
