@@ -313,3 +313,52 @@ def test_hand_estimate_takes_one_sigma():
 def test_lists_are_read_like_arrays():
     assert mc.exceed_chance([0.7, 0.9], 0.8) == 0.5
     assert mc.three_sigma_dnl([[0.0, 0.1], [0.0, -0.1], [0.0, 0.3]]).transition == 1
+
+
+# ---------------------------------------------------------- repeated codes ---
+
+@pytest.mark.parametrize("excess, repeats", [(0.062, False), (0.063, True)])
+def test_repeated_codes_just_past_one_step(excess, repeats):
+    # a unit of 1 + d in the first group makes SAR code 7 span 16 (1 + d) steps; code 129
+    # appears in it, and again after code 128 of SAR code 8, once d passes 1/16
+    units = np.ones((1, 64))
+    units[0, 0] = 1 + excess
+    transfer = mc.units_transfer(units)
+    assert bool(transfer.nonmonotonic[0]) is repeats
+    assert transfer.missing[0] == 0
+
+
+def test_repeated_codes_in_either_instance_order():
+    units = np.ones((2, 64))
+    units[1, 8] = 1.08
+    flags = mc.units_transfer(units).nonmonotonic
+    assert list(flags) == [False, True]
+    assert list(mc.units_transfer(units[::-1]).nonmonotonic) == [True, False]
+
+
+# ------------------------------------------------------------ pooled sigma ---
+
+def test_pooled_sigma_of_independent_columns():
+    # sigmas 0.1 and 0.3 pool to sqrt((0.01 + 0.09) / 2) = 0.223607. With independent columns
+    # the pooled variance has an error of sqrt(2 (0.1^4 + 0.3^4) / 4 / 20000) = 4.5277e-4,
+    # so the sigma has 4.5277e-4 / (2 x 0.223607) = 1.01243e-3
+    generator = np.random.default_rng(4)
+    dnl = generator.standard_normal((20000, 2)) * np.array([0.1, 0.3])
+    sigma, error = mc.pooled_sigma(dnl, [0, 1])
+    assert sigma == pytest.approx(0.223607, rel=0.01)
+    assert error == pytest.approx(1.01243e-3, rel=0.05)
+    assert not error == pytest.approx(2 * 1.01243e-3, rel=0.05)
+
+
+def test_pooled_sigma_of_equal_columns_has_one_column_error():
+    generator = np.random.default_rng(5)
+    column = generator.standard_normal(20000) * 0.2
+    sigma, error = mc.pooled_sigma(np.column_stack([column, column]), [0, 1])
+    assert error == pytest.approx(mc.sigma_error(sigma, 20000), rel=0.1)
+
+
+@pytest.mark.parametrize("dnl, columns", [(np.zeros((2, 3)), [0]), (np.ones((5, 3)), []),
+                                          (np.ones((5, 3)), [0]), (np.full((5, 3), np.nan), [0])])
+def test_pooled_sigma_of_bad_input_fails(dnl, columns):
+    with pytest.raises(ValueError):
+        mc.pooled_sigma(dnl, columns)

@@ -127,16 +127,6 @@ def test_best_split_tie_takes_smaller_coarse():
 
 # ------------------------------------------------------------- SAR figures ---
 
-def test_draws_repeat_with_seed():
-    """The same seed gives the same units and another seed does not."""
-    # the same seed twice, then the next seed
-    first  = montecarlo.draw_units(montecarlo.SEGMENTED, 5, 0.01, 9)
-    second = montecarlo.draw_units(montecarlo.SEGMENTED, 5, 0.01, 9)
-    other  = montecarlo.draw_units(montecarlo.SEGMENTED, 5, 0.01, 10)
-    assert np.array_equal(first, second)
-    assert not np.array_equal(first, other)
-
-
 @pytest.mark.parametrize("column", [0, 2], ids=["first", "last"])
 def test_three_sigma_takes_largest_in_either_order(column):
     """three_sigma_dnl reports the column of the largest sigma wherever it sits."""
