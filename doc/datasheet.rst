@@ -635,9 +635,9 @@ slice bench and no slice exists yet.
 CI (.ci/run) installs the package, builds every view, runs the tests and
 signoff, and prints signoff/pending. On a clean clone of main with an empty
 HOME and a copy of the shared folder beside it, on this machine of 8 cores
-with the Python packages already installed, it took 174 s of wall time and
-519 s of CPU (measured with ``time`` around ``CI=true bash .ci/run`` on
-2026-12-22). The 333 tests took 49 s, most of it the sizing Monte Carlo of
+with the Python packages already installed, it took 179 s of wall time and
+526 s of CPU (measured with ``time`` around ``CI=true bash .ci/run`` at commit
+1e70a74 on 2026-12-22). The 343 tests took 51 s, most of it the sizing Monte Carlo of
 doc/sizing.rst, whose tables a test recomputes. signoff took about 2 minutes,
 most of it the bench comparator_trip, whose three corners run side by side
 and take 109 s to 121 s of CPU each (section 6.4). On 2 cores the run would
