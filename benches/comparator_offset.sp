@@ -54,9 +54,10 @@ COUTN outn  0     5f
 * Search register
 *==============================================================================
 
-* Step after decision n, signed by that decision where n is 4 or more:
-* +bracket, -2 bracket and +bracket to visit both ends and return to 0,
-* then the bisection steps bracket / 2 to bracket / 64.
+* Step after decision n
+* +bracket, -2 bracket and +bracket after decisions 1 to 3, so that decisions
+* 2 and 3 are taken at the bracket ends and decision 4 at 0, then
+* bracket / 2^(n - 3) against the sign of decision n.
 BSTEP step  0     v = (floor(time / {period}) == 1) * {bracket}
 +                   - (floor(time / {period}) == 2) * {2 * bracket}
 +                   + (floor(time / {period}) == 3) * {bracket}
@@ -69,12 +70,12 @@ VWA   wa    0     pulse(0 1 {period + 1.5n} 0.5n 0.5n 3.5n {period})
 VWB   wb    0     pulse(0 1 {period + 6.5n} 0.5n 0.5n 3.5n {period})
 
 * Master m and register x
-* In window A the master relaxes to x plus the step, in window B x relaxes to
-* the master, each with a 100 ps time constant over 35 of them, and outside
-* its window each node holds its charge. The steps are exact because they
-* are not integrated: after its window a node equals its target within
-* exp(-35), and the 1 TOhm leak, needed for the operating point, moves a
-* held 17.6 mV by 5 nV over the run.
+* In window A the master relaxes to x plus the step, and in window B x relaxes
+* to the master, each with a 100 ps time constant held for 3.5 ns. Outside
+* its window each node holds its charge. The steps are exact because they are
+* set and not integrated: a node leaves its window at its target within
+* exp(-35) of the step, and the 1 TOhm leak that the operating point needs
+* moves a held 17.6 mV by 5 nV in the run.
 BM    0     m     i = 10m * v(wa) * (v(x) + v(step) - v(m))
 CM    m     0     1p
 RM    m     0     1T
