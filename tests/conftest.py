@@ -2,10 +2,15 @@
 # conftest.py : shared fixtures of the blocksizer tests
 # ============================================================================
 
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from blocksizer.cells.comparator import Comparator
-from blocksizer.kit import MIM_LIBRARIES, model_folder
+from blocksizer.kit import MIM_LIBRARIES, kit_root, model_folder
+
+STANDIN = Path(__file__).resolve().parent / "cases" / "comparator_noise_standin.spice"
 
 
 @pytest.fixture(scope="session")
@@ -26,3 +31,25 @@ def mim_library(tmp_path):
             (tmp_path / name).write_text(text.replace(old, new, 1))
         return tmp_path
     return copy
+
+
+@pytest.fixture
+def run_on_standin():
+    """A function that runs a deck on the noise stand-in at tt, framed as signoff
+    frames a run, with the stand-in's text changed as given, and returns what
+    ngspice printed."""
+    def run(folder: Path, deck: Path, changes: dict = None) -> str:
+        cells = STANDIN.read_text()
+        for old, new in (changes or {}).items():
+            assert old in cells, f"{old!r} is not in the stand-in"
+            cells = cells.replace(old, new)
+        (folder / "cells.spice").write_text(cells)
+        (folder / ".spiceinit").write_text((kit_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text())
+        body   = deck.read_text().split("\n", 1)[1]
+        header = [f"* {deck.stem} on the stand-in at tt", f".lib {model_folder() / 'cornerMOSlv.lib'} mos_tt",
+                  ".option seed=1", ".temp 27", ".param vdd=1.2", ".include cells.spice"]
+        (folder / "run.sp").write_text("\n".join(header) + "\n" + body)
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+        assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+        return result.stdout
+    return run

@@ -142,12 +142,24 @@ def test_hold_current_just_past_the_match_fails(node, sign):
 
 
 @pytest.mark.parametrize("twin", ["pair", "latch_n", "latch_p", "reset_p"])
-def test_twin_without_gm_fails(twin):
+def test_twin_without_sid_fails(twin):
     text   = CASE.read_text()
     record = values(text, twin)
-    record[0] = 0.0
+    record[1] = 0.0
     with pytest.raises(BenchError, match="not positive"):
         compute(replace_record(text, twin, record))
+
+
+def test_pair_without_gm_fails_and_an_off_device_has_no_gamma():
+    text   = CASE.read_text()
+    record = values(text, "pair")
+    record[0] = 0.0
+    with pytest.raises(BenchError, match="not positive"):
+        compute(replace_record(text, "pair", record))
+    record = values(text, "latch_p")
+    record[0] = -1e-13
+    figures = compute(replace_record(text, "latch_p", record))
+    assert "latch_p_gamma" not in figures and "latch_n_gamma" in figures
 
 
 # -------------------------------------------------------------------- logs ---
@@ -190,3 +202,40 @@ def test_twin_sizes_are_the_cell_defaults(deck):
         assert model == kind
         assert float(width) == pytest.approx(size.width) and float(length) == pytest.approx(size.length)
         assert size.fingers == 1
+
+
+# ------------------------------------------------------- deck on a stand-in ---
+
+def test_noise_deck_on_the_standin_against_hand_values(tmp_path, run_on_standin):
+    """t1 is Vth C / I plus an eighth of the 100 ps clock edge, which the current
+    follows while the edge is above VDD / 2. The tail carries both sides, and the
+    stand-in's 10 kOhm gives sigma^2 = 4 k T R / (2 t1)."""
+    figures = compute(run_on_standin(tmp_path, DECKS[0]))
+    current = figures["hold_p1_ua"] * 1e-6
+    t1_hand = figures["vth_mv"] * 1e-3 * figures["cap_p1_ff"] * 1e-15 / current + 100e-12 / 8
+    sigma   = math.sqrt(4 * BOLTZMANN * 300.15 * 10e3 / (2 * figures["t1_ns"] * 1e-9))
+
+    assert figures["cap_p1_ff"] == pytest.approx(100.0, rel=1e-3)
+    assert current == pytest.approx(50.1e-6, rel=2e-3)
+    assert figures["t1_ns"] * 1e-9 == pytest.approx(t1_hand, rel=0.01)
+    assert figures["tail_ua"] == pytest.approx(2 * figures["hold_p1_ua"], rel=1e-3)
+    assert figures["sigma_uv"] * 1e-6 == pytest.approx(sigma, rel=0.01)
+
+
+def test_noise_deck_on_a_standin_with_half_the_current(tmp_path, run_on_standin):
+    """Half the current doubles t1, less the edge term, and lowers sigma by root 2."""
+    figures = compute(run_on_standin(tmp_path, DECKS[0], {"standin_current = 50u": "standin_current = 25u"}))
+    t1_hand = figures["vth_mv"] * 1e-3 * figures["cap_p1_ff"] * 1e-15 / (figures["hold_p1_ua"] * 1e-6) + 100e-12 / 8
+    sigma   = math.sqrt(4 * BOLTZMANN * 300.15 * 10e3 / (2 * figures["t1_ns"] * 1e-9))
+    assert figures["hold_p1_ua"] == pytest.approx(25.1, rel=2e-3)
+    assert figures["t1_ns"] * 1e-9 == pytest.approx(t1_hand, rel=0.01)
+    assert figures["sigma_uv"] * 1e-6 == pytest.approx(sigma, rel=0.01)
+
+
+def test_noise_deck_on_a_missing_netlist_fails(tmp_path):
+    import subprocess
+    body = DECKS[0].read_text().split("\n", 1)[1]
+    (tmp_path / "run.sp").write_text("* no cells\n.param vdd=1.2\n.include missing.spice\n" + body)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    with pytest.raises(BenchError):
+        compute(result.stdout)

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+from pathlib import Path
 
 import pytest
 
@@ -16,6 +17,7 @@ SIDS      = [5.94286e-24, 2.10136e-28, 1.0186e-29]
 HOLD_TIME = 50e-12
 VCM       = 0.45
 SUPPLY    = 1.2
+PROJECT   = Path(__file__).resolve().parents[1]
 SIGMA     = math.sqrt(sum(SIDS) / (PAIR_GM ** 2 * T1))
 
 
@@ -134,3 +136,33 @@ def test_main_fails_on_a_truncated_log(tmp_path, monkeypatch, capsys):
     (tmp_path / "run.log").write_text(log().replace(COMPLETE, ""))
     assert main(compute) == 1
     assert "p_one" not in capsys.readouterr().out
+
+
+# ------------------------------------------------------- deck on a stand-in ---
+
+def standin_figures(tmp_path, monkeypatch, run_on_standin, offset: str) -> dict:
+    """The deck with 21 decisions on a stand-in whose gain dwarfs the noise, so
+    that every counted decision is a one, and with its trip point at offset."""
+    import blocksizer.bench.trnoise as trnoise
+
+    deck = tmp_path / "comparator_trnoise.sp"
+    text = (PROJECT / "benches" / "comparator_trnoise.sp").read_text()
+    assert "let decisions   = 201" in text
+    deck.write_text(text.replace("let decisions   = 201", "let decisions   = 21"))
+    monkeypatch.setattr(trnoise, "MIN_DECISIONS", 20)
+    output = run_on_standin(tmp_path, deck, {"standin_gm      = 250u": "standin_gm      = 250m",
+                                             "standin_offset  = 0": f"standin_offset  = {offset}"})
+    return compute(output)
+
+
+@pytest.mark.parametrize("offset", ["0.3m", "-0.3m", "0.99m", "-0.99m"])
+def test_search_finds_the_standin_offset_and_counts_each_decision(tmp_path, monkeypatch, run_on_standin, offset):
+    figures = standin_figures(tmp_path, monkeypatch, run_on_standin, offset)
+    assert figures["trip_mv"] == pytest.approx(float(offset[:-1]), abs=0.005)
+    assert figures["n_decisions"] == 20 and figures["p_one"] == 1.0
+
+
+@pytest.mark.parametrize("offset", ["1.01m", "-1.01m"])
+def test_offset_past_the_bracket_counts_nothing(tmp_path, monkeypatch, run_on_standin, offset):
+    with pytest.raises(BenchError, match="not bracketed"):
+        standin_figures(tmp_path, monkeypatch, run_on_standin, offset)

@@ -67,9 +67,9 @@ def compute(text: str) -> dict:
     density             = records(text, "density", 2)
 
     kelvin = temp_c + 273.15
-    if kelvin <= 0 or any(gm <= 0 or sid <= 0 for gm, sid, _ in twins.values()):
-        raise BenchError("a twin's gm or sid, or the temperature, is not positive")
     pair_gm, pair_sid, _ = twins["pair"]
+    if kelvin <= 0 or pair_gm <= 0 or any(sid <= 0 for _, sid, _ in twins.values()):
+        raise BenchError("the pair's gm, a twin's sid or the temperature is not positive")
 
     # Held bias against the transient
     # The hold current into p1 at DC is the current that discharges p1's
@@ -102,9 +102,11 @@ def compute(text: str) -> dict:
         "sigma_device_uv":  device * 1e6,
         "noise_ratio":      sigma / device,
     })
+    # A device that is off may show no gm, and then it has no gamma.
     for name, (gm, sid, _) in twins.items():
         figures[f"{name}_gm_ua_per_v"] = gm * 1e6
-        figures[f"{name}_gamma"]       = sid / (4 * BOLTZMANN * kelvin * gm)
+        if gm > 0:
+            figures[f"{name}_gamma"] = sid / (4 * BOLTZMANN * kelvin * gm)
     return figures
 
 

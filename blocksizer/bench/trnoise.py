@@ -13,16 +13,16 @@ RMS_MATCH     = 1e-3
 
 
 def compute(text: str) -> dict:
-    t1, _, supply               = record(text, "t1", 3)
-    pair_gm, pair_sid, latch_sid, reset_sid = record(text, "twins", 4)
-    hold_time, *rms             = record(text, "sources", 4)
-    trip, _, _, bracketed       = record(text, "trip", 4)
-    vcm, level, sigma           = record(text, "input", 3)
-    counted_input,              = record(text, "counted_input", 1)
-    decisions                   = records(text, "decision", 2)
-
+    trip, _, _, bracketed = record(text, "trip", 4)
     if bracketed != 1:
         raise BenchError("the noise-free trip point was not bracketed, so no input was counted")
+
+    t1, _, supply                           = record(text, "t1", 3)
+    pair_gm, pair_sid, latch_sid, reset_sid = record(text, "twins", 4)
+    hold_time, *rms                         = record(text, "sources", 4)
+    vcm, level, sigma                       = record(text, "input", 3)
+    counted_input,                          = record(text, "counted_input", 1)
+    decisions                               = records(text, "decision", 2)
 
     # Input at +1 device sigma from the trip point
     device = math.sqrt((pair_sid + latch_sid + reset_sid) / (pair_gm ** 2 * t1))
