@@ -118,6 +118,8 @@ let half   = supply / 2
 let cm     = (v(xdut.p1) + v(xdut.p2)) / 2
 meas tran edge when v(xdut.clki)=$&half rise=2
 let kick_end = edge + kick_window
+* The peak is sought within kick_window of the edge, and the fall from the
+* edge on, so that a t1 shorter than the window is still found.
 meas tran cm_peak max cm from=$&edge to=$&kick_end
 
 * Threshold of the latch nmos at the end of t1, as in comparator_noise
@@ -125,7 +127,7 @@ let vth = 0.35
 let pass = 1
 while pass le vth_passes
   let level = cm_peak - vth
-  meas tran t1_end when cm=$&level fall=1 td=$&kick_end
+  meas tran t1_end when cm=$&level fall=1 td=$&edge
   meas tran end_x1 find v(xdut.x1) at=$&t1_end
   meas tran end_x2 find v(xdut.x2) at=$&t1_end
   meas tran end_p1 find v(xdut.p1) at=$&t1_end
