@@ -87,6 +87,11 @@ def compute(text: str) -> dict:
     # Noise at the pins
     variance = integrate_and_dump([row[0] for row in density], [row[1] for row in density], t1)
     sigma    = math.sqrt(variance)
+
+    # Device sigma
+    # Over t1 an input v moves the charge gm v t1 between p1 and p2, and the
+    # noise currents of density S on each node a charge of variance S t1 / 2,
+    # so the difference has S t1 and sigma^2 = S / (gm^2 t1).
     on_p1    = sum(twins[name][1] for name in ON_P1)
     hand     = math.sqrt(pair_sid / (pair_gm ** 2 * t1))
     device   = math.sqrt(on_p1 / (pair_gm ** 2 * t1))
