@@ -15,7 +15,7 @@ from blocksizer.bench.noise import (BOLTZMANN, HALF_CLOCK_S, HIGHEST_BY_T1, HOLD
 from blocksizer.cells.comparator import Comparator
 
 PROJECT = Path(__file__).resolve().parents[1]
-CASE    = PROJECT / "tests" / "cases" / "comparator_noise_tt.log"
+CASE    = PROJECT / "tests" / "cases" / "comparator_noise_tt_records.txt"
 DECKS   = [PROJECT / "benches" / "comparator_noise.sp", PROJECT / "benches" / "comparator_trnoise.sp"]
 TWIN    = re.compile(r"^(XT\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_lv_[np]mos)\s+w=([\d.]+)u\s+l=([\d.]+)u\s*$",
                      re.MULTILINE)
