@@ -218,7 +218,8 @@ The pin offset sigma is therefore sqrt(1.78^2 + 1.25^2) = 2.17 mV, or 3.09 LSB
 at VIN, against the target of 3 LSB (2.1 mV at the pins) and the limit of
 5 LSB. The latch pmos pair (W L = 0.45 um2, 4.6 mV) acts after the gain of both
 phases and adds about 0.05 mV if that gain is 3 x A1. These figures are hand
-estimates. The mismatch Monte Carlo of the comparator benches replaces them.
+estimates. The mismatch Monte Carlo of section 7.1 replaces them, and the gain
+that refers the latch nmos to the pins was measured there at 6.94, twice A1.
 
 4.2 Noise
 ---------
@@ -567,7 +568,8 @@ decisions a 1 us conversion. The figures are given in the following table.
      - 15.30 uA
      - 19.23 uA
 
-The decision at ss_hot takes 5.62 ns of the 15.6 ns half clock. The
+The decision at ss_hot takes 5.62 ns of the 15.6 ns half clock, timed to the
+rise of the winning output. The outputs resolve later (section 7.4). The
 comparator's allocation in the plan's current budget (section 4.4 of the
 plan) is 16 uA, within a column budget of 48.5 uA against the specification's
 50 uA. At tt the excess of 0.90 uA is taken by the budget's margin, which
@@ -599,16 +601,468 @@ tt, 121 s at ss_hot and 109 s at ff_cold, extraction included
 /usr/bin/time), in 14 or 15 search steps besides the two ends of the bracket.
 signoff runs the three corners side by side.
 
-7 Sign-off
+7 Benches after extraction
+==========================
+
+The benches of this section run on the netlist that signoff extracts with
+wire resistance, at tt, ss_hot and ff_cold. Each deck prints its readings as
+records and ends with a completion line. A post script under
+blocksizer/bench/ works out the figures, and a missing, truncated or garbled
+log fails the run. The decks stand in for the slice with the 10-bit LSB of
+781.25 uV at VIN and the attenuation of 0.9 of the plan's noise budget, so
+1 LSB at VIN is 703.1 uV at the pins. Each deck runs with reltol 1e-4 and a
+200 ps maximum step, checked once at tt against a 10 ps maximum step.
+
+7.1 Offset
+----------
+
+The bench benches/comparator_offset.sp finds the trip point (VINP - VINN at
+the pins) of one mismatch sample in one transient. INN is held at
+VCM = 0.45 V and INP at VCM + x. The first decision is discarded. A search
+register in the testbench then takes the second decision at +25 LSB at VIN
+(+17.58 mV at the pins) and the third at -17.58 mV. A sample whose ends do not
+give a high and then a low decision prints no figure, which fails the row.
+Six bisection steps from x = 0 follow, which leave an interval of 0.78 LSB
+(0.549 mV), and the trip point is its middle. The register changes x only in
+the reset phase, while the SR latch holds the decision. A master node relaxes
+to x plus the next step in one window, and x relaxes to the master in a
+second, each for 35 time constants, so the steps are set and not integrated.
+The post script fails a run whose input moved during an evaluation.
+
+The offset of 40 mismatch samples at each corner is given in the following
+table (``signoff sim signoff/adc.toml comparator_offset --samples 40 -j 3`` at
+commit 96315fe, summarised by
+``python3 -m blocksizer.bench.offset --summary values.csv``).
+
+.. list-table:: Offset of the extracted cell, 40 samples
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - sigma at the pins
+     - 2.218 mV
+     - 2.332 mV
+     - 2.190 mV
+   * - sigma at VIN
+     - 3.15 LSB
+     - 3.32 LSB
+     - 3.11 LSB
+   * - mean at the pins
+     - 0.330 mV
+     - 0.288 mV
+     - 0.330 mV
+
+The row comparator_offset holds the sigma at 2.10 mV, the plan's target of
+3 LSB at VIN through the attenuation of 0.9. It misses at every corner, by
+6% at tt and 11% at ss_hot, and stands in signoff/pending. The locked slice
+limit of 5 LSB is 3.52 mV at the pins. The seeds are the sample numbers, so
+the same draws recur at every corner. A 40-sample sigma has a relative
+standard error of about 11%.
+
+The kit draws a threshold sigma of 3.9 mV um / sqrt(W L) for every
+sg13_lv_nmos (tests/test_comparator_offset.py reads it from the kit's
+mismatch library). A threshold step of 10 mV on one latch nmos moved the
+trip point at tt by 1.44 mV, so the latch nmos is referred to the pins by a
+gain of 6.94, against the 3.3 of section 4.1. The hand sigma is then 1.88 mV,
+or 1.91 mV (2.71 LSB) with the current-factor mismatch of the input pair
+(0.5 % / sqrt(W L)). The sampled sigma lies 16% above it at tt. The offsets
+that the drawn thresholds of four tt samples predict
+(``tools/offset_draws.py``) agree with the bench within 0.37 mV sample by
+sample, so a factor of 2 or a swapped sense would show. The nominal tt run
+reads 0.27 mV, the middle of its last interval, against 0.195 mV from
+comparator_trip.
+
+At tt without mismatch, a search of twelve bisections gave 0.1845 mV with a
+200 ps and with a 10 ps maximum step, with the same fifteen decisions, for
+14.6 s and 79.8 s of CPU. One sample of the bench takes about 7 s of CPU, so
+the row's 120 runs took 857 s (``python3 -m blocksizer.bench.times`` on the
+same run, against 867 s of user time for the whole command).
+
+7.2 Noise and integration time
+------------------------------
+
+The bench benches/comparator_noise.sp measures the integration time t1 and
+the input-referred noise. INN is at VCM = 0.45 V and INP 1 mV above it, and
+the first decision is discarded. t1 runs from clki rising through VDD / 2 to
+the common mode of p1 and p2 falling by the threshold of the latch nmos,
+counted from the peak that the clki edge lifts p1 and p2 to ("An 11-bit
+2MS/s column parallel SAR-RAMP ADC for ToF imager readout", section 3.4). The
+threshold is that of a twin sg13_lv_nmos of 3 um by 0.6 um placed in the deck
+and biased at the transient's x1 (drain), x2 (gate) and p1 (source) at the end
+of t1, with its bulk at VSS.
+
+A strong-arm latch has no DC point while it integrates, so a second instance
+of the cell is held at the transient's state at mid-t1. Its CLK is at VDD, its
+inputs at VCM, and p1, p2, x1 and x2 are held at the transient's voltages
+through inductors of 1 GH, which set the DC point and are open over the noise
+band. The hold current into p1 must equal the current that discharges p1 in
+the transient at that instant (C dV/dt) within 5%, or no figure is printed.
+The four hold currents together are the tail current. The input-referred
+density of .noise from 1 kHz to 10 GHz is weighted by the integrate-and-dump
+window over t1, so that sigma^2 is the integral of S(f) sinc^2(pi f t1) df.
+Twins of the input pair, latch nmos, latch pmos and reset pmos, biased at
+their devices' terminal voltages at mid-t1, give gm and gamma. The channel
+noise of the devices on p1 (input pair, latch nmos and reset pmos) integrates
+over t1 as the input does, so the device sigma is the square root of their
+summed sid over gm^2 t1. The figures are given in the following table
+(``signoff sim signoff/adc.toml comparator_noise --corner C`` at commit
+2de391d).
+
+.. list-table:: Noise and t1 of the extracted adc_comparator
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - t1
+     - 1.195 ns
+     - 1.483 ns
+     - 0.889 ns
+   * - latch nmos threshold at the end of t1
+     - 361.5 mV
+     - 334.3 mV
+     - 362.5 mV
+   * - tail current at mid-t1
+     - 96.8 uA
+     - 72.2 uA
+     - 134.6 uA
+   * - gm and gamma of the input pair
+     - 435 uA/V, 0.824
+     - 271 uA/V, 0.831
+     - 662 uA/V, 0.819
+   * - capacitance of p1 at mid-t1
+     - 136.4 fF
+     - 130.4 fF
+     - 142.2 fF
+   * - sigma at the pins, .noise
+     - 165.5 uV
+     - 215.7 uV
+     - 138.1 uV
+   * - sigma at VIN
+     - 0.235 LSB
+     - 0.307 LSB
+     - 0.196 LSB
+   * - 4 k T gamma / (gm t1) of the pair
+     - 162.1 uV
+     - 213.4 uV
+     - 133.9 uV
+   * - sigma of .noise over the device sigma
+     - 1.021
+     - 1.011
+     - 1.032
+
+The noise at ss_hot holds the allocation of 0.40 LSB (281 uV at the pins,
+row comparator_noise) with 0.093 LSB to spare. It is lower than the hand
+figure of section 4.2, because gm t1 is 4.01e-13 F against 3.23e-13 F by
+hand. The latch and reset devices carry nA at mid-t1 and add under 0.03% of
+the variance, so the device sigma equals the study's expression for the pair.
+The row comparator_noise_ratio holds the ratio of the two sigmas within 0.8
+to 1.25, which a factor of 2 in either falls outside. By hand at tt, the
+clock kick of 0.133 ns plus 0.3615 V x 136.4 fF / 48.38 uA gives
+t1 = 1.152 ns against 1.195 ns measured, and twice the twin pair's current
+gives a tail current of 97.5 uA against 96.8 uA. A 10 ps maximum step at tt
+gave 165.50 uV and 1.1950 ns against 165.47 uV and 1.1954 ns at 200 ps.
+
+The row comparator_t1 holds t1 at or above 0.81 ns. The noise budget keeps
+281 uV at ss_hot down to t1 = 1.483 ns x (213.4 / 281.25)^2 = 0.854 ns with
+the measured gm and gamma, and the row allows 5% less, which is 17 mV of the
+latch threshold that ends t1. The design has 9.7% to spare at ff_cold. The
+fault tail_current_doubled draws the input pair and the tail switch twice as
+wide. Its tail current is 2.25 times that of the design at tt and ss_hot and
+2.22 times at ff_cold, and its t1 is 0.664 ns at tt, 0.857 ns at ss_hot and
+0.493 ns at ff_cold (the same bench on the patched and extracted cell, run by
+hand). The row fails at tt and ff_cold, which catches the fault. At ss_hot
+alone it would pass, because the first 0.13 ns to 0.15 ns of t1, while the
+clock kick lifts p1 and p2, does not scale with the current, and the wider
+pair adds 8% to p1. The fault lowers the noise, since gm rises as t1 falls,
+so comparator_noise cannot catch it.
+
+7.3 Transient noise
+-------------------
+
+The bench benches/comparator_trnoise.sp counts 200 decisions, after a
+discarded first, at one device sigma above the noise-free trip point. Gaussian
+trrandom sources, each value held for 50 ps, are placed across the drain and
+source of the input pair, latch nmos and reset pmos of the extracted instance
+and act while clki is high. Each is sized so that its density 2 s^2 TS equals
+its twin's sid. trrandom repeats under signoff's seed while trnoise does not,
+so the count is the same in every run of the same netlist. The row
+comparator_trnoise holds the share of ones within 0.8413 +/- 3 sqrt(p (1 - p)
+/ 200), so a device sigma off by a factor of 2 (0.69 or 0.98) fails. It runs
+at ss_hot, where the noise budget binds, because one corner costs about
+13 minutes of CPU.
+
+At ss_hot 185 of 200 decisions were ones (0.925), and at tt, run once outside
+CI, 176 (0.880). The row therefore misses at ss_hot on the quiet side and
+stands in signoff/pending. The noise of p2 - p1 at the end of t1 agrees with
+the device sigma (179 uV against 162 uV at tt, 223 uV against 213 uV at
+ss_hot, each within its sampling error of 7% to 9%), while the decisions
+imply 0.83 and 0.70 of it. The decision therefore goes on integrating input
+and noise after t1, and the noise figures of section 7.2 are upper bounds
+(design review finding 28).
+
+7.4 Decision time and metastability
+-----------------------------------
+
+The bench benches/comparator_meta.sp bisects, for each sense, the trip point
+of a decision that follows a decision of the other sense at 10 mV, to 1 uV
+within +/-2 mV. It then applies 0.25 LSB at VIN (0.176 mV at the pins) beyond
+that trip point. The decision time runs from the CLK edge to the instant at
+which the outputs differ by VDD / 2. A toggling decision drives both outputs
+high from the rise of the winner until the latch resolves, because both
+inputs of the NOR latch are then high, so this is later than the rise of the
+winning output that comparator_trip times (section 6.3). The time constant
+tau is that of the growth of the difference between x1 and x2 from 64 mV to
+256 mV, and the bench fails where the two octaves of that range differ by
+more than 25% of tau. Tamp is t_decide - tau ln(VDD / V_in), so that
+P = VDD / V_LSB exp(-(T/2 - Tamp) / tau) of the plan's speed budget holds at
+the measured decision time, with V_LSB at the pins and T/2 of 15.625 ns. The
+figures of the later sense (decision time) and of the sense with the larger
+P are given in the following table (``signoff sim signoff/adc.toml
+comparator_meta --corner C`` at commit 960a3c8).
+
+.. list-table:: Decision time and metastability of adc_comparator
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - decision time, outputs resolved
+     - 4.767 ns
+     - 6.669 ns
+     - 3.453 ns
+   * - rise of the winning output
+     - 4.279 ns
+     - 5.577 ns
+     - 3.274 ns
+   * - tau
+     - 240.9 ps
+     - 365.7 ps
+     - 235.4 ps
+   * - Tamp
+     - 2.640 ns
+     - 3.479 ns
+     - 1.352 ns
+   * - P
+     - 6.7e-21
+     - 5.8e-12
+     - 8.7e-24
+
+The decision at ss_hot takes 6.67 ns of the 15.6 ns half clock (row
+comparator_decide), and P is at most 5.8e-12 against the study's 1.67e-8
+(stretch row comparator_meta). Rerun by hand at 0.025 LSB, the decision time
+grew by 272 ps, 373 ps and 203 ps for each e-fold of smaller input, within
+14% of tau. A least-squares fit of the tt waveform from 64 mV
+to 256 mV (``python3 tools/meta_waveform.py`` on the waveform files that the
+deck writes, run by hand) gave tau of 234.6 ps and 236.4 ps for the two
+senses against 238.3 ps and 240.9 ps from the bench, Tamp within 0.04 ns and
+log10 P of -20.55 against -20.17. A factor of 2 in tau would move log10 P by
+about 10.
+
+7.5 Kickback
+------------
+
+The bench benches/comparator_kickback.sp places INP on a 0.9 pF plate whose
+other side is a fixed source, which stands in for the DAC with its bottom
+plates on the references. INN is on the VCM source. An ideal conductance
+holds the plate for one decision of the other sense and opens 7 ns before the
+first floating decision, so the plate is charged while the cell runs and no
+charge is injected. The bench bisects the trip point of the floating plate to
+20 uV within +/-40 mV, and then runs 20 floating decisions of each sense at
+2 LSB beyond it. The kick of a decision is the plate voltage just before the
+next CLK edge less that just before its own. The figures are given in the
+following table (``signoff sim signoff/adc.toml comparator_kickback --corner C``
+at commit 960a3c8).
+
+.. list-table:: Kickback of adc_comparator on a floating 0.9 pF plate
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - trip point of the floating plate
+     - 11.85 mV
+     - 12.61 mV
+     - 12.08 mV
+   * - largest kick of one decision
+     - 2.94 uV
+     - 2.43 uV
+     - 3.24 uV
+   * - kicks of 20 decisions added, at VIN
+     - 0.0296 LSB
+     - 0.0427 LSB
+     - 0.0270 LSB
+   * - largest excursion during a decision
+     - 29.0 mV
+     - 29.6 mV
+     - 30.8 mV
+
+The plate floats through the 20 decisions of the ramp, and the decisions
+before the crossing are of one sense, so their kicks add and act on the DNL
+as a ramp gain error. The row comparator_kickback holds their sum within
+0.05 LSB at VIN. The plan's DNL budget has no kickback term, so this is a new
+systematic term beside those of section 4.1 of the plan, which the unit's
+sizing must carry (design review finding 26). With a 10 ps maximum step the
+sum is 0.018 LSB at tt and 0.009 LSB at ss_hot, so most of the figure at
+200 ps is error of the time step, in the safe sense.
+
+The excursion during a decision is gone within a few microvolts by the next
+CLK edge, as the study's section 3.4 expects. It arises during the
+integration, however. The input pair's gate capacitance grows from about
+21 fF in reset to 114 fF once the tail conducts (an AC analysis at the two
+operating points at tt, run by hand), and the charge comes from the floating
+plate while INN sits on a stiff source. The trip point of the floating plate
+is therefore about +12 mV at the pins (17 LSB at VIN) against 0.2 mV with an
+ideal source. It is the same for every decision, so it is an offset and not
+a DNL term, but it costs the converter about 17 codes of range and no row
+holds it (design review finding 26, signoff/pending plan:plate_offset).
+
+7.6 Current
+-----------
+
+The bench benches/comparator_current.sp drives INP 2 LSB at VIN above or below
+VCM in the pattern + + - -, so that the outputs toggle on half the decisions
+as in a SAR conversion. It takes the VDD charge of each decision from its CLK
+edge to the next, discards the first decision, and gives the current at
+27 decisions a 1 us conversion. The figures are given in the following table
+(``signoff sim signoff/adc.toml comparator_current --corner C`` at commit
+960a3c8).
+
+.. list-table:: Supply charge and current of adc_comparator
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - charge of a toggling decision
+     - 587.3 fC
+     - 536.1 fC
+     - 660.3 fC
+   * - charge of a holding decision
+     - 542.6 fC
+     - 492.0 fC
+     - 608.6 fC
+   * - mean charge
+     - 564.9 fC
+     - 514.0 fC
+     - 634.5 fC
+   * - current at 27 decisions a conversion
+     - 15.25 uA
+     - 13.88 uA
+     - 17.13 uA
+
+A toggling decision draws 44 fC to 52 fC more than a holding one, because
+the SR latch and one output switch and both outputs are high until the latch
+resolves. The charge also depends on the input: at 0.1 mV beyond the trip
+point the same deck gives 16.55 uA at tt, and at 10 mV 14.77 uA. With the
+input at 0.1 mV beyond the trip point, it gives 625.1 fC for a toggling
+decision at tt against 625.7 fC from comparator_trip, the second simulation.
+The row comparator_current holds the current within the comparator's 16 uA
+of the plan's current budget. It is met at tt and ss_hot and missed at
+ff_cold by 1.13 uA, which stands in signoff/pending.
+
+7.7 Step control and CPU time
+-----------------------------
+
+Each bench's main figure was checked once at tt against a 10 ps maximum step,
+as given in the following table. The 200 ps figures are those of the same
+deck with its own step control.
+
+.. list-table:: Step control of the comparator benches at tt
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - 200 ps
+     - 10 ps
+   * - comparator_offset
+     - trip point, twelve bisections
+     - 0.1845 mV
+     - 0.1845 mV
+   * - comparator_noise
+     - sigma and t1
+     - 165.47 uV, 1.1954 ns
+     - 165.50 uV, 1.1950 ns
+   * - comparator_meta
+     - decision time, tau, log10 P
+     - 4.767 ns, 240.9 ps, -20.17
+     - 4.790 ns, 236.7 ps, -20.48
+   * - comparator_kickback
+     - kicks of 20 decisions added
+     - 20.81 uV
+     - 12.91 uV
+   * - comparator_current
+     - current
+     - 15.253 uA
+     - 15.236 uA
+
+The trnoise deck's step is set by the breakpoints of its 50 ps noise values,
+so its 200 ps limit never binds. The kickback sum at 200 ps is mostly error
+of the time step, in the safe sense (section 7.5).
+
+The time of each bench in the whole run ``signoff run signoff/adc.toml`` at
+commit 5432eb4 is given in the following table, from
+``python3 -m blocksizer.bench.times build/signoff/adc/spec``. A run's time is
+the span from its deck to the end of its log. Every run is one ngspice
+process of one thread, and signoff ran at most eight at once on this machine
+of 8 cores, so the span is the run's CPU time.
+
+.. list-table:: Run time of the comparator benches in one sign-off run
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds
+   * - comparator_trip
+     - 3
+     - 396.5
+   * - comparator_offset
+     - 120
+     - 899.1
+   * - comparator_noise
+     - 3
+     - 14.7
+   * - comparator_trnoise
+     - 1
+     - 870.6
+   * - comparator_meta
+     - 3
+     - 132.3
+   * - comparator_kickback
+     - 3
+     - 136.6
+   * - comparator_current
+     - 3
+     - 33.7
+   * - total
+     - 136
+     - 2483.4
+
+The sum is 41 minutes of CPU against 2540 s of user and system time of the
+whole command (``/usr/bin/time``), which includes DRC, LVS, extraction and the
+two faults. The one trnoise run took 14.5 minutes and ends the spec group,
+which took 17.3 minutes of wall time. On 2 cores the benches would take
+about 21 minutes, an estimate from the CPU time that was not measured.
+
+8 Sign-off
 ==========
 
 ``signoff run signoff/adc.toml`` runs the kit's DRC and LVS on the built cell,
-extracts it with wire resistance, runs the bench comparator_trip on the
-extracted cell at tt, ss_hot and ff_cold, and plants the fault
-guard_ring_deleted. The fault's patch (tests/faults/guard_ring_deleted.patch)
-removes every tap ring piece and keeps the Metal1 frame over them, and LVS of
-adc_comparator catches it, because the transistor bodies are left off VDD and
-VSS. The project's own rows are given in the following table.
+extracts it with wire resistance, runs the benches of sections 6 and 7 on the
+extracted cell at tt, ss_hot and ff_cold, and plants two faults. The patch of
+guard_ring_deleted (tests/faults/guard_ring_deleted.patch) removes every tap
+ring piece and keeps the Metal1 frame over them, and LVS of adc_comparator
+catches it, because the transistor bodies are left off VDD and VSS. The patch
+of tail_current_doubled draws the input pair and the tail switch twice as
+wide, and the row comparator_t1 catches it (section 7.2). The project's own
+rows are given in the following table. Each limit comes from a budget of the
+plan, referred to the pins through the attenuation of 0.9.
 
 .. list-table:: Own rows of signoff/adc.toml
    :header-rows: 1
@@ -621,15 +1075,56 @@ VSS. The project's own rows are given in the following table.
      - comparator_trip.trip_mv
      - -0.35 mV to 0.35 mV
      - +/-0.5 LSB at VIN, since a balanced layout leaves only the mismatch
+   * - comparator_offset
+     - sigma of comparator_offset.offset_mv, 40 samples at each corner
+     - at most 2.10 mV
+     - the offset target of 3 LSB at VIN (plan section 4.3)
+   * - comparator_offset_samples
+     - comparator_offset.offset_mv of each sample (stretch)
+     - none
+     - lists each sample in values.csv for the mean
+   * - comparator_noise
+     - comparator_noise.sigma_uv
+     - at most 281 uV
+     - the comparator's 0.40 LSB at VIN (plan section 4.2)
+   * - comparator_noise_ratio
+     - comparator_noise.noise_ratio
+     - 0.8 to 1.25
+     - .noise against the device sigma, which a factor of 2 fails
+   * - comparator_t1
+     - comparator_noise.t1_ns
+     - at least 0.81 ns
+     - the t1 at which the noise budget is met at ss_hot, less 5%
+   * - comparator_trnoise
+     - comparator_trnoise.p_one, at ss_hot
+     - 0.764 to 0.919
+     - 0.8413 within three binomial sigmas of 200 decisions
+   * - comparator_decide
+     - comparator_meta.t_decide_ns
+     - at most 15.6 ns
+     - the half clock (plan section 4.7)
+   * - comparator_meta
+     - comparator_meta.p_meta (stretch)
+     - at most 1.67e-8
+     - the study's figure, the specification's stretch value
+   * - comparator_kickback
+     - comparator_kickback.kickback_sum_lsb
+     - at most 0.05 LSB
+     - a systematic DNL term beside those of plan section 4.1
+   * - comparator_current
+     - comparator_current.current_ua
+     - at most 16 uA
+     - the comparator's allocation (plan section 4.4)
    * - comparator_width
      - adc_comparator.width_um
      - at most 20 um
      - the comparator is placed in the slice of 20 um pitch
 
-The locked rows of the slice are open and listed in signoff/pending, since no
-slice bench and no slice exists yet.
+The rows comparator_offset, comparator_trnoise and comparator_current miss
+and stand in signoff/pending. The locked rows of the slice are open and listed
+there too, since no slice bench and no slice exists yet.
 
-8 CI
+9 CI
 ====
 
 CI (.ci/run) installs the package, builds every view, runs the tests and

@@ -13,8 +13,9 @@ the row names the part that will carry it.
 The findings were made by reading and hand calculation. No simulation or
 layout stood behind them. At the time of writing, only the comparator cell
 (adc_comparator) is built. It is generated, and ``signoff run signoff/adc.toml``
-judges its DRC, LVS, extraction, trip point and width in CI. Nothing else of
-the slice exists yet.
+judges its DRC, LVS, extraction, width and the figures of its benches after
+extraction in CI (datasheet sections 6 and 7). Nothing else of the slice
+exists yet.
 
 2 Findings of the Design Review
 ===============================
@@ -70,7 +71,7 @@ the design review of the plan gave them.
      - medium
      - A doubled tail current raises sigma by 2^(1/4) at most. A patch that doubles a triode tail switch adds only about 6% of current, so the total noise goes from 0.51 LSB to 0.57 LSB at most and the fault passes.
      - The patch doubles the current itself, and the bench prints it. The fault is gated on comparator_t1 and is listed as a miss if it still passes. The design is not sized closer to a limit.
-     - not built yet: comparator benches (t1 row comparator_t1) and [[fault]] tail current
+     - caught: the fault tail_current_doubled draws the input pair and the tail switch twice as wide, the bench comparator_noise prints 2.22 to 2.25 times the tail current, and the row comparator_t1 (at least 0.81 ns) fails at tt (0.664 ns) and ff_cold (0.493 ns). At ss_hot alone it would pass (0.857 ns), because the clock kick at the start of t1 does not scale with the current (datasheet section 7.2).
    * - 9
      - medium
      - The XSPICE logic draws no current. A simulated 36 uA passes while the column takes about 51.6 uA with logic and ladder.
@@ -112,25 +113,26 @@ part in the status column is built to the rule given there.
      - high
      - The noise check is circular. A strong-arm latch has no DC operating point while it amplifies, so a .noise run rests on a bias chosen by hand. The trnoise sources are sized from that .noise result and the input sits at +1 sigma of it, so both scale together. A noise that is wrong by a factor of 2 still gives about 84% ones.
      - The .noise run is biased from the transient, and the trnoise check is sized from an independent device noise. The input pair, reset and latch terms follow "An 11-bit 2MS/s column parallel SAR-RAMP ADC for ToF imager readout", section 3.4.
-     - not built yet: noise and trnoise benches on adc_slice. Rule: .noise is biased at the node voltages and currents that the transient shows during t1. The trnoise sources are sized from a separate calculation of the input pair, latch and reset device noise, and the two sigmas are compared with a tolerance that a factor of 2 exceeds.
+     - built for the comparator (datasheet sections 7.2 and 7.3): .noise at the held mid-t1 state, with hold currents within 1% of the transient's, and trrandom sources sized from twin devices. The two sigmas agree within 3.2%. The count at ss_hot is 0.925 against 0.764 to 0.919 (finding 28). Not built yet on adc_slice. Rule: .noise is biased at the node voltages and currents that the transient shows during t1. The trnoise sources are sized from a separate calculation of the input pair, latch and reset device noise, and the two sigmas are compared with a tolerance that a factor of 2 exceeds.
    * - 2
      - high
      - The offset search range is too small. One unit's bottom plate moves the top plate by 16 LSB at most (+/-8 LSB when centred, 24 LSB rail to rail), while a sigma of 5 LSB reaches +/-12 LSB in 40 samples. A bisection that does not bracket the trip point ends at the range limit, and a sigma of 5.9 LSB can read 4.99 LSB.
      - The search range is widened and each trip point must be bracketed.
-     - not built yet: offset bench on adc_slice. Rule: the search spans +/-25 LSB or more (more units or the sampled VIN are moved), both ends are tested first, and a sample whose trip point is not bracketed fails.
+     - built for the comparator (datasheet section 7.1): comparator_offset tries +/-25 LSB first and an unbracketed sample prints no figure. Not built yet on adc_slice. Rule: the search spans +/-25 LSB or more (more units or the sampled VIN are moved), both ends are tested first, and a sample whose trip point is not bracketed fails.
    * - 3
      - high
      - The three mismatch rows (worst DNL, missing codes and offset sigma) run with mismatch at the typical corner only, while the binding rows of the specification hold at each corner.
      - Mismatch runs at all three CI corners, and the worst corner gates.
-     - not built yet: offset bench and dnl loop on adc_slice. Rule: the 40 offset samples run at tt, ss_hot and ff_cold. The 40 sets of capacitor weights are reused in the DNL loop with the ramp lags, settling and decision errors of each corner, and the worst corner is gated.
+     - built for the comparator offset, whose 40 samples run at each corner (datasheet section 7.1). Not built yet: offset bench and dnl loop on adc_slice. Rule: the 40 offset samples run at tt, ss_hot and ff_cold. The 40 sets of capacitor weights are reused in the DNL loop with the ramp lags, settling and decision errors of each corner, and the worst corner is gated.
 
 4 Later Findings
 ================
 
 Measurements after the first cell found eight more cases (16 to 23), which
 the plan took in. The equations and the Monte Carlo of release 1 found two
-more (24 and 25, sizing sections 3.1 and 3.2). They are listed in the
-following table with their status in this project.
+more (24 and 25, sizing sections 3.1 and 3.2), and the comparator benches
+after extraction four more (26 to 29, datasheet section 7). They are listed
+in the following table with their status in this project.
 
 .. list-table:: Later findings
    :header-rows: 1
@@ -155,12 +157,12 @@ following table with their status in this project.
      - medium
      - The extracted comparator drew 581 fC a decision against 412 fC on its schematic, so the column budget did not close.
      - Calibrate the optimiser's current model on the extracted comparator and rebalance the budget.
-     - open (plan:comparator_current): the mirrored cell draws 626 fC at tt, 16.90 uA against its allocation of 16 uA, and 19.23 uA at ff_cold (datasheet section 6.3). The optimiser is not built yet.
+     - open (adc:spec:comparator_current): over decisions that toggle the outputs half the time, the cell draws 15.25 uA at tt and 17.13 uA at ff_cold against its allocation of 16 uA (datasheet section 7.6). The optimiser is not built yet.
    * - 19
      - high
      - The slice benches at three corners come to about 567 CPU minutes at a fixed 20 ps step.
      - One transient an offset sample, error-based step control checked against 10 ps, C-only extraction where it moves no figure, a CPU table from the first extracted slice.
-     - open (plan:cpu_table): only the trip-point bench exists, with its CPU time and its step check in datasheet section 6.4.
+     - open (plan:cpu_table): the seven comparator benches exist, with their CPU times and step checks in datasheet section 7.7. The slice benches do not.
    * - 20
      - high
      - With a 20 um2 unit the ramp settles to 0.26 LSB instead of 1/8 LSB at ss_hot.
@@ -191,6 +193,26 @@ following table with their status in this project.
      - The chance that the worst of 40 samples exceeds 0.8 LSB is 2.4 % from the SAR steps and 3.9 % from the whole transfer at 9 um2, because the ramp unit's own mismatch adds to every code at a SAR boundary. The architecture's figures match the SAR steps at 9 um2 and the whole transfer at 16 um2.
      - Size the unit on the whole transfer, with the systematic terms other than the ramp gain added.
      - open (plan:optimiser): both columns are printed (sizing, section 3.2).
+   * - 26
+     - medium
+     - With INP on a floating 0.9 pF plate and INN on a stiff VCM source, the input pair's gate capacitance grows from about 21 fF to 114 fF when the tail conducts, and the charge comes from the plate. The trip point moves to +11.8 mV to +12.6 mV at the pins (17 LSB at VIN), against 0.2 mV with ideal sources. No row sees it, since comparator_trip drives INP from a source and the offset row is a sigma about the mean.
+     - It is the same for every decision, so it is an offset that the imager's digital subtraction removes, but it costs about 17 codes of range. Options not tried: a matched plate on INN, a smaller input pair, or a preamplifier.
+     - open (plan:plate_offset): measured by comparator_kickback (datasheet section 7.5). The offset and dnl benches on adc_slice must show it.
+   * - 27
+     - low
+     - The plate floats through the 20 ramp decisions, and the kicks of same-sense decisions add, which acts as a ramp gain error at each SAR transition. The DNL budget of the plan has no kickback term.
+     - The row comparator_kickback holds the sum over 20 decisions within 0.05 LSB at VIN, a systematic term that the unit's sizing must carry beside the 0.17 LSB of the plan.
+     - met at 200 ps (0.030 LSB at tt, 0.043 LSB at ss_hot), and 0.018 LSB and 0.009 LSB with a 10 ps step (datasheet section 7.5). The term is open for the optimiser (plan:optimiser).
+   * - 28
+     - medium
+     - At one device sigma above the trip point, 185 of 200 decisions at ss_hot are ones (0.925) against 0.841. The noise of p2 - p1 at the end of t1 agrees with the device sigma, so the decision goes on integrating after t1. The study's expression and .noise over t1 then read 1.4 times the noise that decides at ss_hot.
+     - The noise figures stand as upper bounds, and the row is kept as written.
+     - open (adc:spec:comparator_trnoise, datasheet section 7.3). The slice noise bench must decide whether t1 is the right window.
+   * - 29
+     - low
+     - comparator_trip times the rise of the winning output. In a toggling decision both outputs are then high until the latch resolves, 0.49 ns later at tt and 1.09 ns later at ss_hot, so the decision time of datasheet section 6.3 reads short.
+     - comparator_meta times the resolved outputs, and the row comparator_decide holds it within the half clock.
+     - met: 6.67 ns at ss_hot against 15.6 ns (datasheet section 7.4).
 
 5 Pending Rows
 ==============
@@ -211,11 +233,11 @@ rows that carry them are given in the following table.
    * - adc:spec:missing_codes
      - findings 4, 7 and 10, case 3
    * - adc:spec:noise_total
-     - findings 1 and 8, case 1
-   * - plan:offset_bracket
-     - case 2
-   * - plan:noise_bias
-     - case 1
+     - finding 1, case 1
+   * - adc:spec:comparator_trnoise
+     - case 1, finding 28
+   * - plan:trnoise
+     - case 1 on adc_slice
    * - plan:mismatch_corners
      - case 3
    * - plan:adc_slice
@@ -230,13 +252,15 @@ rows that carry them are given in the following table.
      - findings 4 and 7
    * - plan:cpu_table
      - finding 6
-   * - plan:comparator_t1 and plan:fault_tail_current
-     - finding 8
    * - plan:fault_overrange
      - finding 10
    * - plan:optimiser
-     - findings 16, 24 and 25
-   * - plan:comparator_current
+     - findings 16, 24, 25 and 27
+   * - adc:spec:comparator_current
      - finding 18
+   * - adc:spec:comparator_offset
+     - the offset target of the plan (section 4.3)
+   * - plan:plate_offset
+     - finding 26
    * - plan:refs
      - finding 23

@@ -47,17 +47,26 @@ of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every
 failing item is listed in signoff/pending, which CI prints. The limits file
 signoff/adc.limits.toml is locked and is never edited.
 
+After sign-off, CI prints the sigma and the mean of the comparator's offset
+samples at each corner and the run time of each bench, from the run that
+signoff has just made:
+
+```
+python3 -m blocksizer.bench.offset --summary build/signoff/adc/spec/values.csv
+python3 -m blocksizer.bench.times build/signoff/adc/spec
+```
+
 ## 4 Layout of the repository
 
 The repository is laid out as follows.
 
 | path | contents |
 |------|----------|
-| blocksizer/ | the package: kit facts, design equations, Monte Carlo, devices, cells/, layout/, netlist/, extracted-netlist figures |
+| blocksizer/ | the package: kit facts, design equations, Monte Carlo, devices, cells/, layout/, netlist/, extracted-netlist figures, and bench/ (the benches' post scripts) |
 | signoff/ | adc.toml, the locked adc.limits.toml and the pending list |
-| benches/ | ngspice decks that signoff runs on the extracted cells |
+| benches/ | ngspice decks that signoff runs on the extracted cells (trip point, offset, noise, transient noise, metastability, kickback, current) |
 | tests/ | pytest, tests/cases, tests/fixtures and the planted faults in tests/faults |
-| tools/ | ngspice decks run by hand for the kit's device facts and schematic checks |
+| tools/ | ngspice decks and scripts run by hand for the kit's device facts, schematic checks and hand checks of bench figures |
 | benchmarks/ | timing scripts run by hand, each figure recorded in doc/sizing.rst |
 | doc/ | datasheet.rst, sizing.rst and design_review.rst |
 | .ci/run | CI: install, build, test, sign off, print the pending list |
