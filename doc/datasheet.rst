@@ -1006,12 +1006,12 @@ The trnoise deck's step is set by the breakpoints of its 50 ps noise values,
 so its 200 ps limit never binds. The kickback sum at 200 ps is mostly error
 of the time step, in the safe sense (section 7.5).
 
-The time of each bench in the whole run ``signoff run signoff/adc.toml`` at
-commit 5432eb4 is given in the following table, from
-``python3 -m blocksizer.bench.times build/signoff/adc/spec``. A run's time is
-the span from its deck to the end of its log. Every run is one ngspice
-process of one thread, and signoff ran at most eight at once on this machine
-of 8 cores, so the span is the run's CPU time.
+The time of each bench in the sign-off run of the clean-clone CI run at
+commit 908c1e7 (section 9) is given in the following table, from
+``python3 -m blocksizer.bench.times build/signoff/adc/spec``, which CI prints.
+A run's time is the span from its deck to the end of its log. Every run is
+one ngspice process of one thread, and signoff ran at most eight at once on
+this machine of 8 cores, so the span is the run's CPU time.
 
 .. list-table:: Run time of the comparator benches in one sign-off run
    :header-rows: 1
@@ -1021,34 +1021,34 @@ of 8 cores, so the span is the run's CPU time.
      - Seconds
    * - comparator_trip
      - 3
-     - 396.5
+     - 368.1
    * - comparator_offset
      - 120
-     - 899.1
+     - 926.9
    * - comparator_noise
      - 3
-     - 14.7
+     - 18.9
    * - comparator_trnoise
      - 1
-     - 870.6
+     - 804.5
    * - comparator_meta
      - 3
-     - 132.3
+     - 138.2
    * - comparator_kickback
      - 3
-     - 136.6
+     - 149.7
    * - comparator_current
      - 3
-     - 33.7
+     - 35.7
    * - total
      - 136
-     - 2483.4
+     - 2442.0
 
-The sum is 41 minutes of CPU against 2540 s of user and system time of the
-whole command (``/usr/bin/time``), which includes DRC, LVS, extraction and the
-two faults. The one trnoise run took 14.5 minutes and ends the spec group,
-which took 17.3 minutes of wall time. On 2 cores the benches would take
-about 21 minutes, an estimate from the CPU time that was not measured.
+The sum is 41 minutes of CPU. The one trnoise run took 13.4 minutes and ends
+the spec group. On 2 cores the benches would take about 21 minutes, an
+estimate from the CPU time that was not measured. The figures of sections
+7.1 to 7.6 are those of the same run, and of ``signoff run signoff/adc.toml``
+at commit 5432eb4, which printed the same values.
 
 8 Sign-off
 ==========
@@ -1128,13 +1128,13 @@ there too, since no slice bench and no slice exists yet.
 ====
 
 CI (.ci/run) installs the package, builds every view, runs the tests and
-signoff, and prints signoff/pending. On a clean clone of main with an empty
-HOME and a copy of the shared folder beside it, on this machine of 8 cores
-with the Python packages already installed, it took 179 s of wall time and
-526 s of CPU (measured with ``time`` around ``CI=true bash .ci/run`` at commit
-1e70a74 on 2026-12-22). The 343 tests took 51 s, most of it the sizing Monte Carlo of
-doc/sizing.rst, whose tables a test recomputes. signoff took about 2 minutes,
-most of it the bench comparator_trip, whose three corners run side by side
-and take 109 s to 121 s of CPU each (section 6.4). On 2 cores the run would
-take about 5 minutes, an estimate from the CPU time that was not measured. The
-plan sets 45 minutes on 2 cores for the final suite.
+signoff, prints the offset summary and the bench times, and prints
+signoff/pending. On a clean clone of main with an empty HOME and a copy of
+the shared folder beside it, on this machine of 8 cores with the Python
+packages already installed, it took 1068 s of wall time and 2698 s of CPU
+(measured with /usr/bin/time around ``CI=true bash .ci/run`` at commit 908c1e7
+on 2026-12-22), and ended with SIGNOFF OPEN. The 570 tests took 76 s. signoff
+took about 16 minutes, most of it the 120 offset samples and the one trnoise
+run, which alone takes 13.4 minutes (section 7.7). On 2 cores the run would
+take about 23 minutes, an estimate from the CPU time that was not measured.
+The plan sets 45 minutes on 2 cores for the final suite.

@@ -1,0 +1,94 @@
+# ============================================================================
+# test_hand_tools.py : hand-check scripts of the comparator benches in tools/
+# ============================================================================
+
+import importlib.util
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+TOOLS = Path(__file__).resolve().parents[1] / "tools"
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, TOOLS / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# ----------------------------------------------------------- meta_waveform ---
+
+def waveform(path, tau=240e-12, sense=1, resolve=4.8e-9):
+    """Two CLK periods, whose rising edges lie at 15.625 ns and 46.875 ns, with
+    x1 - x2 growing as exp(t / tau) after the second and the outputs parting
+    at that edge plus resolve."""
+    edge  = 46.875e-9
+    time  = np.arange(0, 70e-9, 5e-12)
+    clk   = np.where((time % 31.25e-9) >= 15.625e-9, 1.2, 0.0)
+    after = np.clip(time - edge, 0, None)
+    gap   = np.minimum(1e-4 * np.exp(after / tau), 1.2)
+    split = np.clip((time - edge - resolve) / 1e-9 + 0.5, 0, 1) * 1.2
+    outp, outn = (split, 1.2 - split) if sense > 0 else (1.2 - split, split)
+    rows = np.column_stack([time, clk, 0.6 + sense * gap / 2, 0.6 - sense * gap / 2, outp, outn])
+    np.savetxt(path, rows, header="time clk x1 x2 outp outn", comments="")
+    return path
+
+
+def run_tool(path):
+    return subprocess.run([sys.executable, str(TOOLS / "meta_waveform.py"), str(path)],
+                          capture_output=True, text=True, timeout=60)
+
+
+@pytest.mark.parametrize("sense, name", [(1, "meta_plus.txt"), (-1, "meta_minus.txt")])
+def test_waveform_tau_and_decision_time(tmp_path, sense, name):
+    result = run_tool(waveform(tmp_path / name, sense=sense))
+    assert result.returncode == 0, result.stderr
+    figures = {line.split()[0]: line.split()[1] for line in result.stdout.splitlines()}
+    assert float(figures["tau"]) == pytest.approx(240.0, rel=0.01)
+    # The outputs differ by VDD / 2 once split reaches 0.9 of VDD, 0.25 ns past resolve.
+    assert float(figures["t_decide"]) == pytest.approx(5.05, abs=0.01)
+    tamp = 5.05e-9 - 240e-12 * math.log(1.2 / (0.8 / 1024 * 0.9 / 4))
+    assert float(figures["Tamp"]) == pytest.approx(tamp * 1e9, abs=0.02)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "no_decision"])
+def test_waveform_bad_input_fails(tmp_path, damage):
+    path = tmp_path / "meta_plus.txt"
+    if damage == "garbled":
+        waveform(path)
+        path.write_text(path.read_text().replace("e-", "x-", 5))
+    elif damage == "no_decision":
+        waveform(path, resolve=60e-9)
+    result = run_tool(path)
+    assert result.returncode != 0
+
+
+# ------------------------------------------------------------ offset_draws ---
+
+CELLS = """X0 p1__a_1 INP__l tail VSS sg13_lv_nmos w=8u l=1.2u
+X1 tail INN p2 VSS sg13_lv_nmos w=8u l=1.2u
+X2 x1 x2__b p1__c VSS sg13_lv_nmos w=3u l=0.6u
+X3 x2 x1 p2 VSS sg13_lv_nmos w=3u l=0.6u
+X4 x1 x2 VDD VDD sg13_lv_pmos w=1.5u l=0.3u
+X5 x2 x1 VDD VDD sg13_lv_pmos w=1.5u l=0.3u
+X6 p1 clki VDD VDD sg13_lv_pmos w=1u l=0.13u
+"""
+
+
+def test_core_devices_found_by_their_nets():
+    tool = load("offset_draws")
+    assert tool.core_devices(CELLS) == {"MI1": "x0", "MI2": "x1", "ML1": "x2", "ML2": "x3",
+                                        "ML3": "x4", "ML4": "x5"}
+
+
+@pytest.mark.parametrize("damage", ["missing", "twice"])
+def test_core_devices_missing_or_twice_fails(damage):
+    tool = load("offset_draws")
+    cells = CELLS.replace("X5 x2 x1", "X5 y2 x1") if damage == "missing" else CELLS + "X7 p2 INN tail VSS sg13_lv_nmos w=8u l=1.2u\n"
+    with pytest.raises(SystemExit):
+        tool.core_devices(cells)
