@@ -759,10 +759,13 @@ row comparator_noise) with 0.093 LSB to spare. It is lower than the hand
 figure of section 4.2, because gm t1 is 4.01e-13 F against 3.23e-13 F by
 hand. The latch and reset devices carry nA at mid-t1 and add under 0.03% of
 the variance, so the device sigma equals the study's expression for the pair.
+From the table's gm, gamma and t1 at tt, 4 k T gamma / (gm t1) at 300.15 K is
+(162.1 uV)^2 by hand.
 The row comparator_noise_ratio holds the ratio of the two sigmas within 0.8
-to 1.25, which a factor of 2 in either falls outside. By hand at tt, the
-clock kick of 0.133 ns plus 0.3615 V x 136.4 fF / 48.38 uA gives
-t1 = 1.152 ns against 1.195 ns measured, and twice the twin pair's current
+to 1.25, which a factor of 2 in either falls outside. In t1 = Vth C / I the
+current I is that of one side, half the tail current, which discharges the
+capacitance C of p1. By hand at tt, the clock kick of 0.133 ns plus
+0.3615 V x 136.4 fF / 48.38 uA gives t1 = 1.152 ns against 1.195 ns measured, and twice the twin pair's current
 gives a tail current of 97.5 uA against 96.8 uA. A 10 ps maximum step at tt
 gave 165.50 uV and 1.1950 ns against 165.47 uV and 1.1954 ns at 200 ps.
 
