@@ -4,7 +4,9 @@
 
 import os
 import re
+import shutil
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -103,7 +105,17 @@ def pcell_library():
             sys.path.insert(0, str(folder))
     import klayout.db as db
     import pya  # noqa: F401  the kit's PCells import it by this name
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # Load the kit's library with a temp folder of this process's own. The kit
+    # writes each preprocessed PCell module under a fixed name in the temp
+    # folder and deletes it, so two builds at once (faults) race on the file.
+    private = tempfile.mkdtemp(prefix="sg13g2_pycell_")
+    shared, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
     _LIBRARY = db.Library.library_by_name("SG13_dev")
     if _LIBRARY is None:
         raise KitError("the kit's PCell library SG13_dev did not load")

@@ -1063,7 +1063,11 @@ guard_ring_deleted (tests/faults/guard_ring_deleted.patch) removes every tap
 ring piece and keeps the Metal1 frame over them, and LVS of adc_comparator
 catches it, because the transistor bodies are left off VDD and VSS. The patch
 of tail_current_doubled draws the input pair and the tail switch twice as
-wide, and the row comparator_t1 catches it (section 7.2). The project's own
+wide, and the row comparator_t1 catches it (section 7.2). signoff builds the
+two faults at once, and the kit's PCell library writes its preprocessed
+modules under fixed names in the temp folder, so the generator loads it with a
+temp folder of its own (one CI run lost a fault build to that race). The
+project's own
 rows are given in the following table. Each limit comes from a budget of the
 plan, referred to the pins through the attenuation of 0.9.
 

@@ -111,3 +111,25 @@ def test_mim_typical_density_must_agree():
         Mim(0.01, 1.5e-15, 40e-18, (("typ", 1.6e-15), ("bcs", 1.35e-15)))
     with pytest.raises(ValueError):
         Mim(0.01, 1.5e-15, 40e-18).capacitance(2.4, 3.75, "nocorner")
+
+
+# ------------------------------------------------------------ PCell library ---
+
+LOAD = ("import os, tempfile; from blocksizer.kit import pcell_library; pcell_library(); "
+        "assert tempfile.gettempdir() == os.environ['TMPDIR'], tempfile.gettempdir()")
+
+
+def test_pcell_library_loads_alongside_others(tmp_path):
+    """The kit writes its preprocessed PCell modules under fixed names in the
+    temp folder and deletes them, so eight loads at once with one temp folder
+    failed 9 times in 40 before each load had a folder of its own."""
+    environment = {**os.environ, "TMPDIR": str(tmp_path),
+                   "PYTHONPATH": str(PROJECT)}
+    for _ in range(3):
+        loads = [subprocess.Popen([sys.executable, "-c", LOAD], env=environment,
+                                  stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+                 for _ in range(8)]
+        for load in loads:
+            _, error = load.communicate(timeout=120)
+            assert load.returncode == 0, error[-1000:]
+    assert list(tmp_path.iterdir()) == []
