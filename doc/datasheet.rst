@@ -674,8 +674,11 @@ sample, so a factor of 2 or a swapped sense would show. The nominal tt run
 reads 0.27 mV, the middle of its last interval, against 0.195 mV from
 comparator_trip.
 
-At tt without mismatch, a search of twelve bisections gave 0.1845 mV with a
-200 ps and with a 10 ps maximum step, with the same fifteen decisions, for
+At tt without mismatch, a search of twelve bisections
+(``signoff sim signoff/adc.toml comparator_offset --corner tt --samples 0
+--at searches=12``, and ``--at max_step=10p`` beside it, while the bench was
+written, up to commit 13a6d22)
+gave 0.1845 mV with a 200 ps and with a 10 ps maximum step, with the same fifteen decisions, for
 14.6 s and 79.8 s of CPU. One sample of the bench takes about 7 s of CPU, so
 the row's 120 runs took 857 s (``python3 -m blocksizer.bench.times`` on the
 same run, against 867 s of user time for the whole command).
@@ -799,7 +802,8 @@ at ss_hot, where the noise budget binds, because one corner costs about
 13 minutes of CPU.
 
 At ss_hot 185 of 200 decisions were ones (0.925), and at tt, run once outside
-CI, 176 (0.880). The row therefore misses at ss_hot on the quiet side and
+CI (``signoff sim signoff/adc.toml comparator_trnoise --corner tt`` before
+commit ef7ec14, which moved t1 at tt by less than 1e-4 ns), 176 (0.880). ff_cold was not run. The row therefore misses at ss_hot on the quiet side and
 stands in signoff/pending. The noise of p2 - p1 at the end of t1 agrees with
 the device sigma (179 uV against 162 uV at tt, 223 uV against 213 uV at
 ss_hot, each within its sampling error of 7% to 9%), while the decisions
@@ -974,8 +978,11 @@ ff_cold by 1.13 uA, which stands in signoff/pending.
 -----------------------------
 
 Each bench's main figure was checked once at tt against a 10 ps maximum step,
-as given in the following table. The 200 ps figures are those of the same
-deck with its own step control.
+as given in the following table. The 10 ps figures were made by running
+ngspice by hand on a copy of the signoff run folder of the commit named in the
+bench's section, with only the maximum step changed (offset through
+``--at max_step=10p``). The 200 ps figures are those of the same deck with its
+own step control.
 
 .. list-table:: Step control of the comparator benches at tt
    :header-rows: 1
