@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from blocksizer.cells.comparator import NAME as COMPARATOR, Comparator
+from blocksizer.cells import CELLS
 from blocksizer.extracted import wiring
 from blocksizer.kit import KitError, kit_root
 
@@ -15,16 +15,16 @@ def build(out: Path) -> list:
     """Every view of the default design, into out."""
     kit_root()
     written = []
-    comparator = Comparator()
-    spice = out / "spice" / f"{COMPARATOR}.spice"
-    gds = out / "gds" / f"{COMPARATOR}.gds"
-    canvas = comparator.layout()
-    netlist = comparator.netlist()
-    for path in (spice, gds):
-        path.parent.mkdir(parents=True, exist_ok=True)
-    spice.write_text(netlist)
-    canvas.write(gds)
-    written += [spice, gds]
+    for name, (design, _) in CELLS.items():
+        cell = design()
+        spice = out / "spice" / f"{name}.spice"
+        gds = out / "gds" / f"{name}.gds"
+        canvas = cell.layout()
+        for path in (spice, gds):
+            path.parent.mkdir(parents=True, exist_ok=True)
+        spice.write_text(cell.netlist())
+        canvas.write(gds)
+        written += [spice, gds]
     return written
 
 

@@ -11,6 +11,7 @@ from blocksizer.layout.rows import Row, Tub, draw_stack
 from blocksizer.netlist import render
 
 NAME    = "adc_comparator"
+TITLE   = "strong-arm comparator, SR latch and buffers"
 PORTS   = ["INP", "INN", "CLK", "OUTP", "OUTN", "VDD", "VSS"]
 
 
@@ -135,7 +136,7 @@ class Comparator:
     # ------------------------------------------------------------- netlist ---
 
     def netlist(self) -> str:
-        return render("adc_comparator.spice.j2", name=NAME, ports=PORTS, groups=self.groups())
+        return render("cell.spice.j2", name=NAME, title=TITLE, ports=PORTS, groups=self.groups())
 
     # -------------------------------------------------------------- layout ---
 
