@@ -1,5 +1,5 @@
 # ============================================================================
-# devices.py : transistor records shared by netlist and layout
+# devices.py : device records shared by netlist and layout
 # ============================================================================
 
 import math
@@ -59,3 +59,31 @@ class Mos:
     @property
     def finger_width(self) -> float:
         return round(self.width / self.fingers, 4)
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    """One MIM capacitor: top plate first, then the Metal5 bottom plate, and its size."""
+
+    name:    str
+    top:     str
+    bottom:  str
+    width:   float
+    length:  float
+
+    kind = "mim"
+    model = "cap_cmim"
+
+    def __post_init__(self):
+        check_length(self.name, "width", self.width)
+        check_length(self.name, "length", self.length)
+        least = RULES.mim_width
+        if min(self.width, self.length) < least - 1e-9:
+            raise ValueError(f"{self.name}: MIM side {min(self.width, self.length)} um is under the kit's {least} um")
+        low, high = RULES.mim_area
+        if not low - 1e-9 <= self.area <= high + 1e-9:
+            raise ValueError(f"{self.name}: MIM area {self.area:.3f} um2 lies outside {low} to {high} um2")
+
+    @property
+    def area(self) -> float:
+        return self.width * self.length

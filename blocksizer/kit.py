@@ -32,6 +32,9 @@ LAYERS = {
     "Metal4":    (50, 0),
     "Via4":      (66, 0),
     "Metal5":    (67, 0),
+    "MIM":       (36, 0),
+    "Vmim":      (129, 0),
+    "TopMetal1": (126, 0),
     "NWell":     (31, 0),
     "pSD":       (14, 0),
 }
@@ -70,6 +73,15 @@ class Rules:
     nwell_margin:   float = 0.31
     min_finger:     float = 0.30    # PCell draws no contacts below
     min_length:     float = 0.13
+    thin_pad:       tuple = (0.20, 0.72)    # Via3 and Via4 on a 0.2 um line, M4.d area
+    via_end:        float = 0.05    # V3.c1 and V4.c1 endcap
+    wide_space:     float = 0.24    # M3.e to M5.e, lines wider than 0.39 um
+    mim_enclosure:  float = 0.60    # MIM.c
+    mim_width:      float = 1.14    # MIM.a
+    mim_area:       tuple = (1.3, 5625.0)    # MIM.f and MIM.g, um2
+    mim_to_top:     float = 0.60    # MIM.e
+    top_width:      float = 1.64    # TM1.a
+    top_space:      float = 1.64    # TM1.b
 
 
 RULES = Rules()
