@@ -113,10 +113,19 @@ def levels(segmentation: Segmentation, units: np.ndarray) -> np.ndarray:
     parasitic capacitance of the top plate scales both sides and drops out.
     """
     units = _table("unit values", units, columns=segmentation.units)
-    weights = segmentation.group_weights(units)
+    return weight_levels(segmentation, segmentation.group_weights(units))
+
+
+def weight_levels(segmentation: Segmentation, weights) -> np.ndarray:
+    """(instances, codes) SAR levels from the capacitance of each group, in
+    group order with the ramp unit last, as fractions of full scale."""
+    groups = len(segmentation.unary) + len(segmentation.binary) + 1
+    weights = _table("group weights", weights, columns=groups)
+    if weights.shape[1] != groups:
+        raise ValueError(f"group weights must be (instances, {groups}), not {weights.shape}")
     if np.any(weights <= 0):
         raise ValueError("a group has no positive capacitance")
-    return weights @ segmentation.switching().T / units.sum(axis=1, keepdims=True)
+    return weights @ segmentation.switching().T / weights.sum(axis=1, keepdims=True)
 
 
 def differential(positive: np.ndarray, negative: np.ndarray) -> np.ndarray:
@@ -303,6 +312,45 @@ def transfer_widths(sar_levels, ramp_weight, *, taps=RAMP_TAPS, shift: int = ADD
     return np.bincount(index, weights=width.ravel(), minlength=instances * codes).reshape(instances, codes)
 
 
+def searched_widths(sar_levels, ramp_weight, *, taps=RAMP_TAPS, shift: int = ADDER_SHIFT,
+                    ramp_bits: int = 4, bits: int = 10, span: float = 0.01) -> np.ndarray:
+    """(instances, 2^bits) code widths from a bit-by-bit SAR search, for any SAR levels.
+
+    Every level and ramp threshold is a breakpoint of the transfer, so the
+    search and the ramp count are evaluated once between each pair of
+    neighbouring breakpoints. Unlike transfer_widths, the levels need not
+    rise, as a DAC with a short group gives.
+    """
+    sar_levels = _table("SAR levels", sar_levels, columns=2)
+    instances, sar_codes = sar_levels.shape
+    steps, codes = 2 ** _bits("ramp_bits", ramp_bits), 2 ** _bits("bits", bits)
+    if sar_codes * steps != codes or sar_codes & (sar_codes - 1):
+        raise ValueError(f"{sar_codes} SAR codes of {steps} ramp steps do not make {codes} codes")
+    weight = np.broadcast_to(_values("ramp_weight", ramp_weight), (instances,))
+    taps = np.asarray(taps, dtype=float)
+    if taps.ndim != 1 or taps.size < 1 or np.any(np.diff(taps) <= 0):
+        raise ValueError("ramp taps must be one rising row")
+    shift, span = _count("shift", shift, minimum=0), _values("span", span)
+
+    widths = np.zeros((instances, codes))
+    for instance in range(instances):
+        levels = sar_levels[instance]
+        offsets = weight[instance] * taps / steps
+        edges = np.concatenate([[-span, 1.0 + span], levels, (levels[:, None] + offsets[None, :]).ravel()])
+        edges = np.unique(np.clip(edges, -span, 1.0 + span))
+        value = (edges[:-1] + edges[1:]) / 2
+        word = np.zeros(value.size, dtype=int)
+        bit = sar_codes >> 1
+        while bit:
+            trial = word | bit
+            word = np.where(value >= levels[trial], trial, word)
+            bit >>= 1
+        count = np.count_nonzero(value[:, None] >= levels[word][:, None] + offsets[None, :], axis=1)
+        code = np.clip(steps * word + count - shift, 0, codes - 1)
+        widths[instance] = np.bincount(code, weights=np.diff(edges), minlength=codes)
+    return widths
+
+
 def nonmonotonic(sar_levels, ramp_weight, *, taps=RAMP_TAPS, shift: int = ADDER_SHIFT,
                  ramp_bits: int = 4, bits: int = 10, span: float = 0.01) -> np.ndarray:
     """(instances,) True where a SAR word ends on a code above the first of the next word.
@@ -355,6 +403,14 @@ def units_transfer(units: np.ndarray, segmentation: Segmentation = SEGMENTED) ->
     ramp_weight = segmentation.group_weights(units)[:, -1] / units.sum(axis=1)
     figures = transfer_figures(transfer_widths(sar_levels, ramp_weight))
     return Transfer(figures.dnl, figures.inl, figures.missing, nonmonotonic(sar_levels, ramp_weight))
+
+
+def weights_transfer(weights, segmentation: Segmentation = SEGMENTED) -> Transfer:
+    """Whole 10-bit transfer of single-ended DACs of given group weights, the
+    ramp unit last, by the SAR search, so that a short group gives its gap."""
+    sar_levels = weight_levels(segmentation, weights)
+    weights = np.asarray(weights, dtype=float)
+    return transfer_figures(searched_widths(sar_levels, weights[:, -1] / weights.sum(axis=1)))
 
 
 def transfer_monte_carlo(instances: int, sigma_u, seed: int, segmentation: Segmentation = SEGMENTED) -> Transfer:

@@ -179,6 +179,45 @@ def test_transfer_matches_input_sweep():
         assert np.abs(swept - widths[instance]).max() <= 2 * (1 + 2 * SPAN) / points
 
 
+def test_searched_widths_equal_the_transfer_widths():
+    """On rising levels the SAR search at every breakpoint gives transfer_widths' widths."""
+    levels, weight = random_port(4, 0.02, 8)
+    assert np.abs(montecarlo.searched_widths(levels, weight)
+                  - montecarlo.transfer_widths(levels, weight)).max() < 1e-12
+
+
+def test_searched_widths_match_the_sweep_on_falling_levels():
+    """A unary group of 6.9 units against 7 binary units gives a falling SAR step,
+    which transfer_widths refuses, and the search agrees with the swept search."""
+    weights = np.array([[8, 8, 8, 8, 8, 8, 6.9, 4, 2, 1, 1.0]])
+    levels = montecarlo.weight_levels(montecarlo.SEGMENTED, weights)
+    weight = weights[:, -1] / weights.sum(axis=1)
+    assert np.any(np.diff(levels) < 0)
+    with pytest.raises(ValueError, match="not monotonic"):
+        montecarlo.transfer_widths(levels, weight)
+    points = 1 << 19
+    swept = swept_widths(levels[0], weight[0], points)
+    assert np.abs(swept - montecarlo.searched_widths(levels, weight)[0]).max() <= 2 * (1 + 2 * SPAN) / points
+
+
+def test_weight_levels_equal_the_unit_levels():
+    units = montecarlo.draw_units(montecarlo.SEGMENTED, 3, 0.01, 9)
+    weights = montecarlo.SEGMENTED.group_weights(units)
+    assert np.array_equal(montecarlo.weight_levels(montecarlo.SEGMENTED, weights),
+                          montecarlo.levels(montecarlo.SEGMENTED, units))
+
+
+@pytest.mark.parametrize("weights", [
+    [[8] * 7 + [4, 2, 1]],
+    [[8] * 7 + [4, 2, 0, 1]],
+    [[8] * 7 + [4, 2, 1, float("nan")]],
+    "many",
+], ids=["one_group_short", "empty_group", "not_finite", "not_numbers"])
+def test_garbled_weights_rejected(weights):
+    with pytest.raises(ValueError):
+        montecarlo.weights_transfer(weights)
+
+
 def test_transfer_saturates_past_both_ends():
     """Inputs past VREFN and VREFP land in codes 0 and 1023, not beyond."""
     levels, weight = random_port(3, 0.02, 6)
