@@ -1017,7 +1017,7 @@ so its 200 ps limit never binds. The kickback sum at 200 ps is mostly error
 of the time step, in the safe sense (section 7.5).
 
 The time of each bench in the sign-off run of the clean-clone CI run at
-commit 908c1e7 (section 9) is given in the following table, from
+commit 908c1e7 (section 10) is given in the following table, from
 ``python3 -m blocksizer.bench.times build/signoff/adc/spec``, which CI prints.
 A run's time is the span from its deck to the end of its log. Every run is
 one ngspice process of one thread, and signoff ran at most eight at once on
@@ -1060,23 +1060,240 @@ estimate from the CPU time that was not measured. The figures of sections
 7.1 to 7.6 are those of the same run, and of ``signoff run signoff/adc.toml``
 at commit 5432eb4, which printed the same values.
 
-8 Sign-off
+8 DAC adc_cdac
+==============
+
+8.1 Design
+----------
+
+The DAC of the slice is a single-ended array of 64 unit MIM capacitors
+(cap_cmim) under one top plate. Its three MSBs are thermometer coded as seven
+unary groups of 8 units (BU1 to BU7), its three LSBs are binary groups of 4, 2
+and 1 units (BB4, BB2, BB1), and the 64th unit is the ramp unit (BR). Beside
+the array lies the reference plate for the comparator's other input, one MIM
+plate whose capacitance to VSS equals that of the top plate with its
+parasitics. The cell is generated from the dataclass Cdac in
+blocksizer/cells/cdac.py, and both views are written by ``make``
+(build/spice/adc_cdac.spice and build/gds/adc_cdac.gds).
+
+The unit is 2.4 um x 8.335 um (20.0 um2), which gives 30.86 fF by the kit's
+model at cap_typ and a sigma_u of 0.224 %. It is the least area of the Monte
+Carlo table of sizing section 3.2 whose chance of a worst DNL above 0.8 LSB
+in 40 samples stays under 1 % with 0.17 LSB of systematic error (0.25 % from
+the whole transfer, against 1.85 % at 16 um2). The optimiser of the plan is
+not built yet, so this choice is made by hand, and the optimiser may take a
+smaller unit once the systematic terms are measured.
+
+The ports of the cell are listed in the following table, in the order of the
+subcircuit.
+
+.. list-table:: Ports of adc_cdac
+   :header-rows: 1
+
+   * - Port
+     - Layer at the bottom edge
+     - Description
+   * - TOP
+     - TopMetal1
+     - top plate of the 64 units, to INP of the comparator
+   * - REF
+     - TopMetal1
+     - top plate of the reference plate, to INN of the comparator
+   * - BU1 to BU7
+     - Metal3
+     - bottom plates of the unary groups, BU1 switched first by the thermometer code
+   * - BB4, BB2, BB1
+     - Metal3
+     - bottom plates of the binary groups of 4, 2 and 1 units
+   * - BR
+     - Metal3
+     - bottom plate of the ramp unit
+   * - VSS
+     - Metal5
+     - dummy ring, Metal4 mesh, guard lines and the reference plate's bottom plate
+
+8.2 Placement
+-------------
+
+The array holds three columns of 22 places at a pitch of 3.84 um by
+9.775 um. Each place is a Metal5 plate of 3.6 um x 9.535 um, the unit's MIM
+with the 0.6 um enclosure of MIM.c, and the plates keep the 0.24 um of M5.e.
+The placement is the table PLACEMENT of the generator, printed below with
+the top row first and the columns left, middle and right.
+
+::
+
+   21   U7  S   R        10   U3  U7  U4
+   20   U6  B4  U1        9   U2  U6  U5
+   19   U5  B2  U2        8   U1  U1  U6
+   18   U4  B4  U3        7   U7  U5  U7
+   17   U3  U3  U4        6   U6  U4  U1
+   16   U2  U2  U5        5   U5  U2  U2
+   15   U1  U4  U6        4   U4  U3  U3
+   14   U7  U5  U7        3   U3  B4  U4
+   13   U6  U1  U1        2   U2  B2  U5
+   12   U5  U6  U2        1   U1  B4  U6
+   11   U4  U7  U3        0   B1  S   U7
+
+Every place has its partner of the same group mirrored through the array
+centre, so that a linear gradient in either direction cancels in each group.
+The LSB unit and the ramp unit are each other's partners. Each unary group
+holds three mirrored pairs in the side columns, next to the dummy ring, and
+one pair in the middle column, so each has six units next to the ring. The
+middle pairs are chosen so that the sums of the squared row distances from
+the centre of the seven unary groups differ by at most 48 row pitches
+squared, where the middle pairs in port order gave 144. The two spares are Metal5 plates on VSS
+at the ends of the middle column. The tests of tests/test_cdac.py hold the
+table to these properties.
+
+8.3 Layout
+----------
+
+The common top plate is one TopMetal1 sheet over the active places. It ends
+0.74 um beyond the outer plates, over the dummy ring, and the ring extends
+0.5 um beyond the sheet. The ring is a Metal5 frame on VSS, one column of
+1.0 um on each side, the bottom shield at one end and the reference plate's
+bottom plate at the other. No dummy carries a MIM, so none joins the top
+plate (MIM.h, design review finding 1).
+
+Each unit's bottom plate drops by a Via4 over a Via3 on a thin Metal4 pad to
+its net's Metal3 track, which runs down under the column of plates. A column
+holds nine tracks of 0.41 um pitch. Under every gap between plates lies a
+Metal4 mesh on VSS, so that the sheet sees no track through a gap. A pad on
+one of the two outer tracks of a column stands too close to the mesh, which
+is cut beside it for 1.14 um. The nets with the fewest units in a column take
+its outer tracks. In the bottom band, under the Metal5 shield, the three
+tracks of each unary net are joined by a Metal4 bus. One track of each net
+continues to the cell's bottom edge, where it is the net's port.
+
+The reference plate is one MIM of 11.28 um x 119.16 um above the array, its
+Metal5 bottom plate merged with the ring. Its TopMetal1 runs as a lane of
+1.64 um down the left side of the cell, 1.64 um from the sheet (TM1.b), to
+the REF port at the bottom edge. The TOP port is a lane of 1.64 um at the
+bottom right, joined to the sheet's corner.
+
+Magic's extraction couples a TopMetal1 edge to the nearest Metal3 or Metal4
+shape beside it, even where Metal5 lies over that shape. In the first draft
+of the cell, which had no guard lines, ``signoff run signoff/adc.toml --only
+drc,lvs,pex`` gave 0.42 fF from BU1 to REF (0.21 LSB), because BU1's track was
+the first Metal3 beside the REF lane. A Metal3 line on VSS under each side
+ring, and a Metal4 line beside the bus band, now meet the lanes first, and the
+largest coupling of a bottom plate to REF is 0.0028 fF.
+
+The drawn cell measures 17.68 um x 340.35 um, and signoff gives it an area
+of 6015.97 um2 (adc_cdac.area_um2 of ``signoff run signoff/adc.toml --only
+drc,lvs,pex`` at commit 74a054e). Placed in a slice of 20 um, it leaves
+1.16 um to each edge, so the TopMetal1 of two abutted slices keeps TM1.b.
+
+8.4 After extraction
+--------------------
+
+The bench cdac_weights (benches/cdac_weights.sp) runs on the netlist that
+signoff extracts with capacitance only. It drives the top plate and then the
+reference plate with 1 V AC at 1 MHz, with every other port held by a
+source, and the post script blocksizer/bench/cdac.py takes each group's
+weight from the currents. A bottom plate that couples to REF moves the
+comparator's input the other way, so its coupling to REF, referred to the top
+plate, is taken from its weight. The DNL and INL are those of the whole
+transfer of the weights with an ideal ramp and no mismatch. The figures of
+``signoff sim signoff/adc.toml cdac_weights`` at commit 74a054e are given in
+the following table.
+
+.. list-table:: Extracted figures of adc_cdac
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - unit (fF)
+     - 31.604
+     - 34.617
+     - 28.597
+   * - array (fF)
+     - 2022.66
+     - 2215.50
+     - 1830.20
+   * - other capacitance of the top plate, REF included, Cp (fF)
+     - 57.36
+     - 57.37
+     - 57.37
+   * - attenuation of the array alone
+     - 0.9724
+     - 0.9748
+     - 0.9696
+   * - TOP to REF (fF)
+     - 18.70
+     - 18.70
+     - 18.70
+   * - REF over TOP to VSS, plate_ratio
+     - 0.99999
+     - 1.00425
+     - 0.99485
+   * - largest bottom plate to REF (fF)
+     - 0.0028
+     - 0.0028
+     - 0.0028
+   * - worst DNL, dnl_lsb (LSB)
+     - 0.0025
+     - 0.0023
+     - 0.0028
+   * - worst INL, inl_lsb (LSB)
+     - 0.0048
+     - 0.0040
+     - 0.0045
+   * - weights BU1 to BU7 (units)
+     - 7.9999 to 8.0001
+     - 7.9999 to 8.0001
+     - 7.9999 to 8.0001
+   * - weights BB1 and BR (units)
+     - 0.99994, 1.00010
+     - 0.99994, 1.00009
+     - 0.99993, 1.00011
+
+One unit of the kit's model at cap_typ is 30.865 fF (area and perimeter
+terms), and the extracted netlist adds 0.740 fF of TopMetal1 over the
+plate's margin (the capacitor from BB1 to TOP), which gives 31.605 fF against
+the 31.602 fF that the bench gives BB1. At cap_wcs and cap_bcs the same sum is
+34.605 fF and 28.604 fF against units of 34.617 fF and 28.597 fF. The plate
+ratio moves with the capacitor corner, because the top plate carries 86 fF
+that does not scale with the MIM (the units' margins and Cp) and the
+reference plate 35 fF. The coupling of 18.7 fF between the two lanes is a
+capacitor between the comparator's inputs, which scales the differential
+input by about 0.99 and leaves the common mode alone. ngspice prints six
+digits, so a unary weight is resolved to about 1e-5 of itself, about 0.001 LSB
+of DNL.
+
+The tests of tests/test_cdac_weights.py run the deck on ideal capacitors
+(tests/cases/cdac_standin.spice) and compare every figure with its value by
+hand, including the DNL of a ramp unit 1 % large and of a group that couples
+to REF, and they read the records of the tt run above
+(tests/cases/cdac_weights_tt_records.txt).
+
+9 Sign-off
 ==========
 
-``signoff run signoff/adc.toml`` runs the kit's DRC and LVS on the built cell,
-extracts it with wire resistance, runs the benches of sections 6 and 7 on the
-extracted cell at tt, ss_hot and ff_cold, and plants two faults. The patch of
+``signoff run signoff/adc.toml`` runs the kit's DRC and LVS on the built
+cells, extracts the comparator with wire resistance and the DAC with
+capacitance only, runs the benches of sections 6, 7 and 8.4 on the extracted
+cells at tt, ss_hot and ff_cold, and plants three faults. The patch of
 guard_ring_deleted (tests/faults/guard_ring_deleted.patch) removes every tap
 ring piece and keeps the Metal1 frame over them, and LVS of adc_comparator
 catches it, because the transistor bodies are left off VDD and VSS. The patch
 of tail_current_doubled draws the input pair and the tail switch twice as
-wide, and the row comparator_t1 catches it (section 7.2). signoff builds the
-two faults at once, and the kit's PCell library writes its preprocessed
-modules under fixed names in the temp folder, so the generator loads it with a
-temp folder of its own (one CI run lost a fault build to that race). The
-project's own
-rows are given in the following table. Each limit comes from a budget of the
-plan, referred to the pins through the attenuation of 0.9.
+wide, and the row comparator_t1 catches it (section 7.2). The patch of
+unary_group_short turns one place of unary group 7 into a spare, so that
+netlist and layout agree on a group of 7 units, and the row cdac_dnl catches
+it. On the patched and extracted cell, cdac_weights gives a worst DNL of
+1 LSB and 16 missing codes at ss_hot and ff_cold, and 15 at tt, where the
+short group's step is just above zero. The plan's own fault must fail the
+locked row dnl_worst, which waits for the dnl bench. signoff builds the
+faults at once, and the kit's PCell library writes its preprocessed modules
+under fixed names in the temp folder, so the generator loads it with a temp
+folder of its own (one CI run lost a fault build to that race). The
+project's own rows are given in the following table. Each limit of the
+comparator comes from a budget of the plan, referred to the pins through the
+attenuation of 0.9.
 
 .. list-table:: Own rows of signoff/adc.toml
    :header-rows: 1
@@ -1133,13 +1350,26 @@ plan, referred to the pins through the attenuation of 0.9.
      - adc_comparator.width_um
      - at most 20 um
      - the comparator is placed in the slice of 20 um pitch
+   * - cdac_dnl
+     - cdac_weights.dnl_lsb
+     - at most 0.05 LSB
+     - the systematic term from extracted routing and edges (plan section 4.1)
+   * - cdac_plate
+     - cdac_weights.plate_ratio
+     - 0.98 to 1.02
+     - 10 % moves the trip point by 1.6 LSB at VIN (plan section 4.3), 2 % by 0.3 LSB
+   * - cdac_attenuation
+     - cdac_weights.attenuation
+     - at least 0.95
+     - leaves 5.9 % of the array to the comparator and wiring within the 0.9 of plan section 4.2
 
 The rows comparator_offset, comparator_trnoise and comparator_current miss
-and stand in signoff/pending. The locked rows of the slice are open and listed
+and stand in signoff/pending. The three rows of the DAC are met at every
+corner (section 8.4). The locked rows of the slice are open and listed
 there too, since no slice bench and no slice exists yet.
 
-9 CI
-====
+10 CI
+=====
 
 CI (.ci/run) installs the package, builds every view, runs the tests and
 signoff, prints the offset summary and the bench times, and prints

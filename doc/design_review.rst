@@ -11,11 +11,11 @@ run that covers it. Where that test belongs to a part that is not built yet,
 the row names the part that will carry it.
 
 The findings were made by reading and hand calculation. No simulation or
-layout stood behind them. At the time of writing, only the comparator cell
-(adc_comparator) is built. It is generated, and ``signoff run signoff/adc.toml``
-judges its DRC, LVS, extraction, width and the figures of its benches after
-extraction in CI (datasheet sections 6 and 7). Nothing else of the slice
-exists yet.
+layout stood behind them. At the time of writing, the comparator cell
+(adc_comparator) and the DAC cell (adc_cdac) are built. Both are generated,
+and ``signoff run signoff/adc.toml`` judges their DRC, LVS, extraction and the
+figures of their benches after extraction in CI (datasheet sections 6, 7 and
+8). The switches, the ramp, the logic and the slice do not exist yet.
 
 2 Findings of the Design Review
 ===============================
@@ -36,7 +36,7 @@ the design review of the plan gave them.
      - high
      - The cmim PCell places TopVia1 and TopMetal1 on each MIM (MIM.h). A sheet over MIM dummies ties 54 to 56 of them to the top plate (0.76 pF). The attenuation drops from 0.94 to 0.52, and the offset and total noise read 5.5 LSB and 0.79 LSB.
      - The dummy ring is drawn as Metal5 plates with no MIM, tied to VSS. Cp is held under 100 fF, which keeps the attenuation at 0.9 or more.
-     - not built yet: noise bench on adc_slice prints the extracted attenuation, and a pytest reads Cp from the extracted slice
+     - partly: adc_cdac draws its ring and spares without MIM (tests/test_cdac.py counts 65 MIMs, the 64 units and the reference plate), and cdac_weights gives the array's own Cp of 57.4 fF, 0.970 to 0.975 of attenuation, held at 0.95 or more by the row cdac_attenuation (datasheet section 8.4). Not built yet: the noise bench on adc_slice with the slice's extracted attenuation
    * - 2
      - high
      - An offset bench on adc_comparator alone gives 2.25 mV, or 2.9 LSB at the pins. The offset at VIN is that figure divided by the attenuation, and kickback and meta carry the same error.
@@ -91,7 +91,7 @@ the design review of the plan gave them.
      - medium
      - A 3.81 um pitch leaves 0.21 um between 3.6 um Metal5 plates where M5.e asks 0.24 um, and the kit deck does not flag it. A sheet to the slice edge leaves 1.04 um to the next sheet where TM1.b asks 1.64 um.
      - The pitch is 3.84 um with three active columns, and the sheet ends 0.82 um or more inside the slice edge. adc_slice_pair carries the edge into DRC.
-     - not built yet: DRC of adc_slice_pair, and a pytest of the plate spacing in the adc_cdac generator
+     - partly: test_metal5_plates_keep_the_wide_space of tests/test_cdac.py holds 0.24 um between the generator's Metal5 plates, and the cell of 17.68 um leaves 1.16 um of TopMetal1 to each edge of a 20 um slice (datasheet section 8.3). Not built yet: DRC of adc_slice_pair
 
 3 Cases from the Second Review of the Plan
 ==========================================
@@ -147,7 +147,7 @@ in the following table with their status in this project.
      - high
      - A margin on the mean worst DNL still lets the worst of 40 samples exceed 0.8 LSB in 15% to 44% of sample sets at 9 um2.
      - The unit (9 um2 to 25 um2) is sized so that this chance is at most 1% at every corner, from 1000 or more behavioural sets of 40.
-     - not built yet: the optimiser (plan:optimiser). The chance itself is computed by blocksizer/montecarlo.py from 2000 sets of 40, and it is 2.40 %, 15.2 % and 44.0 % at 9 um2 with 0, 0.1 and 0.17 LSB of systematic error (sizing, section 3.2).
+     - not built yet: the optimiser (plan:optimiser). The chance itself is computed by blocksizer/montecarlo.py from 2000 sets of 40, and it is 2.40 %, 15.2 % and 44.0 % at 9 um2 with 0, 0.1 and 0.17 LSB of systematic error (sizing, section 3.2). Until the optimiser exists, adc_cdac uses a unit of 20 um2 chosen by hand, whose chance is 0.25 % (sizing, section 3.4).
    * - 17
      - high
      - The extracted comparator's latch nodes differed by 4.3 fF of wiring, which moved its trip point to -3.7 mV at tt while the schematic trips at 0.0 mV. No row saw it.
@@ -214,6 +214,45 @@ in the following table with their status in this project.
      - comparator_meta times the resolved outputs, and the row comparator_decide holds it within the half clock.
      - met: 6.67 ns at ss_hot against 15.6 ns (datasheet section 7.4).
 
+The review of the revised plan, after the comparator benches, found five
+more (30 to 34). They are listed in the following table with their status in
+this project.
+
+.. list-table:: Findings of the review of the revised plan
+   :header-rows: 1
+   :widths: 4 8 30 26 32
+
+   * - No
+     - Severity
+     - Failing case
+     - Fix
+     - Status
+   * - 30
+     - high
+     - From the measured 2376 CPU s of the comparator benches, the slice's short forms and the time-varying noise sweep come to 88 to 100 minutes on 2 cores, against 60.
+     - Measure a slice decision's cost first, move kickback and meta to the slice, run the noise sweep on the comparator with the slice's top-plate network, extract C only where harmless, and time a 2-core CI at each landing of a bench.
+     - open (plan:cpu_table). The DAC is extracted with capacitance only, and its bench is one AC run a plate (datasheet section 8.4). No slice bench exists yet.
+   * - 31
+     - high
+     - The current budget was summed at tt while the row holds at every corner, and at ff_cold the column comes to about 53 uA.
+     - Set every line at ff_cold, give the comparator what the others leave, and let the optimiser minimise the total at ff_cold.
+     - not built yet: the current bench on adc_slice and the optimiser (plan:optimiser).
+   * - 32
+     - high
+     - Over 200 decisions the trnoise count accepts a time-varying sigma from 0.72 to 1.40 times the true one, and its sources leave out the reset noise and the latch devices' noise in regeneration.
+     - The gating term stays the bound, a long form of about 2000 decisions must confirm the time-varying figure within 10 %, and the sources follow each device's gm through reset.
+     - not built yet (plan:trnoise).
+   * - 33
+     - high
+     - The input pair's gate charge of about 11 fC a decision, which moves a floating INP by 12 mV, is drawn by INN from the VCM line in every column within 1.5 ns of each decision.
+     - INN sits on a reference plate of the top plate's capacitance, reset to VCM by its own switch, and an own row holds the slice's mean offset within +/-5 LSB.
+     - partly: adc_cdac draws the reference plate, and the row cdac_plate holds its capacitance to VSS within 2 % of the top plate's at every corner (0.995 to 1.004, datasheet section 8.4). Not built yet: its switch, and the offset and refs benches on adc_slice (plan:plate_offset, plan:refs).
+   * - 34
+     - high
+     - With ladder taps 2 and 18 forced from the reference pins, the ramp's step charge flows in the nets that hold the bottom plates, so the top plates move with the tap and the SAR word.
+     - The ladder's taps are forced from their own lines, RAMP_REFP and RAMP_REFN, and the refs bench loads them with the ladder's step currents.
+     - not built yet (plan:adc_ramp, plan:refs).
+
 5 Pending Rows
 ==============
 
@@ -237,13 +276,15 @@ rows that carry them are given in the following table.
    * - adc:spec:comparator_trnoise
      - case 1, finding 28
    * - plan:trnoise
-     - case 1 on adc_slice
+     - case 1 on adc_slice, finding 32
    * - plan:mismatch_corners
      - case 3
    * - plan:adc_slice
      - findings 1, 2 and 9
-   * - plan:adc_cdac
-     - findings 1 and 12
+   * - plan:adc_slice_pair
+     - finding 12
+   * - plan:fault_unary_group
+     - the plan's fault of a unary group of 7 units
    * - plan:adc_switches and plan:switch
      - finding 5
    * - plan:adc_ramp and plan:ramp
@@ -251,16 +292,16 @@ rows that carry them are given in the following table.
    * - plan:convert
      - findings 4 and 7
    * - plan:cpu_table
-     - finding 6
+     - findings 6 and 30
    * - plan:fault_overrange
      - finding 10
    * - plan:optimiser
-     - findings 16, 24, 25 and 27
+     - findings 16, 24, 25, 27 and 31
    * - adc:spec:comparator_current
      - finding 18
    * - adc:spec:comparator_offset
      - the offset target of the plan (section 4.3)
    * - plan:plate_offset
-     - finding 26
+     - findings 26 and 33
    * - plan:refs
-     - finding 23
+     - findings 23, 33 and 34

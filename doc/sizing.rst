@@ -614,6 +614,19 @@ edge effects of the drawn array, the ladder's tap errors and step lags, and
 decision errors from noise, offset and settling. The transfer takes the
 ladder's taps as an input, and the optimiser adds the measured terms.
 
+3.4 The Chosen Unit
+-------------------
+
+Until the optimiser is built, the unit of adc_cdac is chosen by hand from the
+table of section 3.2. At 16 um^2 the whole transfer with 0.17 LSB of
+systematic error exceeds 0.8 LSB in 1.85 % of the sets, above the 1 % of the
+architecture, and at 20 um^2 in 0.25 %. The unit is therefore 2.4 um x
+8.335 um (20.004 um^2, sigma_u 0.224 %), the least area of the table that
+holds. The extracted array puts 0.003 LSB of its own systematic DNL on top
+(datasheet section 8.4), well inside the 0.05 LSB that the budget allows it,
+so a smaller unit between 16 um^2 and 20 um^2 may also hold once the other
+systematic terms are measured.
+
 4 Performance
 =============
 

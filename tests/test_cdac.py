@@ -197,3 +197,13 @@ def test_column_with_too_many_nets_rejected():
 def test_dataclass_is_frozen(cdac):
     with pytest.raises(dataclasses.FrozenInstanceError):
         cdac.unit_width = 3.0
+
+
+def test_unary_groups_spread_alike_over_the_rows(cdac):
+    """The sums of squared row distances from the centre differ by at most 48
+    row pitches squared between unary groups, so a bow along the column falls
+    nearly alike on each."""
+    centre = (cdac.rows - 1) / 2
+    sums = {group: sum((place.row - centre) ** 2 for place in cdac.places() if place.group == group)
+            for group in UNARY}
+    assert max(sums.values()) - min(sums.values()) <= 48

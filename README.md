@@ -5,8 +5,9 @@ draws them with a typed generator: a dataclass goes in, and a SPICE netlist and
 a GDS layout come out of the same decision. Its first block is a 10-bit
 single-ended hybrid SAR-ramp column converter on IHP SG13G2. The design
 equations of the converter's source study and the mismatch Monte Carlo of its
-DAC are written as code (doc/sizing.rst). The cell built so far is the
-strong-arm comparator adc_comparator (doc/datasheet.rst).
+DAC are written as code (doc/sizing.rst). The cells built so far are the
+strong-arm comparator adc_comparator and the segmented MIM DAC adc_cdac
+(doc/datasheet.rst).
 
 ## 1 Set-up
 
@@ -62,9 +63,9 @@ The repository is laid out as follows.
 
 | path | contents |
 |------|----------|
-| blocksizer/ | the package: kit facts, design equations, Monte Carlo, devices, cells/, layout/, netlist/, extracted-netlist figures, and bench/ (the benches' post scripts) |
+| blocksizer/ | the package: kit facts, design equations, Monte Carlo, devices, cells/ (one module a cell and the registry that `make` builds), layout/, netlist/, extracted-netlist figures, and bench/ (the benches' post scripts) |
 | signoff/ | adc.toml, the locked adc.limits.toml and the pending list |
-| benches/ | ngspice decks that signoff runs on the extracted cells (trip point, offset, noise, transient noise, metastability, kickback, current) |
+| benches/ | ngspice decks that signoff runs on the extracted cells (comparator trip point, offset, noise, transient noise, metastability, kickback and current; DAC plate capacitances) |
 | tests/ | pytest, tests/cases, tests/fixtures and the planted faults in tests/faults |
 | tools/ | ngspice decks and scripts run by hand for the kit's device facts, schematic checks and hand checks of bench figures |
 | benchmarks/ | timing scripts run by hand, each figure recorded in doc/sizing.rst |
