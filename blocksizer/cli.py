@@ -8,6 +8,7 @@ from pathlib import Path
 
 from blocksizer.cells import CELLS
 from blocksizer.extracted import wiring
+from blocksizer.netlist import parameters
 from blocksizer.kit import KitError, kit_root
 
 
@@ -18,13 +19,15 @@ def build(out: Path) -> list:
     for name, (design, _) in CELLS.items():
         cell = design()
         spice = out / "spice" / f"{name}.spice"
+        sizes = out / "spice" / f"{name}.param"
         gds = out / "gds" / f"{name}.gds"
         canvas = cell.layout()
         for path in (spice, gds):
             path.parent.mkdir(parents=True, exist_ok=True)
         spice.write_text(cell.netlist())
+        sizes.write_text(parameters(name, cell.groups()))
         canvas.write(gds)
-        written += [spice, gds]
+        written += [spice, sizes, gds]
     return written
 
 

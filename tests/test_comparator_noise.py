@@ -13,16 +13,11 @@ from blocksizer.bench import COMPLETE, BenchError, PIN_LSB_V, main, read_log
 from blocksizer.bench.noise import (BOLTZMANN, HALF_CLOCK_S, HIGHEST_BY_T1, HOLD_MATCH,
                                     LOWEST_BY_T1, compute, integrate_and_dump)
 from blocksizer.cells.comparator import Comparator
+from framing import deck_body
 
 PROJECT = Path(__file__).resolve().parents[1]
 CASE    = PROJECT / "tests" / "cases" / "comparator_noise_tt_records.txt"
 DECKS   = [PROJECT / "benches" / "comparator_noise.sp", PROJECT / "benches" / "comparator_trnoise.sp"]
-TWIN    = re.compile(r"^(XT\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_lv_[np]mos)\s+w=([\d.]+)u\s+l=([\d.]+)u\s*$",
-                     re.MULTILINE)
-
-# Twin of each device kind, as the decks name them
-TWINS = {"XTIN": ("input_pair", "sg13_lv_nmos"), "XTLN": ("latch_n", "sg13_lv_nmos"),
-         "XTLP": ("latch_p", "sg13_lv_pmos"), "XTRP": ("reset", "sg13_lv_pmos")}
 
 
 def white(t1: float, density: float = 1e-16, lowest: float = 1e3, highest: float = 1e10):
@@ -188,22 +183,6 @@ def test_main_fails_on_a_truncated_log(tmp_path, monkeypatch, capsys):
     assert "sigma_uv" not in capsys.readouterr().out
 
 
-# ------------------------------------------------------------------- twins ---
-
-@pytest.mark.parametrize("deck", DECKS, ids=[deck.stem for deck in DECKS])
-def test_twin_sizes_are_the_cell_defaults(deck):
-    """A resized cell must be mirrored in the decks' twins, or this fails."""
-    cell  = Comparator()
-    twins = {match.group(1): match.groups()[1:] for match in TWIN.finditer(deck.read_text())}
-    assert twins, f"no twin lines in {deck.name}"
-    for name, (model, width, length) in twins.items():
-        field, kind = TWINS[name]
-        size = getattr(cell, field)
-        assert model == kind
-        assert float(width) == pytest.approx(size.width) and float(length) == pytest.approx(size.length)
-        assert size.fingers == 1
-
-
 # ------------------------------------------------------- deck on a stand-in ---
 
 def test_noise_deck_on_the_standin_against_hand_values(tmp_path, run_on_standin):
@@ -234,7 +213,7 @@ def test_noise_deck_on_a_standin_with_half_the_current(tmp_path, run_on_standin)
 
 def test_noise_deck_on_a_missing_netlist_fails(tmp_path):
     import subprocess
-    body = DECKS[0].read_text().split("\n", 1)[1]
+    body = deck_body(DECKS[0])
     (tmp_path / "run.sp").write_text("* no cells\n.param vdd=1.2\n.include missing.spice\n" + body)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     with pytest.raises(BenchError):

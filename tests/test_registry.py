@@ -27,6 +27,7 @@ def test_signoff_ports_are_the_subcircuit_ports(config):
     assert ports == {name: list(names) for name, (_, names) in CELLS.items()}
 
 
-def test_build_writes_both_views_of_every_cell(tmp_path):
+def test_build_writes_the_views_and_sizes_of_every_cell(tmp_path):
     written = {path.relative_to(tmp_path).as_posix() for path in build(tmp_path)}
-    assert written == {f"{kind}/{name}.{kind}" for name in CELLS for kind in ("spice", "gds")}
+    assert written == {f"{folder}/{name}.{kind}" for name in CELLS
+                       for folder, kind in (("spice", "spice"), ("spice", "param"), ("gds", "gds"))}

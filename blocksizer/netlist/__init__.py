@@ -16,3 +16,8 @@ _ENVIRONMENT.filters["um"] = lambda value: f"{value:.3f}".rstrip("0").rstrip("."
 
 def render(template: str, **values) -> str:
     return _ENVIRONMENT.get_template(template).render(**values)
+
+
+def parameters(name: str, groups: list) -> str:
+    """The .param file of a cell's device sizes, from the records of its netlist."""
+    return render("parameters.spice.j2", name=name, groups=groups)
