@@ -21,15 +21,7 @@ VINN  inn   0     {vcm}
 VINP  inp   0     pulse({vcm - amplitude} {vcm + amplitude} 36.25n 1n 1n 61.5n 125n)
 
 * Clock
-* The clock comes from a bridge, because a PULSE edge that meets a bridge
-* event stops trap integration.
-VCTL  ctl   0     0
-AOSC  ctl   clkd  oscillator
-ABRG  [clkd] [clk] bridge
-.model oscillator d_osc(cntl_array=[-1 1] freq_array=[32e6 32e6] duty_cycle=0.5
-+                       init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
-.model bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2}
-+                        t_rise=100p t_fall=100p)
+.include benches/parts/clock.inc
 
 * Comparator and loads
 XDUT  inp   inn   clk   outp  outn  vdd  0  adc_comparator
@@ -63,8 +55,6 @@ tran 10p $&stop 0 $&max_step
 * Each decision's input at its CLK edge, its VDD charge from its edge to the
 * next, and the outputs just before the next edge. The bridge drives the CLK
 * pin, so its charge is not in the VDD charge.
-* A failed measurement keeps the value set before it, which the post script
-* rejects.
 let half       = v(vdd)[0] / 2
 let difference = v(outp) - v(outn)
 let input      = v(inp) - v(inn)

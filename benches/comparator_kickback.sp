@@ -30,15 +30,7 @@ VGATE gate   0      pwl(0 1 39n 1 40n 0)
 BHOLD inp    hold   i = v(inp, hold) * 10m * v(gate)
 
 * Clock
-* The clock comes from a bridge, because a PULSE edge that meets a bridge
-* event stops trap integration.
-VCTL  ctl    0      0
-AOSC  ctl    clkd   oscillator
-ABRG  [clkd] [clk]  bridge
-.model oscillator d_osc(cntl_array=[-1 1] freq_array=[32e6 32e6] duty_cycle=0.5
-+                       init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
-.model bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2}
-+                        t_rise=100p t_fall=100p)
+.include benches/parts/clock.inc
 
 * Comparator and loads
 XDUT  inp    inn    clk   outp  outn  vdd  0  adc_comparator
@@ -82,32 +74,14 @@ echo "record settings $&input $&pin_lsb $&preset_size $&bracket $&resolution $&d
 
 * The first decision is held at the negative preset, and the bisection
 * finds the level above which the first floating decision is positive.
-* Both ends of the bracket are tried first.
-let start     = -preset_size
-let below     = -bracket
-let above     = bracket
-let bracketed = 1
-let r         = 1
-let searching = 1
-while searching
-  if r eq 1
-    let trial = -bracket
-  else
-    if r eq 2
-      let trial = bracket
-    else
-      let trial = (below + above) / 2
-    end
-  end
-
+let start = -preset_size
+.include benches/parts/bisect_open.inc
   alterparam preset = $&start
   alterparam level = $&trial
   reset
   tran 10p $&search_stop 0 $&max_step
 
   * Decision
-  * A failed measurement keeps the value set before it, which the post
-  * script rejects.
   let supply     = v(vdd)[0]
   let difference = v(outp) - v(outn)
   let decision   = 0
@@ -117,26 +91,7 @@ while searching
   destroy all
   let positive = $decision_value gt 0
   echo "record step $&trial $decision_value"
-
-  if (r eq 1) and positive
-    let bracketed = 0
-  end
-  if (r eq 2) and not positive
-    let bracketed = 0
-  end
-  if r ge 3
-    if positive
-      let above = trial
-    else
-      let below = trial
-    end
-  end
-
-  let r = r + 1
-  let searching = bracketed and ((r le 2) or (above - below gt resolution))
-end
-
-let trip = (below + above) / 2
+.include benches/parts/bisect_close.inc
 echo "record supply $supply_value"
 echo "record trip $&trip $&below $&above $&bracketed"
 

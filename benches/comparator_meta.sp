@@ -20,15 +20,7 @@ VINN  inn   0     {vcm}
 VINP  inp   0     pwl(0 {vcm + preset} 38n {vcm + preset} 39n {vcm + level})
 
 * Clock
-* The clock comes from a bridge, because a PULSE edge that meets a bridge
-* event stops trap integration.
-VCTL  ctl   0     0
-AOSC  ctl   clkd  oscillator
-ABRG  [clkd] [clk] bridge
-.model oscillator d_osc(cntl_array=[-1 1] freq_array=[32e6 32e6] duty_cycle=0.5
-+                       init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
-.model bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2}
-+                        t_rise=100p t_fall=100p)
+.include benches/parts/clock.inc
 
 * Comparator and loads
 XDUT  inp   inn   clk   outp  outn  vdd  0  adc_comparator
@@ -77,36 +69,18 @@ echo "record settings $&overdrive $&pin_lsb $&preset_size $&bracket $&resolution
 
 * For each sense the first decision is at the preset of the other sense,
 * and the bisection finds the level above which the second decision is
-* positive. Both ends of the bracket are tried first.
+* positive.
 let k = 0
 while k lt 2
-  let sense     = 1 - 2 * k
-  let start     = -sense * preset_size
-  let below     = -bracket
-  let above     = bracket
-  let bracketed = 1
-  let r         = 1
-  let searching = 1
-  while searching
-    if r eq 1
-      let trial = -bracket
-    else
-      if r eq 2
-        let trial = bracket
-      else
-        let trial = (below + above) / 2
-      end
-    end
-
+  let sense = 1 - 2 * k
+  let start = -sense * preset_size
+.include benches/parts/bisect_open.inc
     alterparam preset = $&start
     alterparam level = $&trial
     reset
     tran 10p $&stop 0 $&max_step
 
     * Decision
-    let half = v(vdd)[0] / 2
-    * A failed measurement keeps the value set before it, which the post
-    * script rejects.
     let difference = v(outp) - v(outn)
     let decision   = 0
     meas tran decision find difference at=$&stop
@@ -114,26 +88,7 @@ while k lt 2
     destroy all
     let positive = $decision_value gt 0
     echo "record step $&sense $&trial $decision_value"
-
-    if (r eq 1) and positive
-      let bracketed = 0
-    end
-    if (r eq 2) and not positive
-      let bracketed = 0
-    end
-    if r ge 3
-      if positive
-        let above = trial
-      else
-        let below = trial
-      end
-    end
-
-    let r = r + 1
-    let searching = bracketed and ((r le 2) or (above - below gt resolution))
-  end
-
-  let trip = (below + above) / 2
+.include benches/parts/bisect_close.inc
   echo "record trip $&sense $&trip $&below $&above $&bracketed"
 
   *============================================================================
@@ -155,8 +110,6 @@ while k lt 2
     let half   = supply / 2
     let signed = sense * (v(outp) - v(outn))
     let gap    = abs(v(xdut.x1) - v(xdut.x2))
-    * A failed measurement keeps the value set before it, which the post
-    * script rejects.
     let edge     = -1
     let resolved = -1
     let first    = -1

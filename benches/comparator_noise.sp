@@ -17,15 +17,7 @@ VINN  inn   0     {vcm}
 VINP  inp   0     {vcm + overdrive}
 
 * Clock
-* The clock comes from a bridge, because a PULSE edge that meets a bridge
-* event stops trap integration.
-VCTL  ctl   0     0
-AOSC  ctl   clkd  oscillator
-ABRG  [clkd] [clk] bridge
-.model oscillator d_osc(cntl_array=[-1 1] freq_array=[32e6 32e6] duty_cycle=0.5
-+                       init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
-.model bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2}
-+                        t_rise=100p t_fall=100p)
+.include benches/parts/clock.inc
 
 * Comparator and loads
 XDUT  inp   inn   clk   outp  outn  vdd  0  adc_comparator
@@ -64,12 +56,14 @@ IHP2  0     xhold.p2  dc 0 ac 0
 * Twin devices
 *==============================================================================
 
-* Each twin has the size of its device in the cell and is biased at that
-* device's terminal voltages by its own sources.
-XTIN  tind  ting  tins  0     sg13_lv_nmos w=8u   l=1.2u
-XTLN  tlnd  tlng  tlns  0     sg13_lv_nmos w=3u   l=0.6u
-XTLP  tlpd  tlpg  tlps  tlpb  sg13_lv_pmos w=1.5u l=0.3u
-XTRP  trpd  trpg  trps  trpb  sg13_lv_pmos w=1u   l=0.13u
+* Each twin has the size of its device in the cell, from the sizes that
+* blocksizer writes beside the netlist, and is biased at that device's
+* terminal voltages by its own sources.
+.include build/spice/adc_comparator.param
+XTIN  tind  ting  tins  0     sg13_lv_nmos w={mi1_w} l={mi1_l} ng={mi1_ng}
+XTLN  tlnd  tlng  tlns  0     sg13_lv_nmos w={ml1_w} l={ml1_l} ng={ml1_ng}
+XTLP  tlpd  tlpg  tlps  tlpb  sg13_lv_pmos w={ml3_w} l={ml3_l} ng={ml3_ng}
+XTRP  trpd  trpg  trps  trpb  sg13_lv_pmos w={mr3_w} l={mr3_l} ng={mr3_ng}
 
 VTIND tind  0     0.9
 VTING ting  0     {vcm}
@@ -108,54 +102,11 @@ set sid_key = [sid]
 set ids_key = [ids]
 
 *==============================================================================
-* Transient of two decisions
+* Integration time t1 and the latch nmos threshold
 *==============================================================================
 
-* The first decision is discarded, and t1 is taken in the second.
-tran 10p 52n 0 200p
-set tran_plot = $curplot
-
-let supply = v(vdd)[0]
-let half   = supply / 2
+.include benches/parts/latch_t1.inc
 let temp_c = v(temp)[0]
-let cm     = (v(xdut.p1) + v(xdut.p2)) / 2
-meas tran edge when v(xdut.clki)=$&half rise=2
-let kick_end = edge + kick_window
-* The peak is sought within kick_window of the edge, and the fall from the
-* edge on, so that a t1 shorter than the window is still found.
-meas tran cm_peak max cm from=$&edge to=$&kick_end
-
-*==============================================================================
-* Threshold of the latch nmos at the end of t1
-*==============================================================================
-
-* The clki edge lifts p1, p2, x1 and x2 together, so the latch nmos
-* reaches Vgs = Vth when p1 and p2 have fallen by Vth from their peak.
-* Its threshold depends on its source, which is the end level itself, so
-* the twin is biased at the transient's x1, x2 and p1 at the end of each
-* pass's t1 and the pass repeats.
-let vth = 0.35
-let pass = 1
-while pass le vth_passes
-  let level = cm_peak - vth
-  meas tran t1_end when cm=$&level fall=1 td=$&edge
-  meas tran end_x1 find v(xdut.x1) at=$&t1_end
-  meas tran end_x2 find v(xdut.x2) at=$&t1_end
-  meas tran end_p1 find v(xdut.p1) at=$&t1_end
-  set end_x1_value = "$&end_x1"
-  set end_x2_value = "$&end_x2"
-  set end_p1_value = "$&end_p1"
-  alter vtlnd dc = $end_x1_value
-  alter vtlng dc = $end_x2_value
-  alter vtlns dc = $end_p1_value
-  op
-  let vth_op = @n.xtln.nsg13_lv_nmos$vth_key
-  set vth_value = "$&vth_op"
-  setplot $tran_plot
-  let vth = $vth_value
-  let pass = pass + 1
-end
-let t1 = t1_end - edge
 echo "record vth $&vth $&end_x1 $&end_x2 $&end_p1"
 echo "record t1 $&t1 $&edge $&cm_peak $&supply $&temp_c"
 
@@ -224,25 +175,25 @@ let hold_p1   = i(lhp1)
 let hold_p2   = i(lhp2)
 let hold_x1   = i(lhx1)
 let hold_x2   = i(lhx2)
-let hold_vt   = v(xhold.tail)
+let hold_tail = v(xhold.tail)
 let hold_clki = v(xhold.clki)
-echo "record hold $&hold_p1 $&hold_p2 $&hold_x1 $&hold_x2 $&hold_vt $&hold_clki"
+echo "record hold $&hold_p1 $&hold_p2 $&hold_x1 $&hold_x2 $&hold_tail $&hold_clki"
 
 let pair_gm    = @n.xtin.nsg13_lv_nmos$gm_key
 let pair_sid   = @n.xtin.nsg13_lv_nmos$sid_key
 let pair_ids   = @n.xtin.nsg13_lv_nmos$ids_key
-let latchn_gm  = @n.xtln.nsg13_lv_nmos$gm_key
-let latchn_sid = @n.xtln.nsg13_lv_nmos$sid_key
-let latchn_ids = @n.xtln.nsg13_lv_nmos$ids_key
-let latchp_gm  = @n.xtlp.nsg13_lv_pmos$gm_key
-let latchp_sid = @n.xtlp.nsg13_lv_pmos$sid_key
-let latchp_ids = @n.xtlp.nsg13_lv_pmos$ids_key
+let latch_n_gm  = @n.xtln.nsg13_lv_nmos$gm_key
+let latch_n_sid = @n.xtln.nsg13_lv_nmos$sid_key
+let latch_n_ids = @n.xtln.nsg13_lv_nmos$ids_key
+let latch_p_gm  = @n.xtlp.nsg13_lv_pmos$gm_key
+let latch_p_sid = @n.xtlp.nsg13_lv_pmos$sid_key
+let latch_p_ids = @n.xtlp.nsg13_lv_pmos$ids_key
 let reset_gm   = @n.xtrp.nsg13_lv_pmos$gm_key
 let reset_sid  = @n.xtrp.nsg13_lv_pmos$sid_key
 let reset_ids  = @n.xtrp.nsg13_lv_pmos$ids_key
 echo "record pair $&pair_gm $&pair_sid $&pair_ids"
-echo "record latch_n $&latchn_gm $&latchn_sid $&latchn_ids"
-echo "record latch_p $&latchp_gm $&latchp_sid $&latchp_ids"
+echo "record latch_n $&latch_n_gm $&latch_n_sid $&latch_n_ids"
+echo "record latch_p $&latch_p_gm $&latch_p_sid $&latch_p_ids"
 echo "record reset_p $&reset_gm $&reset_sid $&reset_ids"
 
 *==============================================================================

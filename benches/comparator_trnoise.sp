@@ -21,15 +21,7 @@ VINN  inn   0     {vcm}
 VINP  inp   0     {vcm + level}
 
 * Clock
-* The clock comes from a bridge, because a PULSE edge that meets a bridge
-* event stops trap integration.
-VCTL  ctl   0     0
-AOSC  ctl   clkd  oscillator
-ABRG  [clkd] [clk] bridge
-.model oscillator d_osc(cntl_array=[-1 1] freq_array=[32e6 32e6] duty_cycle=0.5
-+                       init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
-.model bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2}
-+                        t_rise=100p t_fall=100p)
+.include benches/parts/clock.inc
 
 * Comparator and loads
 XDUT  inp   inn   clk   outp  outn  vdd  0  adc_comparator
@@ -66,11 +58,13 @@ BNR2  vdd      xdut.p2    i = v(nr2) * {rms_reset} * v(gate)
 * Twin devices
 *==============================================================================
 
-* Each twin has the size of its device in the cell and is biased at that
-* device's terminal voltages by its own sources.
-XTIN  tind  ting  tins  0     sg13_lv_nmos w=8u   l=1.2u
-XTLN  tlnd  tlng  tlns  0     sg13_lv_nmos w=3u   l=0.6u
-XTRP  trpd  trpg  trps  trpb  sg13_lv_pmos w=1u   l=0.13u
+* Each twin has the size of its device in the cell, from the sizes that
+* blocksizer writes beside the netlist, and is biased at that device's
+* terminal voltages by its own sources.
+.include build/spice/adc_comparator.param
+XTIN  tind  ting  tins  0     sg13_lv_nmos w={mi1_w} l={mi1_l} ng={mi1_ng}
+XTLN  tlnd  tlng  tlns  0     sg13_lv_nmos w={ml1_w} l={ml1_l} ng={ml1_ng}
+XTRP  trpd  trpg  trps  trpb  sg13_lv_pmos w={mr3_w} l={mr3_l} ng={mr3_ng}
 
 VTIND tind  0     0.9
 VTING ting  0     {vcm}
@@ -106,45 +100,10 @@ set gm_key  = [gm]
 set sid_key = [sid]
 
 *==============================================================================
-* Transient of two decisions without noise
+* Integration time t1 and the latch nmos threshold, without noise
 *==============================================================================
 
-* The first decision is discarded, and t1 is taken in the second.
-tran 10p 52n 0 200p
-set tran_plot = $curplot
-
-let supply = v(vdd)[0]
-let half   = supply / 2
-let cm     = (v(xdut.p1) + v(xdut.p2)) / 2
-meas tran edge when v(xdut.clki)=$&half rise=2
-let kick_end = edge + kick_window
-* The peak is sought within kick_window of the edge, and the fall from the
-* edge on, so that a t1 shorter than the window is still found.
-meas tran cm_peak max cm from=$&edge to=$&kick_end
-
-* Threshold of the latch nmos at the end of t1, as in comparator_noise
-let vth = 0.35
-let pass = 1
-while pass le vth_passes
-  let level = cm_peak - vth
-  meas tran t1_end when cm=$&level fall=1 td=$&edge
-  meas tran end_x1 find v(xdut.x1) at=$&t1_end
-  meas tran end_x2 find v(xdut.x2) at=$&t1_end
-  meas tran end_p1 find v(xdut.p1) at=$&t1_end
-  set end_x1_value = "$&end_x1"
-  set end_x2_value = "$&end_x2"
-  set end_p1_value = "$&end_p1"
-  alter vtlnd dc = $end_x1_value
-  alter vtlng dc = $end_x2_value
-  alter vtlns dc = $end_p1_value
-  op
-  let vth_op = @n.xtln.nsg13_lv_nmos$vth_key
-  set vth_value = "$&vth_op"
-  setplot $tran_plot
-  let vth = $vth_value
-  let pass = pass + 1
-end
-let t1 = t1_end - edge
+.include benches/parts/latch_t1.inc
 set t1_value = "$&t1"
 echo "record t1 $&t1 $&vth $&supply"
 
@@ -194,10 +153,10 @@ let sigma_device = sqrt((pair_sid + latch_sid + reset_sid) / (pair_gm * pair_gm 
 let rms_pair     = sqrt(pair_sid / (2 * hold_time))
 let rms_latch    = sqrt(latch_sid / (2 * hold_time))
 let rms_reset    = sqrt(reset_sid / (2 * hold_time))
-set sigma_value  = "$&sigma_device"
-set rmsi_value   = "$&rms_pair"
-set rmsl_value   = "$&rms_latch"
-set rmsr_value   = "$&rms_reset"
+set sigma_value     = "$&sigma_device"
+set rms_pair_value  = "$&rms_pair"
+set rms_latch_value = "$&rms_latch"
+set rms_reset_value = "$&rms_reset"
 echo "record sources $&hold_time $&rms_pair $&rms_latch $&rms_reset"
 
 * Keep the search's vectors in the constant plot, which destroy spares.
@@ -208,26 +167,10 @@ let sigma_device = $sigma_value
 * Trip point without noise
 *==============================================================================
 
-* Bisection on the second of two decisions at a static input, between
-* the highest input decided low and the lowest decided high. The second
+* Bisection on the second of two decisions at a static input. The second
 * decision is read before the second CLK fall.
-let below = -bracket
-let above = bracket
-let bracketed = 1
-let r = 1
-let searching = 1
-while searching
-  setplot const
-  if r eq 1
-    let level = bracket
-  else
-    if r eq 2
-      let level = -bracket
-    else
-      let level = (below + above) / 2
-    end
-  end
-  alterparam level = $&level
+.include benches/parts/bisect_open.inc
+  alterparam level = $&trial
   reset
   tran 10p 63n 0 200p
   let half       = v(vdd)[0] / 2
@@ -237,24 +180,8 @@ while searching
   meas tran second find difference at=$&read_second
   set second_value = "$&second"
   destroy all
-  let high = $second_value gt 0
-  if (r eq 1) and not high
-    let bracketed = 0
-  end
-  if (r eq 2) and high
-    let bracketed = 0
-  end
-  if r ge 3
-    if high
-      let above = level
-    else
-      let below = level
-    end
-  end
-  let r = r + 1
-  let searching = bracketed and ((r le 2) or (above - below gt resolution))
-end
-let trip = (below + above) / 2
+  let positive = $second_value gt 0
+.include benches/parts/bisect_close.inc
 echo "record trip $&trip $&below $&above $&bracketed"
 
 *==============================================================================
@@ -264,9 +191,9 @@ echo "record trip $&trip $&below $&above $&bracketed"
 let counted_level = trip + sigma_device
 alterparam level     = $&counted_level
 alterparam hold_time = $&hold_time
-alterparam rms_pair  = $rmsi_value
-alterparam rms_latch = $rmsl_value
-alterparam rms_reset = $rmsr_value
+alterparam rms_pair  = $rms_pair_value
+alterparam rms_latch = $rms_latch_value
+alterparam rms_reset = $rms_reset_value
 reset
 echo "record input $&vcm $&counted_level $&sigma_device"
 

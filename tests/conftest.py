@@ -9,6 +9,7 @@ import pytest
 
 from blocksizer.cells.comparator import Comparator
 from blocksizer.kit import MIM_LIBRARIES, kit_root, model_folder
+from framing import deck_body
 
 STANDIN = Path(__file__).resolve().parent / "cases" / "comparator_noise_standin.spice"
 
@@ -45,7 +46,7 @@ def standin(tmp_path):
         values = {"offset": 0.5e-3, "tau": 200e-12, "kick_current": 0.5e-9, "excursion_cap": 10e-15,
                   "toggle_cap": 2e-18, "eval_current": 32e-6}
         values.update(parameters)
-        body = (project / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
+        body = deck_body(project / "benches" / f"{bench}.sp")
         settings = " ".join(f"{name}={value!r}" for name, value in values.items())
         (tmp_path / "run.sp").write_text(f"* {bench} on the behavioural latch\n.param vdd=1.2\n"
                                          f".param {settings}\n.include {cells}\n{body}")
@@ -68,7 +69,7 @@ def run_on_standin():
             cells = cells.replace(old, new)
         (folder / "cells.spice").write_text(cells)
         (folder / ".spiceinit").write_text((kit_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text())
-        body   = deck.read_text().split("\n", 1)[1]
+        body   = deck_body(deck)
         header = [f"* {deck.stem} on the stand-in at tt", f".lib {model_folder() / 'cornerMOSlv.lib'} mos_tt",
                   ".option seed=1", ".temp 27", ".param vdd=1.2", ".include cells.spice"]
         (folder / "run.sp").write_text("\n".join(header) + "\n" + body)

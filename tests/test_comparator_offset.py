@@ -15,6 +15,7 @@ from blocksizer.bench import COMPLETE, PIN_LSB_V, BenchError, main, read_log
 from blocksizer.bench.offset import (BRACKET_V, RESOLUTION_V, ROW, SAMPLE_ROW, compute, summary)
 from blocksizer.cells.comparator import Comparator
 from blocksizer.kit import model_folder
+from framing import deck_body
 
 PROJECT  = Path(__file__).resolve().parents[1]
 DECK     = PROJECT / "benches" / "comparator_offset.sp"
@@ -173,7 +174,7 @@ def test_main_fails_without_a_log(tmp_path, monkeypatch):
 def simulate(tmp_path: Path, offset: float, cells: Path = STANDIN, extra: str = "") -> subprocess.CompletedProcess:
     """The deck framed the way signoff frames a run: a title, the supply
     parameter and the cells, then the deck without its title."""
-    body = DECK.read_text().split("\n", 1)[1]
+    body = deck_body(DECK)
     if extra:
         body = body.replace('echo "bench complete"', extra + '\necho "bench complete"')
     deck = tmp_path / "run.sp"

@@ -7,6 +7,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from framing import deck_body
 
 PROJECT = Path(__file__).resolve().parents[1]
 DECK    = PROJECT / "benches" / "comparator_trip.sp"
@@ -17,7 +18,7 @@ FIGURE  = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 def simulate(tmp_path: Path, offset: float, cells: Path) -> subprocess.CompletedProcess:
     """The deck framed the way signoff frames a run: a title, the supply
     parameter and the cells, then the deck without its title."""
-    body = DECK.read_text().split("\n", 1)[1]
+    body = deck_body(DECK)
     deck = tmp_path / "run.sp"
     deck.write_text(f"* comparator_trip on the stand-in\n.param vdd=1.2\n.param offset={offset!r}\n"
                     f".include {cells}\n{body}")
