@@ -40,6 +40,8 @@ let beyond                   = 0.1m
 let decisions_per_conversion = 27
 let conversion_time          = 1u
 
+echo "record settings $&bracket $&resolution $&beyond $&decisions_per_conversion $&conversion_time"
+
 * Bisection state
 * The low edge is the lowest input whose second and third decisions are
 * not both low, the high edge the highest input whose are not both high.
@@ -97,7 +99,9 @@ while searching
   meas tran third  find difference at=$&read_third
   set second_value = "$&second"
   set third_value  = "$&third"
+  set half_value   = "$&half"
   destroy all
+  echo "record step $&level $second_value $third_value $half_value"
   let all_high = ($second_value gt 0) and ($third_value gt 0)
   let all_low  = ($second_value lt 0) and ($third_value lt 0)
 
@@ -146,8 +150,6 @@ let memory    = (high_edge - low_edge) / 2
 
 * Each run first decides the other way at the bracket's distance, so that
 * the output toggles in the measured second decision.
-let t_decide = 0
-let charge   = 0
 let k = 0
 while bracketed and ordered and (k lt 2)
   let sign  = 1 - 2 * k
@@ -165,43 +167,24 @@ while bracketed and ordered and (k lt 2)
 
   * Decision time and charge
   * The bridge drives the CLK pin, so its charge is not in the VDD charge.
+  * A failed measurement keeps the value set before it, which the post
+  * script rejects.
+  let output_edge   = -1
+  let supply_charge = 1
   if sign gt 0
     meas tran output_edge when v(outp)=$&half rise=1 td=$&edge
   else
     meas tran output_edge when v(outn)=$&half rise=1 td=$&edge
   end
   meas tran supply_charge integ i(vdd) from=$&edge to=$&next_edge
-  set time_value   = "$&output_edge - $&edge"
-  set charge_value = "$&supply_charge"
+  echo "record decide $&sign $&level $&edge $&output_edge $&supply_charge"
   destroy all
-  let decide_time = $time_value
-  if decide_time gt t_decide
-    let t_decide = decide_time
-  end
-  let charge = charge - $charge_value / 2
 
   let k = k + 1
 end
 
-*==============================================================================
-* Figures
-*==============================================================================
+echo "bench complete"
 
-echo "search_steps = $&steps"
-echo "bracketed = $&bracketed"
-echo "ordered = $&ordered"
-if bracketed and ordered
-  let trip_mv     = floor(trip * 1e6 + 0.5) / 1000
-  let memory_mv   = floor(memory * 1e6 + 0.5) / 1000
-  let t_decide_ns = floor(t_decide * 1e12 + 0.5) / 1000
-  let charge_fc   = floor(charge * 1e17 + 0.5) / 100
-  let current_ua  = floor(charge * decisions_per_conversion / conversion_time * 1e8 + 0.5) / 100
-  echo "trip_mv = $&trip_mv"
-  echo "memory_mv = $&memory_mv"
-  echo "t_decide_ns = $&t_decide_ns"
-  echo "charge_fc = $&charge_fc"
-  echo "current_ua = $&current_ua"
-end
 .endc
 
 .end
