@@ -8,57 +8,22 @@ import sys
 
 import numpy as np
 
+from blocksizer import checks
+
 BOLTZMANN = 1.380649e-23    # J/K
 
 
 # -------------------------------------------------------------- arguments ---
 
-def _values(name: str, value, *, minimum: float = 0.0, inclusive: bool = False):
-    """value as a float or float array, every element finite and above minimum."""
-    if isinstance(value, (bool, np.bool_, str, bytes)) or value is None:
-        raise ValueError(f"{name} must be a number, not {value!r}")
-    raw = np.asarray(value)
-    if raw.dtype.kind not in "iuf":
-        raise ValueError(f"{name} must be a number, not {value!r}")
-    array = raw.astype(float)
-    if array.size == 0:
-        raise ValueError(f"{name} is empty")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} must be finite, not {value!r}")
-    low = array < minimum if inclusive else array <= minimum
-    if np.any(low):
-        relation = "at least" if inclusive else "above"
-        raise ValueError(f"{name} must be {relation} {minimum:g}, not {value!r}")
-    return float(array) if array.ndim == 0 else array
-
-
-MOST_BITS = 30
-
-
-def _count(name: str, value, *, minimum: int = 1, maximum: int | None = None) -> int:
-    """value as a whole number from minimum to maximum."""
-    if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)):
-        raise ValueError(f"{name} must be a whole number, not {value!r}")
-    if value < minimum:
-        raise ValueError(f"{name} must be at least {minimum}, not {value!r}")
-    if maximum is not None and value > maximum:
-        raise ValueError(f"{name} must be at most {maximum}, not {value!r}")
-    return int(value)
-
-
-def _bits(name: str, value, *, minimum: int = 1) -> int:
-    return _count(name, value, minimum=minimum, maximum=MOST_BITS)
-
-
 def _sides(value) -> int:
-    sides = _count("sides", value)
+    sides = checks.count("sides", value)
     if sides > 2:
         raise ValueError(f"sides must be 1 (single ended) or 2 (differential), not {sides}")
     return sides
 
 
 def _probability(name: str, value):
-    value = _values(name, value)
+    value = checks.values(name, value)
     if np.any(np.asarray(value) > 1.0):
         raise ValueError(f"{name} must be a probability of at most 1, not {value!r}")
     return value
@@ -77,9 +42,9 @@ def transition_variance(units, sigma_u, *, ramp_bits: int = 4, sides: int = 1):
     One unit is one SAR step, 2^ramp_bits LSB. A differential DAC (sides = 2)
     has an array on each side, each unit weighing half a step.
     """
-    units = _values("units", units)
-    sigma_u = _values("sigma_u", sigma_u, inclusive=True)
-    _bits("ramp_bits", ramp_bits)
+    units = checks.values("units", units)
+    sigma_u = checks.values("sigma_u", sigma_u, inclusive=True)
+    checks.bits("ramp_bits", ramp_bits)
     sides = _sides(sides)
     step = 2 ** ramp_bits / sides
     return sides * units * step ** 2 * sigma_u ** 2
@@ -87,7 +52,7 @@ def transition_variance(units, sigma_u, *, ramp_bits: int = 4, sides: int = 1):
 
 def binary_midcode_units(bits: int) -> int:
     """Units toggled at the mid-code transition of a binary DAC of bits bits."""
-    return 2 ** _bits("bits", bits) - 1
+    return 2 ** checks.bits("bits", bits) - 1
 
 
 def binary_midcode_variance(bits: int, sigma_u, *, ramp_bits: int = 4, sides: int = 2):
@@ -107,8 +72,8 @@ def segmented_carry_units(binary_bits: int, group_units: int, *, counted: str = 
     (equation 2.8); "full" adds the unary group that switches at the same
     transition.
     """
-    binary = 2 ** _bits("binary_bits", binary_bits) - 1
-    group = _count("group_units", group_units)
+    binary = 2 ** checks.bits("binary_bits", binary_bits) - 1
+    group = checks.count("group_units", group_units)
     if group != binary + 1:
         raise ValueError(f"a unary group behind {binary_bits} binary bits holds {binary + 1} units, not {group}")
     if counted == "binary":
@@ -134,8 +99,8 @@ def ramp_gain_sigma(sigma_u, *, ramp_bits: int = 4):
     in the SAR step's own DNL, so this figure must not be added to it by root
     sum of squares; the ramp unit's own part is (2^ramp_bits - 1) sigma_u.
     """
-    sigma_u = _values("sigma_u", sigma_u, inclusive=True)
-    steps = 2 ** _bits("ramp_bits", ramp_bits) - 1
+    sigma_u = checks.values("sigma_u", sigma_u, inclusive=True)
+    steps = 2 ** checks.bits("ramp_bits", ramp_bits) - 1
     return steps * math.sqrt(2.0) * sigma_u
 
 
@@ -146,13 +111,13 @@ def worst_of_samples_chance(sigma, *, transitions: int, samples: int, limit: flo
     Each sample has transitions independent transitions of DNL sigma, and a
     systematic error is taken in the sense that adds to the magnitude.
     """
-    sigma = _values("sigma", sigma)
+    sigma = checks.values("sigma", sigma)
     if not isinstance(sigma, float):
         raise ValueError("sigma must be one number, not an array")
-    transitions = _count("transitions", transitions)
-    samples = _count("samples", samples)
-    limit = _values("limit", limit)
-    systematic = _values("systematic", systematic, inclusive=True)
+    transitions = checks.count("transitions", transitions)
+    samples = checks.count("samples", samples)
+    limit = checks.values("limit", limit)
+    systematic = checks.values("systematic", systematic, inclusive=True)
     if systematic >= limit:
         return 1.0
     single = 2.0 * normal_tail((limit - systematic) / sigma)
@@ -161,17 +126,17 @@ def worst_of_samples_chance(sigma, *, transitions: int, samples: int, limit: flo
 
 def unit_sigma(area_um2, mismatch):
     """Relative sigma of a MIM unit of area_um2 with the kit's 1 um^2 mismatch."""
-    area_um2 = _values("area_um2", area_um2)
-    mismatch = _values("mismatch", mismatch)
+    area_um2 = checks.values("area_um2", area_um2)
+    mismatch = checks.values("mismatch", mismatch)
     return mismatch / np.sqrt(area_um2)
 
 
 def unit_capacitance(width_um, length_um, density, perimeter):
     """Capacitance in F of a MIM unit, density in F/um^2 and perimeter term in F/um."""
-    width_um = _values("width_um", width_um)
-    length_um = _values("length_um", length_um)
-    density = _values("density", density)
-    perimeter = _values("perimeter", perimeter, inclusive=True)
+    width_um = checks.values("width_um", width_um)
+    length_um = checks.values("length_um", length_um)
+    density = checks.values("density", density)
+    perimeter = checks.values("perimeter", perimeter, inclusive=True)
     return density * width_um * length_um + perimeter * 2 * (width_um + length_um)
 
 
@@ -179,22 +144,22 @@ def unit_capacitance(width_um, length_um, density, perimeter):
 
 def ramp_cycles(bits: int) -> int:
     """Clock cycles of a single ramp of bits bits."""
-    return 2 ** _bits("bits", bits)
+    return 2 ** checks.bits("bits", bits)
 
 
 def two_step_cycles(a: int, b: int) -> int:
     """Clock cycles of a two-step (MRSS) ramp of a coarse and b fine bits."""
-    return 2 ** _bits("a", a) + 2 ** _bits("b", b)
+    return 2 ** checks.bits("a", a) + 2 ** checks.bits("b", b)
 
 
 def cycle_ratio(a: int, b: int) -> float:
     """R = 2^(a+b) / (2^a + 2^b) (study, equation 1.4)."""
-    return ramp_cycles(_bits("a", a) + _bits("b", b)) / two_step_cycles(a, b)
+    return ramp_cycles(checks.bits("a", a) + checks.bits("b", b)) / two_step_cycles(a, b)
 
 
 def best_split(bits: int) -> tuple:
     """(a, b) with a + b = bits that gives the largest cycle ratio, a <= b."""
-    bits = _bits("bits", bits, minimum=2)
+    bits = checks.bits("bits", bits, minimum=2)
     ratios = {(a, bits - a): cycle_ratio(a, bits - a) for a in range(1, bits)}
     largest = max(ratios.values())
     return min(split for split, ratio in ratios.items() if ratio == largest)
@@ -209,9 +174,9 @@ def latch_t1(*, vth, capacitance, current):
     takes half of the tail current, so passing the tail current gives half
     the t1.
     """
-    vth = _values("vth", vth)
-    capacitance = _values("capacitance", capacitance)
-    current = _values("current", current)
+    vth = checks.values("vth", vth)
+    capacitance = checks.values("capacitance", capacitance)
+    current = checks.values("current", current)
     return vth * capacitance / current
 
 
@@ -221,29 +186,29 @@ def latch_noise_sigma(*, gm, t1, temperature, gamma=1.0):
     gm and t1 enter only as their product, so the arguments are keyword-only:
     a swap cannot show in the value.
     """
-    gm = _values("gm", gm)
-    t1 = _values("t1", t1)
-    temperature = _values("temperature", temperature)
-    gamma = _values("gamma", gamma)
+    gm = checks.values("gm", gm)
+    t1 = checks.values("t1", t1)
+    temperature = checks.values("temperature", temperature)
+    gamma = checks.values("gamma", gamma)
     return np.sqrt(4.0 * BOLTZMANN * temperature * gamma / (gm * t1))
 
 
 def latch_t1_for_sigma(*, sigma, gm, temperature, gamma=1.0):
     """The t1 that gives sigma in V with gm, the least t1 a noise budget allows."""
-    sigma = _values("sigma", sigma)
-    gm = _values("gm", gm)
-    temperature = _values("temperature", temperature)
-    gamma = _values("gamma", gamma)
+    sigma = checks.values("sigma", sigma)
+    gm = checks.values("gm", gm)
+    temperature = checks.values("temperature", temperature)
+    gamma = checks.values("gamma", gamma)
     return 4.0 * BOLTZMANN * temperature * gamma / (gm * sigma ** 2)
 
 
 def metastability_probability(*, vdd, v_lsb, t_clock, t_amp, tau):
     """P = VDD / V_LSB exp(-(T/2 - Tamp) / tau) (study, equation 3.5)."""
-    vdd = _values("vdd", vdd)
-    v_lsb = _values("v_lsb", v_lsb)
-    t_clock = _values("t_clock", t_clock)
-    t_amp = _values("t_amp", t_amp, inclusive=True)
-    tau = _values("tau", tau)
+    vdd = checks.values("vdd", vdd)
+    v_lsb = checks.values("v_lsb", v_lsb)
+    t_clock = checks.values("t_clock", t_clock)
+    t_amp = checks.values("t_amp", t_amp, inclusive=True)
+    tau = checks.values("tau", tau)
     margin = 0.5 * t_clock - t_amp
     if np.any(margin <= 0):
         raise ValueError(f"t_amp {t_amp!r} s leaves no regeneration time in half a clock of {t_clock!r} s")
@@ -256,15 +221,15 @@ def metastability_probability(*, vdd, v_lsb, t_clock, t_amp, tau):
 
 def regeneration_constants(*, vdd, v_lsb, p_meta):
     """(T/2 - Tamp) / tau that gives p_meta."""
-    vdd = _values("vdd", vdd)
-    v_lsb = _values("v_lsb", v_lsb)
+    vdd = checks.values("vdd", vdd)
+    v_lsb = checks.values("v_lsb", v_lsb)
     p_meta = _probability("p_meta", p_meta)
     return np.log(vdd / (v_lsb * p_meta))
 
 
 def mttf(*, sample_rate, p_meta):
     """Mean time to failure 1 / (Fs P) in s (study, equation 3.6)."""
-    sample_rate = _values("sample_rate", sample_rate)
+    sample_rate = checks.values("sample_rate", sample_rate)
     p_meta = _probability("p_meta", p_meta)
     return 1.0 / (sample_rate * p_meta)
 
@@ -273,34 +238,34 @@ def mttf(*, sample_rate, p_meta):
 
 def lsb(full_scale, bits: int):
     """LSB in V of bits bits over full_scale."""
-    return _values("full_scale", full_scale) / 2 ** _bits("bits", bits)
+    return checks.values("full_scale", full_scale) / 2 ** checks.bits("bits", bits)
 
 
 def quantisation_noise(v_lsb):
     """V_LSB / sqrt(12) (study, equation 2.9)."""
-    return _values("v_lsb", v_lsb) / math.sqrt(12.0)
+    return checks.values("v_lsb", v_lsb) / math.sqrt(12.0)
 
 
 def sampling_noise(capacitance, temperature, *, sides: int = 1):
     """sqrt(sides k T / C) of a sampled capacitance (study, equation 2.11 with sides = 2)."""
-    capacitance = _values("capacitance", capacitance)
-    temperature = _values("temperature", temperature)
+    capacitance = checks.values("capacitance", capacitance)
+    temperature = checks.values("temperature", temperature)
     sides = _sides(sides)
     return np.sqrt(sides * BOLTZMANN * temperature / capacitance)
 
 
 def attenuation(c_dac, c_parasitic):
     """Ctot / (Ctot + Cp) of the top plate."""
-    c_dac = _values("c_dac", c_dac)
-    c_parasitic = _values("c_parasitic", c_parasitic, inclusive=True)
+    c_dac = checks.values("c_dac", c_dac)
+    c_parasitic = checks.values("c_parasitic", c_parasitic, inclusive=True)
     return c_dac / (c_dac + c_parasitic)
 
 
 def top_plate_noise(c_dac, c_parasitic, temperature):
     """kT/C of the top plate referred to VIN: sqrt(k T (Ctot + Cp)) / Ctot."""
-    c_dac = _values("c_dac", c_dac)
-    c_parasitic = _values("c_parasitic", c_parasitic, inclusive=True)
-    temperature = _values("temperature", temperature)
+    c_dac = checks.values("c_dac", c_dac)
+    c_parasitic = checks.values("c_parasitic", c_parasitic, inclusive=True)
+    temperature = checks.values("temperature", temperature)
     return np.sqrt(BOLTZMANN * temperature * (c_dac + c_parasitic)) / c_dac
 
 
@@ -308,7 +273,7 @@ def rss(*terms):
     """Root sum of squares of noise terms."""
     if not terms:
         raise ValueError("rss needs at least one term")
-    values = [_values(f"term {number}", term, minimum=0.0, inclusive=True) for number, term in enumerate(terms, 1)]
+    values = [checks.values(f"term {number}", term, minimum=0.0, inclusive=True) for number, term in enumerate(terms, 1)]
     return np.sqrt(sum(np.square(value) for value in values))
 
 
@@ -382,7 +347,7 @@ def rounding(reference: float, digits: int) -> float:
     """Half a unit of the last of digits significant digits of reference."""
     if not (math.isfinite(reference) and reference != 0):
         raise ValueError(f"reference must be finite and not zero, not {reference!r}")
-    exponent = math.floor(math.log10(abs(reference))) - _count("digits", digits, maximum=15) + 1
+    exponent = math.floor(math.log10(abs(reference))) - checks.count("digits", digits, maximum=15) + 1
     return 0.5 * 10.0 ** exponent
 
 

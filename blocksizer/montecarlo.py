@@ -8,7 +8,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from blocksizer.equations import _bits, _count, _values, report_command
+from blocksizer import checks
+from blocksizer.equations import report_command
 
 
 # ------------------------------------------------------------ segmentation ---
@@ -27,8 +28,8 @@ class Segmentation:
             raise ValueError(f"{len(self.unary)} unary groups do not fill a thermometer code (1, 3, 7, 15 ...)")
         for name, sizes in (("unary", self.unary), ("binary", self.binary)):
             for size in sizes:
-                _count(f"a {name} group's units", size)
-        _count("redundant units", self.redundant, minimum=0)
+                checks.count(f"a {name} group's units", size)
+        checks.count("redundant units", self.redundant, minimum=0)
         if self.bits < 1:
             raise ValueError("the DAC has no bits")
         if self.units != 2 ** self.bits:
@@ -99,9 +100,9 @@ def _table(name: str, values, *, columns: int = 1) -> np.ndarray:
 
 def draw_units(segmentation: Segmentation, instances: int, sigma_u, seed: int) -> np.ndarray:
     """(instances, units) relative unit values 1 + sigma_u N(0, 1), from a fixed seed."""
-    instances = _count("instances", instances)
-    sigma_u = _values("sigma_u", sigma_u, inclusive=True)
-    generator = np.random.default_rng(_count("seed", seed, minimum=0))
+    instances = checks.count("instances", instances)
+    sigma_u = checks.values("sigma_u", sigma_u, inclusive=True)
+    generator = np.random.default_rng(checks.count("seed", seed, minimum=0))
     return 1.0 + sigma_u * generator.standard_normal((instances, segmentation.units))
 
 
@@ -149,7 +150,7 @@ def sar_widths(sar_levels: np.ndarray) -> np.ndarray:
 
 def sar_dnl(sar_levels: np.ndarray, ramp_bits: int = 4) -> np.ndarray:
     """(instances, codes - 1) DNL in LSB of each SAR step, against the instance's mean step."""
-    return 2 ** _bits("ramp_bits", ramp_bits) * (sar_widths(sar_levels) - 1.0)
+    return 2 ** checks.bits("ramp_bits", ramp_bits) * (sar_widths(sar_levels) - 1.0)
 
 
 def percentile_band(values: np.ndarray, percent: float, spread: float = 3.0) -> tuple:
@@ -159,7 +160,7 @@ def percentile_band(values: np.ndarray, percent: float, spread: float = 3.0) -> 
         raise ValueError("a percentile band needs two or more finite values")
     if isinstance(percent, bool) or not 0 < percent < 100:
         raise ValueError(f"percent must lie between 0 and 100, not {percent!r}")
-    spread = _values("spread", spread, inclusive=True)
+    spread = checks.values("spread", spread, inclusive=True)
     share = percent / 100.0
     rank = share * (values.size - 1)
     width = spread * math.sqrt(values.size * share * (1 - share))
@@ -170,8 +171,8 @@ def percentile_band(values: np.ndarray, percent: float, spread: float = 3.0) -> 
 
 def sigma_error(sigma, samples: int):
     """Standard error of a sample sigma of samples normal values, sigma / sqrt(2 (n - 1))."""
-    samples = _count("samples", samples, minimum=2)
-    return _values("sigma", sigma, inclusive=True) / math.sqrt(2.0 * (samples - 1))
+    samples = checks.count("samples", samples, minimum=2)
+    return checks.values("sigma", sigma, inclusive=True) / math.sqrt(2.0 * (samples - 1))
 
 
 @dataclass(frozen=True)
@@ -222,7 +223,7 @@ def widest_code(sar_levels: np.ndarray) -> np.ndarray:
 
 def worst_of_samples(worst: np.ndarray, samples: int) -> np.ndarray:
     """(sets,) worst of each set of samples consecutive instances; a short last set fails."""
-    samples = _count("samples", samples)
+    samples = checks.count("samples", samples)
     worst = np.asarray(worst, dtype=float)
     if worst.ndim != 1 or worst.size == 0 or not np.all(np.isfinite(worst)):
         raise ValueError(f"worst figures must be a non-empty finite vector, not {worst!r}")
@@ -233,8 +234,8 @@ def worst_of_samples(worst: np.ndarray, samples: int) -> np.ndarray:
 
 def exceed_chance(set_worst: np.ndarray, limit: float, systematic: float = 0.0) -> float:
     """Fraction of sets whose worst |DNL| plus a systematic error exceeds limit."""
-    limit = _values("limit", limit)
-    systematic = _values("systematic", systematic, inclusive=True)
+    limit = checks.values("limit", limit)
+    systematic = checks.values("systematic", systematic, inclusive=True)
     set_worst = np.asarray(set_worst, dtype=float)
     if set_worst.ndim != 1 or set_worst.size == 0 or not np.all(np.isfinite(set_worst)):
         raise ValueError("set figures must be a non-empty finite vector")
@@ -251,15 +252,15 @@ def _segments(sar_levels, ramp_weight, taps, shift, ramp_bits, bits, span) -> tu
     """(width, code): (instances, SAR codes, taps + 1) widths of each count of each SAR word, and its code."""
     sar_levels = _table("SAR levels", sar_levels, columns=2)
     instances, sar_codes = sar_levels.shape
-    steps = 2 ** _bits("ramp_bits", ramp_bits)
-    codes = 2 ** _bits("bits", bits)
+    steps = 2 ** checks.bits("ramp_bits", ramp_bits)
+    codes = 2 ** checks.bits("bits", bits)
     if sar_codes * steps != codes:
         raise ValueError(f"{sar_codes} SAR codes of {steps} ramp steps do not make {codes} codes")
     if np.any(sar_levels < 0) or np.any(sar_levels > 1):
         raise ValueError("SAR levels must be fractions of full scale, from 0 to 1")
     if np.any(np.diff(sar_levels, axis=1) <= 0):
         raise ValueError("the SAR levels are not monotonic, which the SAR search needs here")
-    weight = _values("ramp_weight", ramp_weight)
+    weight = checks.values("ramp_weight", ramp_weight)
     if np.any(np.asarray(weight) >= 1):
         raise ValueError("the ramp unit's weight must be a fraction of the array, below 1")
     try:
@@ -272,8 +273,8 @@ def _segments(sar_levels, ramp_weight, taps, shift, ramp_bits, bits, span) -> tu
     taps = np.broadcast_to(taps, (instances, taps.shape[-1]))
     if not np.all(np.isfinite(taps)) or np.any(np.diff(taps, axis=1) <= 0):
         raise ValueError("ramp taps must be finite and rising")
-    shift = _count("shift", shift, minimum=0)
-    span = _values("span", span)
+    shift = checks.count("shift", shift, minimum=0)
+    span = checks.values("span", span)
 
     # segment edges of every SAR word
     low = sar_levels.copy()
@@ -323,14 +324,14 @@ def searched_widths(sar_levels, ramp_weight, *, taps=RAMP_TAPS, shift: int = ADD
     """
     sar_levels = _table("SAR levels", sar_levels, columns=2)
     instances, sar_codes = sar_levels.shape
-    steps, codes = 2 ** _bits("ramp_bits", ramp_bits), 2 ** _bits("bits", bits)
+    steps, codes = 2 ** checks.bits("ramp_bits", ramp_bits), 2 ** checks.bits("bits", bits)
     if sar_codes * steps != codes or sar_codes & (sar_codes - 1):
         raise ValueError(f"{sar_codes} SAR codes of {steps} ramp steps do not make {codes} codes")
-    weight = np.broadcast_to(_values("ramp_weight", ramp_weight), (instances,))
+    weight = np.broadcast_to(checks.values("ramp_weight", ramp_weight), (instances,))
     taps = np.asarray(taps, dtype=float)
     if taps.ndim != 1 or taps.size < 1 or np.any(np.diff(taps) <= 0):
         raise ValueError("ramp taps must be one rising row")
-    shift, span = _count("shift", shift, minimum=0), _values("span", span)
+    shift, span = checks.count("shift", shift, minimum=0), checks.values("span", span)
 
     widths = np.zeros((instances, codes))
     for instance in range(instances):
