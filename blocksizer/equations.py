@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 from blocksizer import checks
+from blocksizer.kit import unit_capacitance, unit_sigma
 
 BOLTZMANN = 1.380649e-23    # J/K
 
@@ -122,22 +123,6 @@ def worst_of_samples_chance(sigma, *, transitions: int, samples: int, limit: flo
         return 1.0
     single = 2.0 * normal_tail((limit - systematic) / sigma)
     return 1.0 - (1.0 - single) ** (transitions * samples)
-
-
-def unit_sigma(area_um2, mismatch):
-    """Relative sigma of a MIM unit of area_um2 with the kit's 1 um^2 mismatch."""
-    area_um2 = checks.values("area_um2", area_um2)
-    mismatch = checks.values("mismatch", mismatch)
-    return mismatch / np.sqrt(area_um2)
-
-
-def unit_capacitance(width_um, length_um, density, perimeter):
-    """Capacitance in F of a MIM unit, density in F/um^2 and perimeter term in F/um."""
-    width_um = checks.values("width_um", width_um)
-    length_um = checks.values("length_um", length_um)
-    density = checks.values("density", density)
-    perimeter = checks.values("perimeter", perimeter, inclusive=True)
-    return density * width_um * length_um + perimeter * 2 * (width_um + length_um)
 
 
 # ------------------------------------------------------------------ cycles ---

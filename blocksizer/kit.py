@@ -10,6 +10,10 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
+from blocksizer import checks
+
 KIT_NAME = "ihp-sg13g2"
 
 
@@ -151,6 +155,22 @@ MIM_RANGES = {
 }
 
 
+def unit_sigma(area_um2, mismatch):
+    """Relative sigma of a MIM unit of area_um2 with the kit's 1 um^2 mismatch."""
+    area_um2 = checks.values("area_um2", area_um2)
+    mismatch = checks.values("mismatch", mismatch)
+    return mismatch / np.sqrt(area_um2)
+
+
+def unit_capacitance(width_um, length_um, density, perimeter):
+    """Capacitance in F of a MIM unit, density in F/um^2 and perimeter term in F/um."""
+    width_um = checks.values("width_um", width_um)
+    length_um = checks.values("length_um", length_um)
+    density = checks.values("density", density)
+    perimeter = checks.values("perimeter", perimeter, inclusive=True)
+    return density * width_um * length_um + perimeter * 2 * (width_um + length_um)
+
+
 @dataclass(frozen=True)
 class Mim:
     """cap_cmim facts read from the kit's model libraries."""
@@ -174,12 +194,10 @@ class Mim:
 
     def sigma(self, area_um2: float) -> float:
         """Relative sigma of one unit of area_um2."""
-        from blocksizer.equations import unit_sigma
         return unit_sigma(area_um2, self.mismatch)
 
     def capacitance(self, width_um: float, length_um: float, corner: str = "typ") -> float:
         """Capacitance in F of one unit, area and perimeter, at a capacitor corner."""
-        from blocksizer.equations import unit_capacitance
         densities = dict(self.corners) or {"typ": self.density}
         if corner not in densities:
             raise ValueError(f"MIM corner {corner!r} is not one of {', '.join(densities)}")

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from blocksizer import equations as eq
+from blocksizer.kit import unit_capacitance, unit_sigma
 
 K = 1.380649e-23
 REL = 1e-4    # hand values below are worked to five digits or better
@@ -91,8 +92,8 @@ def test_systematic_at_the_limit_is_certain():
 
 
 def test_unit_sigma():
-    assert held(eq.unit_sigma(9.0, 0.01), 0.01 / 3)
-    assert held(eq.unit_sigma(16.0, 0.01), 0.0025)
+    assert held(unit_sigma(9.0, 0.01), 0.01 / 3)
+    assert held(unit_sigma(16.0, 0.01), 0.0025)
 
 
 # ------------------------------------------------------------------ cycles ---
@@ -299,7 +300,7 @@ def test_cp_budget_takes_the_least_array():
 
 def test_unit_capacitance():
     # 1.5 fF/um^2 x 9 um^2 + 0.04 fF/um x 12.3 um = 13.992 fF; swapping density and perimeter fails
-    assert held(eq.unit_capacitance(2.4, 3.75, 1.5e-15, 40e-18), 13.992e-15)
-    assert not near(eq.unit_capacitance(2.4, 3.75, 40e-18, 1.5e-15), 13.992e-15)
+    assert held(unit_capacitance(2.4, 3.75, 1.5e-15, 40e-18), 13.992e-15)
+    assert not near(unit_capacitance(2.4, 3.75, 40e-18, 1.5e-15), 13.992e-15)
     with pytest.raises(ValueError, match="width_um"):
-        eq.unit_capacitance(float("inf"), 3.75, 1.5e-15, 40e-18)
+        unit_capacitance(float("inf"), 3.75, 1.5e-15, 40e-18)

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from blocksizer import equations, montecarlo
-from blocksizer.kit import MIM_LIBRARIES, KitError, Mim, mim
+from blocksizer.kit import MIM_LIBRARIES, KitError, Mim, mim, unit_sigma
 
 LIBRARIES  = MIM_LIBRARIES
 AGAUSS     = ".param cap_carea_mm='agauss(1, 0.01, (mm_ok != 1 ? 0 : 1))'"
@@ -80,7 +80,7 @@ def test_regeneration_takes_probability_above_one():
 def test_values_takes_string_and_bool_array(value):
     """A string and a bool array are not numbers."""
     with pytest.raises(ValueError):
-        equations.unit_sigma(value, 0.01)
+        unit_sigma(value, 0.01)
 
 
 def test_sampling_noise_takes_three_sides():

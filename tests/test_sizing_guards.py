@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from blocksizer import equations, montecarlo
-from blocksizer.kit import MIM_LIBRARIES, KitError, mim, model_folder
+from blocksizer.kit import MIM_LIBRARIES, KitError, mim, model_folder, unit_sigma
 
 LIBRARIES = MIM_LIBRARIES
 AGAUSS    = ".param cap_carea_mm='agauss(1, 0.01, (mm_ok != 1 ? 0 : 1))'"
@@ -116,7 +116,7 @@ def test_port_hand_figures():
 def test_values_rejected(value):
     """unit_sigma rejects bool, None, NaN, inf, negative, zero and empty areas."""
     with pytest.raises(ValueError):
-        equations.unit_sigma(value, 0.01)
+        unit_sigma(value, 0.01)
 
 
 def test_best_split_tie_takes_smaller_coarse():
