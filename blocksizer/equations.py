@@ -2,14 +2,12 @@
 # equations.py : design equations of the SAR-ramp converter
 # ============================================================================
 
-import argparse
 import math
 import sys
 
 import numpy as np
 
 from blocksizer import checks
-from blocksizer.kit import unit_capacitance, unit_sigma
 
 BOLTZMANN = 1.380649e-23    # J/K
 
@@ -336,149 +334,8 @@ def rounding(reference: float, digits: int) -> float:
     return 0.5 * 10.0 ** exponent
 
 
-# ------------------------------------------------------------------ report ---
-
-def study_tables(temperature: float = 300.0) -> dict:
-    """{title: [quantity, study, blocksizer] rows} of the study's equations."""
-    s = Study
-    v_lsb = lsb(s.full_scale, s.bits)
-    quantisation = quantisation_noise(v_lsb)
-    sampling = sampling_noise(s.c_sample + s.c_dac, temperature, sides=2)
-    total = rss(quantisation, sampling, s.comparator_noise)
-    binary = binary_dnl_sigma(s.sar_bits, 1.0, sides=s.sides)
-    stated = segmented_dnl_sigma(s.binary_bits, s.group_units, 1.0, counted="binary", sides=s.sides)
-    full = segmented_dnl_sigma(s.binary_bits, s.group_units, 1.0, counted="full", sides=s.sides)
-    midcode = binary_midcode_variance(s.sar_bits, 1.0, sides=s.sides)
-    kelvin = s.sampling ** 2 * (s.c_sample + s.c_dac) / (2 * BOLTZMANN)
-    regeneration = regeneration_constants(vdd=s.vdd, v_lsb=v_lsb, p_meta=s.p_meta)
-    linearity = [
-        ["binary mid-code variance (sigma_u^2 V_SARLSB^2)", f"{s.midcode_sar}",
-         f"{midcode / 2 ** (2 * s.ramp_bits):.2f}"],
-        ["binary mid-code variance (sigma_u^2 LSB^2)", f"{s.midcode_variance}", f"{midcode:.0f}"],
-        ["binary DNL sigma (sigma_u)", f"{s.binary_sigma}", f"{binary:.2f}"],
-        ["binary 3 sigma DNL at 0.5 % (LSB)", f"{s.binary_3sigma}", f"{3 * binary * s.sigma_u:.3f}"],
-        ["segmented DNL sigma, 7 binary units (sigma_u)", f"{s.segmented_sigma}", f"{stated:.2f}"],
-        ["segmented DNL sigma, with the unary group of 8 (sigma_u)", "", f"{full:.2f}"],
-        ["segmented 3 sigma DNL at 0.5 %, 7 units (LSB)", "0.45", f"{3 * stated * s.sigma_u:.3f}"],
-        ["segmented 3 sigma DNL at 0.5 %, 15 units (LSB)", f"{s.segmented_3sigma} (Monte Carlo)",
-         f"{3 * full * s.sigma_u:.3f}"],
-        ["15 units over 7 units, sigma", "1.4 (Monte Carlo over 30 sigma_u)", f"{full / stated:.3f}"],
-    ]
-    cycles = [
-        ["two-step ramp cycles, a = 5, b = 6", f"{s.cycles}", f"{two_step_cycles(5, 6)}"],
-        ["single ramp cycles, 11 bits", "2048", f"{ramp_cycles(11)}"],
-        ["cycle ratio R, a = 5, b = 6", "", f"{cycle_ratio(5, 6):.2f}"],
-        ["split with the largest R, 11 and 12 bits (a, b)", "a = b", f"{best_split(11)}, {best_split(12)}"],
-    ]
-    noise = [
-        ["LSB, 2.2 V over 11 bits (uV)", "", f"{v_lsb * 1e6:.1f}"],
-        ["quantisation noise (uV rms)", f"{s.quantisation * 1e6:.0f}", f"{quantisation * 1e6:.1f}"],
-        [f"sampling noise, 2 kT over 409.6 fF at {temperature:.0f} K (uV rms)", f"{s.sampling * 1e6:.0f}",
-         f"{sampling * 1e6:.1f}"],
-        ["temperature that gives the study's sampling figure (K)", "", f"{kelvin:.1f}"],
-        ["total with the comparator's 180 uV (uV rms)", f"{s.total_noise * 1e6:.0f}", f"{total * 1e6:.1f}"],
-        ["total of the study's three figures (uV rms)", f"{s.total_noise * 1e6:.0f}",
-         f"{rss(s.quantisation, s.sampling, s.comparator_noise) * 1e6:.1f}"],
-        ["total (LSB rms)", "0.35", f"{total / v_lsb:.3f}"],
-        ["(T/2 - Tamp) / tau for P = 1.67e-8", "", f"{regeneration:.2f}"],
-        ["MTTF at 3.3 MS/s (s)", f"{s.mttf:.0f}", f"{mttf(sample_rate=s.sample_rate, p_meta=s.p_meta):.1f}"],
-    ]
-    return {"Linearity of the study's DACs": linearity, "Cycles of a two-step ramp": cycles,
-            "Noise and metastability of the study's converter": noise}
-
-
-def port_tables(mismatch: float, density: float, perimeter: float, least_density: float | None = None) -> dict:
-    """{title: [quantity, architecture, blocksizer] rows} of the port's equations.
-
-    least_density is the MIM density of the capacitor corner that gives the
-    smallest array, for the Cp budget; the typical density stands in without it.
-    """
-    p = Port
-    v_lsb = lsb(p.full_scale, p.bits)
-    area = p.unit_width * p.unit_length
-    sigma_u = unit_sigma(area, mismatch)
-    unit = unit_capacitance(p.unit_width, p.unit_length, density, perimeter)
-    c_dac = p.units * unit
-    c_least = p.units * unit_capacitance(p.unit_width, p.unit_length, least_density or density, perimeter)
-    gain = attenuation(c_dac, p.c_parasitic)
-    carry = segmented_dnl_sigma(p.binary_bits, p.group_units, 1.0, sides=p.sides)
-    sampling = top_plate_noise(c_dac, p.c_parasitic, p.temperature) / v_lsb
-    quantisation = quantisation_noise(1.0)
-    total = rss(quantisation, sampling, p.comparator_lsb, p.ramp_refs_lsb)
-    pins = p.comparator_lsb * v_lsb * gain
-    product = latch_t1_for_sigma(sigma=pins, gm=1.0, temperature=p.temperature)
-    regeneration = regeneration_constants(vdd=p.vdd, v_lsb=v_lsb * gain, p_meta=Study.p_meta)
-    chance = [worst_of_samples_chance(carry * sigma_u, transitions=p.unary_groups, samples=40, limit=0.8,
-                                      systematic=error) for error in (0.0, 0.1, 0.17)]
-    linearity = [
-        ["LSB (uV)", "781", f"{v_lsb * 1e6:.1f}"],
-        [f"unit of {p.unit_width} x {p.unit_length} um (fF)", "about 14", f"{unit * 1e15:.2f}"],
-        ["array of 64 units (pF)", "0.9", f"{c_dac * 1e12:.3f}"],
-        ["unit sigma, kit mismatch over sqrt(9 um^2) (%)", "", f"{sigma_u * 100:.3f}"],
-        ["unary carry DNL sigma, 15 units single ended (sigma_u)", "62", f"{carry:.2f}"],
-        ["unary carry DNL sigma (LSB)", "0.21", f"{carry * sigma_u:.3f}"],
-        ["the same unit in a differential DAC (sigma_u)", "", f"{carry / math.sqrt(2):.2f}"],
-        ["ramp gain, redundant unit against the LSB unit (LSB)", "0.07",
-         f"{ramp_gain_sigma(sigma_u, ramp_bits=p.ramp_bits):.3f}"],
-        ["the ramp unit's own part of it, 15 sigma_u (LSB)", "",
-         f"{(2 ** p.ramp_bits - 1) * sigma_u:.3f}"],
-        ["worst of 40 above 0.8 LSB, normal tail of 7 carries a sample (%)", "2.5", f"{chance[0] * 100:.1f}"],
-        ["the same with 0.1 LSB systematic (%)", "15", f"{chance[1] * 100:.1f}"],
-        ["the same with 0.17 LSB systematic (%)", "44", f"{chance[2] * 100:.1f}"],
-    ]
-    noise = [
-        ["attenuation with Cp = 100 fF", "at least 0.9", f"{gain:.4f}"],
-        ["largest Cp for an attenuation of 0.9, typical capacitors (fF)", "100", f"{c_dac / 9 * 1e15:.1f}"],
-        ["the same with the capacitors at their least, cap_bcs (fF)", "", f"{c_least / 9 * 1e15:.1f}"],
-        ["quantisation (LSB)", "0.289", f"{quantisation:.3f}"],
-        ["top-plate kT/C at 125 C, referred to VIN (LSB)", "0.11", f"{sampling:.3f}"],
-        ["comparator allocation (LSB)", "0.40", f"{p.comparator_lsb:.2f}"],
-        ["ramp ladder, references and VCM (LSB)", "0.05", f"{p.ramp_refs_lsb:.2f}"],
-        ["total (LSB)", "0.51", f"{total:.3f}"],
-        ["comparator allocation at the pins (uV rms)", "", f"{pins * 1e6:.0f}"],
-        ["least gm t1 for that sigma at 125 C, gamma = 1 (uS ns)", "", f"{product * 1e15:.0f}"],
-        ["V_LSB at the pins (uV)", "", f"{v_lsb * gain * 1e6:.0f}"],
-        ["least (T/2 - Tamp) / tau for P below 1.67e-8", "", f"{regeneration:.2f}"],
-    ]
-    return {"Linearity of the port": linearity, "Noise and metastability of the port": noise}
-
-
-def list_table(title: str, header: list, rows: list) -> str:
-    """An rst list-table."""
-    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        for number, cell in enumerate(row):
-            lines.append(f"   {'*' if number == 0 else ' '} - {cell}".rstrip())
-    return "\n".join(lines) + "\n"
-
-
-def report() -> str:
-    """The equation tables of doc/sizing.rst."""
-    from blocksizer.kit import mim
-    kit = mim()
-    command = "python -m blocksizer.equations --report"
-    tables = [(title, ["Quantity", "Study", "blocksizer"], rows) for title, rows in study_tables().items()]
-    tables += [(title, ["Quantity", "Architecture", "blocksizer"], rows)
-               for title, rows in port_tables(kit.mismatch, kit.density, kit.perimeter,
-                                              min(density for corner, density in kit.corners)).items()]
-    return "\n".join(list_table(f"{title} ({command})", header, rows) for title, header, rows in tables)
-
-
-def report_command(argv, module: str, description: str, tables) -> int:
-    """Command line of a module whose --report prints tables of doc/sizing.rst."""
-    parser = argparse.ArgumentParser(prog=f"python -m {module}", description=description)
-    parser.add_argument("--report", action="store_true", help="print the tables of doc/sizing.rst")
-    arguments = parser.parse_args(argv)
-    if not arguments.report:
-        parser.print_help()
-        return 2
-    print(tables(), end="")
-    return 0
-
-
-def main(argv=None) -> int:
-    return report_command(argv, "blocksizer.equations", "Design equations of the SAR-ramp converter.", report)
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    # The tables of this command live in report, which imports this module, so
+    # they are imported only when the module runs as a command.
+    from blocksizer.report import main
+    sys.exit(main("blocksizer.equations"))

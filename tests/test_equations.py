@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from blocksizer import equations as eq
+from blocksizer import report
 from blocksizer.kit import unit_capacitance, unit_sigma
 
 K = 1.380649e-23
@@ -284,16 +285,16 @@ def test_rounding_of_stated_figures():
 
 
 def test_report_without_flag_fails(capsys):
-    assert eq.main([]) == 2
+    assert report.main("blocksizer.equations", []) == 2
 
 
 def test_cp_budget_takes_the_least_array():
     # 64 x (1.35 fF/um^2 x 9 + 0.04 fF/um x 12.3) = 809.09 fF, over 9 = 89.899 fF
-    tables = eq.port_tables(0.01, 1.5e-15, 40e-18, 1.35e-15)
+    tables = report.port_tables(0.01, 1.5e-15, 40e-18, 1.35e-15)
     rows = {row[0]: row[2] for table in tables.values() for row in table}
     assert rows["the same with the capacitors at their least, cap_bcs (fF)"] == "89.9"
     assert rows["largest Cp for an attenuation of 0.9, typical capacitors (fF)"] == "99.5"
-    tables = eq.port_tables(0.01, 1.5e-15, 40e-18)
+    tables = report.port_tables(0.01, 1.5e-15, 40e-18)
     rows = {row[0]: row[2] for table in tables.values() for row in table}
     assert rows["the same with the capacitors at their least, cap_bcs (fF)"] == "99.5"
 

@@ -9,6 +9,7 @@ import pytest
 
 from blocksizer import equations as eq
 from blocksizer import montecarlo as mc
+from blocksizer import report
 
 LSB = 1.0 / 1024
 
@@ -224,7 +225,7 @@ def test_transfer_figures_refuse_bad_widths():
 # ----------------------------------------------------- the study reproduced ---
 
 def study_dnl(segmentation):
-    return mc.sar_dnl(mc.study_levels(segmentation, 2, 0.005, mc.STUDY_SEED))
+    return mc.sar_dnl(report.study_levels(segmentation, 2, 0.005, report.STUDY_SEED))
 
 
 @pytest.mark.parametrize("segmentation, stated", [(mc.BINARY, 1.35), (mc.SEGMENTED, 0.67)])
@@ -263,7 +264,7 @@ def test_binary_monte_carlo_matches_90_sigma():
 def test_port_worst_of_40_against_the_normal_tail():
     # the Monte Carlo chance against the hand estimate, tight enough to catch a factor of 2 in sigma
     sigma_u = 0.01 / 3
-    units = mc.draw_units(mc.SEGMENTED, 2000 * 40, sigma_u, mc.PORT_SEED)
+    units = mc.draw_units(mc.SEGMENTED, 2000 * 40, sigma_u, report.PORT_SEED)
     sets = mc.worst_of_samples(np.abs(mc.sar_dnl(mc.levels(mc.SEGMENTED, units))).max(axis=1), 40)
     chance = mc.exceed_chance(sets, 0.8, 0.1)
     tail = eq.worst_of_samples_chance(eq.segmented_dnl_sigma(3, 8, sigma_u, sides=1), transitions=7, samples=40,
@@ -276,13 +277,13 @@ def test_port_worst_of_40_against_the_normal_tail():
 
 def test_port_mean_worst_of_one_sample():
     # architecture 4.1 gives 0.33 LSB for the worst transition of one sample, mean
-    units = mc.draw_units(mc.SEGMENTED, 1000, 0.01 / 3, mc.PORT_SEED)
+    units = mc.draw_units(mc.SEGMENTED, 1000, 0.01 / 3, report.PORT_SEED)
     worst = np.abs(mc.sar_dnl(mc.levels(mc.SEGMENTED, units))).max(axis=1)
     tolerance = 3 * worst.std(ddof=1) / math.sqrt(worst.size) + eq.rounding(0.33, 2)
     assert eq.agrees(float(worst.mean()), 0.33, tolerance)
 
     # the whole transfer of the same draws adds the ramp unit's gain error only
-    transfer = mc.transfer_monte_carlo(1000, 0.01 / 3, mc.PORT_SEED)
+    transfer = mc.transfer_monte_carlo(1000, 0.01 / 3, report.PORT_SEED)
     added = float(transfer.worst_dnl.mean() - worst.mean())
     assert 0.0 < added < eq.ramp_gain_sigma(0.01 / 3)
 

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from blocksizer import equations, montecarlo
+from blocksizer import equations, montecarlo, report
 from blocksizer.kit import MIM_LIBRARIES, KitError, Mim, mim, unit_sigma
 
 LIBRARIES  = MIM_LIBRARIES
@@ -98,7 +98,7 @@ def test_lsb_of_huge_bit_count():
 def test_attenuation_row_rounds_a_miss_to_a_pass():
     """The attenuation row does not round 0.89955 up to the 0.9 it is held against."""
     kit   = mim()
-    rows  = [row for table in equations.port_tables(kit.mismatch, kit.density, kit.perimeter).values()
+    rows  = [row for table in report.port_tables(kit.mismatch, kit.density, kit.perimeter).values()
              for row in table]
     row   = next(row for row in rows if row[0].startswith("attenuation"))
     unit  = kit.capacitance(equations.Port.unit_width, equations.Port.unit_length)
@@ -182,18 +182,18 @@ def test_transfer_takes_no_instances(call):
 def test_study_levels_three_sides():
     """study_levels refuses sides = 3 with ValueError."""
     with pytest.raises(ValueError):
-        montecarlo.study_levels(montecarlo.SEGMENTED, 3, 0.005, 1)
+        report.study_levels(montecarlo.SEGMENTED, 3, 0.005, 1)
 
 
 def test_pooled_tolerance_counts_one_transition():
     """The pooled 7-carry tolerance is within 1.3 times 3 spreads over 100 seeds."""
-    row       = next(row for row in montecarlo.study_rows() if "pooled" in row[0])
+    row       = next(row for row in report.study_rows() if "pooled" in row[0])
     tolerance = float(row[3])
     pooled    = []
 
     # 100 independent runs, two seeds each
     for run in range(100):
-        levels = montecarlo.study_levels(montecarlo.SEGMENTED, 2, equations.Study.sigma_u, 5000 + 2 * run)
+        levels = report.study_levels(montecarlo.SEGMENTED, 2, equations.Study.sigma_u, 5000 + 2 * run)
         dnl    = montecarlo.sar_dnl(levels)
         pooled.append(3.0 * math.sqrt(dnl[:, CARRIES].var(axis=0, ddof=1).mean()))
     spread = float(np.std(pooled, ddof=1))
@@ -202,18 +202,18 @@ def test_pooled_tolerance_counts_one_transition():
 
 def test_chance_table_counts_the_ramp():
     """The table's whole-transfer chance equals the transfer computed here in chunks."""
-    row = next(row for row in montecarlo.chance_rows() if row[0] == "9" and row[2] == "0.10")
+    row = next(row for row in report.chance_rows() if row[0] == "9" and row[2] == "0.10")
     table, error = (float(part) / 100 for part in row[4].split("+/-"))
-    units = montecarlo.draw_units(montecarlo.SINGLE_ENDED, montecarlo.SETS * montecarlo.SAMPLES,
-                                  PORT_SIGMA, montecarlo.PORT_SEED)
+    units = montecarlo.draw_units(report.SINGLE_ENDED, report.SETS * report.SAMPLES,
+                                  PORT_SIGMA, report.PORT_SEED)
     worst = []
 
     # whole transfer in chunks of 4000 instances
     for start in range(0, units.shape[0], 4000):
         chunk  = units[start:start + 4000]
-        weight = montecarlo.SINGLE_ENDED.group_weights(chunk)[:, -1] / chunk.sum(axis=1)
-        widths = montecarlo.transfer_widths(montecarlo.levels(montecarlo.SINGLE_ENDED, chunk), weight)
+        weight = report.SINGLE_ENDED.group_weights(chunk)[:, -1] / chunk.sum(axis=1)
+        widths = montecarlo.transfer_widths(montecarlo.levels(report.SINGLE_ENDED, chunk), weight)
         worst.append(montecarlo.transfer_figures(widths).worst_dnl)
-    sets  = montecarlo.worst_of_samples(np.concatenate(worst), montecarlo.SAMPLES)
+    sets  = montecarlo.worst_of_samples(np.concatenate(worst), report.SAMPLES)
     whole = montecarlo.exceed_chance(sets, 0.8, 0.1)
     assert abs(whole - table) <= 3.0 * error
