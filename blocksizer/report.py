@@ -22,48 +22,49 @@ from blocksizer.montecarlo import (BINARY, SEGMENTED, Segmentation, differential
 
 def study_tables(temperature: float = 300.0) -> dict:
     """{title: [quantity, study, blocksizer] rows} of the study's equations."""
-    s = Study
-    v_lsb = lsb(s.full_scale, s.bits)
+    study = Study
+    v_lsb = lsb(study.full_scale, study.bits)
     quantisation = quantisation_noise(v_lsb)
-    sampling = sampling_noise(s.c_sample + s.c_dac, temperature, sides=2)
-    total = rss(quantisation, sampling, s.comparator_noise)
-    binary = binary_dnl_sigma(s.sar_bits, 1.0, sides=s.sides)
-    stated = segmented_dnl_sigma(s.binary_bits, s.group_units, 1.0, counted="binary", sides=s.sides)
-    full = segmented_dnl_sigma(s.binary_bits, s.group_units, 1.0, counted="full", sides=s.sides)
-    midcode = binary_midcode_variance(s.sar_bits, 1.0, sides=s.sides)
-    kelvin = s.sampling ** 2 * (s.c_sample + s.c_dac) / (2 * BOLTZMANN)
-    regeneration = regeneration_constants(vdd=s.vdd, v_lsb=v_lsb, p_meta=s.p_meta)
+    sampling = sampling_noise(study.c_sample + study.c_dac, temperature, sides=2)
+    total = rss(quantisation, sampling, study.comparator_noise)
+    binary = binary_dnl_sigma(study.sar_bits, 1.0, sides=study.sides)
+    stated = segmented_dnl_sigma(study.binary_bits, study.group_units, 1.0, counted="binary", sides=study.sides)
+    full = segmented_dnl_sigma(study.binary_bits, study.group_units, 1.0, counted="full", sides=study.sides)
+    midcode = binary_midcode_variance(study.sar_bits, 1.0, sides=study.sides)
+    kelvin = study.sampling ** 2 * (study.c_sample + study.c_dac) / (2 * BOLTZMANN)
+    regeneration = regeneration_constants(vdd=study.vdd, v_lsb=v_lsb, p_meta=study.p_meta)
     linearity = [
-        ["binary mid-code variance (sigma_u^2 V_SARLSB^2)", f"{s.midcode_sar}",
-         f"{midcode / 2 ** (2 * s.ramp_bits):.2f}"],
-        ["binary mid-code variance (sigma_u^2 LSB^2)", f"{s.midcode_variance}", f"{midcode:.0f}"],
-        ["binary DNL sigma (sigma_u)", f"{s.binary_sigma}", f"{binary:.2f}"],
-        ["binary 3 sigma DNL at 0.5 % (LSB)", f"{s.binary_3sigma}", f"{3 * binary * s.sigma_u:.3f}"],
-        ["segmented DNL sigma, 7 binary units (sigma_u)", f"{s.segmented_sigma}", f"{stated:.2f}"],
+        ["binary mid-code variance (sigma_u^2 V_SARLSB^2)", f"{study.midcode_sar}",
+         f"{midcode / 2 ** (2 * study.ramp_bits):.2f}"],
+        ["binary mid-code variance (sigma_u^2 LSB^2)", f"{study.midcode_variance}", f"{midcode:.0f}"],
+        ["binary DNL sigma (sigma_u)", f"{study.binary_sigma}", f"{binary:.2f}"],
+        ["binary 3 sigma DNL at 0.5 % (LSB)", f"{study.binary_3sigma}", f"{3 * binary * study.sigma_u:.3f}"],
+        ["segmented DNL sigma, 7 binary units (sigma_u)", f"{study.segmented_sigma}", f"{stated:.2f}"],
         ["segmented DNL sigma, with the unary group of 8 (sigma_u)", "", f"{full:.2f}"],
-        ["segmented 3 sigma DNL at 0.5 %, 7 units (LSB)", "0.45", f"{3 * stated * s.sigma_u:.3f}"],
-        ["segmented 3 sigma DNL at 0.5 %, 15 units (LSB)", f"{s.segmented_3sigma} (Monte Carlo)",
-         f"{3 * full * s.sigma_u:.3f}"],
+        ["segmented 3 sigma DNL at 0.5 %, 7 units (LSB)", "0.45", f"{3 * stated * study.sigma_u:.3f}"],
+        ["segmented 3 sigma DNL at 0.5 %, 15 units (LSB)", f"{study.segmented_3sigma} (Monte Carlo)",
+         f"{3 * full * study.sigma_u:.3f}"],
         ["15 units over 7 units, sigma", "1.4 (Monte Carlo over 30 sigma_u)", f"{full / stated:.3f}"],
     ]
     cycles = [
-        ["two-step ramp cycles, a = 5, b = 6", f"{s.cycles}", f"{two_step_cycles(5, 6)}"],
+        ["two-step ramp cycles, a = 5, b = 6", f"{study.cycles}", f"{two_step_cycles(5, 6)}"],
         ["single ramp cycles, 11 bits", "2048", f"{ramp_cycles(11)}"],
         ["cycle ratio R, a = 5, b = 6", "", f"{cycle_ratio(5, 6):.2f}"],
         ["split with the largest R, 11 and 12 bits (a, b)", "a = b", f"{best_split(11)}, {best_split(12)}"],
     ]
     noise = [
         ["LSB, 2.2 V over 11 bits (uV)", "", f"{v_lsb * 1e6:.1f}"],
-        ["quantisation noise (uV rms)", f"{s.quantisation * 1e6:.0f}", f"{quantisation * 1e6:.1f}"],
-        [f"sampling noise, 2 kT over 409.6 fF at {temperature:.0f} K (uV rms)", f"{s.sampling * 1e6:.0f}",
+        ["quantisation noise (uV rms)", f"{study.quantisation * 1e6:.0f}", f"{quantisation * 1e6:.1f}"],
+        [f"sampling noise, 2 kT over 409.6 fF at {temperature:.0f} K (uV rms)", f"{study.sampling * 1e6:.0f}",
          f"{sampling * 1e6:.1f}"],
         ["temperature that gives the study's sampling figure (K)", "", f"{kelvin:.1f}"],
-        ["total with the comparator's 180 uV (uV rms)", f"{s.total_noise * 1e6:.0f}", f"{total * 1e6:.1f}"],
-        ["total of the study's three figures (uV rms)", f"{s.total_noise * 1e6:.0f}",
-         f"{rss(s.quantisation, s.sampling, s.comparator_noise) * 1e6:.1f}"],
+        ["total with the comparator's 180 uV (uV rms)", f"{study.total_noise * 1e6:.0f}", f"{total * 1e6:.1f}"],
+        ["total of the study's three figures (uV rms)", f"{study.total_noise * 1e6:.0f}",
+         f"{rss(study.quantisation, study.sampling, study.comparator_noise) * 1e6:.1f}"],
         ["total (LSB rms)", "0.35", f"{total / v_lsb:.3f}"],
         ["(T/2 - Tamp) / tau for P = 1.67e-8", "", f"{regeneration:.2f}"],
-        ["MTTF at 3.3 MS/s (s)", f"{s.mttf:.0f}", f"{mttf(sample_rate=s.sample_rate, p_meta=s.p_meta):.1f}"],
+        ["MTTF at 3.3 MS/s (s)", f"{study.mttf:.0f}",
+         f"{mttf(sample_rate=study.sample_rate, p_meta=study.p_meta):.1f}"],
     ]
     return {"Linearity of the study's DACs": linearity, "Cycles of a two-step ramp": cycles,
             "Noise and metastability of the study's converter": noise}
@@ -75,35 +76,35 @@ def port_tables(mismatch: float, density: float, perimeter: float, least_density
     least_density is the MIM density of the capacitor corner that gives the
     smallest array, for the Cp budget; the typical density stands in without it.
     """
-    p = Port
-    v_lsb = lsb(p.full_scale, p.bits)
-    area = p.unit_width * p.unit_length
+    port = Port
+    v_lsb = lsb(port.full_scale, port.bits)
+    area = port.unit_width * port.unit_length
     sigma_u = unit_sigma(area, mismatch)
-    unit = unit_capacitance(p.unit_width, p.unit_length, density, perimeter)
-    c_dac = p.units * unit
-    c_least = p.units * unit_capacitance(p.unit_width, p.unit_length, least_density or density, perimeter)
-    gain = attenuation(c_dac, p.c_parasitic)
-    carry = segmented_dnl_sigma(p.binary_bits, p.group_units, 1.0, sides=p.sides)
-    sampling = top_plate_noise(c_dac, p.c_parasitic, p.temperature) / v_lsb
+    unit = unit_capacitance(port.unit_width, port.unit_length, density, perimeter)
+    c_dac = port.units * unit
+    c_least = port.units * unit_capacitance(port.unit_width, port.unit_length, least_density or density, perimeter)
+    gain = attenuation(c_dac, port.c_parasitic)
+    carry = segmented_dnl_sigma(port.binary_bits, port.group_units, 1.0, sides=port.sides)
+    sampling = top_plate_noise(c_dac, port.c_parasitic, port.temperature) / v_lsb
     quantisation = quantisation_noise(1.0)
-    total = rss(quantisation, sampling, p.comparator_lsb, p.ramp_refs_lsb)
-    pins = p.comparator_lsb * v_lsb * gain
-    product = latch_t1_for_sigma(sigma=pins, gm=1.0, temperature=p.temperature)
-    regeneration = regeneration_constants(vdd=p.vdd, v_lsb=v_lsb * gain, p_meta=Study.p_meta)
-    chance = [worst_of_samples_chance(carry * sigma_u, transitions=p.unary_groups, samples=40, limit=0.8,
+    total = rss(quantisation, sampling, port.comparator_lsb, port.ramp_refs_lsb)
+    pins = port.comparator_lsb * v_lsb * gain
+    product = latch_t1_for_sigma(sigma=pins, gm=1.0, temperature=port.temperature)
+    regeneration = regeneration_constants(vdd=port.vdd, v_lsb=v_lsb * gain, p_meta=Study.p_meta)
+    chance = [worst_of_samples_chance(carry * sigma_u, transitions=port.unary_groups, samples=40, limit=0.8,
                                       systematic=error) for error in (0.0, 0.1, 0.17)]
     linearity = [
         ["LSB (uV)", "781", f"{v_lsb * 1e6:.1f}"],
-        [f"unit of {p.unit_width} x {p.unit_length} um (fF)", "about 14", f"{unit * 1e15:.2f}"],
+        [f"unit of {port.unit_width} x {port.unit_length} um (fF)", "about 14", f"{unit * 1e15:.2f}"],
         ["array of 64 units (pF)", "0.9", f"{c_dac * 1e12:.3f}"],
         ["unit sigma, kit mismatch over sqrt(9 um^2) (%)", "", f"{sigma_u * 100:.3f}"],
         ["unary carry DNL sigma, 15 units single ended (sigma_u)", "62", f"{carry:.2f}"],
         ["unary carry DNL sigma (LSB)", "0.21", f"{carry * sigma_u:.3f}"],
         ["the same unit in a differential DAC (sigma_u)", "", f"{carry / math.sqrt(2):.2f}"],
         ["ramp gain, redundant unit against the LSB unit (LSB)", "0.07",
-         f"{ramp_gain_sigma(sigma_u, ramp_bits=p.ramp_bits):.3f}"],
+         f"{ramp_gain_sigma(sigma_u, ramp_bits=port.ramp_bits):.3f}"],
         ["the ramp unit's own part of it, 15 sigma_u (LSB)", "",
-         f"{(2 ** p.ramp_bits - 1) * sigma_u:.3f}"],
+         f"{(2 ** port.ramp_bits - 1) * sigma_u:.3f}"],
         ["worst of 40 above 0.8 LSB, normal tail of 7 carries a sample (%)", "2.5", f"{chance[0] * 100:.1f}"],
         ["the same with 0.1 LSB systematic (%)", "15", f"{chance[1] * 100:.1f}"],
         ["the same with 0.17 LSB systematic (%)", "44", f"{chance[2] * 100:.1f}"],
@@ -114,8 +115,8 @@ def port_tables(mismatch: float, density: float, perimeter: float, least_density
         ["the same with the capacitors at their least, cap_bcs (fF)", "", f"{c_least / 9 * 1e15:.1f}"],
         ["quantisation (LSB)", "0.289", f"{quantisation:.3f}"],
         ["top-plate kT/C at 125 C, referred to VIN (LSB)", "0.11", f"{sampling:.3f}"],
-        ["comparator allocation (LSB)", "0.40", f"{p.comparator_lsb:.2f}"],
-        ["ramp ladder, references and VCM (LSB)", "0.05", f"{p.ramp_refs_lsb:.2f}"],
+        ["comparator allocation (LSB)", "0.40", f"{port.comparator_lsb:.2f}"],
+        ["ramp ladder, references and VCM (LSB)", "0.05", f"{port.ramp_refs_lsb:.2f}"],
         ["total (LSB)", "0.51", f"{total:.3f}"],
         ["comparator allocation at the pins (uV rms)", "", f"{pins * 1e6:.0f}"],
         ["least gm t1 for that sigma at 125 C, gamma = 1 (uS ns)", "", f"{product * 1e15:.0f}"],
@@ -159,18 +160,18 @@ def study_levels(segmentation: Segmentation, sides: int, sigma_u: float, seed: i
 
 def study_rows() -> list:
     """[DAC and statistic, reference, figure, tolerance, agrees] rows of the study's Monte Carlo."""
-    s = Study
+    study = Study
     rows = []
     transitions = {"binary": [BINARY.codes // 2 - 1],
                    "segmented": [8 * group - 1 for group in range(1, len(SEGMENTED.unary) + 1)]}
-    formulas = {"binary": [("90 sigma_u", binary_dnl_sigma(s.sar_bits, 1.0, sides=s.sides))],
+    formulas = {"binary": [("90 sigma_u", binary_dnl_sigma(study.sar_bits, 1.0, sides=study.sides))],
                 "segmented": [("30 sigma_u, as stated", segmented_dnl_sigma(
-                                  s.binary_bits, s.group_units, 1.0, counted="binary", sides=s.sides)),
+                                  study.binary_bits, study.group_units, 1.0, counted="binary", sides=study.sides)),
                               ("43.8 sigma_u, with the unary group", segmented_dnl_sigma(
-                                  s.binary_bits, s.group_units, 1.0, counted="full", sides=s.sides))]}
-    for name, segmentation, stated in (("binary", BINARY, s.binary_3sigma),
-                                       ("segmented", SEGMENTED, s.segmented_3sigma)):
-        dnl = sar_dnl(study_levels(segmentation, s.sides, s.sigma_u, STUDY_SEED))
+                                  study.binary_bits, study.group_units, 1.0, counted="full", sides=study.sides))]}
+    for name, segmentation, stated in (("binary", BINARY, study.binary_3sigma),
+                                       ("segmented", SEGMENTED, study.segmented_3sigma)):
+        dnl = sar_dnl(study_levels(segmentation, study.sides, study.sigma_u, STUDY_SEED))
 
         # the study's figure is a Monte Carlo of as many instances, so both sampling errors count
         three = three_sigma_dnl(dnl)
@@ -187,16 +188,19 @@ def study_rows() -> list:
         sigma, error = pooled_sigma(dnl, transitions[name])
         pooled, tolerance = 3.0 * sigma, 3.0 * 3.0 * error
         for formula, sigma in formulas[name]:
-            value = 3.0 * sigma * s.sigma_u
+            value = 3.0 * sigma * study.sigma_u
             label = "the mid-code transition" if name == "binary" else "the 7 unary carries, pooled"
             rows.append([f"{name}: {label}",
                          f"{value:.3f} ({formula})", f"{pooled:.3f}", f"{tolerance:.3f}",
                          _yes(agrees(pooled, value, tolerance))])
+
     # the study's gap, its figure over the stated formula, against the ratio of the two formulas
-    stated = 3.0 * segmented_dnl_sigma(s.binary_bits, s.group_units, s.sigma_u, counted="binary", sides=s.sides)
-    full = 3.0 * segmented_dnl_sigma(s.binary_bits, s.group_units, s.sigma_u, counted="full", sides=s.sides)
-    tolerance = (3.0 * three.error + rounding(s.segmented_3sigma, 2)) / stated
-    gap = s.segmented_3sigma / stated
+    stated = 3.0 * segmented_dnl_sigma(study.binary_bits, study.group_units, study.sigma_u, counted="binary",
+                                       sides=study.sides)
+    full = 3.0 * segmented_dnl_sigma(study.binary_bits, study.group_units, study.sigma_u, counted="full",
+                                     sides=study.sides)
+    tolerance = (3.0 * three.error + rounding(study.segmented_3sigma, 2)) / stated
+    gap = study.segmented_3sigma / stated
     rows.append(["segmented: the study's 0.67 over 30 sigma_u", f"{full / stated:.3f} (sqrt(15 / 7))",
                  f"{gap:.3f}", f"{tolerance:.3f}", _yes(agrees(gap, full / stated, tolerance))])
     return rows
