@@ -87,6 +87,19 @@ class Rules:
     top_width:      float = 1.64    # TM1.a
     top_space:      float = 1.64    # TM1.b
 
+    # rows and tap rings
+    gate_bar:       tuple = (0.17, 0.47)    # above the finger top, Cnt.d about the gate contact
+    gate_contact:   float = 0.32    # above the finger top, the bar over the PCell's Gat.c end cap
+    poly_end:       float = 0.15    # bar past the gate column centre, Cnt.d
+    strip_half:     float = 0.08    # half a strip to the rail, M1.a
+    channel_margin: float = 0.40    # ring or NWell to the first track level, drawing choice
+    ring_inset:     float = 0.05    # ring Metal1 inside the tap Activ, drawing choice
+    corner_gap:     float = 0.20    # side tap pieces short of the segments, drawing choice
+    psd_enclosure:  float = 0.03    # pSD.c1, over the Activ of a ptap ring's corner
+    port_reach:     float = 1.00    # least run of a port's track, drawing choice
+    strap_x:        float = 0.25    # first supply strap from the cell edge, drawing choice
+    strap_pitch:    float = 0.50    # via pad plus M2.b
+
 
 RULES = Rules()
 

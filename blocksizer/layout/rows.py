@@ -21,17 +21,7 @@ from blocksizer.layout.canvas import DBU, Canvas, ceil_grid, centre
 # mirrored Metal5 columns, so that the two nets see the same wiring. Inner
 # pairs may be mirrored in drawing only, where their nets do not correspond.
 
-VERTICAL     = {+1: "Metal2", -1: "Metal4"}
-GATE_BAR     = (0.17, 0.47)     # poly bar, y' above the finger top
-GATE_PAD     = 0.32             # gate contact centre, y' above the finger top
-POLY_END     = 0.15             # poly bar beyond the gate column centre
-STRIP_HALF   = 0.08             # half width of a source or drain strip
-TRACK_MARGIN = 0.40
-RING_INSET   = 0.05             # ring Metal1 inside the tap Activ, over the PCells' own
-CORNER_GAP   = 0.20             # side pieces stop short of the segments
-PORT_REACH   = 1.00             # a port's track runs at least this far
-STRAP_X      = 0.25             # first supply strap from the cell edge
-STRAP_PITCH  = 0.50
+VERTICAL = {+1: "Metal2", -1: "Metal4"}
 
 
 # ------------------------------------------------------------------ records ---
@@ -191,11 +181,11 @@ def make_device(canvas: Canvas, device: Mos) -> Placed:
     gates = sorted({(box.left, box.right) for box in canvas.shapes_of(cell, "GatPoly")})
     box = cell.bbox()
     strips = [strip * DBU for strip in strips]
-    top = max(box.top * DBU, device.finger_width + GATE_BAR[1],
-              device.finger_width + GATE_PAD + RULES.via_pad / 2)
+    top = max(box.top * DBU, device.finger_width + RULES.gate_bar[1],
+              device.finger_width + RULES.gate_contact + RULES.via_pad / 2)
     placed = Placed(device, cell, strips, [(a * DBU, b * DBU) for a, b in gates],
                     box.left * DBU, 0.0, box.bottom * DBU, top)
-    placed.right = max(box.right * DBU, placed.gate_x + max(POLY_END, RULES.via_pad / 2))
+    placed.right = max(box.right * DBU, placed.gate_x + max(RULES.poly_end, RULES.via_pad / 2))
     return placed
 
 
@@ -252,17 +242,18 @@ def draw_row(canvas: Canvas, placed: list, facing: int, baseline: float, rail_y:
 
         # gate bar and contact
         first_gate = min(left for left, _ in one.gates)
-        canvas.rect("GatPoly", one.x(first_gate), y(finger + GATE_BAR[0]), one.x(one.gate_x + POLY_END), y(finger + GATE_BAR[1]))
-        canvas.square("Cont", gate_x, y(finger + GATE_PAD), RULES.cont)
-        canvas.square("Metal1", gate_x, y(finger + GATE_PAD), RULES.gate_pad)
+        low, high = RULES.gate_bar
+        canvas.rect("GatPoly", one.x(first_gate), y(finger + low), one.x(one.gate_x + RULES.poly_end), y(finger + high))
+        canvas.square("Cont", gate_x, y(finger + RULES.gate_contact), RULES.cont)
+        canvas.square("Metal1", gate_x, y(finger + RULES.gate_contact), RULES.gate_pad)
 
         # gate and strips to the rail or to a via stack
         for kind, net, local in one.nets():
             x = one.x(local)
-            pad = finger + GATE_PAD if kind == "gate" else finger - RULES.via_pad / 2
+            pad = finger + RULES.gate_contact if kind == "gate" else finger - RULES.via_pad / 2
             if net == supply:
                 start = pad if kind == "gate" else 0.0
-                canvas.rect("Metal1", x - STRIP_HALF, y(start), x + STRIP_HALF, rail_y)
+                canvas.rect("Metal1", x - RULES.strip_half, y(start), x + RULES.strip_half, rail_y)
                 continue
             canvas.via_stack(x, y(pad), "Metal1", metal)
             terminals.append(Terminal(net, x, y(pad), facing))
@@ -274,11 +265,15 @@ def draw_row(canvas: Canvas, placed: list, facing: int, baseline: float, rail_y:
 def draw_ring(canvas: Canvas, tub: Tub, width: float, segments: list) -> Ring:
     """Tap pieces from the kit's PCell: every segment across, and sides between them."""
     name = "ptap1" if tub.kind == "nmos" else "ntap1"
-    ring_w = tub.ring_width
+    ring_width = tub.ring_width
+    gap        = RULES.corner_gap
+    inset      = RULES.ring_inset
+    enclosure  = RULES.psd_enclosure
+
     pieces = [(0.0, y1, width, y2) for y1, y2 in segments]
     for (_, low), (high, _) in zip(segments, segments[1:]):
-        pieces += [(0.0, low + CORNER_GAP, ring_w, high - CORNER_GAP),
-                   (width - ring_w, low + CORNER_GAP, width, high - CORNER_GAP)]
+        pieces += [(0.0, low + gap, ring_width, high - gap),
+                   (width - ring_width, low + gap, width, high - gap)]
     for x1, y1, x2, y2 in pieces:
         cell = canvas.pcell(name, {"w": f"{x2 - x1:.3f}u", "l": f"{y2 - y1:.3f}u"})
         canvas.place(cell, x1, y1)
@@ -286,18 +281,19 @@ def draw_ring(canvas: Canvas, tub: Tub, width: float, segments: list) -> Ring:
     # The PCells set their contacts too near their ends to abut, so the side
     # pieces stop short and plain Activ (with pSD on a ptap ring) closes the gap.
     for (_, low), (high, _) in zip(segments, segments[1:]):
-        for x1 in (0.0, width - ring_w):
-            for y1 in (low, high - CORNER_GAP):
-                canvas.rect("Activ", x1, y1, x1 + ring_w, y1 + CORNER_GAP)
+        for x1 in (0.0, width - ring_width):
+            for y1 in (low, high - gap):
+                canvas.rect("Activ", x1, y1, x1 + ring_width, y1 + gap)
                 if tub.kind == "nmos":
-                    canvas.rect("pSD", x1 - 0.03, y1 - 0.03, x1 + ring_w + 0.03, y1 + CORNER_GAP + 0.03)
+                    canvas.rect("pSD", x1 - enclosure, y1 - enclosure,
+                                x1 + ring_width + enclosure, y1 + gap + enclosure)
 
     # one Metal1 frame over the pieces closes the ring in metal too
     for y1, y2 in segments:
-        canvas.rect("Metal1", RING_INSET, y1 + RING_INSET, width - RING_INSET, y2 - RING_INSET)
+        canvas.rect("Metal1", inset, y1 + inset, width - inset, y2 - inset)
     for (_, low), (high, _) in zip(segments, segments[1:]):
-        canvas.rect("Metal1", RING_INSET, low - RING_INSET, ring_w - RING_INSET, high + RING_INSET)
-        canvas.rect("Metal1", width - ring_w + RING_INSET, low - RING_INSET, width - RING_INSET, high + RING_INSET)
+        canvas.rect("Metal1", inset, low - inset, ring_width - inset, high + inset)
+        canvas.rect("Metal1", width - ring_width + inset, low - inset, width - inset, high + inset)
 
     box = (0.0, segments[0][0], width, segments[-1][1])
     if tub.kind == "pmos":
@@ -453,10 +449,10 @@ def draw_stack(canvas: Canvas, tubs: list, ports: set) -> Stack:
 
     def open_channel(y: float, index: int) -> float:
         lower, upper = pairs[index]
-        start = centre(y + (RULES.nwell_margin if lower and lower.kind == "pmos" else 0.0) + TRACK_MARGIN)
+        start = centre(y + (RULES.nwell_margin if lower and lower.kind == "pmos" else 0.0) + RULES.channel_margin)
         end = start + len(levels[index]) * RULES.track_pitch
         spans[index] = (start, end)
-        return centre(end + TRACK_MARGIN + (RULES.nwell_margin if upper and upper.kind == "pmos" else 0.0))
+        return centre(end + RULES.channel_margin + (RULES.nwell_margin if upper and upper.kind == "pmos" else 0.0))
 
     if pairs and pairs[0][0] is None:
         y = open_channel(y, 0)
@@ -524,7 +520,8 @@ def draw_stack(canvas: Canvas, tubs: list, ports: set) -> Stack:
         terminals[faced] += draw_row(canvas, placed, facing, baseline, rail_y, supply)
     for tub, segments in zip(tubs, segments_of):
         stack.rings.append(draw_ring(canvas, tub, width, segments))
-    straps = {supply: strap(canvas, stack, supply, STRAP_X + STRAP_PITCH * number) for number, supply in enumerate(supplies)}
+    straps = {supply: strap(canvas, stack, supply, RULES.strap_x + RULES.strap_pitch * number)
+              for number, supply in enumerate(supplies)}
     straps = {supply: x for supply, x in straps.items() if x is not None}
 
     # tracks and their landings
@@ -558,9 +555,9 @@ def draw_stack(canvas: Canvas, tubs: list, ports: set) -> Stack:
             # a port's track reaches away from the axis when its net has a mirror
             if net in ports:
                 if mirror.get(net, net) != net and x2 < axis:
-                    x1 = min(x1, x2 - PORT_REACH)
+                    x1 = min(x1, x2 - RULES.port_reach)
                 else:
-                    x2 = max(x2, x1 + PORT_REACH)
+                    x2 = max(x2, x1 + RULES.port_reach)
 
             # tracks are as wide as the via pads, which leaves no notch between two landings
             half_pad = RULES.via_pad / 2
