@@ -1,16 +1,7 @@
 # ============================================================================
 # bench/__init__.py : reading bench logs and printing figures
 # ============================================================================
-"""Post scripts of the benches in benches/.
-
-A deck prints its raw readings as tagged records, one a line:
-
-    record TAG VALUE VALUE ...
-
-and ends with the line ``bench complete``. A post script reads them from
-run.log in $SIGNOFF_DIR, works out its figures and prints them as
-``name = value``. A missing, truncated or garbled log fails with BenchError.
-"""
+"""Post scripts of the benches in benches/."""
 
 import math
 import os
@@ -21,7 +12,7 @@ from pathlib import Path
 COMPLETE = "bench complete"
 NUMBER   = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
-# 10-bit LSB at VIN and the slice's attenuation, until adc_slice exists
+# 10-bit LSB at VIN, and at the pins after the least top-plate attenuation
 LSB_V        = 0.8 / 1024
 ATTENUATION  = 0.9
 PIN_LSB_V    = LSB_V * ATTENUATION
@@ -34,7 +25,12 @@ class BenchError(Exception):
 # ----------------------------------------------------------------- reading ---
 
 def read_log(folder=None, name: str = "run.log") -> str:
-    """The text of a run's log, which must end with the completion line."""
+    """The text of a run's log, which must end with the completion line.
+
+    A deck ends its log with the line 'bench complete'. The log is run.log in
+    $SIGNOFF_DIR unless folder is given, and a missing or truncated log fails
+    with BenchError.
+    """
     if folder is None:
         folder = os.environ.get("SIGNOFF_DIR", "")
         if not folder:
@@ -58,13 +54,21 @@ def number(text: str, where: str) -> float:
 
 
 def records(text: str, tag: str, width: int) -> list:
-    """Every 'record TAG v1 .. vN' line as a list of N floats, in order."""
+    """Every 'record TAG v1 .. vN' line as a list of N floats, in order.
+
+    A deck prints its raw readings as tagged records, one a line:
+
+        record TAG VALUE VALUE ...
+
+    A record of another width or a value that is not a finite number fails
+    with BenchError.
+    """
     rows = []
-    for number_, line in enumerate(text.splitlines(), 1):
+    for line_number, line in enumerate(text.splitlines(), 1):
         words = line.split()
         if len(words) < 2 or words[0] != "record" or words[1] != tag:
             continue
-        where = f"log line {number_}"
+        where = f"log line {line_number}"
         if len(words) != width + 2:
             raise BenchError(f"{where}: record {tag} has {len(words) - 2} values, not {width}")
         rows.append([number(word, where) for word in words[2:]])
@@ -82,7 +86,8 @@ def record(text: str, tag: str, width: int) -> list:
 # ---------------------------------------------------------------- printing ---
 
 def main(compute) -> int:
-    """Run compute(log text) -> {name: value} on $SIGNOFF_DIR/run.log and print the figures."""
+    """Run compute(log text) -> {name: value} on $SIGNOFF_DIR/run.log and print
+    each figure as name = value."""
     try:
         figures = compute(read_log())
     except BenchError as error:

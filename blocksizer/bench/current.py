@@ -1,14 +1,7 @@
 # ============================================================================
 # bench/current.py : supply charge and current figures of comparator_current
 # ============================================================================
-"""Post script of benches/comparator_current.sp.
-
-The deck records, for each decision, the input at its CLK edge, the VDD
-charge from its edge to the next and the outputs just before the next edge.
-The first decision has no previous state and is discarded. The figures are
-the mean charge of the others, its share in toggling and holding decisions,
-and the current at the deck's decisions a conversion.
-"""
+"""Post script of benches/comparator_current.sp."""
 
 import sys
 
@@ -20,6 +13,14 @@ TOGGLE_HIGH = 0.6
 
 
 def compute(text: str) -> dict:
+    """Charge and current figures of the decisions.
+
+    The deck records, for each decision, the input at its CLK edge, the VDD
+    charge from its edge to the next and the outputs just before the next
+    edge. The first decision has no previous state and is discarded. The
+    figures are the mean charge of the others, its share in toggling and
+    holding decisions, and the current at the deck's decisions a conversion.
+    """
     count, per_conversion, conversion_time = record(text, "settings", 3)
     if per_conversion <= 0 or conversion_time <= 0:
         raise BenchError(f"{per_conversion:g} decisions in {conversion_time:g} s is no conversion")

@@ -1,14 +1,7 @@
 # ============================================================================
 # bench/kickback.py : top-plate kickback figures of comparator_kickback
 # ============================================================================
-"""Post script of benches/comparator_kickback.sp.
-
-The deck bisects the trip point of the comparator with INP on a floating
-0.9 pF plate, then runs 20 floating decisions of each sense at 2 LSB beyond
-it. The first of each run toggles the outputs. The kick of a decision is the
-plate voltage just before the next CLK edge less that just before its own,
-and the kicks of one run add up over its decisions.
-"""
+"""Post script of benches/comparator_kickback.sp."""
 
 import math
 import sys
@@ -19,11 +12,17 @@ from blocksizer.bench.search import trip_point
 
 # --------------------------------------------------------------- one sense ---
 
-def one_sense(text: str, sense: int, trip: float, input_: float, count: int, half: float) -> dict:
+def one_sense(text: str, sense: int, trip: float, overdrive: float, count: int, half: float) -> dict:
+    """Worst kick, sum and excursion of the floating run of one sense.
+
+    The first decision of the run toggles the outputs. The kick of a decision
+    is the plate voltage just before the next CLK edge less that just before
+    its own, and the kicks of one run add up over its decisions.
+    """
     runs = [row for row in records(text, "run", 2) if row[0] == sense]
     if len(runs) != 1:
         raise BenchError(f"sense {sense:+d}: the log has {len(runs)} floating runs, not one")
-    if not math.isclose(runs[0][1], trip + sense * input_, rel_tol=0, abs_tol=1e-7):
+    if not math.isclose(runs[0][1], trip + sense * overdrive, rel_tol=0, abs_tol=1e-7):
         raise BenchError(f"sense {sense:+d}: the plate was charged to {runs[0][1] * 1e3:.4f} mV, "
                          f"not 2 LSB beyond the trip point {trip * 1e3:.4f} mV")
 
@@ -50,7 +49,13 @@ def one_sense(text: str, sense: int, trip: float, input_: float, count: int, hal
 # ----------------------------------------------------------------- figures ---
 
 def compute(text: str) -> dict:
-    input_, pin_lsb, _, _, resolution, count = record(text, "settings", 6)
+    """Kickback figures of both senses.
+
+    The deck bisects the trip point of the comparator with INP on a floating
+    0.9 pF plate, then runs 20 floating decisions of each sense at 2 LSB
+    beyond it.
+    """
+    overdrive, pin_lsb, _, _, resolution, count = record(text, "settings", 6)
     if not math.isclose(pin_lsb, PIN_LSB_V, rel_tol=1e-5):
         raise BenchError(f"the deck's pin LSB is {pin_lsb:g} V, not {PIN_LSB_V:g} V")
     if count < 1:
@@ -62,7 +67,7 @@ def compute(text: str) -> dict:
     steps = [(level, decision) for level, decision in records(text, "step", 2)]
     trip = trip_point(steps, supply / 2, resolution, "floating plate")
 
-    senses = [one_sense(text, sense, trip, input_, int(count), supply / 2) for sense in (1, -1)]
+    senses = [one_sense(text, sense, trip, overdrive, int(count), supply / 2) for sense in (1, -1)]
     worst = max((sense["worst"] for sense in senses), key=abs)
     total = max((sense["sum"] for sense in senses), key=abs)
     return {

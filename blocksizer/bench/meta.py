@@ -1,17 +1,7 @@
 # ============================================================================
 # bench/meta.py : regeneration and metastability figures of comparator_meta
 # ============================================================================
-"""Post script of benches/comparator_meta.sp.
-
-For each sense the deck bisects the trip point of a decision that follows a
-decision of the other sense, then times a decision at 0.25 LSB beyond it and
-records when |v(x1) - v(x2)| rises through each level of 1 mV to 512 mV.
-tau is taken from the growth between 64 mV and 256 mV, and Tamp is defined so
-that P = VDD / V_LSB exp(-(T/2 - Tamp) / tau), with V_LSB at the pins, holds
-for the measured decision time:
-
-    Tamp = t_decide - tau ln(VDD / V_in)
-"""
+"""Post script of benches/comparator_meta.sp."""
 
 import math
 import sys
@@ -54,6 +44,17 @@ def regeneration(growth: dict, edge: float, sense: int) -> float:
 
 
 def one_sense(text: str, sense: int, overdrive: float, resolution: float) -> dict:
+    """Trip point, decision times, tau, Tamp and log10 P of one sense.
+
+    The deck bisects the trip point of a decision that follows a decision of
+    the other sense, then times a decision at 0.25 LSB beyond it and records
+    when |v(x1) - v(x2)| rises through each level of 1 mV to 512 mV. tau is
+    taken from the growth between 64 mV and 256 mV, and Tamp is defined so
+    that P = VDD / V_LSB exp(-(T/2 - Tamp) / tau), with V_LSB at the pins,
+    holds for the measured decision time:
+
+        Tamp = t_decide - tau ln(VDD / V_in)
+    """
     metas = [row for row in records(text, "meta", 7) if row[0] == sense]
     trips = [row for row in records(text, "trip", 5) if row[0] == sense]
     if not metas and len(trips) == 1 and trips[0][4] == 0:

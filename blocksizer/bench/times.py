@@ -1,15 +1,7 @@
 # ============================================================================
 # bench/times.py : run time of each bench from its run folders
 # ============================================================================
-"""Sum of each bench's run times in a signoff spec folder.
-
-A run's time is the span from its deck (run.sp, written before ngspice
-starts) to its log (run.log, last written when ngspice ends). Every run is
-one ngspice process of one thread, so where no more runs share the machine
-than it has cores, the span is the run's CPU time.
-
-    python3 -m blocksizer.bench.times build/signoff/adc/spec
-"""
+"""Sum of each bench's run times in a signoff spec folder."""
 
 import sys
 from pathlib import Path
@@ -18,6 +10,13 @@ from blocksizer.bench import BenchError
 
 
 def run_seconds(folder: Path) -> float:
+    """Time of one run in s.
+
+    A run's time is the span from its deck (run.sp, written before ngspice
+    starts) to its log (run.log, last written when ngspice ends). Every run
+    is one ngspice process of one thread, so where no more runs share the
+    machine than it has cores, the span is the run's CPU time.
+    """
     deck, log = folder / "run.sp", folder / "run.log"
     for path in (deck, log):
         if not path.is_file():
