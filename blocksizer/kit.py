@@ -10,6 +10,10 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
+from blocksizer import checks
+
 KIT_NAME = "ihp-sg13g2"
 
 
@@ -83,6 +87,19 @@ class Rules:
     top_width:      float = 1.64    # TM1.a
     top_space:      float = 1.64    # TM1.b
 
+    # rows and tap rings
+    gate_bar:       tuple = (0.17, 0.47)    # above the finger top, Cnt.d about the gate contact
+    gate_contact:   float = 0.32    # above the finger top, the bar over the PCell's Gat.c end cap
+    poly_end:       float = 0.15    # bar past the gate column centre, Cnt.d
+    strip_half:     float = 0.08    # half a strip to the rail, M1.a
+    channel_margin: float = 0.40    # ring or NWell to the first track level, drawing choice
+    ring_inset:     float = 0.05    # ring Metal1 inside the tap Activ, drawing choice
+    corner_gap:     float = 0.20    # side tap pieces short of the segments, drawing choice
+    psd_enclosure:  float = 0.03    # pSD.c1, over the Activ of a ptap ring's corner
+    port_reach:     float = 1.00    # least run of a port's track, drawing choice
+    strap_x:        float = 0.25    # first supply strap from the cell edge, drawing choice
+    strap_pitch:    float = 0.50    # via pad plus M2.b
+
 
 RULES = Rules()
 
@@ -151,6 +168,22 @@ MIM_RANGES = {
 }
 
 
+def unit_sigma(area_um2, mismatch):
+    """Relative sigma of a MIM unit of area_um2 with the kit's 1 um^2 mismatch."""
+    area_um2 = checks.values("area_um2", area_um2)
+    mismatch = checks.values("mismatch", mismatch)
+    return mismatch / np.sqrt(area_um2)
+
+
+def unit_capacitance(width_um, length_um, density, perimeter):
+    """Capacitance in F of a MIM unit, density in F/um^2 and perimeter term in F/um."""
+    width_um = checks.values("width_um", width_um)
+    length_um = checks.values("length_um", length_um)
+    density = checks.values("density", density)
+    perimeter = checks.values("perimeter", perimeter, inclusive=True)
+    return density * width_um * length_um + perimeter * 2 * (width_um + length_um)
+
+
 @dataclass(frozen=True)
 class Mim:
     """cap_cmim facts read from the kit's model libraries."""
@@ -174,12 +207,10 @@ class Mim:
 
     def sigma(self, area_um2: float) -> float:
         """Relative sigma of one unit of area_um2."""
-        from blocksizer.equations import unit_sigma
         return unit_sigma(area_um2, self.mismatch)
 
     def capacitance(self, width_um: float, length_um: float, corner: str = "typ") -> float:
         """Capacitance in F of one unit, area and perimeter, at a capacitor corner."""
-        from blocksizer.equations import unit_capacitance
         densities = dict(self.corners) or {"typ": self.density}
         if corner not in densities:
             raise ValueError(f"MIM corner {corner!r} is not one of {', '.join(densities)}")

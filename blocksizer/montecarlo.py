@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from blocksizer.equations import _bits, _count, _values, report_command
+from blocksizer import checks
 
 
 # ------------------------------------------------------------ segmentation ---
@@ -27,8 +27,8 @@ class Segmentation:
             raise ValueError(f"{len(self.unary)} unary groups do not fill a thermometer code (1, 3, 7, 15 ...)")
         for name, sizes in (("unary", self.unary), ("binary", self.binary)):
             for size in sizes:
-                _count(f"a {name} group's units", size)
-        _count("redundant units", self.redundant, minimum=0)
+                checks.count(f"a {name} group's units", size)
+        checks.count("redundant units", self.redundant, minimum=0)
         if self.bits < 1:
             raise ValueError("the DAC has no bits")
         if self.units != 2 ** self.bits:
@@ -99,9 +99,9 @@ def _table(name: str, values, *, columns: int = 1) -> np.ndarray:
 
 def draw_units(segmentation: Segmentation, instances: int, sigma_u, seed: int) -> np.ndarray:
     """(instances, units) relative unit values 1 + sigma_u N(0, 1), from a fixed seed."""
-    instances = _count("instances", instances)
-    sigma_u = _values("sigma_u", sigma_u, inclusive=True)
-    generator = np.random.default_rng(_count("seed", seed, minimum=0))
+    instances = checks.count("instances", instances)
+    sigma_u = checks.values("sigma_u", sigma_u, inclusive=True)
+    generator = np.random.default_rng(checks.count("seed", seed, minimum=0))
     return 1.0 + sigma_u * generator.standard_normal((instances, segmentation.units))
 
 
@@ -149,7 +149,7 @@ def sar_widths(sar_levels: np.ndarray) -> np.ndarray:
 
 def sar_dnl(sar_levels: np.ndarray, ramp_bits: int = 4) -> np.ndarray:
     """(instances, codes - 1) DNL in LSB of each SAR step, against the instance's mean step."""
-    return 2 ** _bits("ramp_bits", ramp_bits) * (sar_widths(sar_levels) - 1.0)
+    return 2 ** checks.bits("ramp_bits", ramp_bits) * (sar_widths(sar_levels) - 1.0)
 
 
 def percentile_band(values: np.ndarray, percent: float, spread: float = 3.0) -> tuple:
@@ -159,7 +159,7 @@ def percentile_band(values: np.ndarray, percent: float, spread: float = 3.0) -> 
         raise ValueError("a percentile band needs two or more finite values")
     if isinstance(percent, bool) or not 0 < percent < 100:
         raise ValueError(f"percent must lie between 0 and 100, not {percent!r}")
-    spread = _values("spread", spread, inclusive=True)
+    spread = checks.values("spread", spread, inclusive=True)
     share = percent / 100.0
     rank = share * (values.size - 1)
     width = spread * math.sqrt(values.size * share * (1 - share))
@@ -170,8 +170,8 @@ def percentile_band(values: np.ndarray, percent: float, spread: float = 3.0) -> 
 
 def sigma_error(sigma, samples: int):
     """Standard error of a sample sigma of samples normal values, sigma / sqrt(2 (n - 1))."""
-    samples = _count("samples", samples, minimum=2)
-    return _values("sigma", sigma, inclusive=True) / math.sqrt(2.0 * (samples - 1))
+    samples = checks.count("samples", samples, minimum=2)
+    return checks.values("sigma", sigma, inclusive=True) / math.sqrt(2.0 * (samples - 1))
 
 
 @dataclass(frozen=True)
@@ -222,7 +222,7 @@ def widest_code(sar_levels: np.ndarray) -> np.ndarray:
 
 def worst_of_samples(worst: np.ndarray, samples: int) -> np.ndarray:
     """(sets,) worst of each set of samples consecutive instances; a short last set fails."""
-    samples = _count("samples", samples)
+    samples = checks.count("samples", samples)
     worst = np.asarray(worst, dtype=float)
     if worst.ndim != 1 or worst.size == 0 or not np.all(np.isfinite(worst)):
         raise ValueError(f"worst figures must be a non-empty finite vector, not {worst!r}")
@@ -233,8 +233,8 @@ def worst_of_samples(worst: np.ndarray, samples: int) -> np.ndarray:
 
 def exceed_chance(set_worst: np.ndarray, limit: float, systematic: float = 0.0) -> float:
     """Fraction of sets whose worst |DNL| plus a systematic error exceeds limit."""
-    limit = _values("limit", limit)
-    systematic = _values("systematic", systematic, inclusive=True)
+    limit = checks.values("limit", limit)
+    systematic = checks.values("systematic", systematic, inclusive=True)
     set_worst = np.asarray(set_worst, dtype=float)
     if set_worst.ndim != 1 or set_worst.size == 0 or not np.all(np.isfinite(set_worst)):
         raise ValueError("set figures must be a non-empty finite vector")
@@ -251,15 +251,15 @@ def _segments(sar_levels, ramp_weight, taps, shift, ramp_bits, bits, span) -> tu
     """(width, code): (instances, SAR codes, taps + 1) widths of each count of each SAR word, and its code."""
     sar_levels = _table("SAR levels", sar_levels, columns=2)
     instances, sar_codes = sar_levels.shape
-    steps = 2 ** _bits("ramp_bits", ramp_bits)
-    codes = 2 ** _bits("bits", bits)
+    steps = 2 ** checks.bits("ramp_bits", ramp_bits)
+    codes = 2 ** checks.bits("bits", bits)
     if sar_codes * steps != codes:
         raise ValueError(f"{sar_codes} SAR codes of {steps} ramp steps do not make {codes} codes")
     if np.any(sar_levels < 0) or np.any(sar_levels > 1):
         raise ValueError("SAR levels must be fractions of full scale, from 0 to 1")
     if np.any(np.diff(sar_levels, axis=1) <= 0):
         raise ValueError("the SAR levels are not monotonic, which the SAR search needs here")
-    weight = _values("ramp_weight", ramp_weight)
+    weight = checks.values("ramp_weight", ramp_weight)
     if np.any(np.asarray(weight) >= 1):
         raise ValueError("the ramp unit's weight must be a fraction of the array, below 1")
     try:
@@ -272,8 +272,8 @@ def _segments(sar_levels, ramp_weight, taps, shift, ramp_bits, bits, span) -> tu
     taps = np.broadcast_to(taps, (instances, taps.shape[-1]))
     if not np.all(np.isfinite(taps)) or np.any(np.diff(taps, axis=1) <= 0):
         raise ValueError("ramp taps must be finite and rising")
-    shift = _count("shift", shift, minimum=0)
-    span = _values("span", span)
+    shift = checks.count("shift", shift, minimum=0)
+    span = checks.values("span", span)
 
     # segment edges of every SAR word
     low = sar_levels.copy()
@@ -323,14 +323,14 @@ def searched_widths(sar_levels, ramp_weight, *, taps=RAMP_TAPS, shift: int = ADD
     """
     sar_levels = _table("SAR levels", sar_levels, columns=2)
     instances, sar_codes = sar_levels.shape
-    steps, codes = 2 ** _bits("ramp_bits", ramp_bits), 2 ** _bits("bits", bits)
+    steps, codes = 2 ** checks.bits("ramp_bits", ramp_bits), 2 ** checks.bits("bits", bits)
     if sar_codes * steps != codes or sar_codes & (sar_codes - 1):
         raise ValueError(f"{sar_codes} SAR codes of {steps} ramp steps do not make {codes} codes")
-    weight = np.broadcast_to(_values("ramp_weight", ramp_weight), (instances,))
+    weight = np.broadcast_to(checks.values("ramp_weight", ramp_weight), (instances,))
     taps = np.asarray(taps, dtype=float)
     if taps.ndim != 1 or taps.size < 1 or np.any(np.diff(taps) <= 0):
         raise ValueError("ramp taps must be one rising row")
-    shift, span = _count("shift", shift, minimum=0), _values("span", span)
+    shift, span = checks.count("shift", shift, minimum=0), checks.values("span", span)
 
     widths = np.zeros((instances, codes))
     for instance in range(instances):
@@ -418,171 +418,8 @@ def transfer_monte_carlo(instances: int, sigma_u, seed: int, segmentation: Segme
     return units_transfer(draw_units(segmentation, instances, sigma_u, seed), segmentation)
 
 
-# ------------------------------------------------------------------ report ---
-
-STUDY_SEED     = 2022
-PORT_SEED      = 1024
-INSTANCES      = 1000
-SETS           = 2000
-CHUNK          = 4000
-SAMPLES        = 40
-PORT_AREAS     = (9.0, 16.0, 20.0)       # um^2
-SYSTEMATIC     = (0.0, 0.1, 0.17)        # LSB
-SINGLE_ENDED   = Segmentation()
-
-
-def study_levels(segmentation: Segmentation, sides: int, sigma_u: float, seed: int) -> np.ndarray:
-    """SAR levels of INSTANCES single-ended (sides 1) or differential (sides 2) DACs."""
-    if sides not in (1, 2):
-        raise ValueError(f"sides must be 1 (single ended) or 2 (differential), not {sides!r}")
-    arrays = [levels(segmentation, draw_units(segmentation, INSTANCES, sigma_u, seed + side)) for side in range(sides)]
-    return arrays[0] if sides == 1 else differential(*arrays)
-
-
-def study_rows() -> list:
-    """[DAC and statistic, reference, figure, tolerance, agrees] rows of the study's Monte Carlo."""
-    from blocksizer.equations import Study, agrees, binary_dnl_sigma, rounding, segmented_dnl_sigma
-    s = Study
-    rows = []
-    transitions = {"binary": [BINARY.codes // 2 - 1],
-                   "segmented": [8 * group - 1 for group in range(1, len(SEGMENTED.unary) + 1)]}
-    formulas = {"binary": [("90 sigma_u", binary_dnl_sigma(s.sar_bits, 1.0, sides=s.sides))],
-                "segmented": [("30 sigma_u, as stated", segmented_dnl_sigma(
-                                  s.binary_bits, s.group_units, 1.0, counted="binary", sides=s.sides)),
-                              ("43.8 sigma_u, with the unary group", segmented_dnl_sigma(
-                                  s.binary_bits, s.group_units, 1.0, counted="full", sides=s.sides))]}
-    for name, segmentation, stated in (("binary", BINARY, s.binary_3sigma),
-                                       ("segmented", SEGMENTED, s.segmented_3sigma)):
-        dnl = sar_dnl(study_levels(segmentation, s.sides, s.sigma_u, STUDY_SEED))
-
-        # the study's figure is a Monte Carlo of as many instances, so both sampling errors count
-        three = three_sigma_dnl(dnl)
-        tolerance = 3.0 * math.sqrt(2.0) * three.error + rounding(stated, 3 if stated >= 1 else 2)
-        rows.append([f"{name}: 3 times the largest sigma of one transition", f"{stated} (study)",
-                     f"{three.value:.3f} at {three.transition} to {three.transition + 1}", f"{tolerance:.3f}",
-                     _yes(agrees(three.value, stated, tolerance))])
-        low, high = percentile_band(np.abs(dnl).max(axis=1), 99.73)
-        middle, half = 0.5 * (low + high), 0.5 * (high - low) + rounding(stated, 3 if stated >= 1 else 2)
-        rows.append([f"{name}: 99.73rd percentile of the worst abs DNL of an instance", f"{stated} (study)",
-                     f"{low:.3f} to {high:.3f}", f"{half:.3f}", _yes(agrees(middle, stated, half))])
-
-        # the formula against the transitions it describes, their variances pooled
-        sigma, error = pooled_sigma(dnl, transitions[name])
-        pooled, tolerance = 3.0 * sigma, 3.0 * 3.0 * error
-        for formula, sigma in formulas[name]:
-            value = 3.0 * sigma * s.sigma_u
-            label = "the mid-code transition" if name == "binary" else "the 7 unary carries, pooled"
-            rows.append([f"{name}: {label}",
-                         f"{value:.3f} ({formula})", f"{pooled:.3f}", f"{tolerance:.3f}",
-                         _yes(agrees(pooled, value, tolerance))])
-    # the study's gap, its figure over the stated formula, against the ratio of the two formulas
-    stated = 3.0 * segmented_dnl_sigma(s.binary_bits, s.group_units, s.sigma_u, counted="binary", sides=s.sides)
-    full = 3.0 * segmented_dnl_sigma(s.binary_bits, s.group_units, s.sigma_u, counted="full", sides=s.sides)
-    tolerance = (3.0 * three.error + rounding(s.segmented_3sigma, 2)) / stated
-    gap = s.segmented_3sigma / stated
-    rows.append(["segmented: the study's 0.67 over 30 sigma_u", f"{full / stated:.3f} (sqrt(15 / 7))",
-                 f"{gap:.3f}", f"{tolerance:.3f}", _yes(agrees(gap, full / stated, tolerance))])
-    return rows
-
-
-def _yes(flag: bool) -> str:
-    return "yes" if flag else "no"
-
-
-def widest_rows() -> list:
-    """[DAC, sigma_u, percentiles of the widest code, steps above] rows."""
-    from blocksizer.equations import Port, Study
-    from blocksizer.kit import mim
-    port_sigma = mim().sigma(Port.unit_width * Port.unit_length)
-    rows = []
-    for name, segmentation, sides, sigma_u in (
-            ("study: segmented, differential", SEGMENTED, 2, Study.sigma_u),
-            ("binary, differential", BINARY, 2, Study.sigma_u),
-            ("segmented, single ended", SEGMENTED, 1, Study.sigma_u),
-            ("binary, single ended", BINARY, 1, Study.sigma_u),
-            ("port: segmented, single ended, 9 um^2", SEGMENTED, 1, port_sigma)):
-        widest = widest_code(study_levels(segmentation, sides, sigma_u, STUDY_SEED))
-        points = np.percentile(widest, [50, 99, 99.9])
-        most = float(widest.max())
-        steps = 2 ** Study.ramp_bits * (most - 1.0)
-        rows.append([name, f"{sigma_u * 100:.3f}"] + [f"{point:.4f}" for point in points] +
-                    [f"{most:.4f}", f"{steps:.2f} ({100 * (most - 1):.1f} %)", f"{2 - steps:.2f}"])
-    return rows
-
-
-def chance_rows() -> list:
-    """[area, systematic, SAR steps, whole transfer, normal tail] rows of the worst of 40 samples, port."""
-    from blocksizer.equations import Port, segmented_dnl_sigma, worst_of_samples_chance
-    from blocksizer.kit import mim
-    kit = mim()
-    rows = []
-    for area in PORT_AREAS:
-        sigma_u = kit.sigma(area)
-        units = draw_units(SINGLE_ENDED, SETS * SAMPLES, sigma_u, PORT_SEED)
-        steps = worst_of_samples(np.abs(sar_dnl(levels(SINGLE_ENDED, units))).max(axis=1), SAMPLES)
-
-        # whole transfer in chunks, to bound the memory of the thresholds
-        worst = [units_transfer(units[start:start + CHUNK]).worst_dnl for start in range(0, units.shape[0], CHUNK)]
-        whole = worst_of_samples(np.concatenate(worst), SAMPLES)
-        carry = segmented_dnl_sigma(Port.binary_bits, Port.group_units, sigma_u, sides=Port.sides)
-        for systematic in SYSTEMATIC:
-            figures = []
-            for sets in (steps, whole):
-                chance = exceed_chance(sets, 0.8, systematic)
-                error = math.sqrt(max(chance * (1 - chance), 1.0 / SETS) / SETS)
-                figures.append(f"{chance * 100:.2f} +/- {error * 100:.2f}")
-            tail = worst_of_samples_chance(carry, transitions=len(SINGLE_ENDED.unary), samples=SAMPLES, limit=0.8,
-                                           systematic=systematic)
-            rows.append([f"{area:.0f}", f"{sigma_u * 100:.3f}", f"{systematic:.2f}"] + figures + [f"{tail * 100:.2f}"])
-    return rows
-
-
-def transfer_rows() -> list:
-    """[quantity, value] rows of the whole transfer of the port at 9 um^2."""
-    from blocksizer.equations import Port
-    from blocksizer.kit import mim
-    sigma_u = mim().sigma(Port.unit_width * Port.unit_length)
-    units = draw_units(SINGLE_ENDED, INSTANCES, sigma_u, PORT_SEED)
-    transfer = units_transfer(units)
-    sar = sar_dnl(levels(SINGLE_ENDED, units))
-    worst = transfer.worst_dnl
-    points = np.percentile(worst, [50, 99])
-    return [
-        ["instances, unit sigma", f"{INSTANCES}, {sigma_u * 100:.3f} %"],
-        ["worst abs DNL of an instance, mean (LSB)", f"{worst.mean():.3f}"],
-        ["the same from the SAR steps alone (LSB)", f"{np.abs(sar).max(axis=1).mean():.3f}"],
-        ["worst abs DNL, median and 99th percentile (LSB)", f"{points[0]:.3f}, {points[1]:.3f}"],
-        ["worst abs DNL, largest of the instances (LSB)", f"{worst.max():.3f}"],
-        ["instances above 0.8 LSB", f"{np.count_nonzero(worst > 0.8)}"],
-        ["worst abs INL of an instance, mean and largest (LSB)",
-         f"{transfer.worst_inl.mean():.3f}, {transfer.worst_inl.max():.3f}"],
-        ["instances with a missing code", f"{np.count_nonzero(transfer.missing)}"],
-        ["instances whose codes repeat (not monotonic)", f"{np.count_nonzero(transfer.nonmonotonic)}"],
-    ]
-
-
-def report() -> str:
-    """The Monte Carlo tables of doc/sizing.rst."""
-    from blocksizer.equations import list_table
-    command = "python -m blocksizer.montecarlo --report"
-    text = list_table(f"3 sigma DNL of the study's DACs, {INSTANCES} instances, seed {STUDY_SEED} ({command})",
-                      ["DAC and statistic", "Reference", "Monte Carlo", "Tolerance", "Agrees"], study_rows())
-    text += "\n" + list_table(
-        f"Widest SAR code over the mean step, {INSTANCES} instances, seed {STUDY_SEED} ({command})",
-        ["DAC", "sigma_u (%)", "Median", "99th", "99.9th", "Widest", "Steps above at the widest",
-         "Left of 2 steps"], widest_rows())
-    text += "\n" + list_table(
-        f"Chance that the worst of {SAMPLES} samples exceeds 0.8 LSB, {SETS} sets, seed {PORT_SEED} ({command})",
-        ["Unit (um^2)", "sigma_u (%)", "Systematic (LSB)", "SAR steps (%)", "Whole transfer (%)", "Normal tail (%)"],
-        chance_rows())
-    text += "\n" + list_table(f"Whole 10-bit transfer of the port, 9 um^2 units, seed {PORT_SEED} ({command})",
-                              ["Quantity", "Value"], transfer_rows())
-    return text
-
-
-def main(argv=None) -> int:
-    return report_command(argv, "blocksizer.montecarlo", "Mismatch Monte Carlo of the DAC and the transfer.", report)
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    # The tables of this command live in report, which imports this module, so
+    # they are imported only when the module runs as a command.
+    from blocksizer.report import main
+    sys.exit(main("blocksizer.montecarlo"))
