@@ -274,8 +274,8 @@ of tools/comparator_devices.sp. Without the integration capacitors, C would be
 about 20 fF and sigma about 0.6 mV at the pins, which is why they are drawn.
 The mirrored layout lowered the wiring on p1 from 17.6 fF to 14.2 fF, which
 raised sigma at ss_hot from 0.329 LSB to 0.333 LSB, within the allocation of
-0.40 LSB. These are hand figures. The noise bench of the comparator will
-replace them.
+0.40 LSB. These are hand figures. The noise bench of section 7.2 replaces
+them with figures of the extracted cell.
 
 4.3 Decision time
 -----------------
@@ -611,7 +611,8 @@ blocksizer/bench/ works out the figures, and a missing, truncated or garbled
 log fails the run. The decks stand in for the slice with the 10-bit LSB of
 781.25 uV at VIN and the attenuation of 0.9 of the plan's noise budget, so
 1 LSB at VIN is 703.1 uV at the pins. Each deck runs with reltol 1e-4 and a
-200 ps maximum step, checked once at tt against a 10 ps maximum step.
+200 ps maximum step. The check against a 10 ps maximum step is given in
+section 7.7.
 
 7.1 Offset
 ----------
@@ -674,14 +675,10 @@ sample, so a factor of 2 or a swapped sense would show. The nominal tt run
 reads 0.27 mV, the middle of its last interval, against 0.195 mV from
 comparator_trip.
 
-At tt without mismatch, a search of twelve bisections
-(``signoff sim signoff/adc.toml comparator_offset --corner tt --samples 0
---at searches=12``, and ``--at max_step=10p`` beside it, while the bench was
-written, up to commit 13a6d22)
-gave 0.1845 mV with a 200 ps and with a 10 ps maximum step, with the same fifteen decisions, for
-14.6 s and 79.8 s of CPU. One sample of the bench takes about 7 s of CPU, so
-the row's 120 runs took 857 s (``python3 -m blocksizer.bench.times`` on the
-same run, against 867 s of user time for the whole command).
+One sample of the bench takes about 7 s of CPU, so the row's 120 runs took
+857 s (``python3 -m blocksizer.bench.times`` on the 40-sample run above,
+against 867 s of user time for the whole command). The step check of this
+bench is in section 7.7.
 
 7.2 Noise and integration time
 ------------------------------
@@ -767,20 +764,49 @@ From the table's gm, gamma and t1 at tt, 4 k T gamma / (gm t1) at 300.15 K is
 The row comparator_noise_ratio holds the ratio of the two sigmas within 0.8
 to 1.25, which a factor of 2 in either falls outside. In t1 = Vth C / I the
 current I is that of one side, half the tail current, which discharges the
-capacitance C of p1. By hand at tt, the clock kick of 0.133 ns plus
-0.3615 V x 136.4 fF / 48.38 uA gives t1 = 1.152 ns against 1.195 ns measured, and twice the twin pair's current
-gives a tail current of 97.5 uA against 96.8 uA. A 10 ps maximum step at tt
-gave 165.50 uV and 1.1950 ns against 165.47 uV and 1.1954 ns at 200 ps.
+capacitance C of p1. The figures by hand at tt are compared with those of the
+bench in the following table.
+
+.. list-table:: Hand check of t1 and the tail current at tt, against comparator_noise at commit 2de391d
+   :header-rows: 1
+
+   * - Figure
+     - By hand
+     - Bench
+   * - t1, the clock kick of 0.133 ns plus 0.3615 V x 136.4 fF / 48.38 uA
+     - 1.152 ns
+     - 1.195 ns
+   * - tail current, twice the twin pair's current
+     - 97.5 uA
+     - 96.8 uA
+
+The step check of this bench is in section 7.7.
 
 The row comparator_t1 holds t1 at or above 0.81 ns. The noise budget keeps
 281 uV at ss_hot down to t1 = 1.483 ns x (213.4 / 281.25)^2 = 0.854 ns with
 the measured gm and gamma, and the row allows 5% less, which is 17 mV of the
 latch threshold that ends t1. The design has 9.7% to spare at ff_cold. The
 fault tail_current_doubled draws the input pair and the tail switch twice as
-wide. Its tail current is 2.25 times that of the design at tt and ss_hot and
-2.22 times at ff_cold, and its t1 is 0.664 ns at tt, 0.857 ns at ss_hot and
-0.493 ns at ff_cold (the same bench on the patched and extracted cell, run by
-hand). The row fails at tt and ff_cold, which catches the fault. At ss_hot
+wide. Its tail current and t1 are given in the following table, from the same
+bench on the patched and extracted cell, run by hand.
+
+.. list-table:: Fault tail_current_doubled, comparator_noise run by hand on the patched and extracted cell
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - tail current, times that of the design
+     - 2.25
+     - 2.25
+     - 2.22
+   * - t1
+     - 0.664 ns
+     - 0.857 ns
+     - 0.493 ns
+
+The row fails at tt and ff_cold, which catches the fault. At ss_hot
 alone it would pass, because the first 0.13 ns to 0.15 ns of t1, while the
 clock kick lifts p1 and p2, does not scale with the current, and the wider
 pair adds 8% to p1. The fault lowers the noise, since gm rises as t1 falls,
@@ -801,15 +827,45 @@ comparator_trnoise holds the share of ones within 0.8413 +/- 3 sqrt(p (1 - p)
 at ss_hot, where the noise budget binds, because one corner costs about
 13 minutes of CPU.
 
-At ss_hot 185 of 200 decisions were ones (0.925), and at tt, run once outside
-CI (``signoff sim signoff/adc.toml comparator_trnoise --corner tt`` before
-commit ef7ec14, which moved t1 at tt by less than 1e-4 ns), 176 (0.880). ff_cold was not run. The row therefore misses at ss_hot on the quiet side and
-stands in signoff/pending. The noise of p2 - p1 at the end of t1 agrees with
-the device sigma (179 uV against 162 uV at tt, 223 uV against 213 uV at
-ss_hot, each within its sampling error of 7% to 9%), while the decisions
-imply 0.83 and 0.70 of it. The decision therefore goes on integrating input
-and noise after t1, and the noise figures of section 7.2 are upper bounds
-(design review finding 28).
+The counts of ones are given in the following table. The ss_hot count is
+that of the row comparator_trnoise. The tt count comes from one run outside CI
+(``signoff sim signoff/adc.toml comparator_trnoise --corner tt`` before
+commit ef7ec14, which moved t1 at tt by less than 1e-4 ns). ff_cold was not
+run.
+
+.. list-table:: Ones of comparator_trnoise in 200 decisions, row comparator_trnoise at ss_hot and one run outside CI at tt
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - ones of 200 decisions
+     - 176 (0.880)
+     - 185 (0.925)
+
+The row therefore misses at ss_hot on the quiet side and stands in
+signoff/pending. The noise of p2 - p1 at the end of t1 is compared with the
+device sigma in the following table. Each noise agrees with the device sigma
+within its sampling error of 7% to 9%, while the decisions imply less.
+
+.. list-table:: Noise of p2 - p1 at the end of t1 against the device sigma
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - noise of p2 - p1 at the end of t1
+     - 179 uV
+     - 223 uV
+   * - device sigma
+     - 162 uV
+     - 213 uV
+   * - sigma that the decisions imply, over the device sigma
+     - 0.83
+     - 0.70
+
+The decision therefore goes on integrating input and noise after t1, and the
+noise figures of section 7.2 are upper bounds (design review finding 28).
 
 7.4 Decision time and metastability
 -----------------------------------
@@ -914,9 +970,8 @@ before the crossing are of one sense, so their kicks add and act on the DNL
 as a ramp gain error. The row comparator_kickback holds their sum within
 0.05 LSB at VIN. The plan's DNL budget has no kickback term, so this is a new
 systematic term beside those of section 4.1 of the plan, which the unit's
-sizing must carry (design review finding 26). With a 10 ps maximum step the
-sum is 0.018 LSB at tt and 0.009 LSB at ss_hot, so most of the figure at
-200 ps is error of the time step, in the safe sense.
+sizing must carry (design review finding 26). The step check of this bench
+is in section 7.7.
 
 The excursion during a decision is gone within a few microvolts by the next
 CLK edge, as the study's section 3.4 expects. It arises during the
@@ -977,12 +1032,17 @@ ff_cold by 1.13 uA, which stands in signoff/pending.
 7.7 Step control and CPU time
 -----------------------------
 
-Each bench's main figure was checked once at tt against a 10 ps maximum step,
-as given in the following table. The 10 ps figures were made by running
-ngspice by hand on a copy of the signoff run folder of the commit named in the
-bench's section, with only the maximum step changed (offset through
-``--at max_step=10p``). The 200 ps figures are those of the same deck with its
-own step control.
+Each bench's main figure was checked at tt against a 10 ps maximum step. The
+10 ps figures of comparator_noise, comparator_meta, comparator_kickback and
+comparator_current were made by running ngspice by hand on a copy of the
+signoff run folder of the commit named in the bench's section, with only the
+maximum step changed. The 200 ps figures are those of the same deck with its
+own step control. The offset
+bench was checked at tt without mismatch with a search of twelve bisections
+(``signoff sim signoff/adc.toml comparator_offset --corner tt --samples 0
+--at searches=12``, and ``--at max_step=10p`` beside it), while the bench was
+written, up to commit 13a6d22. Both steps gave the same fifteen decisions,
+for 14.6 s and 79.8 s of CPU. The figures are given in the following table.
 
 .. list-table:: Step control of the comparator benches at tt
    :header-rows: 1
@@ -1013,8 +1073,9 @@ own step control.
      - 15.236 uA
 
 The trnoise deck's step is set by the breakpoints of its 50 ps noise values,
-so its 200 ps limit never binds. The kickback sum at 200 ps is mostly error
-of the time step, in the safe sense (section 7.5).
+so its 200 ps limit never binds. With a 10 ps maximum step the kickback sum
+is 0.018 LSB at VIN at tt and 0.009 LSB at ss_hot. Most of the sum at 200 ps
+(section 7.5) is therefore error of the time step, in the safe sense.
 
 The time of each bench in the sign-off run of the clean-clone CI run at
 commit 908c1e7 (section 10) is given in the following table, from
