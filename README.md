@@ -48,6 +48,21 @@ of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every
 failing item is listed in signoff/pending, which CI prints. The limits file
 signoff/adc.limits.toml is locked and is never edited.
 
+The benches of signoff/adc.toml run on the extracted cells. They are listed in
+the following table with the rows that their figures feed (doc/datasheet.rst,
+sections 6, 7 and 8.4).
+
+| bench | cell | what it measures | rows of signoff/adc.toml |
+|-------|------|------------------|--------------------------|
+| comparator_trip | adc_comparator | trip point at the pins, and decision time and supply charge at 0.1 mV beyond it | comparator_trip |
+| comparator_offset | adc_comparator | trip point of each of 40 mismatch samples at each corner | comparator_offset, comparator_offset_samples |
+| comparator_noise | adc_comparator | integration time t1, and input-referred noise by .noise over t1 against the device sigma | comparator_noise, comparator_noise_ratio, comparator_t1 |
+| comparator_trnoise | adc_comparator | share of ones in 200 decisions at one device sigma, with transient noise sources | comparator_trnoise (ss_hot only) |
+| comparator_meta | adc_comparator | decision time, tau and metastability probability at 0.25 LSB beyond the trip point | comparator_decide, comparator_meta |
+| comparator_kickback | adc_comparator | kicks of 20 decisions added on a floating 0.9 pF plate | comparator_kickback |
+| comparator_current | adc_comparator | supply current at 27 decisions a 1 us conversion | comparator_current |
+| cdac_weights | adc_cdac | plate capacitances by AC, group weights, systematic DNL, plate ratio and attenuation | cdac_dnl, cdac_plate, cdac_attenuation |
+
 After sign-off, CI prints the sigma and the mean of the comparator's offset
 samples at each corner and the run time of each bench, from the run that
 signoff has just made:
