@@ -456,6 +456,9 @@ not give opposite decisions no figure is printed, which fails the row. A
 bisection then narrows to 10 uV the lowest input at which the decisions are
 not all low and the highest at which they are not all high. The trip point is
 the middle of the two, and half their distance is printed as memory_mv. The
+deck records each step, and the post script blocksizer/bench/trip.py finds
+both edges from the steps with the same check of the search as the other
+benches (blocksizer/bench/search.py), then rounds the figures. The
 own row comparator_trip holds the trip point within +/-0.35 mV (+/-0.5 LSB at
 VIN), since a balanced layout leaves only the mismatch, whose sigma is the
 offset row. The test tests/test_comparator_trip.py runs the deck on an ideal
@@ -587,7 +590,8 @@ an intermediate layout that drew 627.4 fC and not kept, raised the charge to
 636.8 fC, so the clki edge rate is not the cause. The
 coupling of clki to p1 and p2 (7.3 fF each) is the next suspect, and was not
 tried. The noise
-after extraction holds its allocation (0.333 LSB at ss_hot, section 4.2).
+after extraction holds its allocation (0.307 LSB at ss_hot from the noise
+bench, section 7.2).
 
 6.4 Step control and CPU time
 -----------------------------
@@ -613,6 +617,15 @@ log fails the run. The decks stand in for the slice with the 10-bit LSB of
 1 LSB at VIN is 703.1 uV at the pins. Each deck runs with reltol 1e-4 and a
 200 ps maximum step. The check against a 10 ps maximum step is given in
 section 7.7.
+
+The decks type no device size. The twins of the noise benches take the sizes
+of MI1, ML1, ML3 and MR3 from build/spice/adc_comparator.param, which
+``make`` writes beside the netlist from the same device records, so that a
+resized cell or a fault patch reaches them. The clock, the t1 and threshold
+search of the two noise benches, and the bracket-then-bisect loop of the
+trnoise, meta and kickback benches are kept once, in benches/parts/, and the
+decks include them. signoff copies an included file into the run's deck, also
+inside a control block, which ngspice itself does not read.
 
 7.1 Offset
 ----------
@@ -846,7 +859,9 @@ run.
 The row therefore misses at ss_hot on the quiet side and stands in
 signoff/pending. The noise of p2 - p1 at the end of t1 is compared with the
 device sigma in the following table. Each noise agrees with the device sigma
-within its sampling error of 7% to 9%, while the decisions imply less.
+within its sampling error of 7% to 9%, while the decisions imply less. The
+implied sigma is the input of one device sigma over the normal quantile of the
+share of ones (1.175 at 0.880 and 1.440 at 0.925).
 
 .. list-table:: Noise of p2 - p1 at the end of t1 against the device sigma
    :header-rows: 1
@@ -861,7 +876,7 @@ within its sampling error of 7% to 9%, while the decisions imply less.
      - 162 uV
      - 213 uV
    * - sigma that the decisions imply, over the device sigma
-     - 0.83
+     - 0.85
      - 0.70
 
 The decision therefore goes on integrating input and noise after t1, and the
@@ -1325,6 +1340,9 @@ input by about 0.99 and leaves the common mode alone. ngspice prints six
 digits, so a unary weight is resolved to about 1e-5 of itself, about 0.001 LSB
 of DNL.
 
+The three runs of cdac_weights took 0.3 s in all in the clean-clone CI run of
+section 10, where the pex group, which extracts both cells, took 3 s.
+
 The tests of tests/test_cdac_weights.py run the deck on ideal capacitors
 (tests/cases/cdac_standin.spice) and compare every figure with its value by
 hand, including the DNL of a ramp unit 1 % large and of a group that couples
@@ -1435,11 +1453,11 @@ there too, since no slice bench and no slice exists yet.
 CI (.ci/run) installs the package, builds every view, runs the tests and
 signoff, prints the offset summary and the bench times, and prints
 signoff/pending. On a clean clone of main with an empty HOME and a copy of
-the shared folder beside it, on this machine of 8 cores with the Python
-packages already installed, it took 1068 s of wall time and 2698 s of CPU
-(measured with /usr/bin/time around ``CI=true bash .ci/run`` at commit 908c1e7
-on 2026-12-22), and ended with SIGNOFF OPEN. The 570 tests took 76 s. signoff
-took about 16 minutes, most of it the 120 offset samples and the one trnoise
-run, which alone takes 13.4 minutes (section 7.7). On 2 cores the run would
-take about 23 minutes, an estimate from the CPU time that was not measured.
-The plan sets 45 minutes on 2 cores for the final suite.
+the shared folder beside it, on this machine with the Python packages already
+installed and the run held to 2 cores (``taskset -c 0,1``), it took 1245 s of
+wall time and 1971 s of CPU (measured with /usr/bin/time around ``CI=true
+taskset -c 0,1 bash .ci/run`` at commit 8a24cde on 2026-12-22), and ended with
+SIGNOFF OPEN and 3 of 3 faults caught. The 634 tests took 65 s. The spec
+group took 1157 s, most of it the 120 offset samples (632 s) and the one
+trnoise run (680 s), which ran side by side. The plan sets 45 minutes on 2
+cores for the final suite.

@@ -25,11 +25,11 @@ class BenchError(Exception):
 # ----------------------------------------------------------------- reading ---
 
 def read_log(folder=None, name: str = "run.log") -> str:
-    """The text of a run's log, which must end with the completion line.
+    """The text of a run's log, which must hold the completion line.
 
-    A deck ends its log with the line 'bench complete'. The log is run.log in
-    $SIGNOFF_DIR unless folder is given, and a missing or truncated log fails
-    with BenchError.
+    A deck prints the line 'bench complete' as its last. The log is run.log
+    in $SIGNOFF_DIR unless folder is given, and a missing log or one without
+    that line fails with BenchError.
     """
     if folder is None:
         folder = os.environ.get("SIGNOFF_DIR", "")
@@ -61,7 +61,9 @@ def records(text: str, tag: str, width: int) -> list:
         record TAG VALUE VALUE ...
 
     A record of another width or a value that is not a finite number fails
-    with BenchError.
+    with BenchError. Before a measurement, a deck sets its vector to a value
+    that the post script rejects, because a failed measurement keeps the
+    value set before it.
     """
     rows = []
     for line_number, line in enumerate(text.splitlines(), 1):

@@ -1,16 +1,7 @@
 # ============================================================================
 # bench/cdac.py : group weights and plate figures of cdac_weights
 # ============================================================================
-"""Post script of benches/cdac_weights.sp.
-
-The deck drives the top plate and then the reference plate with 1 V AC and
-records, for each, its own capacitance and its capacitance to every other
-port. The weight of a group is its capacitance to the top plate, less its
-capacitance to the reference plate referred to the top plate, since a
-bottom plate that moves the reference input moves the comparator's
-differential input the other way. The transfer of those weights, with an
-ideal ramp, gives the array's systematic DNL and INL.
-"""
+"""Post script of benches/cdac_weights.sp."""
 
 import sys
 
@@ -40,6 +31,15 @@ def plate(text: str, tag: str, name: str) -> tuple:
 
 
 def compute(text: str) -> dict:
+    """Figures of benches/cdac_weights.sp.
+
+    The deck drives the top plate and then the reference plate with 1 V AC
+    and records, for each, its own capacitance and its capacitance to every
+    other port. The weight of a group is its capacitance to the top plate,
+    less its capacitance to the reference plate referred to the top plate,
+    since a bottom plate that moves the reference input moves the
+    comparator's differential input the other way. The transfer of those
+    weights, with an ideal ramp, gives the array's systematic DNL and INL."""
     frequency, = record(text, "settings", 1)
     if not frequency > 0:
         raise BenchError(f"the AC frequency is {frequency:g} Hz")
@@ -71,7 +71,7 @@ def compute(text: str) -> dict:
         "plate_ratio":     (ref_total - coupling) / (top_total - coupling),
         "ref_bottom_ff":   max(abs(ref[group]) for group in GROUPS) * 1e15,
     }
-    for group, units, weight in zip(GROUPS, UNITS, weights):
+    for group, weight in zip(GROUPS, weights):
         figures[f"{group.lower()}_units"] = weight / unit
     return figures
 

@@ -57,7 +57,7 @@ TRACK_PITCH  = RULES.metal_width + RULES.metal_space
 TRACK_MARGIN = 0.06                                    # plate edge to the first track
 PAD_HEIGHT   = 0.80                                    # plate bottom to its via centre
 MESH_OVERLAP = 0.05                                    # Metal4 mesh beyond each gap
-UNIT_AREA    = (9.0, 25.0)                             # um2, the plan's range of the unit
+UNIT_AREA    = (9.0, 25.0)                             # um2, least and largest unit
 
 
 # ------------------------------------------------------------------ records ---

@@ -12,7 +12,9 @@ strong-arm comparator adc_comparator and the segmented MIM DAC adc_cdac
 ## 1 Set-up
 
 The package is installed and every view of the default design is built into
-build/ by the first command. The tests are run by the second.
+build/ by the first command. Beside each netlist it writes the cell's device
+sizes as SPICE parameters (build/spice/CELL.param), which the benches read.
+The tests are run by the second.
 
 ```
 make
@@ -80,7 +82,7 @@ The repository is laid out as follows.
 |------|----------|
 | blocksizer/ | the package: kit facts, design equations, Monte Carlo, devices, cells/ (one module a cell and the registry that `make` builds), layout/, netlist/, extracted-netlist figures, and bench/ (the benches' post scripts) |
 | signoff/ | adc.toml, the locked adc.limits.toml and the pending list |
-| benches/ | ngspice decks that signoff runs on the extracted cells (comparator trip point, offset, noise, transient noise, metastability, kickback and current; DAC plate capacitances) |
+| benches/ | ngspice decks that signoff runs on the extracted cells (comparator trip point, offset, noise, transient noise, metastability, kickback and current; DAC plate capacitances), and in benches/parts/ the deck parts that several decks include |
 | tests/ | pytest, tests/cases, tests/fixtures and the planted faults in tests/faults |
 | tools/ | ngspice decks and scripts run by hand for the kit's device facts, schematic checks and hand checks of bench figures |
 | benchmarks/ | timing scripts run by hand, each figure recorded in doc/sizing.rst |
