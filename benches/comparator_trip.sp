@@ -167,8 +167,6 @@ while bracketed and ordered and (k lt 2)
 
   * Decision time and charge
   * The bridge drives the CLK pin, so its charge is not in the VDD charge.
-  * A failed measurement keeps the value set before it, which the post
-  * script rejects.
   let output_edge   = -1
   let supply_charge = 1
   if sign gt 0
