@@ -80,7 +80,7 @@ The repository is laid out as follows.
 
 | path | contents |
 |------|----------|
-| blocksizer/ | the package: kit facts, design equations, Monte Carlo, devices, cells/ (one module a cell and the registry that `make` builds), layout/, netlist/, extracted-netlist figures, and bench/ (the benches' post scripts) |
+| blocksizer/ | the package: kit facts, design equations, Monte Carlo, devices, cells/ (one module a cell and the registry that `make` builds), layout/, netlist/, extracted-netlist figures, device figures read from the tables in data/ that tools/mos_table.py writes, and bench/ (the benches' post scripts) |
 | signoff/ | adc.toml, the locked adc.limits.toml and the pending list |
 | benches/ | ngspice decks that signoff runs on the extracted cells (comparator trip point, offset, noise, transient noise, metastability, kickback and current; DAC plate capacitances), and in benches/parts/ the deck parts that several decks include |
 | tests/ | pytest, tests/cases, tests/fixtures and the planted faults in tests/faults |
