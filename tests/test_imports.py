@@ -13,6 +13,7 @@ ALLOWED = {
     "kit":         {"blocksizer.checks"},
     "equations":   {"blocksizer.checks"},
     "montecarlo":  {"blocksizer.checks"},
+    "ramp":        {"blocksizer.checks", "blocksizer.kit"},
 }
 
 
