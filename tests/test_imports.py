@@ -14,6 +14,7 @@ ALLOWED = {
     "equations":   {"blocksizer.checks"},
     "montecarlo":  {"blocksizer.checks"},
     "devicedata":  {"blocksizer.checks"},
+    "ramp":        {"blocksizer.checks", "blocksizer.kit"},
 }
 
 
