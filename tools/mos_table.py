@@ -37,6 +37,7 @@ WIDTH       = 1.0                                     # um
 FIRST_VGS   = 0.2                                     # V
 VGS_STEP    = 0.03                                    # V
 RON_VDS     = 0.01                                    # V
+BOOT_LEVELS = (0.0, 0.2, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0)  # V, bootstrapped nmos sources
 WORKERS     = 2
 
 TABLE_COLUMNS = ("kind", "condition", "length_um", "vgs_v", "id_per_um_a", "gm_id_per_v", "vth_v",
@@ -105,6 +106,16 @@ def deck(condition: str) -> str:
                     lines.append(f"{name} d{name} 0 s{name} von sg13_lv_pmos w={WIDTH:g}u l={length:g}u ng=1")
                 probes.append(f"echo ron {kind} {length:g} {source:g} $&{instance(kind, name)}[ids]")
 
+    lines += ["", "* bootstrapped nmos, gate at the source plus VDD, bulk at ground"]
+    for i, length in enumerate(RON_LENGTHS):
+        for j, source in enumerate(BOOT_LEVELS):
+            name = f"XB{i}{j}"
+            lines.append(f"VS{name[1:]} s{name} 0 {source:g}")
+            lines.append(f"VD{name[1:]} d{name} 0 {source + RON_VDS:g}")
+            lines.append(f"VG{name[1:]} g{name} 0 {source + vdd:g}")
+            lines.append(f"{name} d{name} g{name} s{name} 0 sg13_lv_nmos w={WIDTH:g}u l={length:g}u ng=1")
+            probes.append(f"echo boot nmos {length:g} {source:g} $&{instance('nmos', name)}[ids]")
+
     keys = ("ids", "gm", "vth", "cgg", "cgsol", "cgdol", "sid", "tk")
     sweep = []
     for kind in KINDS:
@@ -149,20 +160,21 @@ def number(text: str, what: str) -> float:
 def rows(condition: str, output: str) -> tuple:
     """(sweep rows, on-resistance rows) of the condition, checked for completeness."""
     _, vdd, temperature = CONDITIONS[condition]
-    sweep, ron = [], []
+    sweep, ron, boot = [], [], []
     for line in output.splitlines():
         words = line.split()
-        if not words or words[0] not in ("sweep", "ron"):
+        if not words or words[0] not in ("sweep", "ron", "boot"):
             continue
         what = f"{condition} {line.strip()}"
-        if words[0] == "ron":
+        if words[0] in ("ron", "boot"):
             if len(words) != 5:
                 raise ToolError(f"cannot read {what}")
             _, kind, length, source, ids = words
             current = abs(number(ids, what))
             if not current > 0:
                 raise ToolError(f"no on-current in {what}")
-            ron.append((kind, condition, length, source, figure(RON_VDS / current * WIDTH)))
+            (ron if words[0] == "ron" else boot).append(
+                (kind, condition, length, source, figure(RON_VDS / current * WIDTH)))
             continue
 
         if len(words) != 12:
@@ -179,10 +191,12 @@ def rows(condition: str, output: str) -> tuple:
 
     expected = len(KINDS) * len(LENGTHS) * len(gate_levels(vdd))
     expected_ron = sum(len(RON_LENGTHS) * len(source_levels(kind, vdd)) for kind in KINDS)
-    if len(sweep) != expected or len(ron) != expected_ron:
-        raise ToolError(f"{condition}: ngspice printed {len(sweep)} of {expected} sweep points and "
-                        f"{len(ron)} of {expected_ron} on-resistance points")
-    return sweep, ron
+    expected_boot = len(RON_LENGTHS) * len(BOOT_LEVELS)
+    if len(sweep) != expected or len(ron) != expected_ron or len(boot) != expected_boot:
+        raise ToolError(f"{condition}: ngspice printed {len(sweep)} of {expected} sweep points, "
+                        f"{len(ron)} of {expected_ron} on-resistance points and {len(boot)} of "
+                        f"{expected_boot} bootstrapped points")
+    return sweep, ron, boot
 
 
 # --------------------------------------------------------------------- run ---
@@ -234,17 +248,18 @@ def main() -> int:
                     "blocksizer.devicedata reads",
         epilog="Set PDK=ihp-sg13g2 and PDK_ROOT. Two ngspice runs go at once, one thread each.")
     parser.add_argument("--out", type=Path, default=PROJECT / "blocksizer" / "data",
-                        help="folder of mos_table.csv and mos_ron.csv")
+                        help="folder of mos_table.csv, mos_ron.csv and mos_boot.csv")
     args = parser.parse_args()
 
     start = time.monotonic()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         outputs = dict(zip(CONDITIONS, pool.map(simulate, CONDITIONS)))
-    sweep, ron = [], []
+    sweep, ron, boot = [], [], []
     for condition, output in outputs.items():
-        condition_sweep, condition_ron = rows(condition, output)
+        condition_sweep, condition_ron, condition_boot = rows(condition, output)
         sweep += condition_sweep
         ron   += condition_ron
+        boot  += condition_boot
     elapsed = time.monotonic() - start
 
     run = [f"command: {shlex.join(['python3', *sys.argv])}",
@@ -265,7 +280,12 @@ def main() -> int:
         f"bias: |Vds| = {RON_VDS * 1e3:g} mV, nmos gate at VDD and bulk at ground, "
         f"pmos gate at ground and bulk at VDD, W = {WIDTH:g} um, one finger",
         "ron_ohm_um: |Vds| over PSP op-point |ids|, times W"], run, RON_COLUMNS, ron)
-    print(f"{len(sweep)} sweep rows and {len(ron)} on-resistance rows in {args.out}, {elapsed:.1f} s")
+    write(args.out / "mos_boot.csv", "bootstrapped sg13_lv_nmos on-resistance", conditions + [
+        f"bias: |Vds| = {RON_VDS * 1e3:g} mV, gate at the source plus VDD, bulk at ground, "
+        f"W = {WIDTH:g} um, one finger",
+        "ron_ohm_um: |Vds| over PSP op-point |ids|, times W"], run, RON_COLUMNS, boot)
+    print(f"{len(sweep)} sweep rows, {len(ron)} on-resistance rows and {len(boot)} bootstrapped rows in "
+          f"{args.out}, {elapsed:.1f} s")
     return 0
 
 
