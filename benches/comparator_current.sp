@@ -8,7 +8,7 @@ comparator_current
 * Circuit
 *==============================================================================
 
-.param vcm       = 0.45
+.include build/spice/adc_bias.param
 .param amplitude = 1.40625m
 
 * Supply and inputs

@@ -8,7 +8,7 @@ comparator_kickback
 * Circuit
 *==============================================================================
 
-.param vcm    = 0.45
+.include build/spice/adc_bias.param
 .param vrefn  = 0.1
 .param preset = 0
 .param level  = 0

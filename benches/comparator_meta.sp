@@ -8,7 +8,7 @@ comparator_meta
 * Circuit
 *==============================================================================
 
-.param vcm    = 0.45
+.include build/spice/adc_bias.param
 .param preset = 0
 .param level  = 0
 

@@ -8,7 +8,7 @@ comparator_noise
 * Transient circuit
 *==============================================================================
 
-.param vcm       = 0.45
+.include build/spice/adc_bias.param
 .param overdrive = 1m
 
 * Supply and inputs

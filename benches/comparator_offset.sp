@@ -11,7 +11,7 @@ comparator_offset
 * Stand-ins of the slice: the 10-bit LSB of 781.25 uV at VIN (architecture,
 * section 1) through the attenuation of 0.9 (architecture, section 4.2, Cp
 * budget), so 1 LSB at VIN is 703.125 uV at the pins.
-.param vcm       = 0.45
+.include build/spice/adc_bias.param
 .param pin_lsb   = {0.8 / 1024 * 0.9}
 .param bracket   = {25 * pin_lsb}
 .param period    = 31.25n

@@ -8,7 +8,7 @@ comparator_trip
 * Circuit
 *==============================================================================
 
-.param vcm       = 0.45
+.include build/spice/adc_bias.param
 .param overdrive = 0
 .param preset    = 0
 

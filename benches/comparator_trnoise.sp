@@ -8,7 +8,7 @@ comparator_trnoise
 * Circuit
 *==============================================================================
 
-.param vcm       = 0.45
+.include build/spice/adc_bias.param
 .param level     = 1m
 .param hold_time = 1u
 .param rms_pair  = 0
@@ -85,7 +85,7 @@ option reltol = 1e-4
 * Settings
 *==============================================================================
 
-let vcm         = 0.45
+let vcm         = @vinn[dc]
 let hold_time   = 50p
 let period      = 31.25n
 let decisions   = 201

@@ -17,15 +17,19 @@ CONDITIONS = ("tt", "ss_hot", "ff_cold", "ss_cold")
 DATA      = Path(__file__).resolve().parent / "data"
 TABLE     = DATA / "mos_table.csv"
 RON_TABLE = DATA / "mos_ron.csv"
+VTH_TABLE = DATA / "switch_vth.csv"
+BOOT_TABLE = DATA / "mos_boot.csv"
 
 TABLE_COLUMNS = ("kind", "condition", "length_um", "vgs_v", "id_per_um_a", "gm_id_per_v", "vth_v",
                  "cgg_per_um2_f", "gamma")
 RON_COLUMNS   = ("kind", "condition", "length_um", "vs_v", "ron_ohm_um")
+VTH_COLUMNS   = ("kind", "condition", "length_um", "vs_v", "vth_v")
 
 # value columns: (name, bound, bound allowed)
 FIGURES     = (("vgs", 0.0, True), ("id_per_um", 0.0, False), ("gm_id", 0.0, False),
                ("vth", 0.0, True), ("cgg_per_um2", 0.0, False), ("gamma", 0.0, False))
 RON_FIGURES = (("vs", 0.0, True), ("ron", 0.0, False))
+VTH_FIGURES = (("vs", 0.0, True), ("vth", 0.0, False))
 
 TOLERANCE = 1e-9
 CURRENT   = (1,)    # id_per_um column, interpolated on a log scale
@@ -225,3 +229,36 @@ def ron(kind: str, condition: str, length_um: float, vs: float, *, table=RON_TAB
         conductance = np.column_stack([array[:, 0], 1 / array[:, 1]])
         total += weight / _along(conductance, 0, vs, f"{kind} {condition} source voltage", ())[1]
     return total
+
+
+def boot_ron(condition: str, length_um: float, vs: float, *, table=BOOT_TABLE) -> float:
+    """On-resistance times W in ohm um of a bootstrapped nmos, its gate VDD above
+    its source at vs (V), bulk at ground. Conductance is linear in vs."""
+    return ron("nmos", condition, length_um, vs, table=table)
+
+
+@lru_cache(maxsize=4)
+def _thresholds(path: str, stamp: tuple) -> dict:
+    return _curves(Path(path), VTH_COLUMNS, VTH_FIGURES)
+
+
+def threshold(kind: str, condition: str, length_um: float, vs: float, *, table=VTH_TABLE) -> float:
+    """Constant-current threshold in V of a switch with its source at vs (V).
+
+    The lengths are those of the table only, and the threshold is linear in vs.
+    """
+    vs = _scalar("vs", vs, inclusive=True)
+    length_um = _scalar("length_um", length_um)
+    path = Path(table)
+    if not path.is_file():
+        raise DeviceDataError(f"switch table {path} is missing: run tools/switch_table.py")
+    status = path.stat()
+    curves = _thresholds(str(path.resolve()), (status.st_mtime_ns, status.st_size))
+    if (kind, condition) not in curves:
+        raise ValueError(f"{path} has no {kind} at {condition}")
+    lengths = curves[kind, condition]
+    found = [length for length in lengths if abs(length - length_um) <= TOLERANCE]
+    if not found:
+        raise ValueError(f"{path} has no {kind} of L = {length_um:g} um at {condition}, only "
+                         f"{', '.join(f'{length:g}' for length in sorted(lengths))} um")
+    return float(_along(lengths[found[0]], 0, vs, f"{kind} {condition} source voltage", ())[1])

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from blocksizer.cells.comparator import Comparator
+from blocksizer.design import load
 from blocksizer.kit import MIM_LIBRARIES, kit_root, model_folder
 from framing import deck_body
 
@@ -17,7 +17,7 @@ STANDIN = Path(__file__).resolve().parent / "cases" / "comparator_noise_standin.
 @pytest.fixture(scope="session")
 def canvas():
     """The default comparator drawn once for the whole session."""
-    return Comparator().layout()
+    return load().comparator.layout()
 
 
 @pytest.fixture

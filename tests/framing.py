@@ -5,8 +5,8 @@
 import re
 from pathlib import Path
 
-from blocksizer.cells import CELLS
-from blocksizer.netlist import parameters
+from blocksizer.design import cell, load
+from blocksizer.netlist import bias, parameters
 
 PROJECT = Path(__file__).resolve().parents[1]
 INCLUDE = re.compile(r"^[ \t]*\.include[ \t]+(\S+)[ \t]*$", re.MULTILINE | re.IGNORECASE)
@@ -21,9 +21,10 @@ def expand(text: str) -> str:
     def one(match) -> str:
         path = match.group(1).strip("\"'")
         sizes = SIZES.fullmatch(path)
+        if sizes and sizes.group(1) == "adc_bias":
+            return bias(load().vcm)
         if sizes:
-            design, _ = CELLS[sizes.group(1)]
-            return parameters(sizes.group(1), design().groups())
+            return parameters(sizes.group(1), cell(load(), sizes.group(1)).groups())
         target = PROJECT / path
         if not target.is_file():
             raise FileNotFoundError(f"the deck includes {path}, which is not in the project")

@@ -8,7 +8,8 @@ from collections import Counter
 import klayout.db as db
 import pytest
 
-from blocksizer.cells.cdac import COLUMNS, GROUPS, PLACEMENT, PORTS, SPARE, TRACKS, Cdac
+from blocksizer.cells.cdac import COLUMNS, GROUPS, PLACEMENT, PORTS, SPARE, TRACKS
+from blocksizer.design import load
 from blocksizer.kit import RULES
 from blocksizer.montecarlo import SEGMENTED
 
@@ -22,7 +23,7 @@ SLICE  = 20.0
 
 @pytest.fixture(scope="module")
 def cdac():
-    return Cdac()
+    return load().cdac
 
 
 @pytest.fixture(scope="module")
@@ -95,13 +96,14 @@ def test_netlist_ports_and_devices(cdac):
     devices = [line for line in lines if line[0].startswith("X")]
     units = [line for line in devices if line[1] == "TOP"]
     assert Counter(line[2] for line in units) == {GROUPS[name]: size for name, size in SIZES.items()}
-    assert all(line[3:] == ["cap_cmim", "w=2.4u", "l=8.335u"] for line in units)
+    cdac = load().cdac
+    assert all(line[3:] == ["cap_cmim", f"w={cdac.unit_width:g}u", f"l={cdac.unit_length:g}u"] for line in units)
     reference = [line for line in devices if line[1] == "REF"]
-    assert reference == [["XCREF", "REF", "VSS", "cap_cmim", "w=11.28u", "l=119.16u"]]
+    assert reference == [["XCREF", "REF", "VSS", "cap_cmim", "w=11.28u", f"l={cdac.reference_length:g}u"]]
 
 
 def test_netlist_follows_the_dataclass():
-    changed = Cdac(unit_width=2.6, unit_length=7.0, reference_length=100.0)
+    changed = dataclasses.replace(load().cdac, unit_width=2.6, unit_length=7.0, reference_length=100.0)
     text = changed.netlist()
     assert text.count("w=2.6u l=7u") == 64
     assert "XCREF REF VSS cap_cmim w=11.88u l=100u" in text
@@ -153,26 +155,26 @@ def test_every_port_labelled(drawn):
 @pytest.mark.parametrize("length", [3.745, 10.42], ids=["under_9um2", "over_25um2"])
 def test_unit_area_outside_the_range_rejected(length):
     with pytest.raises(ValueError, match="unit area"):
-        Cdac(unit_length=length)
+        dataclasses.replace(load().cdac, unit_length=length)
 
 
 @pytest.mark.parametrize("length", [3.75, 10.415], ids=["at_9um2", "under_25um2"])
 def test_unit_area_inside_the_range_accepted(length):
-    assert Cdac(unit_length=length).unit_length == length
+    assert dataclasses.replace(load().cdac, unit_length=length).unit_length == length
 
 
 def test_unit_too_narrow_for_the_tracks_rejected():
     with pytest.raises(ValueError, match="fewer than 9 tracks"):
-        Cdac(unit_width=2.395, unit_length=8.35)
+        dataclasses.replace(load().cdac, unit_width=2.395, unit_length=8.35)
 
 
 def test_overhang_beyond_the_ring_rejected():
     with pytest.raises(ValueError, match="overhang"):
-        Cdac(overhang=1.0, ring_width=1.0)
+        dataclasses.replace(load().cdac, overhang=1.0, ring_width=1.0)
 
 
 def test_overhang_on_the_ring_accepted():
-    assert Cdac(overhang=0.995, ring_width=1.0).overhang == 0.995
+    assert dataclasses.replace(load().cdac, overhang=0.995, ring_width=1.0).overhang == 0.995
 
 
 @pytest.mark.parametrize("placement, message", [
@@ -182,7 +184,7 @@ def test_overhang_on_the_ring_accepted():
 ], ids=["short_row", "unknown_group", "empty"])
 def test_garbled_placement_rejected(placement, message):
     with pytest.raises(ValueError, match=message):
-        Cdac(placement=placement)
+        dataclasses.replace(load().cdac, placement=placement)
 
 
 def test_column_with_too_many_nets_rejected():
@@ -191,7 +193,7 @@ def test_column_with_too_many_nets_rejected():
     rows[-1] = "B1 R  U7"
     rows[0] = "U7 B1 R "
     with pytest.raises(ValueError, match="over its 9 tracks"):
-        Cdac(placement=tuple(rows)).slots()
+        dataclasses.replace(load().cdac, placement=tuple(rows)).slots()
 
 
 def test_dataclass_is_frozen(cdac):

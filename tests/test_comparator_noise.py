@@ -12,7 +12,7 @@ import pytest
 from blocksizer.bench import COMPLETE, BenchError, PIN_LSB_V, main, read_log
 from blocksizer.bench.noise import (BOLTZMANN, HALF_CLOCK_S, HIGHEST_BY_T1, HOLD_MATCH,
                                     LOWEST_BY_T1, compute, integrate_and_dump)
-from blocksizer.cells.comparator import Comparator
+from blocksizer.design import load
 from framing import deck_body
 
 PROJECT = Path(__file__).resolve().parents[1]

@@ -11,9 +11,9 @@ from pathlib import Path
 
 import pytest
 
+from blocksizer import strongarm
 from blocksizer.bench import COMPLETE, PIN_LSB_V, BenchError, main, read_log
 from blocksizer.bench.offset import (BRACKET_V, RESOLUTION_V, ROW, SAMPLE_ROW, compute, summary)
-from blocksizer.cells.comparator import Comparator
 from blocksizer.kit import model_folder
 from framing import deck_body
 
@@ -351,9 +351,11 @@ def test_hand_offset_sigma_from_the_kit():
     scaling = DELVTO.findall(body[0])
     assert scaling and all(expression.strip() == AREA_SCALED for expression in scaling)
 
-    cell = Comparator()
-    pair  = coefficient * math.sqrt(2 / (cell.input_pair.width * cell.input_pair.length))
-    latch = coefficient * math.sqrt(2 / (cell.latch_n.width * cell.latch_n.length))
+    assert strongarm.NMOS_AVT * 1e3 == pytest.approx(coefficient)
+
+    # the hand-set sizes of the datasheet's hand calculation, before the optimiser
+    pair  = coefficient * math.sqrt(2 / (8.0 * 1.2))
+    latch = coefficient * math.sqrt(2 / (3.0 * 0.6))
     gain  = 9.60 * 0.343
     sigma = math.hypot(pair, latch / gain)
     assert (pair, latch, latch / gain) == pytest.approx((1.78, 4.11, 1.25), abs=0.006)

@@ -148,3 +148,47 @@ def test_table_matches_a_second_simulation(tmp_path):
         assert current > 0
         assert table.id_per_um == pytest.approx(current, rel=0.02), kind
         assert table.gm_id == pytest.approx((above - below) / 0.002 / current, rel=0.02), kind
+
+
+# ------------------------------------------------------ switch thresholds ---
+
+SWITCH = CASES / "switch_small.csv"
+
+
+def test_threshold_between_source_levels():
+    assert devicedata.threshold("nmos", "ss_cold", 0.5, 0.3, table=SWITCH) == pytest.approx(0.41)
+    assert devicedata.threshold("pmos", "ss_cold", 0.5, 0.8, table=SWITCH) == pytest.approx(0.48)
+
+
+@pytest.mark.parametrize("kind, length, vs, message", [
+    ("nmos", 0.5, 0.19, r"outside the table's 0\.2 to 0\.6"),
+    ("nmos", 0.5, 0.61, r"outside the table's 0\.2 to 0\.6"),
+    ("nmos", 0.13, 0.4, r"has no nmos of L = 0\.13 um"),
+    ("pmos", 0.5, 0.59, r"outside the table's 0\.6 to 1"),
+], ids=["below", "above", "length", "pmos_below"])
+def test_threshold_outside_the_table_fails(kind, length, vs, message):
+    with pytest.raises(ValueError, match=message):
+        devicedata.threshold(kind, "ss_cold", length, vs, table=SWITCH)
+
+
+def test_threshold_of_a_missing_table_fails(tmp_path):
+    with pytest.raises(DeviceDataError, match="switch table .* is missing"):
+        devicedata.threshold("nmos", "ss_cold", 0.5, 0.3, table=tmp_path / "none.csv")
+
+
+def test_threshold_of_an_unknown_condition_fails():
+    with pytest.raises(ValueError, match="has no nmos at tt"):
+        devicedata.threshold("nmos", "tt", 0.5, 0.3, table=SWITCH)
+
+
+def test_switch_table_against_the_datasheet():
+    """Section 2 of the datasheet: 208 mV of overdrive at VCM = 0.45 V, ss, -40 C, 1.08 V, L = 0.5 um."""
+    assert 1.08 - 0.45 - devicedata.threshold("nmos", "ss_cold", 0.5, 0.45) == pytest.approx(0.208, abs=0.001)
+
+
+def test_bootstrapped_switch_is_stronger_at_mid_rail():
+    boosted = devicedata.boot_ron("ss_hot", 0.13, 0.6)
+    plain = devicedata.ron("nmos", "ss_hot", 0.13, 0.6)
+    assert boosted < plain / 10
+    assert devicedata.boot_ron("ss_hot", 0.13, 0.0) == pytest.approx(devicedata.ron("nmos", "ss_hot", 0.13, 0.0),
+                                                                     rel=0.01)

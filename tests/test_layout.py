@@ -5,12 +5,14 @@
 import os
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from blocksizer.cells.comparator import Comparator, Size
+from blocksizer.cells.comparator import Size
+from blocksizer.design import load
 
 PROJECT = Path(__file__).resolve().parents[1]
 PORTS   = {"INP", "INN", "CLK", "OUTP", "OUTN", "VDD", "VSS"}
@@ -141,7 +143,7 @@ def test_labels_on_metal(canvas):
 ], ids=["negative", "text", "nan", "off_grid", "narrow_finger", "short", "no_fingers", "half_finger"])
 def test_garbled_size_rejected(size, message):
     with pytest.raises(ValueError, match=message):
-        Comparator(input_pair=size)
+        replace(load().comparator, input_pair=size)
 
 
 # ------------------------------------------------------------- determinism ---
@@ -156,7 +158,7 @@ def assert_same(first: db.Layout, first_top: db.Cell, second: db.Layout, second_
 
 
 def test_builds_twice_identically(canvas):
-    again = Comparator().layout()
+    again = load().comparator.layout()
     assert_same(canvas.layout, canvas.top, again.layout, again.top)
 
 
@@ -180,11 +182,11 @@ def test_build_independent_of_hash_seed(canvas, tmp_path):
 ], ids=["ptap_just_under", "ntap_just_under", "text"])
 def test_ring_width_rejected(values, message):
     with pytest.raises(ValueError, match=message):
-        Comparator(**values)
+        replace(load().comparator, **values)
 
 
 def test_ring_width_drawn():
-    canvas = Comparator(ptap_ring=1.0, ntap_ring=1.2).layout()
+    canvas = replace(load().comparator, ptap_ring=1.0, ntap_ring=1.2).layout()
     widths = {ring.kind: round(ring.pieces[0][3] - ring.pieces[0][1], 3) for ring in canvas.stack.rings}
     assert widths == {"nmos": 1.0, "pmos": 1.2}
     for ring in canvas.stack.rings:

@@ -2,9 +2,12 @@
 # test_limits.py : guards just past and just inside each limit
 # ============================================================================
 
+from dataclasses import replace
+
 import pytest
 
 from blocksizer.cells.comparator import Comparator
+from blocksizer.design import load
 from blocksizer.devices import Mos
 from blocksizer.kit import RULES
 from blocksizer.layout.canvas import DBU, Canvas
@@ -266,7 +269,7 @@ class WithoutOutputInverter(Comparator):
 
 def test_port_without_label_rejected():
     with pytest.raises(ValueError, match=r"adc_comparator: ports \['OUTP'\] have no label"):
-        WithoutOutputInverter().layout()
+        WithoutOutputInverter(**vars(load().comparator)).layout()
 
 
 def test_every_port_labelled(canvas):
@@ -279,15 +282,15 @@ def test_every_port_labelled(canvas):
     {"ntap_ring": 1.005},
 ], ids=["at_floors", "ptap_one_step_over", "ntap_one_step_over"])
 def test_comparator_ring_accepted(values):
-    design = Comparator(**values)
+    design = replace(load().comparator, **values)
     assert design.ptap_ring >= RULES.ptap_width and design.ntap_ring >= RULES.ntap_width
 
 
 def test_comparator_ntap_at_ptap_floor_rejected():
     with pytest.raises(ValueError, match=r"ring widths must be at least ptap 0\.78 um and ntap 1\.0 um"):
-        Comparator(ntap_ring=0.78)
+        replace(load().comparator, ntap_ring=0.78)
 
 
 def test_comparator_ring_at_floor_after_arithmetic():
     """0.82 - 0.04 um is the ptap floor less a rounding error, and must pass as Tub passes it."""
-    assert Comparator(ptap_ring=0.82 - 0.04).ptap_ring == pytest.approx(0.78)
+    assert replace(load().comparator, ptap_ring=0.82 - 0.04).ptap_ring == pytest.approx(0.78)

@@ -7,7 +7,8 @@ import re
 
 import pytest
 
-from blocksizer.cells.comparator import Comparator, Size
+from blocksizer.cells.comparator import Size
+from blocksizer.design import load
 
 PORTS   = ["INP", "INN", "CLK", "OUTP", "OUTN", "VDD", "VSS"]
 BULKS   = {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "VDD"}
@@ -62,13 +63,13 @@ def parse(line: str) -> dict:
 # ------------------------------------------------------------------- tests ---
 
 def test_ports_in_order():
-    subckt = [line for line in Comparator().netlist().splitlines() if line.lower().startswith(".subckt")]
+    subckt = [line for line in load().comparator.netlist().splitlines() if line.lower().startswith(".subckt")]
     assert len(subckt) == 1
     assert subckt[0].split()[1:] == ["adc_comparator"] + PORTS
 
 
 def test_device_count_and_models():
-    lines = body(Comparator().netlist())
+    lines = body(load().comparator.netlist())
     assert all(line.startswith("X") for line in lines), lines
     models = [parse(line)["model"] for line in lines]
     assert len(models) == 42
@@ -77,18 +78,18 @@ def test_device_count_and_models():
 
 
 def test_no_multiplier():
-    offenders = [line for line in Comparator().netlist().splitlines() if re.search(r"\bm\s*=", line)]
+    offenders = [line for line in load().comparator.netlist().splitlines() if re.search(r"\bm\s*=", line)]
     assert offenders == []
 
 
 def test_bulks_on_supplies():
-    for line in body(Comparator().netlist()):
+    for line in body(load().comparator.netlist()):
         device = parse(line)
         assert device["nodes"][3] == BULKS[device["model"]], line
 
 
-@pytest.mark.parametrize("design", [Comparator(),
-                                    dataclasses.replace(Comparator(), input_pair=CHANGE)],
+@pytest.mark.parametrize("design", [load().comparator,
+                                    dataclasses.replace(load().comparator, input_pair=CHANGE)],
                          ids=["default", "input_pair_changed"])
 def test_sizes_match_design(design):
     seen = set()
@@ -105,9 +106,9 @@ def test_sizes_match_design(design):
 
 
 def test_changed_size_shows():
-    assert Comparator().input_pair != CHANGE
-    netlist = dataclasses.replace(Comparator(), input_pair=CHANGE).netlist()
-    assert netlist != Comparator().netlist()
+    assert load().comparator.input_pair != CHANGE
+    netlist = dataclasses.replace(load().comparator, input_pair=CHANGE).netlist()
+    assert netlist != load().comparator.netlist()
     lines = {parse(line)["name"]: parse(line)["values"] for line in body(netlist)}
     for name in ("XMI1", "XMI2"):
         assert abs(um(lines[name]["w"]) - CHANGE.width) < 1e-9
@@ -116,7 +117,7 @@ def test_changed_size_shows():
 
 
 def test_dummies_tied_to_their_supply():
-    for line in body(Comparator().netlist()):
+    for line in body(load().comparator.netlist()):
         device = parse(line)
         if device["name"].startswith("XMD"):
             assert set(device["nodes"]) == {BULKS[device["model"]]}, line
@@ -126,4 +127,4 @@ def test_dummies_tied_to_their_supply():
 def test_tail_halves_rejected(width):
     """A tail whose half is off the 10 nm finger step or under the finger floor fails."""
     with pytest.raises(ValueError, match=r"MT1: finger width"):
-        Comparator(tail=Size(width))
+        dataclasses.replace(load().comparator, tail=Size(width))

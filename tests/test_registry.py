@@ -30,4 +30,5 @@ def test_signoff_ports_are_the_subcircuit_ports(config):
 def test_build_writes_the_views_and_sizes_of_every_cell(tmp_path):
     written = {path.relative_to(tmp_path).as_posix() for path in build(tmp_path)}
     assert written == {f"{folder}/{name}.{kind}" for name in CELLS
-                       for folder, kind in (("spice", "spice"), ("spice", "param"), ("gds", "gds"))}
+                       for folder, kind in (("spice", "spice"), ("spice", "param"), ("gds", "gds"))} \
+        | {"spice/adc_bias.param"}

@@ -4,8 +4,8 @@
 
 from blocksizer.cells import cdac, comparator
 
-# name: (default design, ports in subcircuit order)
+# name: (field of the design, ports in subcircuit order)
 CELLS = {
-    comparator.NAME: (comparator.Comparator, comparator.PORTS),
-    cdac.NAME:       (cdac.Cdac, cdac.PORTS),
+    comparator.NAME: ("comparator", comparator.PORTS),
+    cdac.NAME:       ("cdac", cdac.PORTS),
 }

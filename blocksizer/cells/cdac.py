@@ -79,11 +79,11 @@ class Place:
 class Cdac:
     """Unit and reference plate sizes, dummy ring and placement of the DAC array."""
 
-    unit_width:       float = 2.4
-    unit_length:      float = 8.335
+    unit_width:       float
+    unit_length:      float
+    reference_length: float
     ring_width:       float = 1.0
     overhang:         float = 0.5
-    reference_length: float = 119.16
     placement:        tuple = PLACEMENT
 
     def __post_init__(self):

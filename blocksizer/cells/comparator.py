@@ -26,13 +26,17 @@ class Size:
 
 @dataclass(frozen=True)
 class Comparator:
-    """Sizes of the strong-arm comparator, its SR latch and buffers."""
+    """Sizes of the strong-arm comparator, its SR latch and buffers.
 
-    input_pair:     Size = Size(8.0, 1.2, 1)
-    integrator:     Size = Size(7.0, 1.3, 1)
-    tail:           Size = Size(2.0, 0.13, 1)
-    latch_n:        Size = Size(3.0, 0.6, 1)
-    latch_p:        Size = Size(1.5, 0.3, 1)
+    The sized devices come from the design file, the rest are drawn at
+    the sizes below.
+    """
+
+    input_pair:     Size
+    integrator:     Size
+    tail:           Size
+    latch_n:        Size
+    latch_p:        Size
     reset:          Size = Size(1.0, 0.13, 1)
     buffer_n:       Size = Size(0.5, 0.13, 1)
     buffer_p:       Size = Size(1.0, 0.13, 1)

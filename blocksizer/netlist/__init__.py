@@ -21,3 +21,8 @@ def render(template: str, **values) -> str:
 def parameters(name: str, groups: list) -> str:
     """The .param file of a cell's device sizes, from the records of its netlist."""
     return render("parameters.spice.j2", name=name, groups=groups)
+
+
+def bias(vcm: float) -> str:
+    """The .param file of the design's bias levels."""
+    return render("bias.spice.j2", vcm=vcm)
