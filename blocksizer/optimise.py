@@ -117,8 +117,10 @@ def unit_sigma(unit_area: float) -> float:
 
 def dnl_chance(unit_area: float, systematic: float, limit: float = DNL_LIMIT) -> float:
     """Chance that the worst DNL of 40 samples, plus a systematic error, exceeds limit."""
-    if not 0 <= systematic < limit:
-        raise ValueError(f"systematic DNL {systematic!r} LSB must lie from 0 to below the limit {limit}")
+    if not systematic >= 0:
+        raise ValueError(f"systematic DNL {systematic!r} LSB must not be negative")
+    if systematic >= limit:
+        return 1.0
     sets = worst_of_samples(_instance_worst() * unit_sigma(unit_area), SAMPLES)
     return float(np.mean(sets + systematic > limit))
 
@@ -386,7 +388,8 @@ def candidate(base: designs.Design, values: dict, study: designs.Study) -> desig
     return designs.Design(comparator, cdac, ladder, values["vcm"], study)
 
 
-def variables(design: designs.Design) -> dict:
+def values_of(design: designs.Design) -> dict:
+    """The study variables of a design."""
     c = design.comparator
     return {"unit_length": design.cdac.unit_length,
             "input_pair_width": c.input_pair.width, "input_pair_length": c.input_pair.length,
@@ -425,8 +428,11 @@ class Result:
                                    + ramp_spread(self.design, corner), DNL_SHOWN) for corner in CORNERS}
 
 
-def study(base: designs.Design, trials: int = TRIALS, seed: int = SEED) -> Result:
-    """The design of least column current that meets every constraint."""
+def study(base: designs.Design, trials: int = TRIALS, seed: int = SEED, start: dict | None = None) -> Result:
+    """The design of least column current that meets every constraint.
+
+    base gives only what the study does not size, so the result follows from
+    the seed and the trial count alone. start, when given, is tried first."""
     import optuna
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
@@ -451,7 +457,8 @@ def study(base: designs.Design, trials: int = TRIALS, seed: int = SEED) -> Resul
 
     sampler = optuna.samplers.TPESampler(seed=seed, n_startup_trials=min(STARTUP, trials))
     run = optuna.create_study(direction="minimize", sampler=sampler)
-    run.enqueue_trial(variables(base))
+    if start:
+        run.enqueue_trial(start)
     run.optimize(evaluate, n_trials=trials)
 
     feasible = [trial for trial in run.trials if trial.value is not None

@@ -23,6 +23,7 @@ JUNCTION     = 0.5e-15     # F per um of drain or source width
 DECISIONS    = 27          # a conversion
 CONVERSIONS  = 1e6         # a second
 REGENERATION = 7.0         # ln of half VDD over the latch's starting imbalance
+LATCH_GAIN   = 2.0         # gain to the latch nmos over (gm/Id) Vth, measured 2.1 by hand
 
 
 class ModelError(ValueError):
@@ -160,8 +161,31 @@ def _number(table: dict, key: str, path: Path) -> float:
     return float(value)
 
 
-def read_benches(path: Path = BENCHES, comparator: Comparator | None = None) -> Benches:
-    """The calibration data; a missing file, table or figure fails."""
+def _run(run: dict, index: int, path: Path, base: Comparator | None) -> Benches:
+    where = f"{path}: run {index + 1}"
+    for table in ("design", "wiring", *CORNERS):
+        if not isinstance(run.get(table), dict):
+            raise ModelError(f"{where}: the table [run.{table}] is missing")
+    sizes = {}
+    for name in SIZED:
+        value = run["design"].get(name)
+        if not isinstance(value, list) or len(value) != 3:
+            raise ModelError(f"{where}: design.{name} must be [width, length, fingers], not {value!r}")
+        sizes[name] = Size(*value)
+    try:
+        comparator = replace(base, **sizes) if base else Comparator(**sizes)
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"{where}: {error}") from None
+    wires = {net: _number(run["wiring"], net, path) * 1e-15 for net in WIRED}
+    measured = {corner: {name: _number(run[corner], name, path) for name in FIGURES} for corner in CORNERS}
+    for corner, values in measured.items():
+        if any(value <= 0 for value in values.values()):
+            raise ModelError(f"{where}: [run.{corner}] holds a figure that is not positive")
+    return Benches(comparator, _number(run["design"], "vcm", path), wires, measured)
+
+
+def read_benches(path: Path = BENCHES, comparator: Comparator | None = None) -> list:
+    """[Benches] of every run of the calibration data, oldest first; a missing file, table or figure fails."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path}: no comparator bench figures; run tools/comparator_calibration.py")
@@ -169,26 +193,10 @@ def read_benches(path: Path = BENCHES, comparator: Comparator | None = None) -> 
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise ModelError(f"{path}: not TOML ({error})") from None
-    for table in ("design", "wiring", *CORNERS):
-        if not isinstance(data.get(table), dict):
-            raise ModelError(f"{path}: the table [{table}] is missing")
-    sizes = {}
-    for name in SIZED:
-        value = data["design"].get(name)
-        if not isinstance(value, list) or len(value) != 3:
-            raise ModelError(f"{path}: design.{name} must be [width, length, fingers], not {value!r}")
-        sizes[name] = Size(*value)
-    base = comparator or Comparator(**sizes)
-    try:
-        comparator = replace(base, **sizes)
-    except ValueError as error:
-        raise ModelError(f"{path}: {error}") from None
-    wires = {net: _number(data["wiring"], net, path) * 1e-15 for net in WIRED}
-    measured = {corner: {name: _number(data[corner], name, path) for name in FIGURES} for corner in CORNERS}
-    for corner, values in measured.items():
-        if any(value <= 0 for value in values.values()):
-            raise ModelError(f"{path}: [{corner}] holds a figure that is not positive")
-    return Benches(comparator, _number(data["design"], "vcm", path), wires, measured)
+    runs = data.get("run")
+    if not isinstance(runs, list) or not runs:
+        raise ModelError(f"{path}: no [[run]] of bench figures")
+    return [_run(run, index, path, comparator) for index, run in enumerate(runs)]
 
 
 @dataclass(frozen=True)
@@ -197,40 +205,47 @@ class Factors:
 
     t1:       float
     noise:    float
-    gain:     float
+    offset:   float
     charge:   float    # C added to the modelled charge
     tau:      float
     kickback: float    # LSB per um^2 of input pair
 
 
-def calibrate(benches: Benches) -> dict:
-    """{corner: Factors} that make the model give the bench figures of its comparator."""
+def _offset(model: Raw) -> float:
+    return math.sqrt(model.pair ** 2 + (model.latch / (LATCH_GAIN * model.gain)) ** 2)
+
+
+def calibrate(runs: list) -> dict:
+    """{corner: Factors} of the last bench run, the one nearest the design point.
+
+    The sigma of 40 samples is uncertain by about 11 % against the true sigma,
+    but the samples draw the same mismatch for nearby sizes, so the last run's
+    factor carries its own draw to the next design."""
+    runs = list(runs)
+    if not runs:
+        raise ModelError("no bench runs to calibrate on")
+    last = runs[-1]
     factors = {}
     for corner in CORNERS:
-        model = raw(benches.comparator, benches.vcm, corner, benches.wires)
-        measured = benches.measured[corner]
-        offset = measured["offset_mv"] * 1e-3
-        if offset <= model.pair:
-            raise ModelError(f"{corner}: the measured offset {offset * 1e3:.3f} mV lies below the input "
-                             f"pair's own {model.pair * 1e3:.3f} mV, so no latch gain fits")
-        referred = math.sqrt(offset ** 2 - model.pair ** 2)
+        model = raw(last.comparator, last.vcm, corner, last.wires)
+        measured = last.measured[corner]
         t1 = measured["t1_ns"] * 1e-9
         charge = measured["current_ua"] * 1e-6 / (DECISIONS * CONVERSIONS)
         regeneration = measured["decide_ns"] * 1e-9 - t1
         if regeneration <= 0:
             raise ModelError(f"{corner}: the decision time does not exceed t1")
-        area = benches.comparator.input_pair.width * benches.comparator.input_pair.length
+        area = last.comparator.input_pair.width * last.comparator.input_pair.length
         factors[corner] = Factors(t1=t1 / model.t1, noise=measured["noise_uv"] * 1e-6 / model.noise,
-                                  gain=model.latch / referred / model.gain, charge=charge - model.charge,
-                                  tau=regeneration / (REGENERATION * model.tau),
+                                  offset=measured["offset_mv"] * 1e-3 / _offset(model),
+                                  charge=charge - model.charge, tau=regeneration / (REGENERATION * model.tau),
                                   kickback=measured["kickback_lsb"] / area)
     return factors
 
 
 @lru_cache(maxsize=4)
 def _default(path: str) -> tuple:
-    benches = read_benches(Path(path))
-    return benches, calibrate(benches)
+    runs = read_benches(Path(path))
+    return runs[-1], calibrate(runs)
 
 
 # ------------------------------------------------------------------ figures ---
@@ -255,7 +270,7 @@ def figures(comparator: Comparator, vcm: float, corner: str, path: Path = BENCHE
     k = factors[corner]
     model = raw(comparator, vcm, corner, benches.wires)
     t1 = k.t1 * model.t1
-    offset = math.sqrt(model.pair ** 2 + (model.latch / (k.gain * model.gain)) ** 2)
+    offset = k.offset * _offset(model)
     charge = model.charge + k.charge
     area = comparator.input_pair.width * comparator.input_pair.length
     return Figures(corner=corner, t1_ns=t1 * 1e9, noise_uv=k.noise * model.noise * 1e6, offset_mv=offset * 1e3,

@@ -92,3 +92,29 @@ def test_core_devices_missing_or_twice_fails(damage):
     cells = CELLS.replace("X5 x2 x1", "X5 y2 x1") if damage == "missing" else CELLS + "X7 p2 INN tail VSS sg13_lv_nmos w=8u l=1.2u\n"
     with pytest.raises(SystemExit):
         tool.core_devices(cells)
+
+
+# ----------------------------------------------------- comparator figures ---
+
+def values_file(path, drop=None):
+    rows = ["row,where,value,unit,netlist"]
+    tool = load("comparator_calibration")
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        for index, (row, where) in enumerate(tool.ROWS.values()):
+            if (row, corner) != drop:
+                rows.append(f'{row},"{where.format(corner=corner)}",{index + 1}.5,x,layout')
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_calibration_reads_every_figure_of_each_corner(tmp_path):
+    tool = load("comparator_calibration")
+    found = tool.figures(values_file(tmp_path / "values.csv"))
+    assert set(found) == {"tt", "ss_hot", "ff_cold"}
+    assert found["ss_hot"]["offset_mv"] == 4.5 and found["ff_cold"]["kickback_lsb"] == 6.5
+
+
+def test_calibration_of_a_missing_figure_fails(tmp_path):
+    tool = load("comparator_calibration")
+    with pytest.raises(SystemExit, match="no figure comparator_kickback at ff_cold"):
+        tool.figures(values_file(tmp_path / "values.csv", drop=("comparator_kickback", "ff_cold")))

@@ -11,14 +11,25 @@ strong-arm comparator adc_comparator and the segmented MIM DAC adc_cdac
 
 ## 1 Set-up
 
-The package is installed and every view of the default design is built into
-build/ by the first command. Beside each netlist it writes the cell's device
-sizes as SPICE parameters (build/spice/CELL.param), which the benches read.
-The tests are run by the second.
+The design point is held in design/adc.toml, which every generator reads. The
+package is installed and every view of that design is built into build/ by the
+first command. Beside each netlist it writes the cell's device sizes as SPICE
+parameters (build/spice/CELL.param) and the design's VCM
+(build/spice/adc_bias.param), which the benches read. The tests are run by the
+second.
 
 ```
 make
 make test
+```
+
+The design file is written by the optimiser, an optuna study with a fixed
+seed and trial count (doc/sizing.rst, section 4). A change of sizing is then a
+diff of that one file. The study is run by hand, not in CI, and takes about
+2.5 minutes on one core.
+
+```
+python -m blocksizer size
 ```
 
 The tables of doc/sizing.rst are printed by two commands, which need the kit
@@ -39,7 +50,7 @@ The project needs the following tools on the machine.
 | ngspice 45 | simulation of the benches |
 | KLayout 0.30 (and its Python module klayout) | layout generation with the kit's PCells |
 | IHP SG13G2 kit under PDK_ROOT | devices, PCells, models and rule decks |
-| Python 3.11 | jinja2, klayout, numpy and pytest (installed by `make`) |
+| Python 3.11 | jinja2, klayout, numpy, optuna and pytest (installed by `make`) |
 
 The Makefile and CI export PDK=ihp-sg13g2.
 
@@ -80,7 +91,8 @@ The repository is laid out as follows.
 
 | path | contents |
 |------|----------|
-| blocksizer/ | the package: kit facts, design equations, Monte Carlo, devices, cells/ (one module a cell and the registry that `make` builds), layout/, netlist/, extracted-netlist figures, device figures read from the tables in data/ that tools/mos_table.py writes, and bench/ (the benches' post scripts) |
+| blocksizer/ | the package: kit facts, design equations, Monte Carlo, the design file's reader and writer, the optimiser and its comparator and ramp models, devices, cells/ (one module a cell and the registry that `make` builds), layout/, netlist/, extracted-netlist figures, device figures read from the tables in data/ that tools/mos_table.py and tools/switch_table.py write, the comparator's bench figures in data/ that tools/comparator_calibration.py writes, and bench/ (the benches' post scripts) |
+| design/ | adc.toml, the design point that `blocksizer size` writes |
 | signoff/ | adc.toml, the locked adc.limits.toml and the pending list |
 | benches/ | ngspice decks that signoff runs on the extracted cells (comparator trip point, offset, noise, transient noise, metastability, kickback and current; DAC plate capacitances), and in benches/parts/ the deck parts that several decks include |
 | tests/ | pytest, tests/cases, tests/fixtures and the planted faults in tests/faults |
