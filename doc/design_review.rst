@@ -147,7 +147,7 @@ in the following table with their status in this project.
      - high
      - A margin on the mean worst DNL still lets the worst of 40 samples exceed 0.8 LSB in 15% to 44% of sample sets at 9 um2.
      - The unit (9 um2 to 25 um2) is sized so that this chance is at most 1% at every corner, from 1000 or more behavioural sets of 40.
-     - not built yet: the optimiser (plan:optimiser). The chance itself is computed by blocksizer/montecarlo.py from 2000 sets of 40, and it is 2.40 %, 15.2 % and 44.0 % at 9 um2 with 0, 0.1 and 0.17 LSB of systematic error (sizing, section 3.2). Until the optimiser exists, adc_cdac uses a unit of 20 um2 chosen by hand, whose chance is 0.25 % (sizing, section 3.4).
+     - met in the study: the optimiser sizes the unit on the chance of 1000 sets of 40 whole transfers with the systematic terms of each corner, at most 1 % (sizing, section 4.2). The design point's unit of 19.57 um2 gives 0.1 % at every corner. The row spec:dnl_worst itself waits for the dnl bench on adc_slice.
    * - 17
      - high
      - The extracted comparator's latch nodes differed by 4.3 fF of wiring, which moved its trip point to -3.7 mV at tt while the schematic trips at 0.0 mV. No row saw it.
@@ -157,7 +157,7 @@ in the following table with their status in this project.
      - medium
      - The extracted comparator drew 581 fC a decision against 412 fC on its schematic, so the column budget did not close.
      - Calibrate the optimiser's current model on the extracted comparator and rebalance the budget.
-     - open (adc:spec:comparator_current): over decisions that toggle the outputs half the time, the cell draws 15.25 uA at tt and 17.13 uA at ff_cold against its allocation of 16 uA (datasheet section 7.6). The optimiser is not built yet.
+     - met: the study's charge model holds the extracted wiring and is calibrated on the extracted benches (sizing, section 4.3). At the design point of 2c2d0ed the cell draws 11.65 uA, 10.84 uA and 13.16 uA at tt, ss_hot and ff_cold against 16 uA (datasheet section 7.8).
    * - 19
      - high
      - The slice benches at three corners come to about 567 CPU minutes at a fixed 20 ps step.
@@ -167,7 +167,7 @@ in the following table with their status in this project.
      - high
      - With a 20 um2 unit the ramp settles to 0.26 LSB instead of 1/8 LSB at ss_hot.
      - The optimiser sizes the ladder and tap gates from the unit.
-     - not built yet: plan:adc_ramp and plan:ramp.
+     - sized, not built: the study sizes a ladder of 630 Ohm with bootstrapped tap gates of 90.5 um, which leave 0.05 LSB after 25 ns at ss_hot in its model (sizing, section 4.2). The ladder itself is not drawn (plan:adc_ramp and plan:ramp).
    * - 21
      - high
      - The first comparator's n-well left 0.40 um to the next slice, where NW.b asks 0.62 um.
@@ -187,12 +187,12 @@ in the following table with their status in this project.
      - medium
      - The 9 um2 array is 0.8955 pF, so the Cp budget of 100 fF gives an attenuation of 0.8995, and with the capacitors at cap_bcs (0.809 pF) 0.9 needs Cp of 89.9 fF or less. Offset, noise and meta figures referred to VIN would read about 1 % high at ff_cold against a budget that assumed 0.9.
      - Set the Cp budget from the chosen unit at cap_bcs (Ctot / 9), and hold it where the extracted slice gives Cp.
-     - open (plan:optimiser): the port's equations print both limits (sizing, section 3.1).
+     - met in the study: its attenuation constraint takes the array at cap_bcs with 57.4 fF of the drawn array's other capacitance and the comparator's input, and gives 0.932 at the design point (sizing, section 4.2).
    * - 25
      - medium
      - The chance that the worst of 40 samples exceeds 0.8 LSB is 2.4 % from the SAR steps and 3.9 % from the whole transfer at 9 um2, because the ramp unit's own mismatch adds to every code at a SAR boundary. The architecture's figures match the SAR steps at 9 um2 and the whole transfer at 16 um2.
      - Size the unit on the whole transfer, with the systematic terms other than the ramp gain added.
-     - open (plan:optimiser): both columns are printed (sizing, section 3.2).
+     - met in the study: the chance is that of the whole transfer (sizing, section 4.2).
    * - 26
      - medium
      - With INP on a floating 0.9 pF plate and INN on a stiff VCM source, the input pair's gate capacitance grows from about 21 fF to 114 fF when the tail conducts, and the charge comes from the plate. The trip point moves to +11.8 mV to +12.6 mV at the pins (17 LSB at VIN), against 0.2 mV with ideal sources. No row sees it, since comparator_trip drives INP from a source and the offset row is a sigma about the mean.
@@ -202,7 +202,7 @@ in the following table with their status in this project.
      - low
      - The plate floats through the 20 ramp decisions, and the kicks of same-sense decisions add, which acts as a ramp gain error at each SAR transition. The DNL budget of the plan has no kickback term.
      - The row comparator_kickback holds the sum over 20 decisions within 0.05 LSB at VIN, a systematic term that the unit's sizing must carry beside the 0.17 LSB of the plan.
-     - met at 200 ps (0.030 LSB at tt, 0.043 LSB at ss_hot), and 0.018 LSB and 0.009 LSB with a 10 ps step (datasheet section 7.5). The term is open for the optimiser (plan:optimiser).
+     - met at 200 ps (0.030 LSB at tt, 0.043 LSB at ss_hot), and 0.018 LSB and 0.009 LSB with a 10 ps step (datasheet section 7.5). The study adds the kickback of each corner to the DNL's systematic error, and the design point reads 0.030 LSB to 0.032 LSB (datasheet section 7.8).
    * - 28
      - medium
      - At one device sigma above the trip point, 185 of 200 decisions at ss_hot are ones (0.925) against 0.841. The noise of p2 - p1 at the end of t1 agrees with the device sigma, so the decision goes on integrating after t1. The study's expression and .noise over t1 then read 1.4 times the noise that decides at ss_hot.
@@ -236,7 +236,7 @@ this project.
      - high
      - The current budget was summed at tt while the row holds at every corner, and at ff_cold the column comes to about 53 uA.
      - Set every line at ff_cold, give the comparator what the others leave, and let the optimiser minimise the total at ff_cold.
-     - not built yet: the current bench on adc_slice and the optimiser (plan:optimiser).
+     - partly: the study minimises the column current at ff_cold and holds it within 50 uA at every corner, 47.7 uA at ff_cold with the model's comparator (sizing, section 4.5). The current bench on adc_slice is not built.
    * - 32
      - high
      - Over 200 decisions the trnoise count accepts a time-varying sigma from 0.72 to 1.40 times the true one, and its sources leave out the reset noise and the latch devices' noise in regeneration.
@@ -295,12 +295,8 @@ rows that carry them are given in the following table.
      - findings 6 and 30
    * - plan:fault_overrange
      - finding 10
-   * - plan:optimiser
-     - findings 16, 24, 25, 27 and 31
-   * - adc:spec:comparator_current
-     - finding 18
-   * - adc:spec:comparator_offset
-     - the offset target of the plan (section 4.3)
+   * - adc:spec:supply_current
+     - finding 31
    * - plan:plate_offset
      - findings 26 and 33
    * - plan:refs

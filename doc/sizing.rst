@@ -617,17 +617,468 @@ ladder's taps as an input, and the optimiser adds the measured terms.
 3.4 The Chosen Unit
 -------------------
 
-Until the optimiser is built, the unit of adc_cdac is chosen by hand from the
-table of section 3.2. At 16 um^2 the whole transfer with 0.17 LSB of
-systematic error exceeds 0.8 LSB in 1.85 % of the sets, above the 1 % of the
-architecture, and at 20 um^2 in 0.25 %. The unit is therefore 2.4 um x
-8.335 um (20.004 um^2, sigma_u 0.224 %), the least area of the table that
-holds. The extracted array puts 0.003 LSB of its own systematic DNL on top
-(datasheet section 8.4), well inside the 0.05 LSB that the budget allows it,
-so a smaller unit between 16 um^2 and 20 um^2 may also hold once the other
-systematic terms are measured.
+The unit of adc_cdac is chosen by the optimiser of section 4, on the chance
+of the whole transfer with the systematic terms of every corner. The design
+point of commit 2c2d0ed has a unit of 2.4 um x 8.155 um (19.572 um^2, sigma_u
+0.226 %). Before the optimiser, the unit was set by hand to 2.4 um x 8.335 um
+(20.004 um^2), the least area of the table of section 3.2 whose chance with
+0.17 LSB of systematic error was under 1 %.
 
-4 Performance
+4 The Optimiser
+===============
+
+4.1 The Study
+-------------
+
+The optimiser is an optuna study in blocksizer/optimise.py with a TPE sampler,
+a fixed seed (2026) and a fixed count of 600 trials, the first 60 of them
+drawn at random. It chooses the unit's length, the input pair, integration
+capacitors, tail and both latch pairs of the comparator, VCM, and the
+ladder's total resistance and tap-gate width. Its objective is the column's
+supply current at ff_cold, where the current is largest. The design point is
+written to design/adc.toml, which ``make`` reads to build every cell. The
+study depends on its seed and trial count alone, so the file is repeated by
+its command.
+
+::
+
+   python -m blocksizer size
+
+The command wrote the committed file of commit 2c2d0ed. Run again by hand on
+the working tree after that commit, it wrote the same file in 156 s of wall
+time on one core. 164 of the 600 trials met every constraint. The
+study is not run to convergence: the best of 600 trials has a unit of
+19.57 um^2 where about 17 um^2 would meet the DNL constraint, because the
+objective changes by only about 0.07 uA per um^2 of unit.
+
+4.2 Constraints
+---------------
+
+Each constraint is a function of the design in blocksizer/optimise.py that
+returns its figure against its bound. The constraints are listed in the
+following table. The figures of the comparator come from the model of
+section 4.3, and each of them keeps 5 % of margin from its row, because the
+model is calibrated at one point.
+
+.. list-table:: Constraints of the study
+   :header-rows: 1
+
+   * - Constraint
+     - Bound
+     - Source of the bound
+   * - chance that the worst DNL of 40 samples exceeds 0.8 LSB, each corner
+     - at most 1 %
+     - architecture section 4.1
+   * - comparator noise at the pins, each corner
+     - at most 281 uV less 5 %
+     - row comparator_noise
+   * - total noise at 125 C, quantisation, 2 kT/C of the array, the comparator and 0.05 LSB for the ladder and references
+     - at most 0.52 LSB
+     - architecture section 4.2
+   * - attenuation of the array at cap_bcs with the other capacitance of the top plate (57.4 fF) and the comparator's input
+     - at least 0.9
+     - Cp budget of architecture section 4.2, finding 24
+   * - comparator offset sigma, each corner
+     - at most 2.10 mV less 5 %
+     - row comparator_offset, architecture section 4.3
+   * - comparator t1, each corner
+     - at least 0.81 ns plus 5 %
+     - row comparator_t1
+   * - comparator kickback over 20 decisions, each corner
+     - at most 0.05 LSB less 5 %
+     - row comparator_kickback
+   * - comparator current, each corner
+     - at most 16 uA less 5 %
+     - row comparator_current
+   * - decision time at ss_hot
+     - at most 15.6 ns less 5 %
+     - row comparator_decide, architecture section 4.7
+   * - worst ramp step residue after 25 ns at ss_hot
+     - at most 1/8 LSB
+     - architecture section 4.5
+   * - worst less least residue of the 20 taps at ss_hot
+     - at most 0.05 LSB
+     - ramp step lag of architecture section 4.1
+   * - top-plate switch overdrive at ss, -40 C, 1.08 V
+     - at least 150 mV
+     - architecture section 4.6
+   * - VCM less and plus the top plate's swing of 0.36 V at 1.08 V
+     - within the rails
+     - datasheet section 2
+   * - width of the comparator's drawn cell
+     - at most 20 um
+     - slice width of the specification
+   * - column supply current, each corner
+     - at most 50 uA
+     - specification
+
+The DNL chance is that of 1000 sets of 40 whole transfers (section 3.3) with
+a systematic error added in the sense that raises each set's worst DNL. The
+systematic error of a corner is 0.05 LSB for the drawn array's routing and
+edges, the comparator's kickback of that corner, and the tap-to-tap spread of
+the ramp's residue. The set figures are made once, at a reference sigma_u,
+and scaled to each unit. A code's width is linear in sigma_u for the fixed
+draws, and a direct transfer at 16 um^2 agrees with the scaled one to 1e-6
+(test_scaled_sets_agree_with_a_direct_transfer). The same chance against
+0.6 LSB is printed beside it.
+
+The chance is checked against the normal tail of seven unary carries of
+61.97 sigma_u in each of 40 samples (about 280 transitions). At 9 um^2 the
+study gives 3.4 % against 3.0 % by the tail, and with 0.15 LSB of systematic
+error 40.6 % against 37.0 %. A unit sigma twice as large would give 100 % by
+the tail (test_dnl_chance_against_the_normal_tail).
+
+The ramp's load and its settling into the 20.5 mm line are those of
+blocksizer/ramp.py, checked against a second simulation of the line in
+ngspice (tools/ramp_settling.sp, within 0.1 %). The source of a tap is the
+ladder's Thevenin resistance at that tap and the tap gate. A transmission gate
+at mid-rail at ss_hot has little overdrive (mos_ron.csv gives 14.6 kOhm um at
+0.6 V for L = 0.13 um), so each tap gate takes the lesser of a transmission
+gate and a bootstrapped nmos whose gate is VDD above the tap
+(mos_boot.csv, 1.28 kOhm um at 0.6 V). At the design point every tap is
+bootstrapped. The top-plate switch's threshold with its source at VCM comes
+from tools/switch_table.py, which runs tools/vcm_overdrive.sp.
+
+4.3 The Comparator Model and its Calibration
+---------------------------------------------
+
+The comparator model in blocksizer/strongarm.py works from the device tables
+of tools/mos_table.py (gm/Id, Vth, Cgg and gamma against the gate-source
+voltage and L at tt, ss_hot, ff_cold and ss, -40 C). The input pair's Vgs is
+solved with the tail switch's drop. The capacitance of p1 is the integration capacitor's gate, the
+junctions on the node (0.5 fF a um of width) and the extracted wiring of p1.
+x1 carries the latch gates, the buffer gate, the junctions and its wiring,
+and the clock nets the tail and reset gates, the clock inverters and their
+wiring. The figures are then as follows:
+
+- t1 = Vth C / I, with Vth of the latch nmos and I of one input device.
+- noise sigma^2 = 4 k T gamma / (gm t1).
+- offset sigma from the kit's 3.9 mV um of the input pair and of the latch
+  nmos, the latter divided by twice (gm/Id) Vth.
+- charge a decision VDD (2 C_p1 + C_x1 + C_clock).
+- decision time t1 plus seven time constants C_x / gm of the latch.
+- kickback in proportion to the input pair's area.
+
+Each figure is then scaled to the extracted figures of the comparator
+benches. tools/comparator_calibration.py reads the values of a whole
+``signoff run signoff/adc.toml``, the extracted wiring and the run's sizes
+into blocksizer/data/comparator_benches.toml. The model is calibrated on the
+last run of that file, a factor for each figure and corner, and an added
+charge. The sigma of 40 offset samples is uncertain by about 11 %, but nearby
+sizes draw the same mismatch, so the factor carries the run's own draw.
+
+The charge a decision shows the calibration. At the hand-set sizes of commit
+91da9f5 the model gives 395.7 fC at tt, and the extracted cell drew 564.9 fC
+(15.25 uA at 27 decisions a conversion). With the extracted wiring of p1, x1
+and the clock nets already in the model, 169 fC (30 %) remained, which is the
+charge of the buffers, the SR latch, the outputs and the crossing currents.
+The schematic alone drew 412 fC, so a model of the schematic would read the
+current 40 % low. The calibration of the last run (commit c76e67a) adds
+176 fC at tt, 193 fC at ss_hot and 185 fC at ff_cold.
+
+The study was run three times, each time on the calibration of the runs
+before it. The attempts are given in the following table, with the figures of
+``signoff run signoff/adc.toml`` at each commit.
+
+.. list-table:: Attempts of the study
+   :header-rows: 1
+
+   * - Commit
+     - Calibrated on
+     - Result
+   * - 91da9f5
+     - (hand-set sizes)
+     - offset 2.22 mV to 2.33 mV against 2.10 mV, current 17.13 uA at ff_cold against 16 uA
+   * - c76e67a
+     - 91da9f5
+     - offset and current met (1.73 mV and 13.95 uA at worst), kickback 0.053 LSB at ss_hot against 0.05 LSB
+   * - (none)
+     - 91da9f5 and c76e67a, offset on their geometric mean
+     - no trial of 600 met every constraint: the offset of the mean was 10 % above that of c76e67a, and with the kickback it left no input pair
+   * - 2c2d0ed
+     - c76e67a
+     - every comparator row met except comparator_trnoise, which was open before (0.945 against at most 0.919), and the stretch row comparator_meta reads 1.88e-8 at ss_hot against 1.67e-8
+
+The model's error at the design point, from the figures of the run at
+2c2d0ed against those it predicted, is given in the following table.
+
+.. list-table:: The model against the extracted comparator at 2c2d0ed
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Model
+     - Extracted
+   * - current (uA)
+     - tt, ss_hot, ff_cold
+     - 12.44, 11.87, 13.79
+     - 11.65, 10.84, 13.16
+   * - t1 (ns)
+     - tt, ss_hot, ff_cold
+     - 1.567, 1.953, 1.129
+     - 1.551, 1.857, 1.114
+   * - noise (uV)
+     - tt, ss_hot, ff_cold
+     - 205.9, 263.9, 173.1
+     - 214.5, 280.3, 179.9
+   * - offset sigma (mV)
+     - tt, ss_hot, ff_cold
+     - 1.873, 1.980, 1.913
+     - 1.804, 1.865, 1.762
+   * - kickback (LSB)
+     - tt, ss_hot, ff_cold
+     - 0.026, 0.041, 0.036
+     - 0.030, 0.032, 0.032
+   * - decision time (ns)
+     - ss_hot
+     - 8.21
+     - 8.27
+
+The noise reads 3 % to 6 % low, more than its 5 % of margin at ss_hot, so
+the row comparator_noise is met by 0.7 uV. The next calibration should add
+the run of 2c2d0ed.
+
+4.4 The Design Point
+--------------------
+
+The design point of commit 2c2d0ed is given in the following table.
+
+.. list-table:: Design point of the study (design/adc.toml at 2c2d0ed)
+   :header-rows: 1
+
+   * - Variable
+     - Value
+   * - unit of adc_cdac
+     - 2.4 um x 8.155 um (19.572 um^2)
+   * - reference plate
+     - 11.28 um x 116.665 um
+   * - input pair MI1, MI2 (W x L)
+     - 4.9 um x 1.65 um
+   * - integration capacitors MC1, MC2
+     - 7.9 um x 0.5 um
+   * - tail MT1 and MT2 together
+     - 3.94 um x 0.13 um
+   * - latch nmos ML1, ML2
+     - 5.9 um x 0.3 um
+   * - latch pmos ML3, ML4
+     - 1.3 um x 0.3 um
+   * - VCM
+     - 0.41 V
+   * - ladder, whole
+     - 630 Ohm at res_typ and 27 C
+   * - tap gates
+     - 90.5 um x 0.13 um, bootstrapped at every tap
+
+The margin of each constraint, as the study printed it, is given in the
+following table. The margins of the comparator are those of the model against
+its bound with 5 % kept back, and the DNL chance of 0.001 is one set of 1000.
+
+.. list-table:: Margins of the design point (python -m blocksizer size at 2c2d0ed)
+   :header-rows: 1
+
+   * - Constraint
+     - Where
+     - Figure
+     - Bound
+     - Margin
+   * - dnl_chance
+     - tt
+     - 0.001
+     - <= 0.01
+     - +90.0 %
+   * - dnl_chance
+     - ss_hot
+     - 0.001
+     - <= 0.01
+     - +90.0 %
+   * - dnl_chance
+     - ff_cold
+     - 0.001
+     - <= 0.01
+     - +90.0 %
+   * - comparator_noise
+     - tt
+     - 205.9 uV
+     - <= 266.9 uV
+     - +22.9 %
+   * - comparator_noise
+     - ss_hot
+     - 263.9 uV
+     - <= 266.9 uV
+     - +1.1 %
+   * - comparator_noise
+     - ff_cold
+     - 173.1 uV
+     - <= 266.9 uV
+     - +35.2 %
+   * - noise_total
+     - ss_hot
+     - 0.485 LSB
+     - <= 0.52 LSB
+     - +6.7 %
+   * - attenuation
+     - cap_bcs
+     - 0.9319
+     - >= 0.9
+     - +3.5 %
+   * - comparator_offset
+     - tt
+     - 1.873 mV
+     - <= 1.995 mV
+     - +6.1 %
+   * - comparator_t1
+     - tt
+     - 1.567 ns
+     - >= 0.8526 ns
+     - +83.8 %
+   * - comparator_kickback
+     - tt
+     - 0.02571 LSB
+     - <= 0.0475 LSB
+     - +45.9 %
+   * - comparator_current
+     - tt
+     - 12.44 uA
+     - <= 15.2 uA
+     - +18.1 %
+   * - comparator_offset
+     - ss_hot
+     - 1.98 mV
+     - <= 1.995 mV
+     - +0.7 %
+   * - comparator_t1
+     - ss_hot
+     - 1.953 ns
+     - >= 0.8526 ns
+     - +129.0 %
+   * - comparator_kickback
+     - ss_hot
+     - 0.04091 LSB
+     - <= 0.0475 LSB
+     - +13.9 %
+   * - comparator_current
+     - ss_hot
+     - 11.87 uA
+     - <= 15.2 uA
+     - +21.9 %
+   * - comparator_offset
+     - ff_cold
+     - 1.913 mV
+     - <= 1.995 mV
+     - +4.1 %
+   * - comparator_t1
+     - ff_cold
+     - 1.129 ns
+     - >= 0.8526 ns
+     - +32.4 %
+   * - comparator_kickback
+     - ff_cold
+     - 0.03615 LSB
+     - <= 0.0475 LSB
+     - +23.9 %
+   * - comparator_current
+     - ff_cold
+     - 13.79 uA
+     - <= 15.2 uA
+     - +9.3 %
+   * - comparator_decide
+     - ss_hot
+     - 8.209 ns
+     - <= 14.82 ns
+     - +44.6 %
+   * - ramp_residue
+     - ss_hot
+     - 0.05 LSB
+     - <= 0.125 LSB
+     - +60.0 %
+   * - ramp_spread
+     - ss_hot
+     - 0.05 LSB
+     - <= 0.05 LSB
+     - +0.0 %
+   * - switch_overdrive
+     - ss_cold
+     - 0.2521 V
+     - >= 0.15 V
+     - +68.1 %
+   * - top_plate_floor
+     - ss_hot
+     - 0.41 V
+     - >= 0.36 V
+     - +13.9 %
+   * - top_plate_ceiling
+     - ss_hot
+     - 0.77 V
+     - <= 1.08 V
+     - +28.7 %
+   * - slice_width
+     - layout
+     - 19.64 um
+     - <= 20 um
+     - +1.8 %
+   * - supply_current
+     - tt
+     - 46.34 uA
+     - <= 50 uA
+     - +7.3 %
+   * - supply_current
+     - ss_hot
+     - 45.74 uA
+     - <= 50 uA
+     - +8.5 %
+   * - supply_current
+     - ff_cold
+     - 47.72 uA
+     - <= 50 uA
+     - +4.6 %
+
+The constraints that bind are the ramp's tap-to-tap spread, the comparator's
+offset and noise at ss_hot, and the slice width, which the lengths of the
+drawn devices set.
+
+4.5 The Current Budget
+----------------------
+
+The column's current at each corner is given in the following table, in uA.
+The comparator's line is the model's; the extracted comparator of 2c2d0ed
+drew 11.65 uA, 10.84 uA and 13.16 uA. The drivers and the logic are the
+architecture's estimates of section 4.4, which the slice's current bench will
+replace. The reference line is the array swung by 0.8 V once a conversion,
+and the ladder line its current over 1024 columns.
+
+.. list-table:: Column current of the design point (uA)
+   :header-rows: 1
+
+   * - Line
+     - tt
+     - ss_hot
+     - ff_cold
+   * - comparator
+     - 12.44
+     - 11.87
+     - 13.79
+   * - drivers
+     - 8.80
+     - 8.80
+     - 8.80
+   * - reference
+     - 1.55
+     - 1.70
+     - 1.40
+   * - logic
+     - 22.00
+     - 22.00
+     - 22.00
+   * - ladder
+     - 1.55
+     - 1.38
+     - 1.74
+   * - total
+     - 46.34
+     - 45.74
+     - 47.72
+
+5 Performance
 =============
 
 The whole-transfer Monte Carlo of 1000 instances must run in under 2 s on one

@@ -264,3 +264,55 @@ def test_size_writes_a_design_that_reads_back(tmp_path, monkeypatch):
     result = optimise.size(path, trials=3, seed=5)
     assert designs.load(path) == result.design
     assert "blocksizer size --trials 3 --seed 5" in path.read_text()
+
+
+# ------------------------------------------------ the other bounds, by search ---
+
+def crossing(met, low: float, high: float) -> tuple:
+    """(inside, past) about the bound of a check that is met at low and not at high."""
+    assert met(low) and not met(high)
+    for _ in range(50):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if met(middle) else (low, middle)
+    return low, high
+
+
+def test_total_noise_just_inside_and_past(design):
+    def met(noise):
+        return named(optimise.noise_checks(design, figures(noise_uv=noise)), "noise_total").met
+    inside, past = crossing(met, 100.0, 400.0)
+    found = named(optimise.noise_checks(design, figures(noise_uv=past)), "noise_total")
+    assert found.value == pytest.approx(0.52, abs=1e-9)
+    assert met(inside) and not met(past)
+
+
+def test_attenuation_just_inside_and_past(design):
+    def met(input_ff):
+        return named(optimise.noise_checks(design, figures(input_ff=input_ff)), "attenuation", "cap_bcs").met
+    inside, past = crossing(met, 10.0, 400.0)
+    least = optimise.array_capacitance(design.cdac.unit_length, "ff_cold")
+    assert least / 9 - optimise.CDAC_PARASITIC == pytest.approx(past * 1e-15, rel=1e-6)
+
+
+def test_ramp_spread_just_inside_and_past(design):
+    def spread(resistance):
+        ladder = replace(design.ladder, resistance=resistance)
+        return named(optimise.ramp_checks(replace(design, ladder=ladder)), "ramp_spread")
+    inside, past = crossing(lambda resistance: spread(resistance).met, 100.0, 5000.0)
+    assert spread(past).value == pytest.approx(0.05, abs=1e-6)
+    assert spread(inside).met and not spread(past).met
+
+
+@pytest.mark.parametrize("vcm, met", [(1.08 - 0.36 - 1e-4, True), (1.08 - 0.36 + 1e-4, False)])
+def test_top_plate_ceiling(design, vcm, met):
+    assert named(optimise.switch_checks(replace(design, vcm=vcm)), "top_plate_ceiling").met is met
+
+
+@pytest.mark.parametrize("side", [-1, 1], ids=["inside", "past"])
+def test_supply_current_just_inside_and_past(design, monkeypatch, side):
+    others = sum(value for name, value in optimise.current_budget(design, "ff_cold").items() if name != "comparator")
+    comparator = 50.0 - others + side * 1e-6
+    monkeypatch.setattr(optimise.strongarm, "figures",
+                        lambda *arguments, **keywords: figures(current_ua=comparator)["ff_cold"])
+    check = named(optimise.supply_checks(design), "supply_current", "ff_cold")
+    assert check.value == pytest.approx(50.0 + side * 1e-6) and check.met is (side < 0)
