@@ -1034,7 +1034,9 @@ its bound with 5 % kept back, and the DNL chance of 0.001 is one set of 1000.
 
 The constraints that bind are the ramp's tap-to-tap spread, the comparator's
 offset and noise at ss_hot, and the slice width, which the lengths of the
-drawn devices set.
+drawn devices set. Against 0.6 LSB in place of 0.8 LSB, the worst of 40
+samples with the same systematic terms exceeds the limit in 11.5 % of the sets
+at tt, 29.6 % at ss_hot and 10.3 % at ff_cold.
 
 4.5 The Current Budget
 ----------------------

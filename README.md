@@ -26,7 +26,7 @@ make test
 The design file is written by the optimiser, an optuna study with a fixed
 seed and trial count (doc/sizing.rst, section 4). A change of sizing is then a
 diff of that one file. The study is run by hand, not in CI, and took 156 s on one
-core at commit 2c2d0ed.
+core after commit 2c2d0ed.
 
 ```
 python -m blocksizer size
