@@ -12,7 +12,7 @@ import numpy as np
 from blocksizer import design as designs
 from blocksizer import devicedata, ramp, strongarm
 from blocksizer.cells.comparator import Size
-from blocksizer.equations import (BOLTZMANN, lsb, quantisation_noise, rss, segmented_dnl_sigma,
+from blocksizer.equations import (BOLTZMANN, Port, lsb, quantisation_noise, rss, segmented_dnl_sigma,
                                   worst_of_samples_chance)
 from blocksizer.kit import mim
 from blocksizer.montecarlo import SEGMENTED, draw_units, units_transfer, worst_of_samples
@@ -37,6 +37,7 @@ SETS            = 1000
 SAMPLES         = 40
 DNL_SEED        = 1024
 CHUNK           = 4000
+REFERENCE_SIGMA = 0.0025                  # unit sigma of the one Monte Carlo run
 ROUTING_LSB     = 0.05                    # systematic DNL of the drawn array
 
 NOISE_TOTAL_LSB = 0.52                    # at 125 C, quantisation included
@@ -66,6 +67,9 @@ REFERENCE_SWING = 0.8                     # V, the array a conversion
 CORNERS         = ("tt", "ss_hot", "ff_cold")
 CAPACITOR       = {"tt": "typ", "ss_hot": "wcs", "ff_cold": "bcs"}
 LOW_SUPPLY      = 1.08                    # V
+
+# top plate's other capacitance in the drawn array, REF included (cdac_weights at 74a054e)
+CDAC_PARASITIC  = 57.4e-15                # F
 
 # ----------------------------------------------------------- the variables ---
 
@@ -108,9 +112,6 @@ def _instance_worst() -> np.ndarray:
     return np.concatenate(worst) / REFERENCE_SIGMA
 
 
-REFERENCE_SIGMA = 0.0025
-
-
 def unit_sigma(unit_area: float) -> float:
     return mim().sigma(unit_area)
 
@@ -127,7 +128,7 @@ def dnl_chance(unit_area: float, systematic: float, limit: float = DNL_LIMIT) ->
 
 def dnl_hand_chance(unit_area: float, systematic: float = 0.0, limit: float = DNL_LIMIT) -> float:
     """The normal-tail estimate: 7 unary carries of sigma 62 sigma_u in each of 40 samples."""
-    sigma = segmented_dnl_sigma(3, 8, unit_sigma(unit_area), sides=1)
+    sigma = segmented_dnl_sigma(Port.binary_bits, Port.group_units, unit_sigma(unit_area), sides=Port.sides)
     return worst_of_samples_chance(sigma, transitions=len(SEGMENTED.unary), samples=SAMPLES, limit=limit,
                                    systematic=systematic)
 
@@ -286,9 +287,6 @@ def noise_checks(design: designs.Design, figures: dict | None = None) -> list:
     checks.append(Check("attenuation", "cap_bcs", least / (least + parasitic), ATTENUATION, False))
     return checks
 
-
-# top plate's other capacitance in the drawn array, REF included (cdac_weights at 74a054e)
-CDAC_PARASITIC = 57.4e-15
 
 
 def comparator_checks(design: designs.Design, figures: dict | None = None) -> list:

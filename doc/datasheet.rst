@@ -1621,10 +1621,11 @@ CI (.ci/run) installs the package, builds every view, runs the tests and
 signoff, prints the offset summary and the bench times, and prints
 signoff/pending. On a clean clone of main with an empty HOME and a copy of
 the shared folder beside it, on this machine with the Python packages already
-installed and the run held to 2 cores (``taskset -c 0,1``), it took 1245 s of
-wall time and 1971 s of CPU (measured with /usr/bin/time around ``CI=true
-taskset -c 0,1 bash .ci/run`` at commit 8a24cde on 2026-12-22), and ended with
-SIGNOFF OPEN and 3 of 3 faults caught. The 634 tests took 65 s. The spec
-group took 1157 s, most of it the 120 offset samples (632 s) and the one
-trnoise run (680 s), which ran side by side. The plan sets 45 minutes on 2
-cores for the final suite.
+installed and the run held to 2 cores (``taskset -c 0,1``), it took 1642 s of
+wall time and 2505 s of CPU (measured with /usr/bin/time around ``CI=true
+taskset -c 0,1 bash .ci/run`` at commit c27a563 on 2026-12-22), and ended with
+SIGNOFF OPEN and 3 of 3 faults caught. The 876 tests took 91 s. The spec
+group took 1521 s, most of it the 120 offset samples (764 s) and the one
+trnoise run (939 s), which ran side by side. The same run on 8 cores at
+commit 0505380 took 1156 s. The plan sets 45 minutes on 2 cores for the final
+suite.
