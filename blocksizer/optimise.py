@@ -65,8 +65,7 @@ CONVERSION_RATE = 1e6                     # a second
 REFERENCE_SWING = 0.8                     # V, the array a conversion
 
 CORNERS         = ("tt", "ss_hot", "ff_cold")
-CAPACITOR       = {"tt": "typ", "ss_hot": "wcs", "ff_cold": "bcs"}
-LOW_SUPPLY      = 1.08                    # V
+LOW_SUPPLY      = ramp.CORNERS["ss_hot"].vdd_v
 
 # top plate's other capacitance in the drawn array, REF included (cdac_weights at 74a054e)
 CDAC_PARASITIC  = 57.4e-15                # F
@@ -135,19 +134,12 @@ def dnl_hand_chance(unit_area: float, systematic: float = 0.0, limit: float = DN
 
 def array_capacitance(unit_length: float, corner: str, unit_width: float = 2.4) -> float:
     """The 64 units of the array at a capacitor corner, F."""
-    return SEGMENTED.units * mim().capacitance(unit_width, unit_length, CAPACITOR[corner])
-
-
-@dataclass(frozen=True)
-class Plate:
-    """The reference plate of the drawn array: its length and what it was fitted on."""
-
-    unit_length:      float
-    reference_length: float
+    return SEGMENTED.units * mim().capacitance(unit_width, unit_length, ramp.condition(corner).passive)
 
 
 # the drawn array whose plate ratio was measured within 0.01% (cdac_weights at 74a054e)
-FITTED_PLATE = Plate(8.335, 119.16)
+FITTED_UNIT      = 8.335                  # um, unit length
+FITTED_REFERENCE = 119.16                 # um, reference plate length
 
 
 def reference_length(cdac) -> float:
@@ -156,10 +148,10 @@ def reference_length(cdac) -> float:
     The plate's own parasitics and those of the top plate are taken to differ
     by what they did in the fitted array."""
     kit = mim()
-    fitted = replace(cdac, unit_length=FITTED_PLATE.unit_length, reference_length=FITTED_PLATE.reference_length)
+    fitted = replace(cdac, unit_length=FITTED_UNIT, reference_length=FITTED_REFERENCE)
     width = fitted.reference_width
-    difference = (kit.capacitance(width, FITTED_PLATE.reference_length)
-                  - SEGMENTED.units * kit.capacitance(cdac.unit_width, FITTED_PLATE.unit_length))
+    difference = (kit.capacitance(width, FITTED_REFERENCE)
+                  - SEGMENTED.units * kit.capacitance(cdac.unit_width, FITTED_UNIT))
     target = SEGMENTED.units * kit.capacitance(cdac.unit_width, cdac.unit_length) + difference
     # C = density w l + perimeter 2 (w + l), linear in l
     per_um = kit.density * width + 2 * kit.perimeter
@@ -276,7 +268,7 @@ def noise_checks(design: designs.Design, figures: dict | None = None) -> list:
 
     # total at 125 C, the comparator referred to VIN through the least attenuation
     array = array_capacitance(design.cdac.unit_length, "ss_hot", design.cdac.unit_width)
-    sampling = math.sqrt(2 * BOLTZMANN * strongarm.CORNERS["ss_hot"].kelvin / array) / VIN_LSB
+    sampling = math.sqrt(2 * BOLTZMANN * strongarm.kelvin("ss_hot") / array) / VIN_LSB
     comparator = figures["ss_hot"].noise_uv * 1e-6 / PIN_LSB
     total = rss(quantisation_noise(VIN_LSB) / VIN_LSB, sampling, comparator, RAMP_REFS_LSB)
     checks.append(Check("noise_total", "ss_hot", total, NOISE_TOTAL_LSB, True, "LSB"))

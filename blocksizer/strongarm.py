@@ -4,11 +4,12 @@
 
 import math
 import tomllib
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
 from blocksizer import devicedata
+from blocksizer.ramp import CORNERS
 from blocksizer.cells.comparator import Comparator, Size
 from blocksizer.design import SIZED
 from blocksizer.equations import BOLTZMANN
@@ -30,24 +31,8 @@ class ModelError(ValueError):
     """A comparator that the device tables cannot bias, or calibration data that cannot be read."""
 
 
-@dataclass(frozen=True)
-class Corner:
-    """A corner of the specification and its row of the device tables."""
-
-    name:        str
-    vdd:         float       # V
-    temperature: float       # C
-
-    @property
-    def kelvin(self) -> float:
-        return self.temperature + 273.15
-
-
-CORNERS = {
-    "tt":      Corner("tt", 1.2, 27.0),
-    "ss_hot":  Corner("ss_hot", 1.08, 125.0),
-    "ff_cold": Corner("ff_cold", 1.32, -40.0),
-}
+def kelvin(corner: str) -> float:
+    return CORNERS[corner].temperature_c + 273.15
 
 
 @dataclass(frozen=True)
@@ -104,7 +89,7 @@ def raw(comparator: Comparator, vcm: float, corner: str, wires: dict) -> Raw:
     """Device-model figures of a comparator at a corner; wires are the extracted nets in F."""
     if corner not in CORNERS:
         raise ModelError(f"unknown corner {corner!r}, not one of {', '.join(CORNERS)}")
-    vdd, kelvin = CORNERS[corner].vdd, CORNERS[corner].kelvin
+    vdd, temperature = CORNERS[corner].vdd_v, kelvin(corner)
     c = comparator
     try:
         pair = _pair_bias(c, vcm, corner)
@@ -133,7 +118,7 @@ def raw(comparator: Comparator, vcm: float, corner: str, wires: dict) -> Raw:
 
     t1 = latch_n.vth * c_p / side
     gm = pair.gm_id * side
-    noise = math.sqrt(4 * BOLTZMANN * kelvin * pair.gamma / (gm * t1))
+    noise = math.sqrt(4 * BOLTZMANN * temperature * pair.gamma / (gm * t1))
     pair_offset = NMOS_AVT * math.sqrt(2) / math.sqrt(c.input_pair.width * c.input_pair.length)
     latch_offset = NMOS_AVT * math.sqrt(2) / math.sqrt(c.latch_n.width * c.latch_n.length)
     tau = c_x / (latch_n.gm_id * side)
@@ -161,7 +146,7 @@ def _number(table: dict, key: str, path: Path) -> float:
     return float(value)
 
 
-def _run(run: dict, index: int, path: Path, base: Comparator | None) -> Benches:
+def _run(run: dict, index: int, path: Path) -> Benches:
     where = f"{path}: run {index + 1}"
     for table in ("design", "wiring", *CORNERS):
         if not isinstance(run.get(table), dict):
@@ -173,7 +158,7 @@ def _run(run: dict, index: int, path: Path, base: Comparator | None) -> Benches:
             raise ModelError(f"{where}: design.{name} must be [width, length, fingers], not {value!r}")
         sizes[name] = Size(*value)
     try:
-        comparator = replace(base, **sizes) if base else Comparator(**sizes)
+        comparator = Comparator(**sizes)
     except (TypeError, ValueError) as error:
         raise ModelError(f"{where}: {error}") from None
     wires = {net: _number(run["wiring"], net, path) * 1e-15 for net in WIRED}
@@ -184,7 +169,7 @@ def _run(run: dict, index: int, path: Path, base: Comparator | None) -> Benches:
     return Benches(comparator, _number(run["design"], "vcm", path), wires, measured)
 
 
-def read_benches(path: Path = BENCHES, comparator: Comparator | None = None) -> list:
+def read_benches(path: Path = BENCHES) -> list:
     """[Benches] of every run of the calibration data, oldest first; a missing file, table or figure fails."""
     path = Path(path)
     if not path.is_file():
@@ -196,7 +181,7 @@ def read_benches(path: Path = BENCHES, comparator: Comparator | None = None) -> 
     runs = data.get("run")
     if not isinstance(runs, list) or not runs:
         raise ModelError(f"{path}: no [[run]] of bench figures")
-    return [_run(run, index, path, comparator) for index, run in enumerate(runs)]
+    return [_run(run, index, path) for index, run in enumerate(runs)]
 
 
 @dataclass(frozen=True)
