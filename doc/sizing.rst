@@ -724,8 +724,9 @@ draws, and a direct transfer at 16 um^2 agrees with the scaled one to 1e-6
 
 The chance is checked against the normal tail of seven unary carries of
 61.97 sigma_u in each of 40 samples (about 280 transitions). At 9 um^2 the
-study gives 3.4 % against 3.0 % by the tail, and with 0.15 LSB of systematic
-error 40.6 % against 37.0 %. A unit sigma twice as large would give 100 % by
+study's dnl_chance gives 3.4 % against 3.0 % by the tail (dnl_hand_chance),
+and with 0.15 LSB of systematic error 40.6 % against 37.0 %, both printed by
+those functions at commit 2c2d0ed. A unit sigma twice as large would give 100 % by
 the tail (test_dnl_chance_against_the_normal_tail).
 
 The ramp's load and its settling into the 20.5 mm line are those of
@@ -772,7 +773,7 @@ The charge a decision shows the calibration. At the hand-set sizes of commit
 (15.25 uA at 27 decisions a conversion). With the extracted wiring of p1, x1
 and the clock nets already in the model, 169 fC (30 %) remained, which is the
 charge of the buffers, the SR latch, the outputs and the crossing currents.
-The schematic alone drew 412 fC, so a model of the schematic would read the
+The schematic alone drew 412 fC at tt (design review finding 18), so a model of the schematic would read the
 current 40 % low. The calibration of the last run (commit c76e67a) adds
 176 fC at tt, 193 fC at ss_hot and 185 fC at ff_cold.
 
