@@ -31,6 +31,14 @@ FIGURES     = (("vgs", 0.0, True), ("id_per_um", 0.0, False), ("gm_id", 0.0, Fal
 RON_FIGURES = (("vs", 0.0, True), ("ron", 0.0, False))
 VTH_FIGURES = (("vs", 0.0, True), ("vth", 0.0, False))
 
+# switch on-resistance table
+SWITCH_TABLE   = DATA / "switch_ron.csv"
+SWITCH_COLUMNS = ("kind", "condition", "sweep", "length_um", "source_v", "plate_v", "ron_ohm_um")
+SWITCH_FIGURES = (("source_v", 0.0, True), ("plate_v", -math.inf, True), ("ron_ohm_um", 0.0, False))
+SWEEPS         = ("level", "reference")
+SWITCH_LABELS  = (("sweep", SWEEPS),)    # text columns after the condition: (name, values)
+LEVEL_STEP     = 0.01                    # V, |plate - source| of a level row
+
 TOLERANCE = 1e-9
 CURRENT   = (1,)    # id_per_um column, interpolated on a log scale
 
@@ -53,8 +61,8 @@ class DevicePoint:
 
 # ----------------------------------------------------------------- reading ---
 
-def _rows(path: Path, columns: tuple, figures: tuple) -> list:
-    """(kind, condition, length_um, figures...) of every row of a table."""
+def _rows(path: Path, columns: tuple, figures: tuple, labels: tuple = ()) -> list:
+    """(kind, condition, labels..., length_um, figures...) of every row of a table."""
     lines = Path(path).read_text(errors="replace").splitlines()
     body = [(number, line) for number, line in enumerate(lines, 1) if not line.startswith("#")]
     if not body or tuple(body[0][1].split(",")) != columns:
@@ -71,8 +79,12 @@ def _rows(path: Path, columns: tuple, figures: tuple) -> list:
             raise DeviceDataError(f"{where}: unknown kind {kind!r}, not one of {', '.join(KINDS)}")
         if condition not in CONDITIONS:
             raise DeviceDataError(f"{where}: unknown condition {condition!r}, not one of {', '.join(CONDITIONS)}")
+        marks = words[2:2 + len(labels)]
+        for (name, allowed), mark in zip(labels, marks):
+            if mark not in allowed:
+                raise DeviceDataError(f"{where}: unknown {name} {mark!r}, not one of {', '.join(allowed)}")
         values = []
-        for (name, least, inclusive), text in zip((("length_um", 0.0, False),) + figures, words[2:]):
+        for (name, least, inclusive), text in zip((("length_um", 0.0, False),) + figures, words[2 + len(labels):]):
             try:
                 value = float(text)
             except ValueError:
@@ -81,7 +93,7 @@ def _rows(path: Path, columns: tuple, figures: tuple) -> list:
                 relation = "at least" if inclusive else "above"
                 raise DeviceDataError(f"{where}: {name} {text!r} must be finite and {relation} {least:g}")
             values.append(value)
-        rows.append((kind, condition, *values))
+        rows.append((kind, condition, *marks, *values))
     if not rows:
         raise DeviceDataError(f"{path}: the table has no rows")
     return rows
@@ -262,3 +274,125 @@ def threshold(kind: str, condition: str, length_um: float, vs: float, *, table=V
         raise ValueError(f"{path} has no {kind} of L = {length_um:g} um at {condition}, only "
                          f"{', '.join(f'{length:g}' for length in sorted(lengths))} um")
     return float(_along(lengths[found[0]], 0, vs, f"{kind} {condition} source voltage", ())[1])
+
+
+# ------------------------------------------------------- switch resistance ---
+
+@lru_cache(maxsize=4)
+def _switches(path: str, stamp: tuple) -> dict:
+    """{(kind, condition, sweep): {length_um: array of (abscissa, source, conductance), abscissa rising}}.
+
+    The abscissa is the source voltage of a level row and the plate voltage
+    of a reference row.
+    """
+    grouped = {}
+    for kind, condition, sweep, length, source, plate, resistance in _rows(
+            Path(path), SWITCH_COLUMNS, SWITCH_FIGURES, SWITCH_LABELS):
+        label = f"{path}: {kind} {condition} {sweep} L = {length:g} um"
+        if sweep == "level":
+            step = plate - source if kind == "nmos" else source - plate
+            if abs(step - LEVEL_STEP) > TOLERANCE:
+                side = "above" if kind == "nmos" else "below"
+                raise DeviceDataError(f"{label}: the plate at {plate:g} V is not {LEVEL_STEP * 1e3:g} mV {side} "
+                                      f"the source at {source:g} V")
+            abscissa = source
+        else:
+            abscissa = plate
+        grouped.setdefault((kind, condition, sweep), {}).setdefault(length, []).append(
+            (abscissa, source, 1 / resistance))
+
+    curves = {}
+    for key, lengths in grouped.items():
+        kind, condition, sweep = key
+        name = "source_v" if sweep == "level" else "plate_v"
+        curves[key] = {}
+        for length, values in sorted(lengths.items()):
+            array = np.array(sorted(values))
+            label = f"{path}: {kind} {condition} {sweep} L = {length:g} um"
+            if len(array) < 2:
+                raise DeviceDataError(f"{label} has one point, at least two are needed")
+            repeated = array[1:, 0][np.diff(array[:, 0]) <= TOLERANCE]
+            if len(repeated):
+                raise DeviceDataError(f"{label} repeats {name} {repeated[0]:g}")
+            if sweep == "reference":
+                sources = np.unique(array[:, 1])
+                if len(sources) != 1:
+                    raise DeviceDataError(f"{label} has sources at {', '.join(f'{value:g}' for value in sources)} V, "
+                                          f"one is needed")
+                if np.any(np.abs(array[:, 0] - sources[0]) <= TOLERANCE):
+                    raise DeviceDataError(f"{label} has a plate at its source, {sources[0]:g} V")
+            curves[key][length] = array
+    _complete(path, curves)
+    return curves
+
+
+def _complete(path: str, curves: dict):
+    """Fails unless every kind has every condition and sweep of the table,
+    at the same lengths, each kind's sweep at the same points."""
+    kinds      = sorted({kind for kind, _, _ in curves})
+    conditions = sorted({condition for _, condition, _ in curves})
+    lengths    = sorted(next(iter(curves.values())))
+    for kind in kinds:
+        for sweep in SWEEPS:
+            grid = None
+            for condition in conditions:
+                key = (kind, condition, sweep)
+                if key not in curves:
+                    raise DeviceDataError(f"{path} is incomplete: it has no {kind} {sweep} rows at {condition}")
+                if sorted(curves[key]) != lengths:
+                    raise DeviceDataError(f"{path} is incomplete: {kind} {sweep} rows at {condition} have "
+                                          f"L = {', '.join(f'{length:g}' for length in sorted(curves[key]))} um, "
+                                          f"others {', '.join(f'{length:g}' for length in lengths)} um")
+                for length, array in curves[key].items():
+                    points = array[:, :2]
+                    if grid is None:
+                        grid = (condition, length, points)
+                    elif points.shape != grid[2].shape or np.any(np.abs(points - grid[2]) > TOLERANCE):
+                        raise DeviceDataError(f"{path} is incomplete: the {kind} {sweep} points at {condition} "
+                                              f"L = {length:g} um differ from those at {grid[0]} "
+                                              f"L = {grid[1]:g} um")
+
+
+def _switch(table, kind: str, condition: str, sweep: str, length_um) -> np.ndarray:
+    """The switch table's array of one kind, condition, sweep and length."""
+    if kind not in KINDS:
+        raise ValueError(f"unknown kind {kind!r}, not one of {', '.join(KINDS)}")
+    if condition not in CONDITIONS:
+        raise ValueError(f"unknown condition {condition!r}, not one of {', '.join(CONDITIONS)}")
+    length_um = _scalar("length_um", length_um)
+    path = Path(table)
+    if not path.is_file():
+        raise DeviceDataError(f"switch table {path} is missing: run tools/switch_ron.py")
+    status = path.stat()
+    curves = _switches(str(path.resolve()), (status.st_mtime_ns, status.st_size))
+    if (kind, condition, sweep) not in curves:
+        raise ValueError(f"{path} has no {kind} at {condition}")
+    lengths = curves[kind, condition, sweep]
+    found = [length for length in lengths if abs(length - length_um) <= TOLERANCE]
+    if not found:
+        raise ValueError(f"{path} has no {kind} of L = {length_um:g} um at {condition}, only "
+                         f"{', '.join(f'{length:g}' for length in sorted(lengths))} um")
+    return lengths[found[0]]
+
+
+def level_ron(kind: str, condition: str, length_um: float, level: float, *, table=SWITCH_TABLE) -> float:
+    """On-resistance times W in ohm um of a switch with its source at level (V)
+    and its plate 10 mV above (nmos) or below (pmos), the gate at the far rail.
+
+    The lengths are those of the table only, and conductance is linear in level.
+    """
+    level = _scalar("level", level, inclusive=True)
+    array = _switch(table, kind, condition, "level", length_um)
+    return 1 / float(_along(array, 0, level, f"{kind} {condition} level", ())[2])
+
+
+def reference_ron(kind: str, condition: str, length_um: float, plate: float, *, table=SWITCH_TABLE) -> float:
+    """Chord on-resistance times W in ohm um of a switch from the table's
+    reference source (VREFN for the nmos, VREFP for the pmos) to a plate at plate (V).
+
+    The lengths are those of the table only, and conductance is linear in the
+    plate voltage. The table's plate nearest the source lies 10 mV from it.
+    """
+    plate = _scalar("plate", plate, inclusive=True)
+    array = _switch(table, kind, condition, "reference", length_um)
+    return 1 / float(_along(array, 0, plate, f"{kind} {condition} plate", ())[2])

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from blocksizer import devicedata
-from blocksizer.devicedata import DeviceDataError, by_vgs, point, ron
+from blocksizer.devicedata import DeviceDataError, by_vgs, level_ron, point, reference_ron, ron
 from blocksizer.kit import kit_root, model_folder
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -192,3 +192,96 @@ def test_bootstrapped_switch_is_stronger_at_mid_rail():
     assert boosted < plain / 10
     assert devicedata.boot_ron("ss_hot", 0.13, 0.0) == pytest.approx(devicedata.ron("nmos", "ss_hot", 0.13, 0.0),
                                                                      rel=0.01)
+
+
+# ------------------------------------------------------- switch resistance ---
+
+SWITCH_RON = CASES / "switch_ron_small.csv"
+
+
+def test_level_ron_between_levels():
+    assert level_ron("nmos", "tt", 0.13, 0.25, table=SWITCH_RON) == pytest.approx(1600)
+    assert level_ron("pmos", "tt", 0.5, 0.75, table=SWITCH_RON) == pytest.approx(3200)
+
+
+def test_level_ron_at_a_level():
+    assert level_ron("nmos", "tt", 0.5, 0.5, table=SWITCH_RON) == pytest.approx(8000)
+    assert level_ron("pmos", "tt", 0.13, 1.0, table=SWITCH_RON) == pytest.approx(1000)
+
+
+def test_reference_ron_between_plates():
+    assert reference_ron("nmos", "tt", 0.13, 0.7, table=SWITCH_RON) == pytest.approx(8000 / 3)
+    assert reference_ron("pmos", "tt", 0.5, 0.3, table=SWITCH_RON) == pytest.approx(16000 / 3)
+
+
+def test_reference_ron_at_a_plate():
+    assert reference_ron("nmos", "tt", 0.5, 0.11, table=SWITCH_RON) == pytest.approx(2000)
+    assert reference_ron("pmos", "tt", 0.13, 0.5, table=SWITCH_RON) == pytest.approx(2000)
+
+
+@pytest.mark.parametrize("query, message", [
+    (lambda: level_ron("nmos", "tt", 0.13, 0.51, table=SWITCH_RON), r"outside the table's 0 to 0\.5"),
+    (lambda: level_ron("pmos", "tt", 0.13, 0.49, table=SWITCH_RON), r"outside the table's 0\.5 to 1"),
+    (lambda: reference_ron("nmos", "tt", 0.13, 0.1, table=SWITCH_RON), r"outside the table's 0\.11 to 0\.9"),
+    (lambda: reference_ron("pmos", "tt", 0.13, 0.95, table=SWITCH_RON), r"outside the table's 0\.1 to 0\.89"),
+    (lambda: level_ron("nmos", "tt", 0.3, 0.25, table=SWITCH_RON), r"L = 0\.3 um at tt, only 0\.13, 0\.5 um"),
+    (lambda: reference_ron("pmos", "tt", 0.2, 0.5, table=SWITCH_RON), r"L = 0\.2 um at tt, only 0\.13, 0\.5 um"),
+    (lambda: level_ron("nmos", "ss_cold", 0.13, 0.25, table=SWITCH_RON), "has no nmos at ss_cold"),
+    (lambda: reference_ron("nmos", "nokit", 0.13, 0.5, table=SWITCH_RON), "unknown condition 'nokit'"),
+], ids=["level_above", "pmos_level_below", "plate_at_source", "plate_above", "level_length",
+        "reference_length", "condition", "unknown_condition"])
+def test_switch_query_outside_the_table_fails(query, message):
+    with pytest.raises(ValueError, match=message):
+        query()
+
+
+def test_switch_table_missing_fails(tmp_path):
+    with pytest.raises(DeviceDataError, match="switch table .* is missing: run tools/switch_ron.py"):
+        level_ron("nmos", "tt", 0.13, 0.25, table=tmp_path / "switch_ron.csv")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("kind,condition,sweep,", "kind,condition,", "first line"),
+    ("nmos,tt,level,0.13,0.5,0.51,4000", "nmos,tt,level,0.13,0.5,0.51,4e3x", "ron_ohm_um '4e3x' is not a number"),
+    ("nmos,tt,level,0.13,0.5,0.51,4000", "nmos,tt,level,0.13,0,0.01,4000", "repeats source_v 0"),
+    ("nmos,tt,reference,0.13,0.1,0.5,2000", "nmos,tt,reference,0.13,0.1,0.9,2000", "repeats plate_v 0.9"),
+    ("nmos,tt,level,0.13,0.5,0.51,4000", "nmos,tt,level,0.13,0.5,4000", "6 columns, not 7"),
+    ("nmos,tt,level,0.13,0.5,0.51,4000", "nmos,tt,level,0.13,0.5,0.51,4000,1", "8 columns, not 7"),
+    ("nmos,tt,level,0.13,0.5,0.51,4000", "nmos,tt,levels,0.13,0.5,0.51,4000", "unknown sweep 'levels'"),
+    ("nmos,tt,level,0.13,0.5,0.51,4000", "nmos,tt,level,0.13,0.5,0.49,4000", "not 10 mV above"),
+    ("nmos,tt,reference,0.13,0.1,0.5,2000", "nmos,tt,reference,0.13,0.2,0.5,2000", "sources at 0.1, 0.2 V"),
+    ("nmos,tt,reference,0.13,0.1,0.5,2000", "nmos,tt,reference,0.13,0.1,0.1,2000", "plate at its source"),
+    ("nmos,tt,reference,0.5,0.1,0.5,4000\n", "", "incomplete: the nmos reference points"),
+    ("pmos,tt,level,0.5,0.5,0.49,8000\npmos,tt,level,0.5,1,0.99,2000\n", "", "incomplete: pmos level rows"),
+], ids=["header", "number", "repeated_level", "repeated_plate", "short_row", "long_row", "sweep", "level_step",
+        "two_sources", "plate_at_source", "missing_point", "missing_length"])
+def test_garbled_switch_table_fails(tmp_path, old, new, message):
+    text = SWITCH_RON.read_text()
+    assert old in text
+    path = tmp_path / "switch_ron.csv"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(DeviceDataError, match=message):
+        level_ron("nmos", "tt", 0.13, 0.25, table=path)
+
+
+def test_switch_table_names_its_run():
+    header = [line for line in devicedata.SWITCH_TABLE.read_text().splitlines() if line.startswith("#")]
+    assert "# Generated by tools/switch_ron.py. Do not edit by hand, run the tool again." in header
+    for label in ("command", "project", "ngspice", "kit", "date", "bias", "sweep", "ron_ohm_um"):
+        assert any(line.startswith(f"# {label}: ") for line in header), label
+
+
+@pytest.mark.parametrize("kind", devicedata.KINDS)
+@pytest.mark.parametrize("condition", devicedata.CONDITIONS)
+def test_switch_table_covers_every_condition(kind, condition):
+    reference, beside = (0.1, 0.11) if kind == "nmos" else (0.9, 0.89)
+    for length in (0.13, 0.5):
+        assert level_ron(kind, condition, length, 0.45) > 0
+        assert reference_ron(kind, condition, length, beside) == level_ron(kind, condition, length, reference)
+
+
+def test_switch_table_against_physics():
+    """The nmos loses overdrive as its source rises, and the level point at 0 V
+    repeats mos_ron.csv's simulation of the same bias."""
+    assert level_ron("nmos", "ss_cold", 0.5, 0.55) > level_ron("nmos", "ss_cold", 0.5, 0.1)
+    assert level_ron("nmos", "tt", 0.13, 0.0) == pytest.approx(ron("nmos", "tt", 0.13, 0.0), rel=0.01)
