@@ -59,11 +59,11 @@ def standin(tmp_path):
 
 @pytest.fixture
 def run_on_standin():
-    """A function that runs a deck on the noise stand-in at tt, framed as signoff
-    frames a run, with the stand-in's text changed as given, and returns what
-    ngspice printed."""
-    def run(folder: Path, deck: Path, changes: dict = None) -> str:
-        cells = STANDIN.read_text()
+    """A function that runs a deck on a stand-in at tt (the noise stand-in
+    unless netlist is given), framed as signoff frames a run, with the
+    stand-in's text changed as given, and returns what ngspice printed."""
+    def run(folder: Path, deck: Path, changes: dict = None, netlist: Path = STANDIN) -> str:
+        cells = Path(netlist).read_text()
         for old, new in (changes or {}).items():
             assert old in cells, f"{old!r} is not in the stand-in"
             cells = cells.replace(old, new)
