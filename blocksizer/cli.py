@@ -18,18 +18,19 @@ def build(out: Path, source: Path = designs.DESIGN) -> list:
     kit_root()
     design = designs.load(source)
     written = []
-    for name in CELLS:
+    for name, entry in CELLS.items():
         cell = designs.cell(design, name)
         spice = out / "spice" / f"{name}.spice"
         sizes = out / "spice" / f"{name}.param"
-        gds = out / "gds" / f"{name}.gds"
-        canvas = cell.layout()
-        for path in (spice, gds):
-            path.parent.mkdir(parents=True, exist_ok=True)
+        spice.parent.mkdir(parents=True, exist_ok=True)
         spice.write_text(cell.netlist())
         sizes.write_text(parameters(name, cell.groups()))
-        canvas.write(gds)
-        written += [spice, sizes, gds]
+        written += [spice, sizes]
+        if entry.drawn:
+            gds = out / "gds" / f"{name}.gds"
+            gds.parent.mkdir(parents=True, exist_ok=True)
+            cell.layout().write(gds)
+            written.append(gds)
     levels = out / "spice" / "adc_bias.param"
     levels.write_text(bias(design.vcm))
     return written + [levels]

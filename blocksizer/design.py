@@ -11,8 +11,9 @@ from pathlib import Path
 
 from blocksizer.cells import CELLS
 from blocksizer.cells.cdac import Cdac
-from blocksizer.cells.comparator import Comparator, Size
-from blocksizer.devices import check_length
+from blocksizer.cells.comparator import Comparator
+from blocksizer.cells.switches import SIZED as SWITCHED, Switches
+from blocksizer.devices import Size, check_length
 
 DESIGN = Path(__file__).resolve().parents[1] / "design" / "adc.toml"
 
@@ -60,6 +61,7 @@ class Design:
 
     comparator: Comparator
     cdac:       Cdac
+    switches:   Switches
     ladder:     Ladder
     vcm:        float                                   # V
     study:      Study
@@ -88,9 +90,9 @@ def _known(table: dict, name: str, keys, path: Path) -> None:
         raise DesignError(f"{path}: [{name}] lacks {missing}")
 
 
-def _size(value, name: str, path: Path) -> Size:
+def _size(value, name: str, path: Path, table: str = "comparator") -> Size:
     if not isinstance(value, list) or len(value) != 3 or isinstance(value[2], bool) or not isinstance(value[2], int):
-        raise DesignError(f"{path}: comparator.{name} must be [width, length, fingers], not {value!r}")
+        raise DesignError(f"{path}: {table}.{name} must be [width, length, fingers], not {value!r}")
     return Size(value[0], value[1], value[2])
 
 
@@ -100,20 +102,22 @@ def parse(text: str, path: Path = DESIGN) -> Design:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: not TOML ({error})") from None
-    unknown = sorted(set(data) - {"study", "cdac", "comparator", "ladder", "bias"})
+    unknown = sorted(set(data) - {"study", "cdac", "comparator", "switches", "ladder", "bias"})
     if unknown:
         raise DesignError(f"{path}: unknown tables {unknown}")
     study, cdac, comparator = (_table(data, name, path) for name in ("study", "cdac", "comparator"))
-    ladder, bias = (_table(data, name, path) for name in ("ladder", "bias"))
+    switches, ladder, bias = (_table(data, name, path) for name in ("switches", "ladder", "bias"))
     _known(study, "study", ("seed", "trials", "command"), path)
     _known(cdac, "cdac", DRAWN, path)
     _known(comparator, "comparator", SIZED, path)
+    _known(switches, "switches", tuple(SWITCHED), path)
     _known(ladder, "ladder", ("resistance", "gate_width", "gate_length"), path)
     _known(bias, "bias", ("vcm",), path)
     try:
         sizes = {name: _size(comparator[name], name, path) for name in SIZED}
-        return Design(comparator=Comparator(**sizes), cdac=Cdac(**cdac), ladder=Ladder(**ladder),
-                      vcm=bias["vcm"], study=Study(**study))
+        switched = {name: _size(switches[name], name, path, "switches") for name in SWITCHED}
+        return Design(comparator=Comparator(**sizes), cdac=Cdac(**cdac), switches=Switches(**switched),
+                      ladder=Ladder(**ladder), vcm=bias["vcm"], study=Study(**study))
     except (TypeError, ValueError) as error:
         if isinstance(error, DesignError):
             raise
@@ -158,6 +162,11 @@ def dumps(design: Design, figures: list = ()) -> str:
     for name in SIZED:
         size = getattr(comparator, name)
         lines.append(f"{name:<10} = [{_number(size.width)}, {_number(size.length)}, {size.fingers}]")
+    lines += ["", "# switches of an 8-unit group, the RAMP switch and the VCM switches;",
+              "# width and length in um, and fingers", "[switches]"]
+    for name in SWITCHED:
+        size = getattr(design.switches, name)
+        lines.append(f"{name:<6} = [{_number(size.width)}, {_number(size.length)}, {size.fingers}]")
     lines += ["", "# total resistance in ohm, tap gates in um", "[ladder]",
               f"resistance  = {_number(ladder.resistance)}",
               f"gate_width  = {_number(ladder.gate_width)}",
@@ -190,8 +199,13 @@ def with_sizes(design: Design, **sizes) -> Design:
     return replace(design, comparator=replace(design.comparator, **sizes))
 
 
+def with_switches(design: Design, **sizes) -> Design:
+    """The design with some switch sizes replaced."""
+    return replace(design, switches=replace(design.switches, **sizes))
+
+
 def cell(design: Design, name: str):
     """The dataclass of a registered cell in the design."""
     if name not in CELLS:
         raise DesignError(f"no cell {name!r}; the cells are {list(CELLS)}")
-    return getattr(design, CELLS[name][0])
+    return CELLS[name].make(design)

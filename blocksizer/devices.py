@@ -9,6 +9,13 @@ from blocksizer.kit import RULES
 
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
+RPPD_MIN_WIDTH = 0.50    # um, Rppd.a
+
+
+def um(value: float) -> str:
+    """A size in um as SPICE text: 1.65 -> 1.65u."""
+    return f"{value:.3f}".rstrip("0").rstrip(".") + "u"
+
 
 def check_length(name: str, what: str, value) -> float:
     """A positive, finite size in um on the kit's 5 nm grid."""
@@ -21,6 +28,21 @@ def check_length(name: str, what: str, value) -> float:
         raise ValueError(f"{name}: {what} = {value} um is off the {RULES.grid} um grid")
     return float(value)
 
+
+@dataclass(frozen=True)
+class Size:
+    """Total width, length and fingers of one device, in um."""
+
+    width:   float
+    length:  float = 0.13
+    fingers: int = 1
+
+
+# ----------------------------------------------------------------- records ---
+
+# Every record gives its nodes in the order of its model's subcircuit, the
+# model, and its instance parameters as (key, text). The cell template and
+# the parameter file of the benches read only these.
 
 @dataclass(frozen=True)
 class Mos:
@@ -57,6 +79,14 @@ class Mos:
         return MODELS[self.kind]
 
     @property
+    def nodes(self) -> tuple:
+        return (self.drain, self.gate, self.source, self.bulk)
+
+    @property
+    def parameters(self) -> list:
+        return [("w", um(self.width)), ("l", um(self.length)), ("ng", str(self.fingers))]
+
+    @property
     def finger_width(self) -> float:
         return round(self.width / self.fingers, 4)
 
@@ -85,5 +115,87 @@ class Capacitor:
             raise ValueError(f"{self.name}: MIM area {self.area:.3f} um2 lies outside {low} to {high} um2")
 
     @property
+    def nodes(self) -> tuple:
+        return (self.top, self.bottom)
+
+    @property
+    def parameters(self) -> list:
+        return [("w", um(self.width)), ("l", um(self.length))]
+
+    @property
     def area(self) -> float:
         return self.width * self.length
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """One rppd resistor: its two ends, its body's bulk, width, length and bends."""
+
+    name:    str
+    plus:    str
+    minus:   str
+    bulk:    str
+    width:   float
+    length:  float
+    bends:   int = 0
+
+    kind = "rppd"
+    model = "rppd"
+
+    def __post_init__(self):
+        check_length(self.name, "width", self.width)
+        check_length(self.name, "length", self.length)
+        if self.width < RPPD_MIN_WIDTH - 1e-9:
+            raise ValueError(f"{self.name}: rppd width {self.width} um is under the kit's {RPPD_MIN_WIDTH} um")
+        if isinstance(self.bends, bool) or not isinstance(self.bends, int) or self.bends < 0:
+            raise ValueError(f"{self.name}: bends must be a whole number from 0, not {self.bends!r}")
+
+    @property
+    def nodes(self) -> tuple:
+        return (self.plus, self.minus, self.bulk)
+
+    @property
+    def parameters(self) -> list:
+        return [("w", um(self.width)), ("l", um(self.length)), ("b", str(self.bends))]
+
+
+@dataclass(frozen=True)
+class Instance:
+    """One instance of a cell of the project: its cell and the net on each of the cell's ports."""
+
+    name:   str
+    cell:   str
+    ports:  tuple
+    nets:   tuple
+
+    kind = "instance"
+    parameters = ()
+
+    def __post_init__(self):
+        if len(self.ports) != len(self.nets):
+            raise ValueError(f"{self.name}: {len(self.nets)} nets on the {len(self.ports)} ports of {self.cell}")
+        if len(set(self.ports)) != len(self.ports):
+            raise ValueError(f"{self.name}: {self.cell} names a port twice in {list(self.ports)}")
+        bad = [port for port, net in zip(self.ports, self.nets) if not isinstance(net, str) or not net.split()
+               or len(net.split()) != 1]
+        if bad:
+            raise ValueError(f"{self.name}: the ports {bad} of {self.cell} have no net name")
+
+    @classmethod
+    def of(cls, name: str, cell: str, ports, connections: dict) -> "Instance":
+        """The instance with connections {port: net}, which must name every port of the cell once."""
+        ports = tuple(ports)
+        unknown = sorted(set(connections) - set(ports))
+        missing = [port for port in ports if port not in connections]
+        if unknown or missing:
+            raise ValueError(f"{name}: {cell} has no ports {unknown}" if unknown else
+                             f"{name}: the ports {missing} of {cell} are not connected")
+        return cls(name, cell, ports, tuple(connections[port] for port in ports))
+
+    @property
+    def model(self) -> str:
+        return self.cell
+
+    @property
+    def nodes(self) -> tuple:
+        return self.nets

@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from blocksizer import design as designs
-from blocksizer import devicedata, ramp, strongarm
-from blocksizer.cells.comparator import Size
+from blocksizer import devicedata, ramp, settling, strongarm
+from blocksizer.devices import Size
 from blocksizer.equations import (BOLTZMANN, Port, lsb, quantisation_noise, rss, segmented_dnl_sigma,
                                   worst_of_samples_chance)
 from blocksizer.kit import mim
@@ -375,7 +375,8 @@ def candidate(base: designs.Design, values: dict, study: designs.Study) -> desig
     cdac = replace(base.cdac, unit_length=values["unit_length"])
     cdac = replace(cdac, reference_length=reference_length(cdac))
     ladder = designs.Ladder(values["ladder_ohm"], values["gate_width"], GATE_LENGTH)
-    return designs.Design(comparator, cdac, ladder, values["vcm"], study)
+    design = designs.Design(comparator, cdac, base.switches, ladder, values["vcm"], study)
+    return replace(design, switches=settling.size(design))
 
 
 def values_of(design: designs.Design) -> dict:

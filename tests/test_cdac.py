@@ -188,10 +188,10 @@ def test_garbled_placement_rejected(placement, message):
 
 
 def test_column_with_too_many_nets_rejected():
-    """A middle column of ten nets has no track for the tenth."""
+    """A middle column of ten nets has no track for the tenth: the ramp unit
+    takes the top spare's place."""
     rows = list(PLACEMENT)
-    rows[-1] = "B1 R  U7"
-    rows[0] = "U7 B1 R "
+    rows[0] = "U7 R  S "
     with pytest.raises(ValueError, match="over its 9 tracks"):
         dataclasses.replace(load().cdac, placement=tuple(rows)).slots()
 

@@ -176,6 +176,20 @@ def test_pin_current_bound(factor, fails):
         compute(render(rows))
 
 
+@pytest.mark.parametrize("leakage, fails", [(40e-9, False), (-40e-9, False), (60e-9, True), (-60e-9, True)],
+                         ids=["40nA_more", "40nA_less", "60nA_more", "60nA_less"])
+def test_pin_leakage_bound(leakage, fails):
+    """The RAMP switch's 14.3 uA may miss its pin by 1 % and 50 nA of junction leakage."""
+    rows = readings()
+    values = values_of(rows, "ramp", 0)
+    values[1] = values[1] * (1.01 if leakage > 0 else 0.99) + leakage
+    if fails:
+        with pytest.raises(BenchError, match="another switch conducts"):
+            compute(render(rows))
+    else:
+        compute(render(rows))
+
+
 def test_second_closed_switch_fails():
     """BU4 also reaches VREFN while tracking: its plate sends twice its VIN current."""
     rows = readings()

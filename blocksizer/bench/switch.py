@@ -10,20 +10,21 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from blocksizer.bench import BenchError, main, records
-from blocksizer.montecarlo import SEGMENTED
+from blocksizer.cells.cdac import GROUP_UNITS, GROUPS as PLATE_OF
 
 # plates in the deck's record order, and the units of each group
 PLATES = ["BU1", "BU2", "BU3", "BU4", "BU5", "BU6", "BU7", "BB4", "BB2", "BB1", "BR", "TOP", "REF"]
 GROUPS = PLATES[:11]
-UNITS  = dict(zip(GROUPS, list(SEGMENTED.unary) + list(SEGMENTED.binary) + [SEGMENTED.redundant]))
+UNITS  = {PLATE_OF[group]: units for group, units in GROUP_UNITS}
 
 # group size that the scaled resistances are referred to
 REFERRED_UNITS = 8
 
-# voltage tolerance of a reading, and the share of a state's current that
-# may miss its intended pin
+# voltage tolerance of a reading, and the share of a state's current and the
+# junction leakage that may miss its intended pin
 VOLTS_TOLERANCE = 0.5e-3
 CURRENT_SHARE   = 0.01
+LEAKAGE_A       = 50e-9
 
 TABLE   = "switch_ron.csv"
 COLUMNS = ["plate", "pin", "pin_v", "plate_v", "current_a", "ron_ohm", "scale", "referred_ohm"]
@@ -100,7 +101,9 @@ def state_rows(text: str, state: State) -> list:
                          "referred_ohm": resistance * scale})
 
         # Intended pin
-        if abs(total - intake) > CURRENT_SHARE * abs(intake):
+        # A second closed switch carries microamperes at the least; the pins'
+        # junctions leak tens of nanoamperes at ff and 125 C.
+        if abs(total - intake) > CURRENT_SHARE * abs(intake) + LEAKAGE_A:
             raise BenchError(f"{where}: the plates send {total:g} A and {state.pin} takes {intake:g} A, "
                              "so another switch conducts")
     return rows

@@ -2,10 +2,27 @@
 # cells : the cells of the column converter
 # ============================================================================
 
-from blocksizer.cells import cdac, comparator
+from dataclasses import dataclass
+from typing import Callable
 
-# name: (field of the design, ports in subcircuit order)
+from blocksizer.cells import cdac, comparator, switches
+from blocksizer.cells import column
+
+
+@dataclass(frozen=True)
+class Entry:
+    """A cell of the registry: its ports in subcircuit order, how the design
+    makes it, and whether it has a layout yet."""
+
+    ports:  tuple
+    make:   Callable
+    drawn:  bool
+
+
 CELLS = {
-    comparator.NAME: ("comparator", comparator.PORTS),
-    cdac.NAME:       ("cdac", cdac.PORTS),
+    comparator.NAME: Entry(tuple(comparator.PORTS), lambda design: design.comparator, True),
+    cdac.NAME:       Entry(tuple(cdac.PORTS), lambda design: design.cdac, True),
+    switches.NAME:   Entry(tuple(switches.PORTS), lambda design: design.switches, False),
+    column.NAME:     Entry(tuple(column.PORTS),
+                           lambda design: column.Slice(design.comparator, design.cdac, design.switches), False),
 }

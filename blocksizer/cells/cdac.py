@@ -22,6 +22,14 @@ GROUPS = {
 }
 SPARE = "S"
 
+# units of each group: seven unary groups, the binary groups and the ramp unit
+GROUP_UNITS = (
+    ("U1", 8), ("U2", 8), ("U3", 8), ("U4", 8), ("U5", 8), ("U6", 8), ("U7", 8),
+    ("B4", 4), ("B2", 2), ("B1", 1),
+    ("R",  1),
+)
+UNITS = 64
+
 # Places of the array, top row first, columns left, middle and right. Each
 # place has a partner of the same group mirrored through the array centre.
 # Every unary group holds six places next to the side rings and one mirrored
@@ -85,6 +93,7 @@ class Cdac:
     ring_width:       float = 1.0
     overhang:         float = 0.5
     placement:        tuple = PLACEMENT
+    group_units:      tuple = GROUP_UNITS
 
     def __post_init__(self):
         for name in ("unit_width", "unit_length", "ring_width", "overhang", "reference_length"):
@@ -106,7 +115,33 @@ class Cdac:
         unknown = sorted({name for row in rows for name in row} - set(GROUPS) - {SPARE})
         if unknown:
             raise ValueError(f"{NAME}: the placement names unknown groups {unknown}")
+        self._check_groups(rows)
         self.devices()
+
+    def _check_groups(self, rows: list) -> None:
+        """Every group once with a whole number of units, 64 in all, as many as the placement holds."""
+        try:
+            names = [name for name, _ in self.group_units]
+            units = [count for _, count in self.group_units]
+        except (TypeError, ValueError):
+            raise ValueError(f"{NAME}: group_units must hold (group, units) pairs, not {self.group_units!r}") from None
+        if names != list(GROUPS):
+            raise ValueError(f"{NAME}: group_units must name the groups {list(GROUPS)} in order, not {names}")
+        for name, count in self.group_units:
+            if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+                raise ValueError(f"{NAME}: group {name} must hold a whole number of units from 1, not {count!r}")
+        if sum(units) != UNITS:
+            raise ValueError(f"{NAME}: the groups hold {sum(units)} units, not the DAC's {UNITS} "
+                             f"({', '.join(f'{name} {count}' for name, count in self.group_units)})")
+        placed = {name: sum(row.count(name) for row in rows) for name in names}
+        for name, count in self.group_units:
+            if placed[name] != count:
+                raise ValueError(f"{NAME}: the placement holds {placed[name]} units of group {name}, "
+                                 f"which has {count}")
+
+    def units_of(self, group: str) -> int:
+        """Units of a group."""
+        return dict(self.group_units)[group]
 
     # ------------------------------------------------------------- places ---
 

@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass, fields
 
-from blocksizer.devices import Mos, check_length
+from blocksizer.devices import Mos, Size, check_length
 from blocksizer.kit import RULES
 from blocksizer.layout.canvas import Canvas
 from blocksizer.layout.rows import Row, Tub, draw_stack
@@ -13,15 +13,6 @@ from blocksizer.netlist import render
 NAME    = "adc_comparator"
 TITLE   = "strong-arm comparator, SR latch and buffers"
 PORTS   = ["INP", "INN", "CLK", "OUTP", "OUTN", "VDD", "VSS"]
-
-
-@dataclass(frozen=True)
-class Size:
-    """Total width, length and fingers of one device, in um."""
-
-    width:   float
-    length:  float = 0.13
-    fingers: int = 1
 
 
 @dataclass(frozen=True)

@@ -4,6 +4,8 @@
 
 import jinja2
 
+from blocksizer.devices import um
+
 _ENVIRONMENT = jinja2.Environment(
     loader=jinja2.PackageLoader("blocksizer.netlist", "templates"),
     undefined=jinja2.StrictUndefined,
@@ -11,7 +13,7 @@ _ENVIRONMENT = jinja2.Environment(
     lstrip_blocks=True,
     keep_trailing_newline=True,
 )
-_ENVIRONMENT.filters["um"] = lambda value: f"{value:.3f}".rstrip("0").rstrip(".") + "u"
+_ENVIRONMENT.filters["um"] = um
 
 
 def render(template: str, **values) -> str:

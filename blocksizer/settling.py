@@ -1,0 +1,181 @@
+# ============================================================================
+# settling.py : switch on-resistance limits and switch sizes
+# ============================================================================
+
+import math
+from dataclasses import dataclass, replace
+
+from blocksizer import devicedata, kit, ramp
+from blocksizer.cells.switches import REFERENCE_UNITS
+from blocksizer.devices import Size
+
+# ------------------------------------------------------------------ timing ---
+
+CLOCK_NS     = 31.25
+TRACK_NS     = 4 * CLOCK_NS          # tracking phase
+DECIDE_NS    = CLOCK_NS / 2          # comparator's share of a SAR cycle
+DRIVE_NS     = 1.0                   # SAR logic and switch drivers after the decision
+DAC_NS       = CLOCK_NS - DECIDE_NS - DRIVE_NS
+RAMP_NS      = ramp.SETTLE_NS        # ramp step after its decision
+
+# ------------------------------------------------------------------- steps ---
+
+LSB_V         = 0.8 / 1024
+SETTLE_LSB    = 0.25
+TRACK_STEP_V  = 0.9                  # ramp unit from the ladder's top to VREFN, the largest plate travel
+DAC_STEP_V    = 0.4                  # largest top-plate step of a SAR step, referred to VIN
+RAMP_STEP_LSB = 2.0                  # the first ramp step, two taps down
+RAMP_LEFT_LSB = 0.01                 # what the RAMP switch may leave of it
+TOP_SHARE     = 0.5                  # of the tracking time constant, for the top-plate switch
+
+# ------------------------------------------------------------ capacitances ---
+
+# Extracted adc_cdac at 42457f1 at ss_hot (cdac_weights): the unit over the
+# kit's MIM of the same size at cap wcs, and the top plate's own parasitics.
+# Extracted adc_comparator at 42457f1 at ss_hot: INP to AC ground with CLK
+# high, the larger of its two states.
+UNIT_EXTRACTED   = 33.8788 / 33.1382
+ARRAY_PARASITIC_F = 56.4153e-15
+COMPARATOR_F     = 82.58e-15
+
+# ------------------------------------------------------------------ sizing ---
+
+CONDITIONS = ("ss_hot", "ss_cold")    # ss at 1.08 V at both temperature ends
+MARGIN     = 1.2                      # on every limit, for layout and the steps of the table
+RATIOS     = (1.0, 1.5, 2.0, 3.0)    # pmos over nmos width of a transmission gate
+STEP_UM    = 0.01
+
+VIN_LEVELS   = [round(0.10 + 0.05 * k, 2) for k in range(17)]
+RAMP_LEVELS  = [round(0.05 * k, 2) for k in range(21)]
+PLATE_LEVELS = [round(0.10 + 0.05 * k, 2) for k in range(17)]
+VREFN_V, VREFP_V = 0.10, 0.90
+
+
+@dataclass(frozen=True)
+class Limit:
+    """The largest on-resistance of one switch kind and how it follows from its settling."""
+
+    name:         str
+    ohm:          float
+    tau_ns:       float
+    capacitance:  float                 # F
+    time_ns:      float
+    constants:    float                 # time constants in the time
+
+
+# -------------------------------------------------------------- the array ---
+
+def unit_f(design) -> float:
+    """One unit at cap wcs, with its extracted wiring."""
+    cdac = design.cdac
+    return kit.mim().capacitance(cdac.unit_width, cdac.unit_length, "wcs") * UNIT_EXTRACTED
+
+
+def group_f(design) -> float:
+    """An 8-unit group."""
+    return REFERENCE_UNITS * unit_f(design)
+
+
+def top_f(design) -> float:
+    """The top plate: the array, its own parasitics and the comparator input."""
+    return 64 * unit_f(design) + ARRAY_PARASITIC_F + COMPARATOR_F
+
+
+def ramp_unit_f(design) -> float:
+    """The ramp unit in series with the rest of the floating top plate."""
+    unit, rest = unit_f(design), top_f(design) - unit_f(design)
+    return unit * rest / (unit + rest)
+
+
+# ----------------------------------------------------------------- limits ---
+
+def _constants(step: float, left: float) -> float:
+    return math.log(step / left)
+
+
+def limits(design) -> dict:
+    """{kind: Limit} of the switches of an 8-unit group, the RAMP switch and the VCM switches."""
+    quarter = SETTLE_LSB * LSB_V
+    track = _constants(TRACK_STEP_V, quarter)
+    dac = _constants(DAC_STEP_V, quarter)
+    climb = _constants(RAMP_STEP_LSB, RAMP_LEFT_LSB)
+    tau_track = TRACK_NS / track
+
+    def limit(name, tau, capacitance, time, constants):
+        return Limit(name, tau * 1e-9 / capacitance, tau, capacitance, time, constants)
+
+    top = limit("top", TOP_SHARE * tau_track, top_f(design), TRACK_NS, track)
+    return {
+        "vin":   limit("vin", (1 - TOP_SHARE) * tau_track, group_f(design), TRACK_NS, track),
+        "vrefp": limit("vrefp", DAC_NS / dac, group_f(design), DAC_NS, dac),
+        "vrefn": limit("vrefn", DAC_NS / dac, group_f(design), DAC_NS, dac),
+        "ramp":  limit("ramp", RAMP_NS / climb, ramp_unit_f(design), RAMP_NS, climb),
+        "top":   top,
+        "ref":   replace(top, name="ref"),
+    }
+
+
+# ------------------------------------------------------- on-resistance x W ---
+
+def gate_ron(condition: str, length: float, level: float, ratio: float) -> float:
+    """ohm um of the nmos width of a transmission gate whose pmos is ratio times wider."""
+    conductance = (1 / devicedata.level_ron("nmos", condition, length, level)
+                   + ratio / devicedata.level_ron("pmos", condition, length, level))
+    return 1 / conductance
+
+
+def worst_gate(length: float, levels: list, ratio: float) -> float:
+    return max(gate_ron(condition, length, level, ratio) for condition in CONDITIONS for level in levels)
+
+
+def worst_reference(kind: str, length: float) -> float:
+    """The largest chord ohm um from the reference to a plate from VREFN to VREFP."""
+    source = VREFN_V if kind == "nmos" else VREFP_V
+    plates = [plate for plate in PLATE_LEVELS if abs(plate - source) > 1e-9]
+    chords = [devicedata.reference_ron(kind, condition, length, plate) for condition in CONDITIONS for plate in plates]
+    levels = [devicedata.level_ron(kind, condition, length, source) for condition in CONDITIONS]
+    return max(chords + levels)
+
+
+def worst_level(kind: str, length: float, level: float) -> float:
+    return max(devicedata.level_ron(kind, condition, length, level) for condition in CONDITIONS)
+
+
+def _width(ohm_um: float, limit_ohm: float) -> float:
+    return round(math.ceil(round(ohm_um * MARGIN / limit_ohm / STEP_UM, 6)) * STEP_UM, 4)
+
+
+def _gate(length: float, levels: list, limit_ohm: float) -> tuple:
+    """(nmos, pmos) widths of the gate of least total width that meets the limit."""
+    options = []
+    for ratio in RATIOS:
+        width = _width(worst_gate(length, levels, ratio), limit_ohm)
+        options.append((width * (1 + ratio), width, _width_of(width * ratio)))
+    _, nmos, pmos = min(options)
+    return nmos, pmos
+
+
+def _width_of(value: float) -> float:
+    return round(math.ceil(round(value / STEP_UM, 6)) * STEP_UM, 4)
+
+
+# ----------------------------------------------------------------- sizing ---
+
+def size(design):
+    """The design's switches sized from its limits at ss, 1.08 V, -40 C and 125 C."""
+    found = limits(design)
+    switches = design.switches
+    vin_n, vin_p = _gate(switches.vin_n.length, VIN_LEVELS, found["vin"].ohm)
+    refp = _width(worst_reference("pmos", switches.vrefp.length), found["vrefp"].ohm)
+    refn = _width(worst_reference("nmos", switches.vrefn.length), found["vrefn"].ohm)
+    top = _width(worst_level("nmos", switches.vcm.length, design.vcm), found["top"].ohm)
+    ramp_n, ramp_p = _gate(switches.ramp_n.length, RAMP_LEVELS, found["ramp"].ohm)
+    least = kit.RULES.min_finger
+    return replace(switches,
+                   vin_n=Size(max(vin_n, least), switches.vin_n.length, 1),
+                   vin_p=Size(max(vin_p, least), switches.vin_p.length, 1),
+                   vrefp=Size(max(refp, least), switches.vrefp.length, 1),
+                   vrefn=Size(max(refn, least), switches.vrefn.length, 1),
+                   ramp_n=Size(max(ramp_n, least), switches.ramp_n.length, 1),
+                   ramp_p=Size(max(ramp_p, least), switches.ramp_p.length, 1),
+                   vcm=Size(max(top, least), switches.vcm.length, 1))
