@@ -120,11 +120,11 @@ class Cdac:
 
     def _check_groups(self, rows: list) -> None:
         """Every group once with a whole number of units, 64 in all, as many as the placement holds."""
-        try:
-            names = [name for name, _ in self.group_units]
-            units = [count for _, count in self.group_units]
-        except (TypeError, ValueError):
-            raise ValueError(f"{NAME}: group_units must hold (group, units) pairs, not {self.group_units!r}") from None
+        if not isinstance(self.group_units, tuple) or not all(
+                isinstance(item, tuple) and len(item) == 2 for item in self.group_units):
+            raise ValueError(f"{NAME}: group_units must hold (group, units) pairs, not {self.group_units!r}")
+        names = [name for name, _ in self.group_units]
+        units = [count for _, count in self.group_units]
         if names != list(GROUPS):
             raise ValueError(f"{NAME}: group_units must name the groups {list(GROUPS)} in order, not {names}")
         for name, count in self.group_units:

@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass, fields
 
 from blocksizer.cells.cdac import GROUP_UNITS, GROUPS
-from blocksizer.devices import Mos, Size
+from blocksizer.devices import Mos, Size, check_length
 from blocksizer.kit import RULES
 from blocksizer.netlist import render
 
@@ -60,8 +60,12 @@ class Switches:
     def __post_init__(self):
         for item in fields(self):
             value = getattr(self, item.name)
-            if item.name != "group_units" and not isinstance(value, Size):
+            if item.name == "group_units":
+                continue
+            if not isinstance(value, Size):
                 raise ValueError(f"{NAME}: {item.name} must be a Size, not {value!r}")
+            check_length(NAME, f"{item.name} width", value.width)
+            check_length(NAME, f"{item.name} length", value.length)
         names = [name for name, _ in self.group_units]
         if names != list(GROUPS):
             raise ValueError(f"{NAME}: group_units must name the groups {list(GROUPS)} in order, not {names}")
