@@ -1114,7 +1114,7 @@ is 0.018 LSB at VIN at tt and 0.009 LSB at ss_hot. Most of the sum at 200 ps
 (section 7.5) is therefore error of the time step, in the safe sense.
 
 The time of each bench in the sign-off run of the clean-clone CI run at
-commit 908c1e7 (section 10) is given in the following table, from
+commit 908c1e7 (section 12) is given in the following table, from
 ``python3 -m blocksizer.bench.times build/signoff/adc/spec``, which CI prints.
 A run's time is the span from its deck to the end of its log. Every run is
 one ngspice process of one thread, and signoff ran at most eight at once on
@@ -1464,7 +1464,7 @@ digits, so a unary weight is resolved to about 1e-5 of itself, about 0.001 LSB
 of DNL.
 
 The three runs of cdac_weights took 0.3 s in all in the clean-clone CI run of
-section 10, where the pex group, which extracts both cells, took 3 s.
+section 12, where the pex group, which extracts both cells, took 3 s.
 
 The tests of tests/test_cdac_weights.py run the deck on ideal capacitors
 (tests/cases/cdac_standin.spice) and compare every figure with its value by
@@ -1515,21 +1515,380 @@ The unit reads 0.73 fF above the kit's 30.20 fF at cap_typ, the TopMetal1
 coupling of section 8.4. The reference plate, whose length the optimiser
 takes from the first drawn array, matches the top plate within 0.5 %.
 
-9 Sign-off
-==========
+9 Switches adc_switches
+=======================
+
+9.1 Design
+----------
+
+adc_switches holds the bottom-plate switches of the eleven groups of the
+DAC, the two switches that reset the top plate and the reference plate to
+VCM, and their drivers. It is generated from the [switches] table of
+design/adc.toml by blocksizer/cells/switches.py. Its ports are given in the
+following table.
+
+.. list-table:: Ports of adc_switches
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VIN, VREFP, VREFN, RAMP, VCM
+     - in
+     - input, DAC references, ramp line and top-plate reset level
+   * - TRK
+     - in, 1.2 V logic
+     - high: every bottom plate on VIN, the reference switches open
+   * - SMP
+     - in, 1.2 V logic
+     - high: TOP and REF on VCM
+   * - DU1 to DU7, DB4, DB2, DB1
+     - in, 1.2 V logic
+     - with TRK low, the group's bottom plate on VREFP when high, on VREFN when low
+   * - RMP
+     - in, 1.2 V logic
+     - with TRK low, the ramp unit on RAMP when high, on VREFN when low
+   * - BU1 to BU7, BB4, BB2, BB1, BR
+     - out
+     - bottom plates of the groups of 8, 4, 2 and 1 units and of the ramp unit
+   * - TOP, REF
+     - out
+     - top plate and reference plate
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground, also the wells of the switches
+
+Each group has a VIN transmission gate, a VREFP pmos and a VREFN nmos. The
+ramp unit has a RAMP transmission gate in place of the VREFP switch. The two
+reference switches of a group form an inverter between VREFP and VREFN,
+driven by a NAND of D and the inverted TRK (the pmos gate) and a NOR of D and
+TRK (the nmos gate), so both are open while TRK is high. One buffer of two
+inverters drives TRK to every VIN gate, and a second one drives SMP to the
+top-plate and reference-plate switches, which are equal so that their charge
+injection is alike. The top plate opens before the bottom plates, so the
+short overlap of a VIN gate and a reference switch when TRK falls moves no
+sampled charge.
+
+Switches that pass mid-rail levels are long, as the plan's section 4.6 asks.
+The VIN and RAMP gates and the VCM switches have L = 0.5 um, and the VCM
+switch is an nmos because VCM is 0.41 V (section 2). The reference switches
+pass VREFP and VREFN near the rails and have L = 0.13 um. The design file
+gives the switches of an 8-unit group. A smaller group takes its units' share
+of each width, rounded up to 10 nm and at least the 0.30 um finger of the
+kit's PCell, so that every group settles alike. No switch is bootstrapped,
+since the long gates meet their limits at ss, 1.08 V and -40 C
+(section 9.4).
+
+9.2 Settling and the on-resistance limits
+-----------------------------------------
+
+Each switch's limit follows from one settling requirement at ss_hot, with the
+unit of the extracted adc_cdac at ss_hot (33.88 fF, cdac_weights at commit
+42457f1, 2.2 % above the kit's 33.14 fF for the same MIM), the array's own
+top-plate parasitics (56.4 fF in the same run) and the input of the extracted
+comparator (82.6 fF at ss_hot with CLK high, from an AC analysis of the
+extracted adc_comparator of the same run, against 17.3 fF with CLK low).
+An 8-unit group is then 271.0 fF and the whole top plate 2307 fF. The
+calculation is blocksizer/settling.py, and its figures are given in the
+following table.
+
+.. list-table:: Settling requirements and on-resistance limits
+   :header-rows: 1
+
+   * - Switch
+     - Step
+     - Time
+     - Time constants
+     - Time constant
+     - Capacitance
+     - Limit
+   * - VIN gate, 8 units
+     - 0.9 V to 1/4 LSB
+     - 125 ns
+     - 8.44
+     - 7.41 ns (half)
+     - 271.0 fF
+     - 27.3 kOhm
+   * - top and reference plate to VCM
+     - 0.9 V to 1/4 LSB
+     - 125 ns
+     - 8.44
+     - 7.41 ns (half)
+     - 2307 fF
+     - 3.21 kOhm
+   * - VREFP and VREFN, 8 units
+     - 0.4 V to 1/4 LSB
+     - 14.6 ns
+     - 7.62
+     - 1.92 ns
+     - 271.0 fF
+     - 7.08 kOhm
+   * - RAMP gate, ramp unit
+     - 2 LSB to 0.01 LSB
+     - 25 ns
+     - 5.30
+     - 4.72 ns
+     - 33.4 fF
+     - 141 kOhm
+
+Tracking must settle to 1/4 LSB (195 uV) in its four cycles of 125 ns. No
+plate moves by more than 0.9 V into tracking (the ramp unit from the
+ladder's top at 1.0 V to VREFN), which takes ln(0.9 V / 195 uV) = 8.44 time
+constants, so the tracking time constant must be at most 14.8 ns. It is the
+sum of the open-circuit time constants of the group (its VIN gate times its
+271 fF) and of the top plate (the top-plate switch times 2307 fF), and each
+takes half. A SAR step starts after the comparator's half clock of 15.6 ns
+(plan section 4.7) and 1 ns of logic and drivers, so 14.6 ns of the cycle
+remain. The largest step of the top plate referred to VIN is 0.4 V (the
+first trial from VIN at either end of the range), and the sum of all plates'
+steps weighted by their units is 0.4 V for every input, so the limit holds
+with groups of unequal time constants too. The RAMP gate may leave 0.01 LSB
+of the first ramp step of two taps after the 25 ns of a ramp step (plan
+section 4.5), with the unit in series with the rest of the floating top
+plate. The reference plate's switch takes the limit of the top-plate switch,
+since the reference plate is within 2 % of the top plate (row cdac_plate).
+
+The reference switches are held to their chord resistance, the voltage from
+the reference to the plate over the current, with the plate anywhere from
+VREFN to VREFP. A plate that starts at any level then moves at least as fast
+as through a resistor of that limit, so the bound holds through the whole
+step. The VIN gates are held to their small-signal resistance at each level
+from VREFN to VREFP, where one device of the gate has more drive than at the
+final level, and the VCM switches at VCM.
+
+9.3 Sizes
+---------
+
+``blocksizer size`` sizes the switches after the study (blocksizer/settling.py,
+called for every trial). Each width is the smallest on a 10 nm step that
+meets its limit with a margin of 1.2 at ss, 1.08 V, at -40 C and at 125 C,
+from the on-resistance table that tools/switch_ron.py writes from the kit's
+models (blocksizer/data/switch_ron.csv, steps of 50 mV). The VIN gate's pmos
+is 1, 1.5, 2 or 3 times its nmos, whichever takes the least total width.
+The worst on-resistance times width and the chosen sizes are given in the
+following table.
+
+.. list-table:: Switch sizes of an 8-unit group at the design point
+   :header-rows: 1
+
+   * - Switch
+     - Worst at ss, 1.08 V, -40 C or 125 C
+     - Size W / L (um)
+     - Worst resistance
+   * - VIN gate, pmos 1.5 times nmos
+     - 20.86 kOhm um of nmos width, ss at -40 C
+     - nmos 0.92 / 0.5, pmos 1.38 / 0.5
+     - 22.7 kOhm
+   * - VREFP, chord from 0.9 V
+     - 15.76 kOhm um, plate at 0.10 V, -40 C
+     - 2.68 / 0.13
+     - 5.88 kOhm
+   * - VREFN, chord from 0.1 V
+     - 5.63 kOhm um, plate at 0.90 V, -40 C
+     - 0.96 / 0.13
+     - 5.87 kOhm
+   * - VCM switch at 0.41 V
+     - 7.44 kOhm um, 125 C
+     - 2.78 / 0.5
+     - 2.67 kOhm
+   * - RAMP gate, 0 V to 1.0 V
+     - 29.14 kOhm um of each width
+     - 0.30 / 0.5 each
+     - 97.1 kOhm
+
+The RAMP gate needs less than the kit's finger of 0.30 um, which is the size
+that the ramp model of the study assumed for its load (sizing, section 4).
+The binary groups B4, B2 and B1 take 1/2, 1/4 and 1/8 of each width, and the
+ramp unit's VIN gate and VREFN switch 1/8.
+
+9.4 On-resistance bench
+-----------------------
+
+The bench benches/switches_ron.sp holds every plate and every pin of
+adc_switches with its own source and sets the logic inputs for each state.
+It reads 73 operating points: the VIN gates at 17 levels from 0.10 V to
+0.90 V with each plate 10 mV above, the VREFP and VREFN switches with the
+plates at 17 levels from VREFN to VREFP, the RAMP gate at 21 levels from 0 V
+to 1.0 V, and the VCM switches at VCM. The post script
+(blocksizer/bench/switch.py) refers each group's resistance to an 8-unit
+group by its units over 8, takes the worst over levels and groups, and fails
+a state whose plate currents do not reach its intended pin within 1 % and
+50 nA (a second closed switch carries microamperes, while the pins' junctions
+leak tens of nanoamperes at ff and 125 C). It writes every reading to
+switch_ron.csv in its run folder. The rows run at -40 C and 125 C at every
+corner (``at = {temp = [-40, 125]}``), on the schematic until adc_switches is
+laid out. The figures of ``signoff sim signoff/adc.toml switches_ron
+--schematic`` at commit 3be0b74 are given in the following table, with the
+limits of section 9.2.
+
+.. list-table:: On-resistance on the schematic (Ohm, groups referred to 8 units)
+   :header-rows: 1
+
+   * - Corner
+     - VIN
+     - VREFP
+     - VREFN
+     - RAMP
+     - TOP and REF
+   * - tt, -40 C
+     - 8821
+     - 4734
+     - 3144
+     - 33370
+     - 870
+   * - tt, 125 C
+     - 9090
+     - 4070
+     - 3338
+     - 34465
+     - 1612
+   * - ss_hot, -40 C
+     - 22256
+     - 6437
+     - 6448
+     - 87528
+     - 1617
+   * - ss_hot, 125 C
+     - 14910
+     - 5401
+     - 6122
+     - 58547
+     - 2512
+   * - ff_cold, -40 C
+     - 5518
+     - 3514
+     - 1829
+     - 20601
+     - 617
+   * - ff_cold, 125 C
+     - 6112
+     - 3161
+     - 2135
+     - 23738
+     - 1211
+   * - limit
+     - 27300
+     - 7070
+     - 7070
+     - 141000
+     - 3210
+
+Every row is met with at least 8.8 % to spare (VREFN at ss and -40 C). The
+narrow switches of the binary groups are weaker for their width than the
+table's 1 um device, so they set the worst figures of the reference
+switches: BB1's VREFP switch of 0.34 um reads 6437 Ohm referred to 8 units,
+while BU1's of 2.68 um reads 5795 Ohm against 5881 Ohm from the table (ss,
+-40 C, plate at 0.10 V, from switch_ron.csv of the run). In the whole
+``signoff run signoff/adc.toml`` of commit 60f8d20 its six runs took 16.2 s
+of CPU (``python3 -m blocksizer.bench.times`` on that run), against 2493 s
+for all 145 bench runs.
+
+9.5 Checks of the figures
+-------------------------
+
+The top-plate switch at tt, 27 C and VCM reads 1129 Ohm on the bench. By
+hand, its nmos at Vgs = 0.79 V has Id = 74.9 uA/um with Vth = 0.290 V at its
+source at ground (blocksizer/data/mos_table.csv), so beta = 2 Id / (Vgs -
+Vth)^2 = 598 uA/V^2 for 1 um. With its source at VCM the threshold is
+0.315 V (blocksizer/data/switch_vth.csv), and 1 / (beta W (Vgs - Vth)) =
+1266 Ohm for W = 2.78 um, 12 % above the bench. The test
+test_top_switch_on_the_bench_against_hand of tests/test_switches.py runs the
+deck on the generated netlist and holds the two within 25 %.
+
+tools/dac_settling.py runs the slice at ss_hot with the generated
+adc_switches and the extracted adc_cdac and adc_comparator of a signoff run.
+The plates rest at VREFN, track 0.9 V for 125 ns, then go to VREFP (the ramp
+unit to VREFN), and group U1 then steps to VREFN with the top plate floating.
+Run on the netlists of commit 60f8d20 (``python3 tools/dac_settling.py
+--signoff`` on that run), the sampled charge, referred to VIN, came within
+1/4 LSB 80.9 ns after TRK rose, against 8.32 time constants of 8.85 ns by
+hand (73.6 ns, the VIN gate at 0.9 V with its group and the top-plate switch
+with 2307 fF). The group step moved the top plate by 96.6 mV and settled to
+1/4 LSB at VIN in 4.04 ns, against 6.27 time constants by hand of 0.34 ns
+(the VREFN switch's small-signal resistance at 0.1 V) to 1.35 ns (its
+largest chord), 2.1 ns to 8.5 ns, within the 14.6 ns of section 9.2. A
+maximum time step of 25 ps instead of 50 ps moved the two times by 0.01 ns.
+Each run took 39 s and 77 s of CPU.
+
+9.6 Crossings
+-------------
+
+The bench ran once, outside CI, at the crossings that the specification's
+ranges allow, defined in signoff/crossings.toml (``signoff sim
+signoff/crossings.toml switches_ron --schematic --corner NAME`` at commit
+3be0b74, each at -40 C and 125 C). The figures are given in the following
+table.
+
+.. list-table:: On-resistance at the crossings (Ohm, groups referred to 8 units)
+   :header-rows: 1
+
+   * - Crossing
+     - VIN
+     - VREFP
+     - VREFN
+     - RAMP
+     - TOP and REF
+   * - ss, 1.08 V, -40 C
+     - 22256
+     - 6437
+     - 6448
+     - 87528
+     - 1617
+   * - ff, 1.08 V, 125 C
+     - 8679
+     - 2796
+     - 3648
+     - 31755
+     - 1845
+   * - ss, 1.08 V, res and cap bcs, -40 C and 125 C (worst)
+     - 22256
+     - 6437
+     - 6448
+     - 87528
+     - 2512
+   * - ff, 1.32 V, res and cap wcs, -40 C and 125 C (worst)
+     - 6112
+     - 3514
+     - 2135
+     - 23738
+     - 1211
+
+Every crossing meets every row. The bench holds no resistor or capacitor,
+so the crossings of the passive corners read as their MOS corners. The slow
+and cold crossing is the worst, as the plan's section 4.6 expects, and is
+also run in CI as ss_hot at -40 C.
+
+10 Slice adc_slice
+==================
+
+adc_slice places adc_cdac, adc_switches and adc_comparator as instances, from
+blocksizer/cells/column.py. The top plate drives INP of the comparator and
+the reference plate INN. Its ports are the pins of the plan's section 1:
+VIN, VREFP, VREFN, VCM, RAMP, CLK, the logic inputs TRK, SMP, DU1 to DU7,
+DB4, DB2, DB1 and RMP of section 9.1, OUTP, OUTN, VDD and VSS. The slice checks
+that the switches serve the DAC's groups. It has a netlist only; its layout
+and LEF are release 3, and no bench runs on it yet.
+
+11 Sign-off
+===========
 
 ``signoff run signoff/adc.toml`` runs the kit's DRC and LVS on the built
 cells, extracts the comparator with wire resistance and the DAC with
 capacitance only, runs the benches of sections 6, 7 and 8.4 on the extracted
-cells at tt, ss_hot and ff_cold, and plants three faults. The patch of
+cells at tt, ss_hot and ff_cold, runs the switch bench of section 9.4 on the
+schematic of adc_switches at -40 C and 125 C at each corner, and plants
+three faults. adc_switches and adc_slice stand in the configuration with no
+layout, so signoff notes them as not laid out, and each switch row fails as
+met on the schematic until adc_switches is laid out. The patch of
 guard_ring_deleted (tests/faults/guard_ring_deleted.patch) removes every tap
 ring piece and keeps the Metal1 frame over them, and LVS of adc_comparator
 catches it, because the transistor bodies are left off VDD and VSS. The patch
 of tail_current_doubled draws the input pair and the tail switch twice as
 wide, and the row comparator_t1 catches it (section 7.2). The patch of
-unary_group_short turns one place of unary group 7 into a spare, so that
-netlist and layout agree on a group of 7 units, and the row cdac_dnl catches
-it. On the patched and extracted cell, cdac_weights gives a worst DNL of
+unary_group_short turns one place of unary group 7 into a spare and gives the
+group 7 units, so that netlist and layout agree on a group of 7 units, and
+lowers the array's unit count to 63 in the same copy, since the cell refuses
+groups that do not add up to 64 units. The row cdac_dnl catches it. On the patched and extracted cell, cdac_weights gives a worst DNL of
 1 LSB and 16 missing codes at ss_hot and ff_cold, and 15 at tt, where the
 short group's step is just above zero. The plan's own fault must fail the
 locked row dnl_worst, which waits for the dnl bench. signoff builds the
@@ -1607,14 +1966,32 @@ attenuation of 0.9.
      - cdac_weights.attenuation
      - at least 0.95
      - leaves 5.9 % of the array to the comparator and wiring within the 0.9 of plan section 4.2
+   * - switch_vin
+     - switches_ron.vin_ron_ohm, at -40 C and 125 C
+     - at most 27.3 kOhm
+     - tracking settles to 1/4 LSB in 125 ns (section 9.2)
+   * - switch_vrefp, switch_vrefn
+     - switches_ron.vrefp_ron_ohm and vrefn_ron_ohm, at -40 C and 125 C
+     - at most 7.07 kOhm
+     - a SAR step settles to 1/4 LSB in 14.6 ns (section 9.2)
+   * - switch_ramp
+     - switches_ron.ramp_ron_ohm, at -40 C and 125 C
+     - at most 141 kOhm
+     - leaves 0.01 LSB of the first ramp step in 25 ns (section 9.2)
+   * - switch_top, switch_ref
+     - switches_ron.top_ron_ohm and ref_ron_ohm, at -40 C and 125 C
+     - at most 3.21 kOhm
+     - tracking settles to 1/4 LSB in 125 ns (section 9.2)
 
 At the design point of commit 2c2d0ed the row comparator_trnoise misses and
 stands in signoff/pending, and every other row of the comparator is met
 (section 7.8). The three rows of the DAC are met at every
-corner (section 8.4). The locked rows of the slice are open and listed
-there too, since no slice bench and no slice exists yet.
+corner (section 8.4). The six switch rows are met on the schematic and stand
+in signoff/pending until the layout exists (section 9.4). The locked rows of
+the slice are open and listed there too, since no slice bench and no slice
+layout exist yet.
 
-10 CI
+12 CI
 =====
 
 CI (.ci/run) installs the package, builds every view, runs the tests and

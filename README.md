@@ -5,8 +5,9 @@ draws them with a typed generator: a dataclass goes in, and a SPICE netlist and
 a GDS layout come out of the same decision. Its first block is a 10-bit
 single-ended hybrid SAR-ramp column converter on IHP SG13G2. The design
 equations of the converter's source study and the mismatch Monte Carlo of its
-DAC are written as code (doc/sizing.rst). The cells built so far are the
-strong-arm comparator adc_comparator and the segmented MIM DAC adc_cdac
+DAC are written as code (doc/sizing.rst). The cells laid out so far are the
+strong-arm comparator adc_comparator and the segmented MIM DAC adc_cdac. The
+switches adc_switches and the column slice adc_slice exist as netlists
 (doc/datasheet.rst).
 
 ## 1 Set-up
@@ -24,9 +25,11 @@ make test
 ```
 
 The design file is written by the optimiser, an optuna study with a fixed
-seed and trial count (doc/sizing.rst, section 4). A change of sizing is then a
-diff of that one file. The study is run by hand, not in CI, and took 156 s on one
-core after commit 2c2d0ed.
+seed and trial count (doc/sizing.rst, section 4), which also sizes the
+switches from their settling (doc/datasheet.rst, section 9). A change of
+sizing is then a diff of that one file. The study is run by hand, not in CI,
+and took 156 s on one core after commit 2c2d0ed and 201 s of wall time with
+the switch sizing at commit 60f8d20.
 
 ```
 python -m blocksizer size
@@ -61,9 +64,10 @@ of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every
 failing item is listed in signoff/pending, which CI prints. The limits file
 signoff/adc.limits.toml is locked and is never edited.
 
-The benches of signoff/adc.toml run on the extracted cells. They are listed in
-the following table with the rows that their figures feed (doc/datasheet.rst,
-sections 6, 7 and 8.4).
+The benches of signoff/adc.toml run on the extracted cells, and on the
+schematic of a cell that is not laid out yet. They are listed in the
+following table with the rows that their figures feed (doc/datasheet.rst,
+sections 6, 7, 8.4 and 9.4).
 
 | bench | cell | what it measures | rows of signoff/adc.toml |
 |-------|------|------------------|--------------------------|
@@ -75,6 +79,14 @@ sections 6, 7 and 8.4).
 | comparator_kickback | adc_comparator | kicks of 20 decisions added on a floating 0.9 pF plate | comparator_kickback |
 | comparator_current | adc_comparator | supply current at 27 decisions a 1 us conversion | comparator_current |
 | cdac_weights | adc_cdac | plate capacitances by AC, group weights, systematic DNL, plate ratio and attenuation | cdac_dnl, cdac_plate, cdac_attenuation |
+| switches_ron | adc_switches | on-resistance of every switch over its voltage range, at -40 C and 125 C | switch_vin, switch_vrefp, switch_vrefn, switch_ramp, switch_top, switch_ref |
+
+The corner crossings of the specification are run by hand, not in CI, with
+signoff/crossings.toml, which adds them as corners to signoff/adc.toml:
+
+```
+signoff sim signoff/crossings.toml switches_ron --schematic --corner ss_low_supply
+```
 
 After sign-off, CI prints the sigma and the mean of the comparator's offset
 samples at each corner and the run time of each bench, from the run that
@@ -93,8 +105,8 @@ The repository is laid out as follows.
 |------|----------|
 | blocksizer/ | the package: kit facts, design equations, Monte Carlo, the design file's reader and writer, the optimiser and its comparator and ramp models, devices, cells/ (one module a cell and the registry that `make` builds), layout/, netlist/, extracted-netlist figures, device figures read from the tables in data/ that tools/mos_table.py, tools/switch_table.py and tools/switch_ron.py write, the comparator's bench figures in data/ that tools/comparator_calibration.py writes, and bench/ (the benches' post scripts) |
 | design/ | adc.toml, the design point that `blocksizer size` writes |
-| signoff/ | adc.toml, the locked adc.limits.toml and the pending list |
-| benches/ | ngspice decks that signoff runs on the extracted cells (comparator trip point, offset, noise, transient noise, metastability, kickback and current; DAC plate capacitances), and in benches/parts/ the deck parts that several decks include |
+| signoff/ | adc.toml, the locked adc.limits.toml, crossings.toml for runs outside CI and the pending list |
+| benches/ | ngspice decks that signoff runs on the extracted cells (comparator trip point, offset, noise, transient noise, metastability, kickback and current; DAC plate capacitances; switch on-resistance), and in benches/parts/ the deck parts that several decks include |
 | tests/ | pytest, tests/cases, tests/fixtures and the planted faults in tests/faults |
 | tools/ | ngspice decks and scripts run by hand for the kit's device facts, schematic checks and hand checks of bench figures |
 | benchmarks/ | timing scripts run by hand, each figure recorded in doc/sizing.rst |
