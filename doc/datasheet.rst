@@ -1808,7 +1808,12 @@ with 2307 fF). The group step moved the top plate by 96.6 mV and settled to
 (the VREFN switch's small-signal resistance at 0.1 V) to 1.35 ns (its
 largest chord), 2.1 ns to 8.5 ns, within the 14.6 ns of section 9.2. A
 maximum time step of 25 ps instead of 50 ps moved the two times by 0.01 ns.
-Each run took 39 s and 77 s of CPU.
+Each run took 39 s and 77 s of CPU. Read from the waveforms of the 50 ps run
+at 240 ns, after the groups went to VREFP, the top plate stood 2.0 mV below
+the 398.3 mV that the code gives with the nominal attenuation of 0.94, and
+the reference plate 1.8 mV below VCM, so the two switches' charge injection
+differs by about 0.2 mV at the pins. No row holds it yet; the offset bench
+on adc_slice will.
 
 9.6 Crossings
 -------------

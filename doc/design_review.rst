@@ -15,7 +15,9 @@ layout stood behind them. At the time of writing, the comparator cell
 (adc_comparator) and the DAC cell (adc_cdac) are built. Both are generated,
 and ``signoff run signoff/adc.toml`` judges their DRC, LVS, extraction and the
 figures of their benches after extraction in CI (datasheet sections 6, 7 and
-8). The switches, the ramp, the logic and the slice do not exist yet.
+8). The switches (adc_switches) and the slice (adc_slice) exist as netlists,
+and the switch rows are judged on the schematic (datasheet sections 9 and
+10). The ramp and the logic do not exist yet.
 
 2 Findings of the Design Review
 ===============================
@@ -56,7 +58,7 @@ the design review of the plan gave them.
      - high
      - At ss, -40 C and 1.08 V, Vtn plus Vtp exceeds VDD at L = 0.13 um. A transmission gate then conducts through neither device from about 0.4 V to 0.67 V, which covers VCM, mid-scale VIN and ramp taps 7 to 12.
      - Mid-rail switches use longer channels (Vth near 0.35 V at L = 0.5 um) and a bootstrapped drive where that is short. VCM is set for 150 mV of overdrive.
-     - VCM and the input pair type are chosen for 150 mV of top-plate switch overdrive at ss, -40 C, 1.08 V (datasheet, section 2). Switch bench not built yet.
+     - partly: VCM and the input pair type are chosen for 150 mV of top-plate switch overdrive at ss, -40 C, 1.08 V (datasheet, section 2). The VIN and RAMP gates and the VCM switches of adc_switches have L = 0.5 um, and the switch rows hold every switch's on-resistance at -40 C and 125 C at every corner, met on the schematic with no bootstrapped gate (datasheet sections 9.3 and 9.4). Not built yet: the layout of adc_switches, after which the rows are held on the extracted cell.
    * - 6
      - high
      - The benches as first drawn (convert on 16 codes at three corners, a slow-ramp offset search on 40 samples) need about 257 CPU minutes, or 130 minutes on 2 cores, against a CI limit of 60 minutes.
@@ -285,7 +287,7 @@ rows that carry them are given in the following table.
      - finding 12
    * - plan:fault_unary_group
      - the plan's fault of a unary group of 7 units
-   * - plan:adc_switches and plan:switch
+   * - plan:adc_switches and adc:spec:switch_vin to adc:spec:switch_ref
      - finding 5
    * - plan:adc_ramp and plan:ramp
      - findings 3 and 11

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import dataclasses
+import math
 import re
 from collections import Counter
 from pathlib import Path
@@ -213,12 +214,12 @@ def test_unit_off_the_grid_fails():
 def test_limits_by_hand(design):
     """The VIN limit: 125 ns over ln(0.9 V / 195.3 uV), half of it, over 8 units at cap wcs."""
     found = settling.limits(design)
-    unit = 33.1382e-15 * 33.8788 / 33.1382
+    unit = 33.8788e-15
     quarter = 0.8 / 1024 / 4
-    tau = 125e-9 / __import__("math").log(0.9 / quarter)
+    tau = 125e-9 / math.log(0.9 / quarter)
     assert found["vin"].ohm == pytest.approx(tau / 2 / (8 * unit), rel=1e-3)
     assert found["top"].ohm == pytest.approx(tau / 2 / (64 * unit + 56.4153e-15 + 82.58e-15), rel=1e-3)
-    dac = (31.25e-9 / 2 - 1e-9) / __import__("math").log(0.4 / quarter)
+    dac = (31.25e-9 / 2 - 1e-9) / math.log(0.4 / quarter)
     assert found["vrefp"].ohm == found["vrefn"].ohm == pytest.approx(dac / (8 * unit), rel=1e-3)
     assert found["ref"].ohm == found["top"].ohm
 
