@@ -1538,10 +1538,10 @@ following table.
      - input, DAC references, ramp line and top-plate reset level
    * - TRK
      - in, 1.2 V logic
-     - high: every bottom plate on VIN, the reference switches open
+     - when high, every bottom plate is on VIN and the reference switches are open
    * - SMP
      - in, 1.2 V logic
-     - high: TOP and REF on VCM
+     - when high, TOP and REF are on VCM
    * - DU1 to DU7, DB4, DB2, DB1
      - in, 1.2 V logic
      - with TRK low, the group's bottom plate on VREFP when high, on VREFN when low
@@ -1776,7 +1776,7 @@ limits of section 9.2.
 Every row is met with at least 8.8 % to spare (VREFN at ss and -40 C). The
 narrow switches of the binary groups are weaker for their width than the
 table's 1 um device, so they set the worst figures of the reference
-switches: BB1's VREFP switch of 0.34 um reads 6437 Ohm referred to 8 units,
+switches. BB1's VREFP switch of 0.34 um reads 6437 Ohm referred to 8 units,
 while BU1's of 2.68 um reads 5795 Ohm against 5881 Ohm from the table (ss,
 -40 C, plate at 0.10 V, from switch_ron.csv of the run). In the whole
 ``signoff run signoff/adc.toml`` of commit 60f8d20 its six runs took 16.2 s
@@ -1812,8 +1812,8 @@ Each run took 39 s and 77 s of CPU. Read from the waveforms of the 50 ps run
 at 240 ns, after the groups went to VREFP, the top plate stood 2.0 mV below
 the 398.3 mV that the code gives with the nominal attenuation of 0.94, and
 the reference plate 1.8 mV below VCM, so the two switches' charge injection
-differs by about 0.2 mV at the pins. No row holds it yet; the offset bench
-on adc_slice will.
+differs by about 0.2 mV at the pins. No row holds it yet, and the offset
+bench on adc_slice will.
 
 9.6 Crossings
 -------------
@@ -1868,11 +1868,11 @@ also run in CI as ss_hot at -40 C.
 
 adc_slice places adc_cdac, adc_switches and adc_comparator as instances, from
 blocksizer/cells/column.py. The top plate drives INP of the comparator and
-the reference plate INN. Its ports are the pins of the plan's section 1:
-VIN, VREFP, VREFN, VCM, RAMP, CLK, the logic inputs TRK, SMP, DU1 to DU7,
-DB4, DB2, DB1 and RMP of section 9.1, OUTP, OUTN, VDD and VSS. The slice checks
-that the switches serve the DAC's groups. It has a netlist only; its layout
-and LEF are release 3, and no bench runs on it yet.
+the reference plate INN. Its ports are the pins of the plan's section 1,
+which are VIN, VREFP, VREFN, VCM, RAMP, CLK, the logic inputs TRK, SMP, DU1
+to DU7, DB4, DB2, DB1 and RMP of section 9.1, OUTP, OUTN, VDD and VSS. The
+slice checks that the switches serve the DAC's groups. It has a netlist only.
+Its layout and LEF are release 3, and no bench runs on it yet.
 
 11 Sign-off
 ===========
