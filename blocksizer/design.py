@@ -199,11 +199,6 @@ def with_sizes(design: Design, **sizes) -> Design:
     return replace(design, comparator=replace(design.comparator, **sizes))
 
 
-def with_switches(design: Design, **sizes) -> Design:
-    """The design with some switch sizes replaced."""
-    return replace(design, switches=replace(design.switches, **sizes))
-
-
 def cell(design: Design, name: str):
     """The dataclass of a registered cell in the design."""
     if name not in CELLS:

@@ -15,7 +15,8 @@ from blocksizer.bench.switch import compute
 from blocksizer.cells import CELLS, cdac, column, comparator, switches
 from blocksizer.cells.cdac import GROUP_UNITS, GROUPS
 from blocksizer.design import DesignError, load, parse
-from blocksizer.devices import Instance, Size
+from blocksizer.devices import Instance, Resistor, Size
+from blocksizer.netlist import parameters, render
 
 PROJECT = Path(__file__).resolve().parents[1]
 DESIGN  = PROJECT / "design" / "adc.toml"
@@ -281,3 +282,28 @@ def test_top_switch_on_the_bench_against_hand(tmp_path, run_on_standin, design):
     hand = 1 / (beta * (vgs - devicedata.threshold("nmos", "tt", 0.5, design.vcm)))
     assert figures["top_ron_ohm"] == pytest.approx(hand, rel=0.25)
     assert figures["ref_ron_ohm"] == pytest.approx(figures["top_ron_ohm"], rel=1e-3)
+
+
+# ---------------------------------------------------------------- records ---
+
+def test_resistor_and_instance_lines():
+    """One template line serves the kit's rppd and a cell instance, and only the rppd has sizes."""
+    groups = [("ladder", [Resistor("R1", "a", "b", "VSS", 0.5, 2.0)]),
+              ("cells", [Instance.of("CMP", "adc_comparator", comparator.PORTS,
+                                     {port: port.lower() for port in comparator.PORTS})])]
+    lines = render("cell.spice.j2", name="cell", title="test", ports=["a", "b"], groups=groups).splitlines()
+    assert "XR1 a b VSS rppd w=0.5u l=2u b=0" in lines
+    assert "XCMP inp inn clk outp outn vdd vss adc_comparator" in lines
+    sizes = parameters("cell", groups)
+    assert ".param r1_w = 0.5u" in sizes and ".param r1_b = 0" in sizes and "cmp" not in sizes
+
+
+@pytest.mark.parametrize("width, length, bends, message", [
+    (0.45, 2.0, 0, "under the kit's 0.5 um"),
+    (0.5, 2.003, 0, "off the 0.005 um grid"),
+    (0.5, 2.0, -1, "whole number"),
+    (0.5, 2.0, 1.0, "whole number"),
+], ids=["narrow", "off_grid", "negative_bends", "float_bends"])
+def test_resistor_refuses_bad_sizes(width, length, bends, message):
+    with pytest.raises(ValueError, match=message):
+        Resistor("R1", "a", "b", "VSS", width, length, bends)
