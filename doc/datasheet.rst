@@ -2003,11 +2003,12 @@ CI (.ci/run) installs the package, builds every view, runs the tests and
 signoff, prints the offset summary and the bench times, and prints
 signoff/pending. On a clean clone of main with an empty HOME and a copy of
 the shared folder beside it, on this machine with the Python packages already
-installed and the run held to 2 cores (``taskset -c 0,1``), it took 1642 s of
-wall time and 2505 s of CPU (measured with /usr/bin/time around ``CI=true
-taskset -c 0,1 bash .ci/run`` at commit c27a563 on 2026-12-22), and ended with
-SIGNOFF OPEN and 3 of 3 faults caught. The 876 tests took 91 s. The spec
-group took 1521 s, most of it the 120 offset samples (764 s) and the one
-trnoise run (939 s), which ran side by side. The same run on 8 cores at
-commit 0505380 took 1156 s. The plan sets 45 minutes on 2 cores for the final
-suite.
+installed and the run held to 2 cores (``taskset -c 0,1``), it took 1661 s of
+wall time and 2555 s of CPU (measured with /usr/bin/time around ``CI=true
+taskset -c 0,1 bash .ci/run`` at commit e5c6bcb on 2026-12-22), and ended with
+SIGNOFF OPEN and 3 of 3 faults caught. The 995 tests took 118 s. The spec
+group took 1517 s, most of it the 120 offset samples (774 s of CPU) and the
+one trnoise run (917 s), which ran side by side, while the six runs of
+switches_ron took 13.6 s. The same CI at commit c27a563, before the switch
+bench, took 1642 s on 2 cores, and at commit 0505380 1156 s on 8 cores. The
+plan sets 45 minutes on 2 cores for the final suite.
