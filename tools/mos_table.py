@@ -130,17 +130,22 @@ def deck(condition: str) -> str:
     return "\n".join(lines)
 
 
-def simulate(condition: str) -> str:
-    """ngspice's output of the condition's deck, run in a folder holding the kit's .spiceinit."""
+def run_deck(text: str, condition: str) -> str:
+    """ngspice's output of a deck, run in a folder holding the kit's .spiceinit."""
     with tempfile.TemporaryDirectory(prefix="mos_table_") as place:
         folder = Path(place)
         (folder / ".spiceinit").write_text((kit_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text())
-        (folder / "run.sp").write_text(deck(condition))
+        (folder / "run.sp").write_text(text)
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                                 timeout=600)
     if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.MULTILINE):
         raise ToolError(f"ngspice failed at {condition}:\n{result.stdout[-3000:]}{result.stderr[-3000:]}")
     return result.stdout
+
+
+def simulate(condition: str) -> str:
+    """ngspice's output of the condition's deck."""
+    return run_deck(deck(condition), condition)
 
 
 # ------------------------------------------------------------------ tables ---

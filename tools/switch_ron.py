@@ -4,11 +4,8 @@
 
 import argparse
 import datetime
-import re
 import shlex
-import subprocess
 import sys
-import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,9 +13,9 @@ from pathlib import Path
 PROJECT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(PROJECT))
 
-from blocksizer.kit import kit_root, model_folder  # noqa: E402
+from blocksizer.kit import model_folder  # noqa: E402
 from mos_table import (CONDITIONS, KINDS, ToolError, figure, kit_version, ngspice_version,  # noqa: E402
-                       number, project_commit)
+                       number, project_commit, run_deck)
 
 OUT     = PROJECT / "blocksizer" / "data" / "switch_ron.csv"
 COLUMNS = ("kind", "condition", "sweep", "length_um", "source_v", "plate_v", "ron_ohm_um")
@@ -98,16 +95,8 @@ def deck(condition: str) -> str:
 
 
 def simulate(condition: str) -> str:
-    """ngspice's output of the condition's deck, run in a folder holding the kit's .spiceinit."""
-    with tempfile.TemporaryDirectory(prefix="switch_ron_") as place:
-        folder = Path(place)
-        (folder / ".spiceinit").write_text((kit_root() / "libs.tech" / "ngspice" / ".spiceinit").read_text())
-        (folder / "run.sp").write_text(deck(condition))
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=600)
-    if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.MULTILINE):
-        raise ToolError(f"ngspice failed at {condition}:\n{result.stdout[-3000:]}{result.stderr[-3000:]}")
-    return result.stdout
+    """ngspice's output of the condition's deck."""
+    return run_deck(deck(condition), condition)
 
 
 # ------------------------------------------------------------------- table ---
