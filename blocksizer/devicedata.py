@@ -108,15 +108,21 @@ def _curves(path: Path, columns: tuple, figures: tuple) -> dict:
     for key, lengths in grouped.items():
         curves[key] = {}
         for length, values in sorted(lengths.items()):
-            array = np.array(sorted(values))
             label = f"{path}: {key[0]} {key[1]} L = {length:g} um"
-            if len(array) < 2:
-                raise DeviceDataError(f"{label} has one point, at least two are needed")
-            repeated = array[1:, 0][np.diff(array[:, 0]) <= 0]
-            if len(repeated):
-                raise DeviceDataError(f"{label} repeats {figures[0][0]} {repeated[0]:g}")
-            curves[key][length] = array
+            curves[key][length] = _curve(values, label, figures[0][0], 0.0)
     return curves
+
+
+def _curve(values: list, label: str, name: str, spacing: float) -> np.ndarray:
+    """The points sorted along their first column, at least two and none
+    within spacing of the one before."""
+    array = np.array(sorted(values))
+    if len(array) < 2:
+        raise DeviceDataError(f"{label} has one point, at least two are needed")
+    repeated = array[1:, 0][np.diff(array[:, 0]) <= spacing]
+    if len(repeated):
+        raise DeviceDataError(f"{label} repeats {name} {repeated[0]:g}")
+    return array
 
 
 def _falling(array: np.ndarray) -> np.ndarray:
@@ -307,13 +313,8 @@ def _switches(path: str, stamp: tuple) -> dict:
         name = "source_v" if sweep == "level" else "plate_v"
         curves[key] = {}
         for length, values in sorted(lengths.items()):
-            array = np.array(sorted(values))
             label = f"{path}: {kind} {condition} {sweep} L = {length:g} um"
-            if len(array) < 2:
-                raise DeviceDataError(f"{label} has one point, at least two are needed")
-            repeated = array[1:, 0][np.diff(array[:, 0]) <= TOLERANCE]
-            if len(repeated):
-                raise DeviceDataError(f"{label} repeats {name} {repeated[0]:g}")
+            array = _curve(values, label, name, TOLERANCE)
             if sweep == "reference":
                 sources = np.unique(array[:, 1])
                 if len(sources) != 1:
