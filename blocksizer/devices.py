@@ -91,6 +91,16 @@ class Mos:
         return round(self.width / self.fingers, 4)
 
 
+def nmos(name: str, drain: str, gate: str, source: str, size: Size) -> Mos:
+    """An nmos of a Size with its bulk on VSS."""
+    return Mos(name, "nmos", drain, gate, source, "VSS", size.width, size.length, size.fingers)
+
+
+def pmos(name: str, drain: str, gate: str, source: str, size: Size) -> Mos:
+    """A pmos of a Size with its bulk on VDD."""
+    return Mos(name, "pmos", drain, gate, source, "VDD", size.width, size.length, size.fingers)
+
+
 @dataclass(frozen=True)
 class Capacitor:
     """One MIM capacitor: top plate first, then the Metal5 bottom plate, and its size."""

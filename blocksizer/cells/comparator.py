@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass, fields
 
-from blocksizer.devices import Mos, Size, check_length
+from blocksizer.devices import Mos, Size, check_length, nmos, pmos
 from blocksizer.kit import RULES
 from blocksizer.layout.canvas import Canvas
 from blocksizer.layout.rows import Row, Tub, draw_stack
@@ -61,12 +61,6 @@ class Comparator:
     def groups(self) -> list:
         """Every transistor with its terminals, as (group name, devices)."""
 
-        def n(name, drain, gate, source, size):
-            return Mos(name, "nmos", drain, gate, source, "VSS", size.width, size.length, size.fingers)
-
-        def p(name, drain, gate, source, size):
-            return Mos(name, "pmos", drain, gate, source, "VDD", size.width, size.length, size.fingers)
-
         # The tail and the clock inverters are drawn as two mirrored halves,
         # so that no device lies on the axis and the clock nets mirror themselves.
         def half(size):
@@ -74,55 +68,55 @@ class Comparator:
 
         return [
             ("clock buffer, each inverter in two halves", [
-            n("MCN1A", "clkb", "CLK", "VSS", half(self.clock_n)),
-            n("MCN1B", "clkb", "CLK", "VSS", half(self.clock_n)),
-            p("MCP1A", "clkb", "CLK", "VDD", half(self.clock_p)),
-            p("MCP1B", "clkb", "CLK", "VDD", half(self.clock_p)),
-            n("MCN2A", "clki", "clkb", "VSS", half(self.clock_n)),
-            n("MCN2B", "clki", "clkb", "VSS", half(self.clock_n)),
-            p("MCP2A", "clki", "clkb", "VDD", half(self.clock_p)),
-            p("MCP2B", "clki", "clkb", "VDD", half(self.clock_p))]),
+            nmos("MCN1A", "clkb", "CLK", "VSS", half(self.clock_n)),
+            nmos("MCN1B", "clkb", "CLK", "VSS", half(self.clock_n)),
+            pmos("MCP1A", "clkb", "CLK", "VDD", half(self.clock_p)),
+            pmos("MCP1B", "clkb", "CLK", "VDD", half(self.clock_p)),
+            nmos("MCN2A", "clki", "clkb", "VSS", half(self.clock_n)),
+            nmos("MCN2B", "clki", "clkb", "VSS", half(self.clock_n)),
+            pmos("MCP2A", "clki", "clkb", "VDD", half(self.clock_p)),
+            pmos("MCP2B", "clki", "clkb", "VDD", half(self.clock_p))]),
             ("strong-arm latch", [
-            n("MT1", "tail", "clki", "VSS", half(self.tail)),
-            n("MT2", "tail", "clki", "VSS", half(self.tail)),
-            n("MI1", "p1", "INP", "tail", self.input_pair),
-            n("MI2", "p2", "INN", "tail", self.input_pair),
-            n("ML1", "x1", "x2", "p1", self.latch_n),
-            n("ML2", "x2", "x1", "p2", self.latch_n),
-            n("MC1", "VSS", "p1", "VSS", self.integrator),
-            n("MC2", "VSS", "p2", "VSS", self.integrator),
-            p("ML3", "x1", "x2", "VDD", self.latch_p),
-            p("ML4", "x2", "x1", "VDD", self.latch_p),
-            p("MR1", "x1", "clki", "VDD", self.reset),
-            p("MR2", "x2", "clki", "VDD", self.reset),
-            p("MR3", "p1", "clki", "VDD", self.reset),
-            p("MR4", "p2", "clki", "VDD", self.reset)]),
+            nmos("MT1", "tail", "clki", "VSS", half(self.tail)),
+            nmos("MT2", "tail", "clki", "VSS", half(self.tail)),
+            nmos("MI1", "p1", "INP", "tail", self.input_pair),
+            nmos("MI2", "p2", "INN", "tail", self.input_pair),
+            nmos("ML1", "x1", "x2", "p1", self.latch_n),
+            nmos("ML2", "x2", "x1", "p2", self.latch_n),
+            nmos("MC1", "VSS", "p1", "VSS", self.integrator),
+            nmos("MC2", "VSS", "p2", "VSS", self.integrator),
+            pmos("ML3", "x1", "x2", "VDD", self.latch_p),
+            pmos("ML4", "x2", "x1", "VDD", self.latch_p),
+            pmos("MR1", "x1", "clki", "VDD", self.reset),
+            pmos("MR2", "x2", "clki", "VDD", self.reset),
+            pmos("MR3", "p1", "clki", "VDD", self.reset),
+            pmos("MR4", "p2", "clki", "VDD", self.reset)]),
             # Equal inverters isolate x1 and x2 from the SR latch, whose input
             # load depends on its state and would favour the last decision.
             ("latch output buffers", [
-            n("MXN1", "y1", "x1", "VSS", self.buffer_n),
-            p("MXP1", "y1", "x1", "VDD", self.buffer_p),
-            n("MXN2", "y2", "x2", "VSS", self.buffer_n),
-            p("MXP2", "y2", "x2", "VDD", self.buffer_p)]),
+            nmos("MXN1", "y1", "x1", "VSS", self.buffer_n),
+            pmos("MXP1", "y1", "x1", "VDD", self.buffer_p),
+            nmos("MXN2", "y2", "x2", "VSS", self.buffer_n),
+            pmos("MXP2", "y2", "x2", "VDD", self.buffer_p)]),
             ("SR latch of two NOR gates", [
-            n("MSN1", "q1", "y2", "VSS", self.sr_n),
-            n("MSN2", "q1", "q2", "VSS", self.sr_n),
-            p("MSP1", "s1", "y2", "VDD", self.sr_p),
-            p("MSP2", "q1", "q2", "s1", self.sr_p),
-            n("MSN3", "q2", "y1", "VSS", self.sr_n),
-            n("MSN4", "q2", "q1", "VSS", self.sr_n),
-            p("MSP3", "s2", "y1", "VDD", self.sr_p),
-            p("MSP4", "q2", "q1", "s2", self.sr_p)]),
+            nmos("MSN1", "q1", "y2", "VSS", self.sr_n),
+            nmos("MSN2", "q1", "q2", "VSS", self.sr_n),
+            pmos("MSP1", "s1", "y2", "VDD", self.sr_p),
+            pmos("MSP2", "q1", "q2", "s1", self.sr_p),
+            nmos("MSN3", "q2", "y1", "VSS", self.sr_n),
+            nmos("MSN4", "q2", "q1", "VSS", self.sr_n),
+            pmos("MSP3", "s2", "y1", "VDD", self.sr_p),
+            pmos("MSP4", "q2", "q1", "s2", self.sr_p)]),
             ("output inverters", [
-            n("MON1", "OUTP", "q2", "VSS", self.output_n),
-            p("MOP1", "OUTP", "q2", "VDD", self.output_p),
-            n("MON2", "OUTN", "q1", "VSS", self.output_n),
-            p("MOP2", "OUTN", "q1", "VDD", self.output_p)]),
+            nmos("MON1", "OUTP", "q2", "VSS", self.output_n),
+            pmos("MOP1", "OUTP", "q2", "VDD", self.output_p),
+            nmos("MON2", "OUTN", "q1", "VSS", self.output_n),
+            pmos("MOP2", "OUTN", "q1", "VDD", self.output_p)]),
             ("dummies at the ends of the latch rows", [
-            n("MDN1", "VSS", "VSS", "VSS", self.dummy_n),
-            n("MDN2", "VSS", "VSS", "VSS", self.dummy_n),
-            p("MDP1", "VDD", "VDD", "VDD", self.dummy_p),
-            p("MDP2", "VDD", "VDD", "VDD", self.dummy_p)]),
+            nmos("MDN1", "VSS", "VSS", "VSS", self.dummy_n),
+            nmos("MDN2", "VSS", "VSS", "VSS", self.dummy_n),
+            pmos("MDP1", "VDD", "VDD", "VDD", self.dummy_p),
+            pmos("MDP2", "VDD", "VDD", "VDD", self.dummy_p)]),
         ]
 
     def device(self, name: str) -> Mos:

@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass, fields
 
 from blocksizer.cells.cdac import GROUP_UNITS, GROUPS
-from blocksizer.devices import Mos, Size, check_length
+from blocksizer.devices import Mos, Size, check_length, nmos, pmos
 from blocksizer.kit import RULES
 from blocksizer.netlist import render
 
@@ -83,52 +83,46 @@ class Switches:
     def groups(self) -> list:
         """Every transistor with its terminals, as (group name, devices)."""
 
-        def n(name, drain, gate, source, size):
-            return Mos(name, "nmos", drain, gate, source, "VSS", size.width, size.length, size.fingers)
-
-        def p(name, drain, gate, source, size):
-            return Mos(name, "pmos", drain, gate, source, "VDD", size.width, size.length, size.fingers)
-
         found = [
             ("TRK and SMP buffers", [
-                n("MBN1", "trkb", "TRK", "VSS", self.buffer_n),
-                p("MBP1", "trkb", "TRK", "VDD", self.buffer_p),
-                n("MBN2", "trk", "trkb", "VSS", self.buffer_n),
-                p("MBP2", "trk", "trkb", "VDD", self.buffer_p),
-                n("MBN3", "smpb", "SMP", "VSS", self.buffer_n),
-                p("MBP3", "smpb", "SMP", "VDD", self.buffer_p),
-                n("MBN4", "smp", "smpb", "VSS", self.buffer_n),
-                p("MBP4", "smp", "smpb", "VDD", self.buffer_p)]),
+                nmos("MBN1", "trkb", "TRK", "VSS", self.buffer_n),
+                pmos("MBP1", "trkb", "TRK", "VDD", self.buffer_p),
+                nmos("MBN2", "trk", "trkb", "VSS", self.buffer_n),
+                pmos("MBP2", "trk", "trkb", "VDD", self.buffer_p),
+                nmos("MBN3", "smpb", "SMP", "VSS", self.buffer_n),
+                pmos("MBP3", "smpb", "SMP", "VDD", self.buffer_p),
+                nmos("MBN4", "smp", "smpb", "VSS", self.buffer_n),
+                pmos("MBP4", "smp", "smpb", "VDD", self.buffer_p)]),
             # One driver closes both, so that their charge injection is alike.
             ("top-plate and reference-plate switches to VCM", [
-                n("MTOP", "TOP", "smp", "VCM", self.vcm),
-                n("MREF", "REF", "smp", "VCM", self.vcm)]),
+                nmos("MTOP", "TOP", "smp", "VCM", self.vcm),
+                nmos("MREF", "REF", "smp", "VCM", self.vcm)]),
         ]
         for group, units in self.group_units:
             plate, control, tag = GROUPS[group], INPUTS[group], group.lower()
             pgate, ngate, inner = f"pg_{tag}", f"ng_{tag}", f"x_{tag}"
             devices = [
-                n(f"MIN_{group}", plate, "trk", "VIN", self.scaled(self.vin_n, units)),
-                p(f"MIP_{group}", plate, "trkb", "VIN", self.scaled(self.vin_p, units)),
-                n(f"MRN_{group}", plate, ngate, "VREFN", self.scaled(self.vrefn, units)),
+                nmos(f"MIN_{group}", plate, "trk", "VIN", self.scaled(self.vin_n, units)),
+                pmos(f"MIP_{group}", plate, "trkb", "VIN", self.scaled(self.vin_p, units)),
+                nmos(f"MRN_{group}", plate, ngate, "VREFN", self.scaled(self.vrefn, units)),
             ]
             if group == "R":
                 devices += [
-                    n(f"MAN_{group}", plate, "rn_r", "RAMP", self.ramp_n),
-                    p(f"MAP_{group}", plate, pgate, "RAMP", self.ramp_p),
-                    n(f"MGN5_{group}", "rn_r", pgate, "VSS", self.gate_n),
-                    p(f"MGP5_{group}", "rn_r", pgate, "VDD", self.gate_p)]
+                    nmos(f"MAN_{group}", plate, "rn_r", "RAMP", self.ramp_n),
+                    pmos(f"MAP_{group}", plate, pgate, "RAMP", self.ramp_p),
+                    nmos(f"MGN5_{group}", "rn_r", pgate, "VSS", self.gate_n),
+                    pmos(f"MGP5_{group}", "rn_r", pgate, "VDD", self.gate_p)]
             else:
-                devices.append(p(f"MRP_{group}", plate, pgate, "VREFP", self.scaled(self.vrefp, units)))
+                devices.append(pmos(f"MRP_{group}", plate, pgate, "VREFP", self.scaled(self.vrefp, units)))
             devices += [
-                n(f"MGN1_{group}", pgate, control, f"{inner}n", self.gate_n),
-                n(f"MGN2_{group}", f"{inner}n", "trkb", "VSS", self.gate_n),
-                p(f"MGP1_{group}", pgate, control, "VDD", self.gate_p),
-                p(f"MGP2_{group}", pgate, "trkb", "VDD", self.gate_p),
-                n(f"MGN3_{group}", ngate, control, "VSS", self.gate_n),
-                n(f"MGN4_{group}", ngate, "trk", "VSS", self.gate_n),
-                p(f"MGP3_{group}", f"{inner}p", control, "VDD", self.gate_p),
-                p(f"MGP4_{group}", ngate, "trk", f"{inner}p", self.gate_p)]
+                nmos(f"MGN1_{group}", pgate, control, f"{inner}n", self.gate_n),
+                nmos(f"MGN2_{group}", f"{inner}n", "trkb", "VSS", self.gate_n),
+                pmos(f"MGP1_{group}", pgate, control, "VDD", self.gate_p),
+                pmos(f"MGP2_{group}", pgate, "trkb", "VDD", self.gate_p),
+                nmos(f"MGN3_{group}", ngate, control, "VSS", self.gate_n),
+                nmos(f"MGN4_{group}", ngate, "trk", "VSS", self.gate_n),
+                pmos(f"MGP3_{group}", f"{inner}p", control, "VDD", self.gate_p),
+                pmos(f"MGP4_{group}", ngate, "trk", f"{inner}p", self.gate_p)]
             what = "RAMP, VIN and VREFN" if group == "R" else "VIN, VREFP and VREFN"
             found.append((f"group {group} of {units} units, {what}, NAND and NOR drivers", devices))
         return found
