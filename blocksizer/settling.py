@@ -8,10 +8,11 @@ from dataclasses import dataclass, replace
 from blocksizer import devicedata, kit, ramp
 from blocksizer.cells.switches import REFERENCE_UNITS
 from blocksizer.devices import Size
+from blocksizer.equations import Port, lsb
 
 # ------------------------------------------------------------------ timing ---
 
-CLOCK_NS     = 31.25
+CLOCK_NS     = Port.clock * 1e9
 TRACK_NS     = 4 * CLOCK_NS          # tracking phase
 DECIDE_NS    = CLOCK_NS / 2          # comparator's share of a SAR cycle
 DRIVE_NS     = 1.0                   # SAR logic and switch drivers after the decision
@@ -20,7 +21,7 @@ RAMP_NS      = ramp.SETTLE_NS        # ramp step after its decision
 
 # ------------------------------------------------------------------- steps ---
 
-LSB_V         = 0.8 / 1024
+LSB_V         = lsb(Port.full_scale, Port.bits)
 SETTLE_LSB    = 0.25
 TRACK_STEP_V  = 0.9                  # ramp unit from the ladder's top to VREFN, the largest plate travel
 DAC_STEP_V    = 0.4                  # largest top-plate step of a SAR step, referred to VIN
@@ -45,10 +46,10 @@ MARGIN     = 1.2                      # on every limit, for layout and the steps
 RATIOS     = (1.0, 1.5, 2.0, 3.0)    # pmos over nmos width of a transmission gate
 STEP_UM    = 0.01
 
-VIN_LEVELS   = [round(0.10 + 0.05 * k, 2) for k in range(17)]
+VREFN_V, VREFP_V = ramp.VREFN_V, ramp.VREFP_V
+VIN_LEVELS   = [round(VREFN_V + 0.05 * k, 2) for k in range(17)]
 RAMP_LEVELS  = [round(0.05 * k, 2) for k in range(21)]
-PLATE_LEVELS = [round(0.10 + 0.05 * k, 2) for k in range(17)]
-VREFN_V, VREFP_V = 0.10, 0.90
+PLATE_LEVELS = VIN_LEVELS
 
 
 @dataclass(frozen=True)
@@ -78,7 +79,7 @@ def group_f(design) -> float:
 
 def top_f(design) -> float:
     """The top plate: the array, its own parasitics and the comparator input."""
-    return 64 * unit_f(design) + ARRAY_PARASITIC_F + COMPARATOR_F
+    return Port.units * unit_f(design) + ARRAY_PARASITIC_F + COMPARATOR_F
 
 
 def ramp_unit_f(design) -> float:

@@ -28,7 +28,7 @@ TRACK_START = 100e-9
 SAMPLE      = 225e-9
 STEP_START  = 500e-9
 STOP        = 760e-9
-QUARTER     = 0.8 / 1024 / 4
+QUARTER     = settling.SETTLE_LSB * settling.LSB_V
 
 
 def last_outside(time, error, start, stop, bound) -> float:
