@@ -1586,8 +1586,9 @@ Each switch's limit follows from one settling requirement at ss_hot, with the
 unit of the extracted adc_cdac at ss_hot (33.88 fF, cdac_weights at commit
 42457f1, 2.2 % above the kit's 33.14 fF for the same MIM), the array's own
 top-plate parasitics (56.4 fF in the same run) and the input of the extracted
-comparator (82.6 fF at ss_hot with CLK high, from an AC analysis of the
-extracted adc_comparator of the same run, against 17.3 fF with CLK low).
+comparator (82.6 fF at ss_hot with CLK high, against 17.3 fF with CLK low,
+from tools/comparator_input.sp run by hand on the extracted adc_comparator
+of the same run, behind the header of its comparator_trip run at ss_hot).
 An 8-unit group is then 271.0 fF and the whole top plate 2307 fF. The
 calculation is blocksizer/settling.py, and its figures are given in the
 following table.
@@ -1665,7 +1666,8 @@ meets its limit with a margin of 1.2 at ss, 1.08 V, at -40 C and at 125 C,
 from the on-resistance table that tools/switch_ron.py writes from the kit's
 models (blocksizer/data/switch_ron.csv, steps of 50 mV). The VIN gate's pmos
 is 1, 1.5, 2 or 3 times its nmos, whichever takes the least total width.
-The worst on-resistance times width and the chosen sizes are given in the
+The worst on-resistance times width and the chosen sizes, from
+blocksizer/settling.py on design/adc.toml at commit 60f8d20, are given in the
 following table.
 
 .. list-table:: Switch sizes of an 8-unit group at the design point
@@ -1718,8 +1720,8 @@ leak tens of nanoamperes at ff and 125 C). It writes every reading to
 switch_ron.csv in its run folder. The rows run at -40 C and 125 C at every
 corner (``at = {temp = [-40, 125]}``), on the schematic until adc_switches is
 laid out. The figures of ``signoff sim signoff/adc.toml switches_ron
---schematic`` at commit 3be0b74 are given in the following table, with the
-limits of section 9.2.
+--schematic`` at commit 3be0b74, the same again at da7d3a9, are given in the
+following table, with the limits of section 9.2.
 
 .. list-table:: On-resistance on the schematic (Ohm, groups referred to 8 units)
    :header-rows: 1
@@ -1778,7 +1780,7 @@ narrow switches of the binary groups are weaker for their width than the
 table's 1 um device, so they set the worst figures of the reference
 switches. BB1's VREFP switch of 0.34 um reads 6437 Ohm referred to 8 units,
 while BU1's of 2.68 um reads 5795 Ohm against 5881 Ohm from the table (ss,
--40 C, plate at 0.10 V, from switch_ron.csv of the run). In the whole
+-40 C, plate at 0.10 V, from switch_ron.csv of that run). In the whole
 ``signoff run signoff/adc.toml`` of commit 60f8d20 its six runs took 16.2 s
 of CPU (``python3 -m blocksizer.bench.times`` on that run), against 2493 s
 for all 145 bench runs.
@@ -1821,7 +1823,7 @@ bench on adc_slice will.
 The bench ran once, outside CI, at the crossings that the specification's
 ranges allow, defined in signoff/crossings.toml (``signoff sim
 signoff/crossings.toml switches_ron --schematic --corner NAME`` at commit
-3be0b74, each at -40 C and 125 C). The figures are given in the following
+3be0b74, the same again at da7d3a9, each at -40 C and 125 C). The figures are given in the following
 table.
 
 .. list-table:: On-resistance at the crossings (Ohm, groups referred to 8 units)

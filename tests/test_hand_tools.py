@@ -118,3 +118,43 @@ def test_calibration_of_a_missing_figure_fails(tmp_path):
     tool = load("comparator_calibration")
     with pytest.raises(SystemExit, match="no figure comparator_kickback at ff_cold"):
         tool.figures(values_file(tmp_path / "values.csv", drop=("comparator_kickback", "ff_cold")))
+
+
+# ------------------------------------------------------------ dac_settling ---
+
+def decay(tau=2e-9, start=500e-9, step=0.1):
+    """A top plate that steps by step at start and settles as exp(-t / tau)."""
+    time = np.arange(400e-9, 760e-9, 10e-12)
+    error = np.where(time >= start, step * np.exp(-(time - start) / tau), 0.0)
+    return time, error
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["rising", "falling"])
+def test_settling_time_of_an_exponential(sign):
+    """A 0.1 V step of 2 ns settles to 195 uV in 2 ns x ln(0.1 / 195.3e-6) = 12.48 ns, either sense."""
+    tool = load("dac_settling")
+    time, error = decay()
+    found = tool.last_outside(time, sign * error, 500e-9, 760e-9, tool.QUARTER)
+    assert found == pytest.approx(2e-9 * math.log(0.1 / tool.QUARTER), abs=20e-12)
+
+
+def test_settling_time_takes_the_last_excursion():
+    """A second excursion past the bound after the first has settled sets the time."""
+    tool = load("dac_settling")
+    time, error = decay()
+    error = error + np.where((time > 540e-9) & (time < 541e-9), 2 * tool.QUARTER, 0.0)
+    assert tool.last_outside(time, error, 500e-9, 760e-9, tool.QUARTER) == pytest.approx(41e-9, abs=20e-12)
+
+
+@pytest.mark.parametrize("case", ["never_outside", "outside_at_stop"])
+def test_settling_time_undecided_fails(case):
+    tool = load("dac_settling")
+    time, error = decay(step=1e-4 if case == "never_outside" else 0.1, tau=2e-9 if case == "never_outside" else 1e-6)
+    with pytest.raises(SystemExit, match="never exceeds" if case == "never_outside" else "still beyond"):
+        tool.last_outside(time, error, 500e-9, 760e-9, tool.QUARTER)
+
+
+def test_settling_run_without_its_netlists_fails(tmp_path):
+    tool = load("dac_settling")
+    with pytest.raises(SystemExit, match="missing"):
+        tool.run(tmp_path, "50p")
