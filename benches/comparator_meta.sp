@@ -9,6 +9,7 @@ comparator_meta
 *==============================================================================
 
 .include build/spice/adc_bias.param
+.csparam pin_lsb = {pin_lsb}
 .param preset = 0
 .param level  = 0
 
@@ -37,11 +38,8 @@ set num_threads = 1
 *==============================================================================
 
 * Stand-ins for the slice
-* 10-bit LSB of 781.25 uV at VIN (architecture section 1) through the
-* attenuation of 0.9 (architecture section 4.2) gives 703.1 uV at the pins.
-let lsb_v       = 0.8 / 1024
-let attenuation = 0.9
-let pin_lsb     = lsb_v * attenuation
+* pin_lsb is the 10-bit LSB at VIN through the least attenuation of the Cp
+* budget, from the bias file.
 
 let overdrive   = pin_lsb / 4
 let preset_size = 10m

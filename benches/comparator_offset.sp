@@ -8,11 +8,9 @@ comparator_offset
 * Settings
 *==============================================================================
 
-* Stand-ins of the slice: the 10-bit LSB of 781.25 uV at VIN (architecture,
-* section 1) through the attenuation of 0.9 (architecture, section 4.2, Cp
-* budget), so 1 LSB at VIN is 703.125 uV at the pins.
+* Stand-ins of the slice: pin_lsb is the 10-bit LSB at VIN through the least
+* attenuation of the Cp budget, from the bias file.
 .include build/spice/adc_bias.param
-.param pin_lsb   = {0.8 / 1024 * 0.9}
 .param bracket   = {25 * pin_lsb}
 .param period    = 31.25n
 .param searches  = 6

@@ -306,14 +306,20 @@ class Port:
     unary_groups     = 7
     units            = 64
     full_scale       = 0.8        # V
+    vrefp            = 0.90       # V
+    vrefn            = 0.10       # V
     unit_width       = 2.4        # um
     unit_length      = 3.75       # um
+    unit_area        = (9.0, 25.0)  # um2, least and largest unit
     c_parasitic      = 100e-15    # F, the Cp budget
+    attenuation      = 0.9        # least Ctot / (Ctot + Cp), of the Cp budget
     temperature      = 398.15     # K, 125 C
     comparator_lsb   = 0.40       # LSB, the comparator's allocation
     ramp_refs_lsb    = 0.05       # LSB, ladder, references and VCM
     vdd              = 1.2        # V
     clock            = 31.25e-9   # s
+    cycles           = 32         # clock cycles a conversion
+    conversion_rate  = 1 / (cycles * clock)   # a second
 
 
 def agrees(value: float, reference: float, tolerance: float) -> bool:

@@ -15,6 +15,7 @@ from blocksizer import strongarm
 from blocksizer.bench import COMPLETE, PIN_LSB_V, BenchError, main, read_log
 from blocksizer.bench.offset import (BRACKET_V, RESOLUTION_V, ROW, SAMPLE_ROW, compute, summary)
 from blocksizer.kit import model_folder
+from blocksizer.netlist import bias
 from framing import deck_body
 
 PROJECT  = Path(__file__).resolve().parents[1]
@@ -243,7 +244,10 @@ def test_missing_or_garbled_netlist_fails(tmp_path, cells):
 def test_deck_settings_agree_with_the_post():
     text = DECK.read_text()
     assert re.search(r"^\.param bracket\s*=\s*\{25 \* pin_lsb\}$", text, re.MULTILINE)
-    assert re.search(r"^\.param pin_lsb\s*=\s*\{0\.8 / 1024 \* 0\.9\}$", text, re.MULTILINE)
+    assert re.search(r"^\.include build/spice/adc_bias\.param$", text, re.MULTILINE)
+    assert not re.search(r"^\.param pin_lsb", text, re.MULTILINE)
+    written = re.search(r"^\.param pin_lsb\s*=\s*(\S+)$", bias(0.4), re.MULTILINE)
+    assert float(written.group(1)) == pytest.approx(PIN_LSB_V, rel=1e-6)
     assert re.search(rf"^\.param searches\s*=\s*{SEARCHES}$", text, re.MULTILINE)
     assert re.search(r"^\.param max_step\s*=\s*200p$", text, re.MULTILINE)
     assert re.search(r"^\.option reltol = 1e-4$", text, re.MULTILINE)

@@ -9,13 +9,14 @@ import re
 import sys
 from pathlib import Path
 
+from blocksizer.equations import Port, lsb
+
 COMPLETE = "bench complete"
 NUMBER   = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
 # 10-bit LSB at VIN, and at the pins after the least top-plate attenuation
-LSB_V        = 0.8 / 1024
-ATTENUATION  = 0.9
-PIN_LSB_V    = LSB_V * ATTENUATION
+LSB_V        = lsb(Port.full_scale, Port.bits)
+PIN_LSB_V    = LSB_V * Port.attenuation
 
 
 class BenchError(Exception):

@@ -5,6 +5,7 @@
 import jinja2
 
 from blocksizer.devices import um
+from blocksizer.equations import Port, lsb
 
 _ENVIRONMENT = jinja2.Environment(
     loader=jinja2.PackageLoader("blocksizer.netlist", "templates"),
@@ -26,5 +27,7 @@ def parameters(name: str, groups: list) -> str:
 
 
 def bias(vcm: float) -> str:
-    """The .param file of the design's bias levels."""
-    return render("bias.spice.j2", vcm=vcm)
+    """The .param file of the design's VCM and the port's levels."""
+    step = lsb(Port.full_scale, Port.bits)
+    return render("bias.spice.j2", vcm=vcm, vrefp=Port.vrefp, vrefn=Port.vrefn, lsb=step,
+                  attenuation=Port.attenuation, pin_lsb=step * Port.attenuation)
