@@ -9,19 +9,19 @@ import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+from blocksizer import cells
 from blocksizer.cells import CELLS
 from blocksizer.cells.cdac import Cdac
 from blocksizer.cells.comparator import Comparator
-from blocksizer.cells.switches import SIZED as SWITCHED, Switches
+from blocksizer.cells.switches import Switches
 from blocksizer.devices import Size, check_length
 
 DESIGN = Path(__file__).resolve().parents[1] / "design" / "adc.toml"
 
-# comparator devices whose sizes the design file holds
-SIZED = ("input_pair", "integrator", "tail", "latch_n", "latch_p")
-
-# cdac fields that the design file holds
-DRAWN = ("unit_width", "unit_length", "reference_length")
+# fields of each cell that the design file holds
+COMPARATOR = CELLS[cells.comparator.NAME].sized
+CDAC       = CELLS[cells.cdac.NAME].sized
+SWITCHES   = CELLS[cells.switches.NAME].sized
 
 VCM_RANGE = (0.30, 0.80)                                # V
 
@@ -108,14 +108,14 @@ def parse(text: str, path: Path = DESIGN) -> Design:
     study, cdac, comparator = (_table(data, name, path) for name in ("study", "cdac", "comparator"))
     switches, ladder, bias = (_table(data, name, path) for name in ("switches", "ladder", "bias"))
     _known(study, "study", ("seed", "trials", "command"), path)
-    _known(cdac, "cdac", DRAWN, path)
-    _known(comparator, "comparator", SIZED, path)
-    _known(switches, "switches", tuple(SWITCHED), path)
+    _known(cdac, "cdac", CDAC, path)
+    _known(comparator, "comparator", COMPARATOR, path)
+    _known(switches, "switches", SWITCHES, path)
     _known(ladder, "ladder", ("resistance", "gate_width", "gate_length"), path)
     _known(bias, "bias", ("vcm",), path)
     try:
-        sizes = {name: _size(comparator[name], name, path) for name in SIZED}
-        switched = {name: _size(switches[name], name, path, "switches") for name in SWITCHED}
+        sizes = {name: _size(comparator[name], name, path) for name in COMPARATOR}
+        switched = {name: _size(switches[name], name, path, "switches") for name in SWITCHES}
         return Design(comparator=Comparator(**sizes), cdac=Cdac(**cdac), switches=Switches(**switched),
                       ladder=Ladder(**ladder), vcm=bias["vcm"], study=Study(**study))
     except (TypeError, ValueError) as error:
@@ -157,14 +157,14 @@ def dumps(design: Design, figures: list = ()) -> str:
               f"trials  = {study.trials}",
               f'command = "{study.command}"',
               "", "# unit and reference plate, um", "[cdac]"]
-    lines += [f"{name:<16} = {_number(getattr(cdac, name))}" for name in DRAWN]
+    lines += [f"{name:<16} = {_number(getattr(cdac, name))}" for name in CDAC]
     lines += ["", "# width and length in um, and fingers", "[comparator]"]
-    for name in SIZED:
+    for name in COMPARATOR:
         size = getattr(comparator, name)
         lines.append(f"{name:<10} = [{_number(size.width)}, {_number(size.length)}, {size.fingers}]")
     lines += ["", "# switches of an 8-unit group, the RAMP switch and the VCM switches;",
               "# width and length in um, and fingers", "[switches]"]
-    for name in SWITCHED:
+    for name in SWITCHES:
         size = getattr(design.switches, name)
         lines.append(f"{name:<6} = [{_number(size.width)}, {_number(size.length)}, {size.fingers}]")
     lines += ["", "# total resistance in ohm, tap gates in um", "[ladder]",

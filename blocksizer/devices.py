@@ -70,9 +70,10 @@ class Mos:
         finger = self.width / self.fingers
         if finger < RULES.min_finger - 1e-9:
             raise ValueError(f"{self.name}: finger width {finger:.3f} um is under {RULES.min_finger} um")
-        steps = finger / 0.01
+        steps = finger / RULES.finger_grid
         if abs(steps - round(steps)) > 1e-6:
-            raise ValueError(f"{self.name}: finger width {finger:.4f} um is not a multiple of 10 nm")
+            raise ValueError(f"{self.name}: finger width {finger:.4f} um is not a multiple of "
+                             f"{RULES.finger_grid * 1e3:g} nm")
 
     @property
     def model(self) -> str:

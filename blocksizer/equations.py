@@ -332,6 +332,16 @@ def agrees(value: float, reference: float, tolerance: float) -> bool:
     return abs(value - reference) <= tolerance
 
 
+def round_down(value: float, digits: int) -> float:
+    """value cut to digits significant digits, toward zero, so that a limit
+    taken from it never lies beyond it."""
+    if not (math.isfinite(value) and value != 0):
+        raise ValueError(f"value must be finite and not zero, not {value!r}")
+    exponent = math.floor(math.log10(abs(value))) - checks.count("digits", digits, maximum=15) + 1
+    kept = math.floor(round(abs(value) / 10.0 ** exponent, 9))
+    return math.copysign(float(f"{kept}e{exponent}"), value)
+
+
 def rounding(reference: float, digits: int) -> float:
     """Half a unit of the last of digits significant digits of reference."""
     if not (math.isfinite(reference) and reference != 0):

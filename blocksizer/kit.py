@@ -2,6 +2,7 @@
 # kit.py : process kit facts, layers and PCell library
 # ============================================================================
 
+import math
 import os
 import re
 import shutil
@@ -57,6 +58,7 @@ class Rules:
     """Drawing values in um that the generator keeps itself."""
 
     grid:           float = 0.005
+    finger_grid:    float = 0.01    # finger widths, drawing choice
     via:            float = 0.19    # V1.a to V4.a
     via_pad:        float = 0.29    # via plus 0.05 on every side
     inner_pad:      tuple = (0.26, 0.56)    # M2.d to M4.d area 0.144 um2
@@ -102,6 +104,12 @@ class Rules:
 
 
 RULES = Rules()
+
+
+def on_grid(value: float, grid: float = RULES.grid, *, up: bool = False) -> float:
+    """value on a grid of grid um: its nearest point, or with up the next point up."""
+    steps = round(value / grid, 6)
+    return round((math.ceil(steps) if up else round(steps)) * grid, 4)
 
 
 # --------------------------------------------------------------------- kit ---

@@ -9,6 +9,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from blocksizer import checks
+from blocksizer.equations import Port
 
 
 # ------------------------------------------------------------ segmentation ---
@@ -17,8 +18,8 @@ from blocksizer import checks
 class Segmentation:
     """Unit counts of the SAR DAC's groups: unary MSBs, binary LSBs, ramp unit."""
 
-    unary:      tuple = (8,) * 7
-    binary:     tuple = (4, 2, 1)
+    unary:      tuple = (Port.group_units,) * Port.unary_groups
+    binary:     tuple = tuple(2 ** bit for bit in reversed(range(Port.binary_bits)))
     redundant:  int   = 1
 
     def __post_init__(self):

@@ -12,9 +12,9 @@ import numpy as np
 from blocksizer import design as designs
 from blocksizer import devicedata, ramp, settling, strongarm
 from blocksizer.devices import Size
-from blocksizer.equations import (BOLTZMANN, Port, lsb, quantisation_noise, rss, segmented_dnl_sigma,
+from blocksizer.equations import (BOLTZMANN, Port, lsb, quantisation_noise, round_down, rss, segmented_dnl_sigma,
                                   worst_of_samples_chance)
-from blocksizer.kit import mim
+from blocksizer.kit import mim, on_grid
 from blocksizer.montecarlo import SEGMENTED, draw_units, units_transfer, worst_of_samples
 
 SEED      = 2026
@@ -24,11 +24,8 @@ FAILED_UA = 1e3           # objective of a design the model cannot bias
 
 # ----------------------------------------------------------- the budgets ---
 
-BITS            = 10
-FULL_SCALE      = 0.8                     # V
-VIN_LSB         = lsb(FULL_SCALE, BITS)   # V
-ATTENUATION     = 0.9                     # least, at cap_bcs
-PIN_LSB         = VIN_LSB * ATTENUATION   # V
+VIN_LSB         = lsb(Port.full_scale, Port.bits)   # V
+PIN_LSB         = VIN_LSB * Port.attenuation      # V, at the least attenuation, cap_bcs
 
 DNL_LIMIT       = 0.8                     # LSB, worst of 40 samples
 DNL_SHOWN       = 0.6                     # LSB, reported beside it
@@ -41,11 +38,11 @@ REFERENCE_SIGMA = 0.0025                  # unit sigma of the one Monte Carlo ru
 ROUTING_LSB     = 0.05                    # systematic DNL of the drawn array
 
 NOISE_TOTAL_LSB = 0.52                    # at 125 C, quantisation included
-RAMP_REFS_LSB   = 0.05
-NOISE_PINS      = 281e-6                  # V, the comparator's allocation at the pins
-OFFSET_PINS     = 2.10e-3                 # V, sigma
+NOISE_PINS      = round_down(Port.comparator_lsb * PIN_LSB, 3)   # V, the comparator's allocation
+OFFSET_LSB      = 3                       # LSB at VIN, sigma, the offset target
+OFFSET_PINS     = round_down(OFFSET_LSB * PIN_LSB, 3)            # V, sigma
 T1_LEAST        = 0.81e-9                 # s
-DECIDE_MOST     = 15.6e-9                 # s
+DECIDE_MOST     = round_down(settling.DECIDE_NS * 1e-9, 3)       # s, half a clock
 KICKBACK_LSB    = 0.05
 COMPARATOR_UA   = 16.0
 SUPPLY_UA       = 50.0                    # the column, at every corner
@@ -53,18 +50,15 @@ MODEL_MARGIN    = 0.05                    # kept on every figure of the comparat
 
 RAMP_RESIDUE    = 1 / 8                   # LSB, at ss_hot
 RAMP_SPREAD     = 0.05                    # LSB, step lag from tap to tap
-OVERDRIVE_LEAST = 0.150                   # V, top-plate switch at ss, -40 C, 1.08 V
 SWITCH_LENGTH   = 0.5                     # um, top-plate switch
-TOP_SWING       = FULL_SCALE / 2 * ATTENUATION    # V, about VCM in the first decision
+TOP_SWING       = Port.full_scale / 2 * Port.attenuation    # V, about VCM in the first decision
 SLICE_WIDTH     = 20.0                    # um
 
 # column current lines that the study does not size, uA at ff_cold
 DRIVERS_UA      = 8.8
 LOGIC_UA        = 22.0
-CONVERSION_RATE = 1e6                     # a second
-REFERENCE_SWING = 0.8                     # V, the array a conversion
 
-CORNERS         = ("tt", "ss_hot", "ff_cold")
+CORNERS         = tuple(ramp.CORNERS)
 LOW_SUPPLY      = ramp.CORNERS["ss_hot"].vdd_v
 
 # top plate's other capacitance in the drawn array, REF included (cdac_weights at 74a054e)
@@ -156,7 +150,7 @@ def reference_length(cdac) -> float:
     # C = density w l + perimeter 2 (w + l), linear in l
     per_um = kit.density * width + 2 * kit.perimeter
     length = (target - 2 * kit.perimeter * width) / per_um
-    return round(length / 0.005) * 0.005
+    return on_grid(length)
 
 
 # --------------------------------------------------------------- the ramp ---
@@ -270,13 +264,13 @@ def noise_checks(design: designs.Design, figures: dict | None = None) -> list:
     array = array_capacitance(design.cdac.unit_length, "ss_hot", design.cdac.unit_width)
     sampling = math.sqrt(2 * BOLTZMANN * strongarm.kelvin("ss_hot") / array) / VIN_LSB
     comparator = figures["ss_hot"].noise_uv * 1e-6 / PIN_LSB
-    total = rss(quantisation_noise(VIN_LSB) / VIN_LSB, sampling, comparator, RAMP_REFS_LSB)
+    total = rss(quantisation_noise(VIN_LSB) / VIN_LSB, sampling, comparator, Port.ramp_refs_lsb)
     checks.append(Check("noise_total", "ss_hot", total, NOISE_TOTAL_LSB, True, "LSB"))
 
     # Cp budget: the array at cap_bcs keeps the attenuation with the comparator's input
     least = array_capacitance(design.cdac.unit_length, "ff_cold", design.cdac.unit_width)
     parasitic = CDAC_PARASITIC + max(figure.input_ff for figure in figures.values()) * 1e-15
-    checks.append(Check("attenuation", "cap_bcs", least / (least + parasitic), ATTENUATION, False))
+    checks.append(Check("attenuation", "cap_bcs", least / (least + parasitic), Port.attenuation, False))
     return checks
 
 
@@ -307,7 +301,7 @@ def ramp_checks(design: designs.Design) -> list:
 def switch_checks(design: designs.Design) -> list:
     """Top-plate switch overdrive at ss, -40 C, and the top plate's swing within the rails."""
     overdrive = ramp.switch_overdrive_v(design.vcm, top_switch_threshold(design.vcm), LOW_SUPPLY)
-    return [Check("switch_overdrive", "ss_cold", overdrive, OVERDRIVE_LEAST, False, "V"),
+    return [Check("switch_overdrive", "ss_cold", overdrive, ramp.MIN_OVERDRIVE_V, False, "V"),
             Check("top_plate_floor", "ss_hot", design.vcm, TOP_SWING, False, "V"),
             Check("top_plate_ceiling", "ss_hot", design.vcm + TOP_SWING, LOW_SUPPLY, True, "V")]
 
@@ -346,7 +340,7 @@ def current_budget(design: designs.Design, corner: str = "ff_cold") -> dict:
     return {
         "comparator":      strongarm.figures(design.comparator, design.vcm, corner).current_ua,
         "drivers":         DRIVERS_UA,
-        "reference":       array * REFERENCE_SWING * CONVERSION_RATE * 1e6,
+        "reference":       array * Port.full_scale * Port.conversion_rate * 1e6,
         "logic":           LOGIC_UA,
         "ladder":          ramp.ladder_share_ua(design.ladder.resistance, corner),
     }

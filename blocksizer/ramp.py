@@ -7,19 +7,15 @@ from dataclasses import dataclass
 from functools import lru_cache
 
 from blocksizer import checks, kit
+from blocksizer.equations import Port
 
 # --------------------------------------------------------------- converter ---
 
 COLUMNS         = 1024
-UNITS           = 64
 SEGMENTS        = 20          # ladder segments, 21 taps
-RAMP_STEPS      = 16          # ramp steps in one SAR step
-VREFN_V         = 0.10
-VREFP_V         = 0.90
-TAP_STEP_V      = (VREFP_V - VREFN_V) / RAMP_STEPS
+RAMP_STEPS      = 2 ** Port.ramp_bits   # ramp steps in one SAR step
+TAP_STEP_V      = (Port.vrefp - Port.vrefn) / RAMP_STEPS
 RAMP_SPAN_V     = SEGMENTS * TAP_STEP_V
-UNIT_WIDTH_UM   = 2.4
-UNIT_AREA_UM2   = (9.0, 25.0)
 SETTLE_NS       = 25.0
 MIN_OVERDRIVE_V = 0.150
 
@@ -100,7 +96,7 @@ def _number(name: str, value, *, minimum: float = 0.0, inclusive: bool = False) 
 
 def _area(unit_area_um2) -> float:
     area = _number("unit_area_um2", unit_area_um2)
-    low, high = UNIT_AREA_UM2
+    low, high = Port.unit_area
     if not low <= area <= high:
         raise ValueError(f"unit_area_um2 must lie from {low:g} to {high:g} um^2, not {unit_area_um2!r}")
     return area
@@ -111,7 +107,7 @@ def _area(unit_area_um2) -> float:
 def unit_capacitance_f(unit_area_um2, corner: str) -> float:
     """Capacitance in F of one unit of 2.4 um width at the corner's cap corner."""
     area = _area(unit_area_um2)
-    return _mim().capacitance(UNIT_WIDTH_UM, area / UNIT_WIDTH_UM, condition(corner).passive)
+    return _mim().capacitance(Port.unit_width, area / Port.unit_width, condition(corner).passive)
 
 
 def column_load_f(unit_area_um2, corner: str, *, parasitic_f=PARASITIC_F, switch_f=None) -> float:
@@ -124,7 +120,7 @@ def column_load_f(unit_area_um2, corner: str, *, parasitic_f=PARASITIC_F, switch
     unit = unit_capacitance_f(unit_area_um2, corner)
     parasitic = _number("parasitic_f", parasitic_f, inclusive=True)
     switch = SWITCH_F[condition(corner).name] if switch_f is None else _number("switch_f", switch_f, inclusive=True)
-    rest = (UNITS - 1) * unit + parasitic
+    rest = (Port.units - 1) * unit + parasitic
     return unit * rest / (unit + rest) + switch
 
 

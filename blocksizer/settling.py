@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass, replace
 
 from blocksizer import devicedata, kit, ramp
-from blocksizer.cells.switches import REFERENCE_UNITS
+from blocksizer.kit import RULES, on_grid
 from blocksizer.devices import Size
 from blocksizer.equations import Port, lsb
 
@@ -44,9 +44,8 @@ COMPARATOR_F     = 82.58e-15
 CONDITIONS = ("ss_hot", "ss_cold")    # ss at 1.08 V at both temperature ends
 MARGIN     = 1.2                      # on every limit, for layout and the steps of the table
 RATIOS     = (1.0, 1.5, 2.0, 3.0)    # pmos over nmos width of a transmission gate
-STEP_UM    = 0.01
 
-VREFN_V, VREFP_V = ramp.VREFN_V, ramp.VREFP_V
+VREFN_V, VREFP_V = Port.vrefn, Port.vrefp
 VIN_LEVELS   = [round(VREFN_V + 0.05 * k, 2) for k in range(17)]
 RAMP_LEVELS  = [round(0.05 * k, 2) for k in range(21)]
 PLATE_LEVELS = VIN_LEVELS
@@ -74,7 +73,7 @@ def unit_f(design) -> float:
 
 def group_f(design) -> float:
     """An 8-unit group."""
-    return REFERENCE_UNITS * unit_f(design)
+    return Port.group_units * unit_f(design)
 
 
 def top_f(design) -> float:
@@ -143,7 +142,7 @@ def worst_level(kind: str, length: float, level: float) -> float:
 
 
 def _width(ohm_um: float, limit_ohm: float) -> float:
-    return round(math.ceil(round(ohm_um * MARGIN / limit_ohm / STEP_UM, 6)) * STEP_UM, 4)
+    return on_grid(ohm_um * MARGIN / limit_ohm, RULES.finger_grid, up=True)
 
 
 def _gate(length: float, levels: list, limit_ohm: float) -> tuple:
@@ -151,13 +150,9 @@ def _gate(length: float, levels: list, limit_ohm: float) -> tuple:
     options = []
     for ratio in RATIOS:
         width = _width(worst_gate(length, levels, ratio), limit_ohm)
-        options.append((width * (1 + ratio), width, _width_of(width * ratio)))
+        options.append((width * (1 + ratio), width, on_grid(width * ratio, RULES.finger_grid, up=True)))
     _, nmos, pmos = min(options)
     return nmos, pmos
-
-
-def _width_of(value: float) -> float:
-    return round(math.ceil(round(value / STEP_UM, 6)) * STEP_UM, 4)
 
 
 # ----------------------------------------------------------------- sizing ---
@@ -171,7 +166,7 @@ def size(design):
     refn = _width(worst_reference("nmos", switches.vrefn.length), found["vrefn"].ohm)
     top = _width(worst_level("nmos", switches.vcm.length, design.vcm), found["top"].ohm)
     ramp_n, ramp_p = _gate(switches.ramp_n.length, RAMP_LEVELS, found["ramp"].ohm)
-    least = kit.RULES.min_finger
+    least = RULES.min_finger
     return replace(switches,
                    vin_n=Size(max(vin_n, least), switches.vin_n.length, 1),
                    vin_p=Size(max(vin_p, least), switches.vin_p.length, 1),

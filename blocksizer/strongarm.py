@@ -11,7 +11,7 @@ from pathlib import Path
 from blocksizer import devicedata
 from blocksizer.ramp import CORNERS
 from blocksizer.cells.comparator import Comparator, Size
-from blocksizer.design import SIZED
+from blocksizer.cells.comparator import SIZED
 from blocksizer.equations import BOLTZMANN
 
 BENCHES = Path(__file__).resolve().parent / "data" / "comparator_benches.toml"

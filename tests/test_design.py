@@ -115,4 +115,6 @@ def test_build_reads_the_design_file(tmp_path):
     sizes = (tmp_path / "build" / "spice" / "adc_comparator.param").read_text()
     assert re.search(r"^\.param mt1_w = 1\.25u$", sizes, re.M)
     bias = (tmp_path / "build" / "spice" / "adc_bias.param").read_text()
-    assert re.search(rf"^\.param vcm = {load().vcm:g}$", bias, re.M)
+    assert re.search(rf"^\.param vcm += {load().vcm:g}$", bias, re.M)
+    assert re.search(r"^\.param vrefp += 0\.9$", bias, re.M)
+    assert re.search(r"^\.param vrefn += 0\.1$", bias, re.M)

@@ -12,9 +12,9 @@ ALLOWED = {
     "checks":      set(),
     "kit":         {"blocksizer.checks"},
     "equations":   {"blocksizer.checks"},
-    "montecarlo":  {"blocksizer.checks"},
+    "montecarlo":  {"blocksizer.checks", "blocksizer.equations"},
     "devicedata":  {"blocksizer.checks"},
-    "ramp":        {"blocksizer.checks", "blocksizer.kit"},
+    "ramp":        {"blocksizer.checks", "blocksizer.equations", "blocksizer.kit"},
 }
 
 

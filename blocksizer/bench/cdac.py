@@ -8,12 +8,13 @@ import sys
 import numpy as np
 
 from blocksizer.bench import BenchError, main, record
-from blocksizer.montecarlo import SEGMENTED, weights_transfer
+from blocksizer.cells import cdac
+from blocksizer.montecarlo import weights_transfer
 
-# ports in the deck's source order, and the groups in the DAC's group order
-PORTS  = ["TOP", "REF", "BU1", "BU2", "BU3", "BU4", "BU5", "BU6", "BU7", "BB4", "BB2", "BB1", "BR"]
-GROUPS = PORTS[2:]
-UNITS  = list(SEGMENTED.unary) + list(SEGMENTED.binary) + [SEGMENTED.redundant]
+# groups in the DAC's group order, and the ports in the deck's source order
+GROUPS = list(cdac.GROUPS.values())
+PORTS  = ["TOP", "REF", *GROUPS]
+UNITS  = [units for _, units in cdac.GROUP_UNITS]
 
 # the driven plate's entry must be the negative of its own capacitance within
 SELF_TOLERANCE = 1e-6

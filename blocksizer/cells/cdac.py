@@ -7,28 +7,28 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from blocksizer.devices import Capacitor, check_length
+from blocksizer.equations import Port
 from blocksizer.kit import RULES
 from blocksizer.layout.canvas import DBU, Canvas, ceil_grid, centre, nm
+from blocksizer.montecarlo import SEGMENTED
 from blocksizer.netlist import render
 
 NAME    = "adc_cdac"
 TITLE   = "segmented MIM DAC, dummy ring and reference plate"
-PORTS   = ["TOP", "REF", "BU1", "BU2", "BU3", "BU4", "BU5", "BU6", "BU7", "BB4", "BB2", "BB1", "BR", "VSS"]
+
+# units of each group: the unary groups, the binary groups and the ramp unit
+GROUP_UNITS = (tuple((f"U{index}", units) for index, units in enumerate(SEGMENTED.unary, 1))
+               + tuple((f"B{units}", units) for units in SEGMENTED.binary)
+               + (("R", SEGMENTED.redundant),))
+UNITS = Port.units
+
+# fields that the design file holds
+SIZED = ("unit_width", "unit_length", "reference_length")
 
 # bottom-plate net of each group of the placement table
-GROUPS = {
-    "U1": "BU1", "U2": "BU2", "U3": "BU3", "U4": "BU4", "U5": "BU5", "U6": "BU6", "U7": "BU7",
-    "B4": "BB4", "B2": "BB2", "B1": "BB1", "R": "BR",
-}
-SPARE = "S"
-
-# units of each group: seven unary groups, the binary groups and the ramp unit
-GROUP_UNITS = (
-    ("U1", 8), ("U2", 8), ("U3", 8), ("U4", 8), ("U5", 8), ("U6", 8), ("U7", 8),
-    ("B4", 4), ("B2", 2), ("B1", 1),
-    ("R",  1),
-)
-UNITS = 64
+GROUPS = {group: f"B{group}" for group, _ in GROUP_UNITS}
+SPARE  = "S"
+PORTS  = ["TOP", "REF", *GROUPS.values(), "VSS"]
 
 # Places of the array, top row first, columns left, middle and right. Each
 # place has a partner of the same group mirrored through the array centre.
@@ -65,7 +65,6 @@ TRACK_PITCH  = RULES.metal_width + RULES.metal_space
 TRACK_MARGIN = 0.06                                    # plate edge to the first track
 PAD_HEIGHT   = 0.80                                    # plate bottom to its via centre
 MESH_OVERLAP = 0.05                                    # Metal4 mesh beyond each gap
-UNIT_AREA    = (9.0, 25.0)                             # um2, least and largest unit
 
 
 # ------------------------------------------------------------------ records ---
@@ -98,7 +97,7 @@ class Cdac:
     def __post_init__(self):
         for name in ("unit_width", "unit_length", "ring_width", "overhang", "reference_length"):
             check_length(NAME, name, getattr(self, name))
-        low, high = UNIT_AREA
+        low, high = Port.unit_area
         area = self.unit_width * self.unit_length
         if not low - 1e-9 <= area <= high + 1e-9:
             raise ValueError(f"{NAME}: unit area {area:.3f} um2 lies outside {low} to {high} um2")
@@ -222,7 +221,7 @@ class Cdac:
         return self.plates_right - self.plates_left
 
     def unary_nets(self) -> list:
-        return [GROUPS[f"U{index}"] for index in range(1, 8)]
+        return [GROUPS[f"U{index}"] for index in range(1, len(SEGMENTED.unary) + 1)]
 
     @property
     def plates_bottom(self) -> float:

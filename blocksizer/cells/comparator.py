@@ -14,6 +14,9 @@ NAME    = "adc_comparator"
 TITLE   = "strong-arm comparator, SR latch and buffers"
 PORTS   = ["INP", "INN", "CLK", "OUTP", "OUTN", "VDD", "VSS"]
 
+# devices whose sizes the design file holds
+SIZED   = ("input_pair", "integrator", "tail", "latch_n", "latch_p")
+
 
 @dataclass(frozen=True)
 class Comparator:

@@ -2,26 +2,22 @@
 # switches.py : bottom-plate and top-plate switches adc_switches
 # ============================================================================
 
-import math
 from dataclasses import dataclass, fields
 
 from blocksizer.cells.cdac import GROUP_UNITS, GROUPS
 from blocksizer.devices import Mos, Size, check_length, nmos, pmos
-from blocksizer.kit import RULES
+from blocksizer.equations import Port
+from blocksizer.kit import RULES, on_grid
 from blocksizer.netlist import render
 
 NAME    = "adc_switches"
 TITLE   = "bottom-plate and top-plate switches with their drivers"
 
-# logic input of each group, in the DAC's group order
-INPUTS = {"U1": "DU1", "U2": "DU2", "U3": "DU3", "U4": "DU4", "U5": "DU5", "U6": "DU6", "U7": "DU7",
-          "B4": "DB4", "B2": "DB2", "B1": "DB1", "R": "RMP"}
+# logic input of each group, in the DAC's group order; the ramp unit's is RMP
+INPUTS = {group: "RMP" if group == "R" else f"D{group}" for group in GROUPS}
 
 PORTS = (["VIN", "VREFP", "VREFN", "VCM", "RAMP", "TRK", "SMP"] + list(INPUTS.values())
          + list(GROUPS.values()) + ["TOP", "REF", "VDD", "VSS"])
-
-# units of the group whose switches the design file sizes
-REFERENCE_UNITS = 8
 
 # sized fields and the switch each one is, as (kind, scaled with its group)
 SIZED = {
@@ -74,8 +70,8 @@ class Switches:
     # ------------------------------------------------------------ sizing ---
 
     def scaled(self, size: Size, units: int) -> Size:
-        """A switch of an 8-unit group scaled to a group of units, on the 10 nm finger grid."""
-        width = math.ceil(round(size.width * units / REFERENCE_UNITS / 0.01, 6)) * 0.01
+        """A switch of an 8-unit group scaled to a group of units, on the finger grid."""
+        width = on_grid(size.width * units / Port.group_units, RULES.finger_grid, up=True)
         return Size(round(max(width, RULES.min_finger * size.fingers), 4), size.length, size.fingers)
 
     # ----------------------------------------------------------- devices ---
