@@ -305,3 +305,23 @@ def test_unit_capacitance():
     assert not near(unit_capacitance(2.4, 3.75, 40e-18, 1.5e-15), 13.992e-15)
     with pytest.raises(ValueError, match="width_um"):
         unit_capacitance(float("inf"), 3.75, 1.5e-15, 40e-18)
+
+
+@pytest.mark.parametrize("value, digits, result", [
+    (27336.86, 3, 27300.0),
+    (3211.25, 3, 3210.0),
+    (15.625e-9, 3, 15.6e-9),
+    (3 * 703.125e-6, 3, 2.10e-3),
+    (-0.3516e-3, 2, -0.35e-3),
+    (0.07, 1, 0.07),
+    (1.67e-8, 3, 1.67e-8),
+])
+def test_round_down_cuts_toward_zero(value, digits, result):
+    assert eq.round_down(value, digits) == result
+    assert abs(eq.round_down(value, digits)) <= abs(value)
+
+
+@pytest.mark.parametrize("value, digits", [(0.0, 3), (math.nan, 3), (math.inf, 3), (1.0, 0), (1.0, 1.5)])
+def test_round_down_of_garbled_input_fails(value, digits):
+    with pytest.raises(ValueError):
+        eq.round_down(value, digits)

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from blocksizer import kit
 from blocksizer.kit import KitError, kit_root
 
 PROJECT = Path(__file__).resolve().parents[1]
@@ -133,3 +134,23 @@ def test_pcell_library_loads_alongside_others(tmp_path):
             _, error = load.communicate(timeout=120)
             assert load.returncode == 0, error[-1000:]
     assert list(tmp_path.iterdir()) == []
+
+
+# -------------------------------------------------------------------- grid ---
+
+@pytest.mark.parametrize("value, grid, up, result", [
+    (116.6651, 0.005, False, 116.665),
+    (116.6676, 0.005, False, 116.67),
+    (0.301, 0.01, True, 0.31),
+    (0.30, 0.01, True, 0.30),
+    (0.3000000001, 0.01, True, 0.30),       # within the rounding of a product
+    (0.2999, 0.01, True, 0.30),
+])
+def test_on_grid(value, grid, up, result):
+    assert kit.on_grid(value, grid, up=up) == result
+
+
+def test_on_grid_takes_the_kit_grid_by_default():
+    assert kit.RULES.grid == 0.005
+    assert kit.on_grid(1.0026) == 1.005
+    assert kit.on_grid(1.0026, 0.01) == 1.0
