@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from blocksizer import design as designs
-from blocksizer import devicedata, ramp, settling, strongarm
+from blocksizer import devicedata, extracted, ramp, settling, strongarm
 from blocksizer.devices import Size
 from blocksizer.equations import (BOLTZMANN, Port, lsb, quantisation_noise, round_down, rss, segmented_dnl_sigma,
                                   worst_of_samples_chance)
@@ -61,8 +61,6 @@ LOGIC_UA        = 22.0
 CORNERS         = tuple(ramp.CORNERS)
 LOW_SUPPLY      = ramp.CORNERS["ss_hot"].vdd_v
 
-# top plate's other capacitance in the drawn array, REF included (cdac_weights at 74a054e)
-CDAC_PARASITIC  = 57.4e-15                # F
 
 # ----------------------------------------------------------- the variables ---
 
@@ -269,7 +267,7 @@ def noise_checks(design: designs.Design, figures: dict | None = None) -> list:
 
     # Cp budget: the array at cap_bcs keeps the attenuation with the comparator's input
     least = array_capacitance(design.cdac.unit_length, "ff_cold", design.cdac.unit_width)
-    parasitic = CDAC_PARASITIC + max(figure.input_ff for figure in figures.values()) * 1e-15
+    parasitic = extracted.figures().array_parasitic + max(figure.input_ff for figure in figures.values()) * 1e-15
     checks.append(Check("attenuation", "cap_bcs", least / (least + parasitic), Port.attenuation, False))
     return checks
 

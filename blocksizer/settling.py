@@ -5,7 +5,7 @@
 import math
 from dataclasses import dataclass, replace
 
-from blocksizer import devicedata, kit, ramp
+from blocksizer import devicedata, extracted, kit, ramp, strongarm
 from blocksizer.kit import RULES, on_grid
 from blocksizer.devices import Size
 from blocksizer.equations import Port, lsb
@@ -28,16 +28,6 @@ DAC_STEP_V    = 0.4                  # largest top-plate step of a SAR step, ref
 RAMP_STEP_LSB = 2.0                  # the first ramp step, two taps down
 RAMP_LEFT_LSB = 0.01                 # what the RAMP switch may leave of it
 TOP_SHARE     = 0.5                  # of the tracking time constant, for the top-plate switch
-
-# ------------------------------------------------------------ capacitances ---
-
-# Extracted adc_cdac at 42457f1 at ss_hot (cdac_weights): the unit over the
-# kit's MIM of the same size at cap wcs, and the top plate's own parasitics.
-# Extracted adc_comparator at 42457f1 at ss_hot: INP to AC ground with CLK
-# high, the larger of its two states.
-UNIT_EXTRACTED   = 33.8788 / 33.1382
-ARRAY_PARASITIC_F = 56.4153e-15
-COMPARATOR_F     = 82.58e-15
 
 # ------------------------------------------------------------------ sizing ---
 
@@ -68,7 +58,19 @@ class Limit:
 def unit_f(design) -> float:
     """One unit at cap wcs, with its extracted wiring."""
     cdac = design.cdac
-    return kit.mim().capacitance(cdac.unit_width, cdac.unit_length, "wcs") * UNIT_EXTRACTED
+    return kit.mim().capacitance(cdac.unit_width, cdac.unit_length, "wcs") * extracted.figures().unit_ratio
+
+
+def comparator_f(design) -> float:
+    """INP of the comparator with CLK high: the extracted figure, moved by
+    what the comparator model gives between the extracted sizes and the
+    design's."""
+    found = extracted.figures()
+    corner = found.corner
+    measured = replace(design.comparator, input_pair=found.input_pair)
+    model = (strongarm.figures(design.comparator, design.vcm, corner).input_ff
+             - strongarm.figures(measured, found.vcm, corner).input_ff)
+    return found.comparator_input + model * 1e-15
 
 
 def group_f(design) -> float:
@@ -78,7 +80,7 @@ def group_f(design) -> float:
 
 def top_f(design) -> float:
     """The top plate: the array, its own parasitics and the comparator input."""
-    return Port.units * unit_f(design) + ARRAY_PARASITIC_F + COMPARATOR_F
+    return Port.units * unit_f(design) + extracted.figures().array_parasitic + comparator_f(design)
 
 
 def ramp_unit_f(design) -> float:

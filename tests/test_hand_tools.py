@@ -158,3 +158,64 @@ def test_settling_run_without_its_netlists_fails(tmp_path):
     tool = load("dac_settling")
     with pytest.raises(SystemExit, match="missing"):
         tool.run(tmp_path, "50p")
+
+
+# ------------------------------------------------------ extracted_figures ---
+
+def run_folder(tmp_path, post="unit_ff = 33.8788\ncp_ff = 56.4153\n", vcm=".param vcm = 0.41"):
+    cdac = tmp_path / "spec" / "cdac_weights" / "ss_hot"
+    trip = tmp_path / "spec" / "comparator_trip" / "ss_hot"
+    cdac.mkdir(parents=True)
+    trip.mkdir(parents=True)
+    (cdac / "post.log").write_text(post)
+    (trip / "cells.spice").write_text(".subckt adc_comparator INP INN CLK OUTP OUTN VDD VSS\n.ends\n")
+    (trip / "run.sp").write_text(f"* run at ss\n.temp 125\n.param vdd=1.08\n.include cells.spice\n{vcm}\n"
+                                 ".param vrefp = 0.9\nVDD vdd 0 {vdd}\n")
+    return tmp_path
+
+
+def test_extracted_figures_read_the_cdac_run(tmp_path):
+    tool = load("extracted_figures")
+    assert tool.cdac_figures(run_folder(tmp_path)) == {"unit_ff": 33.8788, "cp_ff": 56.4153}
+
+
+@pytest.mark.parametrize("post", ["unit_ff = 33.8788\n", "unit_ff = 33.8788\ncp_ff = 56.4\ncp_ff = 56.4\n",
+                                  "unit_ff = 33.8788\ncp_ff = fifty\n"], ids=["missing", "twice", "garbled"])
+def test_extracted_figures_of_a_broken_cdac_run_fail(tmp_path, post):
+    tool = load("extracted_figures")
+    with pytest.raises(tool.ToolError):
+        tool.cdac_figures(run_folder(tmp_path, post=post))
+
+
+def test_extracted_figures_without_a_run_fail(tmp_path):
+    tool = load("extracted_figures")
+    with pytest.raises(tool.ToolError, match="no cdac_weights run"):
+        tool.cdac_figures(tmp_path)
+    with pytest.raises(tool.ToolError, match="no comparator_trip run"):
+        tool.comparator_deck(tmp_path)
+
+
+def test_extracted_figures_deck_holds_the_corner_and_the_cells(tmp_path):
+    tool = load("extracted_figures")
+    deck = tool.comparator_deck(run_folder(tmp_path))
+    assert deck.index(".temp 125") < deck.index(".subckt adc_comparator") < deck.index(".param vcm = 0.41")
+    assert ".include cells.spice" not in deck and ".param vrefp" not in deck
+    assert deck.rstrip().endswith(".end") and "input_clk_high_f" in deck
+
+
+def test_extracted_figures_deck_without_vcm_fails(tmp_path):
+    tool = load("extracted_figures")
+    with pytest.raises(tool.ToolError, match="no .param vcm"):
+        tool.comparator_deck(run_folder(tmp_path, vcm=""))
+
+
+def test_extracted_figures_file_is_read_back(tmp_path):
+    from blocksizer.design import load as design
+    from blocksizer.extracted import read_figures
+    tool = load("extracted_figures")
+    path = tmp_path / "extracted.toml"
+    figures = {"unit_ratio": 1.0223, "array_parasitic_ff": 56.4153, "comparator_input_ff": 82.5755}
+    path.write_text(tool.text(figures, "abc", "python3 tools/extracted_figures.py", design(), "signoff sim"))
+    found = read_figures(path)
+    assert found.comparator_input == pytest.approx(82.5755e-15)
+    assert found.input_pair == design().comparator.input_pair

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from blocksizer import design as designs
-from blocksizer import devicedata, optimise, ramp
+from blocksizer import devicedata, extracted, optimise, ramp
 from blocksizer.cells.comparator import Size
 from blocksizer.montecarlo import SEGMENTED, draw_units, units_transfer
 from blocksizer.optimise import Check, StudyError
@@ -85,7 +85,7 @@ def test_attenuation_takes_the_largest_input(design, orders):
     values[corners[1]] = replace(values[corners[1]], input_ff=orders[1])
     found = named(optimise.noise_checks(design, values), "attenuation", "cap_bcs")
     least = optimise.array_capacitance(design.cdac.unit_length, "ff_cold")
-    assert found.value == pytest.approx(least / (least + optimise.CDAC_PARASITIC + 120e-15))
+    assert found.value == pytest.approx(least / (least + extracted.figures().array_parasitic + 120e-15))
 
 
 # -------------------------------------------------------------------- DNL ---
@@ -291,7 +291,7 @@ def test_attenuation_just_inside_and_past(design):
         return named(optimise.noise_checks(design, figures(input_ff=input_ff)), "attenuation", "cap_bcs").met
     inside, past = crossing(met, 10.0, 400.0)
     least = optimise.array_capacitance(design.cdac.unit_length, "ff_cold")
-    assert least / 9 - optimise.CDAC_PARASITIC == pytest.approx(past * 1e-15, rel=1e-6)
+    assert least / 9 - extracted.figures().array_parasitic == pytest.approx(past * 1e-15, rel=1e-6)
 
 
 def test_ramp_spread_just_inside_and_past(design):

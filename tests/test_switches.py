@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from blocksizer import devicedata, settling
+from blocksizer import devicedata, extracted, settling, strongarm
 from blocksizer.bench.switch import compute
 from blocksizer.cells import CELLS, cdac, column, comparator, switches
 from blocksizer.cells.cdac import GROUP_UNITS, GROUPS
@@ -239,6 +239,35 @@ def test_sizes_meet_their_limits_and_are_least(design):
 
 def test_design_file_holds_the_sized_switches(design):
     assert settling.size(design) == design.switches
+
+
+def test_comparator_input_at_the_extracted_sizes_is_the_extracted_figure(design):
+    found = extracted.figures()
+    measured = dataclasses.replace(design, comparator=dataclasses.replace(design.comparator,
+                                                                          input_pair=found.input_pair))
+    assert settling.comparator_f(measured) == pytest.approx(found.comparator_input, rel=1e-12)
+
+
+def test_comparator_input_follows_the_pair(design):
+    """A pair twice as wide adds what the model adds, about its gate capacitance."""
+    pair = design.comparator.input_pair
+    wider = dataclasses.replace(design, comparator=dataclasses.replace(
+        design.comparator, input_pair=Size(2 * pair.width, pair.length, pair.fingers)))
+    added = settling.comparator_f(wider) - settling.comparator_f(design)
+    model = (strongarm.figures(wider.comparator, design.vcm, "ss_hot").input_ff
+             - strongarm.figures(design.comparator, design.vcm, "ss_hot").input_ff) * 1e-15
+    assert added == pytest.approx(model, rel=1e-9)
+    assert 20e-15 < added < 120e-15
+    assert settling.limits(wider)["top"].ohm < settling.limits(design)["top"].ohm
+
+
+def test_comparator_input_against_the_pair_by_hand():
+    """The extracted input with CLK high is the pair's gate, about 2/3 W L Cox
+    with the kit's 2.6 nm oxide at 13.3 fF/um2, plus wiring and Miller terms;
+    within a factor of 1.5 of that gate."""
+    found = extracted.figures()
+    gate = 2 / 3 * found.input_pair.width * found.input_pair.length * 13.3e-15
+    assert gate / 1.5 < found.comparator_input < gate * 1.5
 
 
 @pytest.mark.parametrize("order", [(1000.0, 3000.0), (3000.0, 1000.0)], ids=["cold_worse_second", "cold_worse_first"])
