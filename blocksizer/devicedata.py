@@ -152,6 +152,27 @@ def _table(path, ron: bool) -> dict:
     return _load(str(path.resolve()), (status.st_mtime_ns, status.st_size), ron)
 
 
+def _tabled(table, load, tool: str, key: tuple, length_um) -> np.ndarray:
+    """The array of key (kind, condition, labels...) at the table length within
+    TOLERANCE of length_um. load reads the table's curves, cached on its path
+    and stamp, and tool is the script that writes the table."""
+    length_um = _scalar("length_um", length_um)
+    path = Path(table)
+    if not path.is_file():
+        raise DeviceDataError(f"switch table {path} is missing: run {tool}")
+    status = path.stat()
+    curves = load(str(path.resolve()), (status.st_mtime_ns, status.st_size))
+    kind, condition = key[:2]
+    if key not in curves:
+        raise ValueError(f"{path} has no {kind} at {condition}")
+    lengths = curves[key]
+    found = [length for length in lengths if abs(length - length_um) <= TOLERANCE]
+    if not found:
+        raise ValueError(f"{path} has no {kind} of L = {length_um:g} um at {condition}, only "
+                         f"{', '.join(f'{length:g}' for length in sorted(lengths))} um")
+    return lengths[found[0]]
+
+
 # ----------------------------------------------------------- interpolation ---
 
 def _scalar(name: str, value, *, inclusive: bool = False) -> float:
@@ -266,20 +287,8 @@ def threshold(kind: str, condition: str, length_um: float, vs: float, *, table=V
     The lengths are those of the table only, and the threshold is linear in vs.
     """
     vs = _scalar("vs", vs, inclusive=True)
-    length_um = _scalar("length_um", length_um)
-    path = Path(table)
-    if not path.is_file():
-        raise DeviceDataError(f"switch table {path} is missing: run tools/switch_table.py")
-    status = path.stat()
-    curves = _thresholds(str(path.resolve()), (status.st_mtime_ns, status.st_size))
-    if (kind, condition) not in curves:
-        raise ValueError(f"{path} has no {kind} at {condition}")
-    lengths = curves[kind, condition]
-    found = [length for length in lengths if abs(length - length_um) <= TOLERANCE]
-    if not found:
-        raise ValueError(f"{path} has no {kind} of L = {length_um:g} um at {condition}, only "
-                         f"{', '.join(f'{length:g}' for length in sorted(lengths))} um")
-    return float(_along(lengths[found[0]], 0, vs, f"{kind} {condition} source voltage", ())[1])
+    array = _tabled(table, _thresholds, "tools/switch_table.py", (kind, condition), length_um)
+    return float(_along(array, 0, vs, f"{kind} {condition} source voltage", ())[1])
 
 
 # ------------------------------------------------------- switch resistance ---
@@ -360,20 +369,7 @@ def _switch(table, kind: str, condition: str, sweep: str, length_um) -> np.ndarr
         raise ValueError(f"unknown kind {kind!r}, not one of {', '.join(KINDS)}")
     if condition not in CONDITIONS:
         raise ValueError(f"unknown condition {condition!r}, not one of {', '.join(CONDITIONS)}")
-    length_um = _scalar("length_um", length_um)
-    path = Path(table)
-    if not path.is_file():
-        raise DeviceDataError(f"switch table {path} is missing: run tools/switch_ron.py")
-    status = path.stat()
-    curves = _switches(str(path.resolve()), (status.st_mtime_ns, status.st_size))
-    if (kind, condition, sweep) not in curves:
-        raise ValueError(f"{path} has no {kind} at {condition}")
-    lengths = curves[kind, condition, sweep]
-    found = [length for length in lengths if abs(length - length_um) <= TOLERANCE]
-    if not found:
-        raise ValueError(f"{path} has no {kind} of L = {length_um:g} um at {condition}, only "
-                         f"{', '.join(f'{length:g}' for length in sorted(lengths))} um")
-    return lengths[found[0]]
+    return _tabled(table, _switches, "tools/switch_ron.py", (kind, condition, sweep), length_um)
 
 
 def level_ron(kind: str, condition: str, length_um: float, level: float, *, table=SWITCH_TABLE) -> float:

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import re
 import subprocess
 from pathlib import Path
 
@@ -285,3 +286,67 @@ def test_switch_table_against_physics():
     repeats mos_ron.csv's simulation of the same bias."""
     assert level_ron("nmos", "ss_cold", 0.5, 0.55) > level_ron("nmos", "ss_cold", 0.5, 0.1)
     assert level_ron("nmos", "tt", 0.13, 0.0) == pytest.approx(ron("nmos", "tt", 0.13, 0.0), rel=0.01)
+
+
+# ------------------------------------------------- one length of a table ---
+
+TABLES = {"threshold": (devicedata._thresholds, SWITCH, "tools/switch_table.py", ("nmos", "ss_cold")),
+          "switch":    (devicedata._switches, SWITCH_RON, "tools/switch_ron.py", ("nmos", "tt", "level"))}
+
+
+@pytest.mark.parametrize("name", TABLES)
+def test_tabled_length_within_tolerance(name):
+    load, table, tool, key = TABLES[name]
+    found = devicedata._tabled(table, load, tool, key, 0.5 + 0.9 * devicedata.TOLERANCE)
+    assert found is devicedata._tabled(table, load, tool, key, 0.5)
+
+
+LENGTHS = [("threshold", r"0\.5"), ("switch", r"0\.13, 0\.5")]
+
+
+@pytest.mark.parametrize("name, lengths", LENGTHS)
+def test_tabled_length_just_past_tolerance_fails(name, lengths):
+    load, table, tool, key = TABLES[name]
+    with pytest.raises(ValueError, match=rf"has no nmos of L = 0\.5 um at {key[1]}, only {lengths} um$"):
+        devicedata._tabled(table, load, tool, key, 0.5 + 1.1 * devicedata.TOLERANCE)
+
+
+@pytest.mark.parametrize("name", TABLES)
+def test_tabled_missing_table_names_its_tool(tmp_path, name):
+    load, _, tool, key = TABLES[name]
+    with pytest.raises(DeviceDataError, match=rf"^switch table .*none\.csv is missing: run {re.escape(tool)}$"):
+        devicedata._tabled(tmp_path / "none.csv", load, tool, key, 0.5)
+
+
+@pytest.mark.parametrize("name", TABLES)
+def test_tabled_unknown_condition_fails(name):
+    load, table, tool, key = TABLES[name]
+    other = (key[0], "ff_cold") + key[2:]
+    with pytest.raises(ValueError, match=r"has no nmos at ff_cold$"):
+        devicedata._tabled(table, load, tool, other, 0.5)
+
+
+@pytest.mark.parametrize("name, lengths", LENGTHS)
+def test_tabled_unknown_length_lists_the_lengths(name, lengths):
+    load, table, tool, key = TABLES[name]
+    with pytest.raises(ValueError, match=rf"has no nmos of L = 0\.3 um at {key[1]}, only {lengths} um$"):
+        devicedata._tabled(table, load, tool, key, 0.3)
+
+
+@pytest.mark.parametrize("name", TABLES)
+@pytest.mark.parametrize("length", ["0.5", None, math.nan, 0.0, -0.5, [0.5, 0.13]],
+                         ids=["text", "none", "nan", "zero", "negative", "two"])
+def test_tabled_garbled_length_fails(name, length):
+    load, table, tool, key = TABLES[name]
+    with pytest.raises(ValueError, match="length_um must be"):
+        devicedata._tabled(table, load, tool, key, length)
+
+
+def test_threshold_missing_table_names_its_tool(tmp_path):
+    with pytest.raises(DeviceDataError, match=r"switch table .* is missing: run tools/switch_table\.py$"):
+        devicedata.threshold("nmos", "ss_cold", 0.5, 0.3, table=tmp_path / "none.csv")
+
+
+def test_threshold_unknown_length_lists_the_lengths():
+    with pytest.raises(ValueError, match=r"has no nmos of L = 0\.13 um at ss_cold, only 0\.5 um$"):
+        devicedata.threshold("nmos", "ss_cold", 0.13, 0.4, table=SWITCH)
