@@ -3,7 +3,6 @@
 # ============================================================================
 
 import math
-import sys
 
 import numpy as np
 
@@ -338,10 +337,3 @@ def rounding(reference: float, digits: int) -> float:
         raise ValueError(f"reference must be finite and not zero, not {reference!r}")
     exponent = math.floor(math.log10(abs(reference))) - checks.count("digits", digits, maximum=15) + 1
     return 0.5 * 10.0 ** exponent
-
-
-if __name__ == "__main__":
-    # The tables of this command live in report, which imports this module, so
-    # they are imported only when the module runs as a command.
-    from blocksizer.report import main
-    sys.exit(main("blocksizer.equations"))

@@ -3,7 +3,6 @@
 # ============================================================================
 
 import math
-import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -416,10 +415,3 @@ def weights_transfer(weights, segmentation: Segmentation = SEGMENTED) -> Transfe
 def transfer_monte_carlo(instances: int, sigma_u, seed: int, segmentation: Segmentation = SEGMENTED) -> Transfer:
     """Whole 10-bit transfer of instances single-ended DACs drawn from a fixed seed."""
     return units_transfer(draw_units(segmentation, instances, sigma_u, seed), segmentation)
-
-
-if __name__ == "__main__":
-    # The tables of this command live in report, which imports this module, so
-    # they are imported only when the module runs as a command.
-    from blocksizer.report import main
-    sys.exit(main("blocksizer.montecarlo"))

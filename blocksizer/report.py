@@ -4,6 +4,7 @@
 
 import argparse
 import math
+import sys
 
 import numpy as np
 
@@ -12,10 +13,13 @@ from blocksizer.equations import (BOLTZMANN, Port, Study, agrees, attenuation, b
                                   quantisation_noise, ramp_cycles, ramp_gain_sigma, regeneration_constants,
                                   rounding, rss, sampling_noise, segmented_dnl_sigma, top_plate_noise,
                                   two_step_cycles, worst_of_samples_chance)
-from blocksizer.kit import mim, unit_capacitance, unit_sigma
+from blocksizer.kit import KitError, kit_root, mim, unit_capacitance, unit_sigma
 from blocksizer.montecarlo import (BINARY, SEGMENTED, Segmentation, differential, draw_units, exceed_chance,
                                    levels, percentile_band, pooled_sigma, sar_dnl, three_sigma_dnl,
                                    units_transfer, widest_code, worst_of_samples)
+
+
+COMMAND = "python -m blocksizer.report"
 
 
 # --------------------------------------------------------------- equations ---
@@ -129,7 +133,7 @@ def port_tables(mismatch: float, density: float, perimeter: float, least_density
 def equations_report() -> str:
     """The equation tables of doc/sizing.rst."""
     kit = mim()
-    command = "python -m blocksizer.equations --report"
+    command = f"{COMMAND} equations"
     tables = [(title, ["Quantity", "Study", "blocksizer"], rows) for title, rows in study_tables().items()]
     tables += [(title, ["Quantity", "Architecture", "blocksizer"], rows)
                for title, rows in port_tables(kit.mismatch, kit.density, kit.perimeter,
@@ -278,7 +282,7 @@ def transfer_rows() -> list:
 
 def monte_carlo_report() -> str:
     """The Monte Carlo tables of doc/sizing.rst."""
-    command = "python -m blocksizer.montecarlo --report"
+    command = f"{COMMAND} montecarlo"
     text = list_table(f"3 sigma DNL of the study's DACs, {INSTANCES} instances, seed {STUDY_SEED} ({command})",
                       ["DAC and statistic", "Reference", "Monte Carlo", "Tolerance", "Agrees"], study_rows())
     text += "\n" + list_table(
@@ -305,25 +309,33 @@ def list_table(title: str, header: list, rows: list) -> str:
     return "\n".join(lines) + "\n"
 
 
-
 # ----------------------------------------------------------------- command ---
 
-COMMANDS = {
-    "blocksizer.equations":   ("Design equations of the SAR-ramp converter.", equations_report),
-    "blocksizer.montecarlo":  ("Mismatch Monte Carlo of the DAC and the transfer.", monte_carlo_report),
+REPORTS = {
+    "equations":   ("the design equations of the SAR-ramp converter", equations_report),
+    "montecarlo":  ("the mismatch Monte Carlo of the DAC and of the transfer", monte_carlo_report),
 }
 
 
-def main(module: str, argv=None) -> int:
-    """Command line of a module whose --report prints tables of doc/sizing.rst."""
-    if module not in COMMANDS:
-        raise ValueError(f"module must be one of {', '.join(COMMANDS)}, not {module!r}")
-    description, tables = COMMANDS[module]
-    parser = argparse.ArgumentParser(prog=f"python -m {module}", description=description)
-    parser.add_argument("--report", action="store_true", help="print the tables of doc/sizing.rst")
+def main(argv=None) -> int:
+    """Prints the tables of doc/sizing.rst of one report."""
+    parser = argparse.ArgumentParser(prog=COMMAND, description="Prints the sizing tables of doc/sizing.rst.")
+    reports = parser.add_subparsers(dest="report", metavar="report")
+    for name, (text, _) in REPORTS.items():
+        reports.add_parser(name, help=f"the tables of {text}")
     arguments = parser.parse_args(argv)
-    if not arguments.report:
+    if arguments.report is None:
         parser.print_help()
         return 2
-    print(tables(), end="")
+    try:
+        kit_root()
+        text = REPORTS[arguments.report][1]()
+    except (KitError, ValueError) as error:
+        print(f"blocksizer: {error}", file=sys.stderr)
+        return 2
+    print(text, end="")
     return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

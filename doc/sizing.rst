@@ -82,7 +82,7 @@ The study's equations give the study's figures, as listed in the following
 tables. The binary DNL sigma of 89.80 sigma_u is the study's 90 sigma_u, and
 the segmented one of 29.93 sigma_u its 30 sigma_u.
 
-.. list-table:: Linearity of the study's DACs (python -m blocksizer.equations --report)
+.. list-table:: Linearity of the study's DACs (python -m blocksizer.report equations)
    :header-rows: 1
 
    * - Quantity
@@ -116,7 +116,7 @@ the segmented one of 29.93 sigma_u its 30 sigma_u.
      - 1.4 (Monte Carlo over 30 sigma_u)
      - 1.464
 
-.. list-table:: Cycles of a two-step ramp (python -m blocksizer.equations --report)
+.. list-table:: Cycles of a two-step ramp (python -m blocksizer.report equations)
    :header-rows: 1
 
    * - Quantity
@@ -144,7 +144,7 @@ its figure of merit (study, section 4.1). At 2 MS/s it would be 29.9 s. The
 study gives neither Tamp nor tau, so only their combination (T/2 - Tamp) / tau
 is derived from its probability.
 
-.. list-table:: Noise and metastability of the study's converter (python -m blocksizer.equations --report)
+.. list-table:: Noise and metastability of the study's converter (python -m blocksizer.report equations)
    :header-rows: 1
 
    * - Quantity
@@ -206,7 +206,7 @@ of each instance's share of the pooled variance, which holds for correlated
 transitions. For the percentile, the band is that of the order statistics
 3 binomial sigmas of rank either side.
 
-.. list-table:: 3 sigma DNL of the study's DACs, 1000 instances, seed 2022 (python -m blocksizer.montecarlo --report)
+.. list-table:: 3 sigma DNL of the study's DACs, 1000 instances, seed 2022 (python -m blocksizer.report montecarlo)
    :header-rows: 1
 
    * - DAC and statistic
@@ -275,7 +275,7 @@ units of the instance's mean step. The column "Steps above" is 16 (widest - 1),
 and the last column is what is left of two spare steps at the widest
 instance.
 
-.. list-table:: Widest SAR code over the mean step, 1000 instances, seed 2022 (python -m blocksizer.montecarlo --report)
+.. list-table:: Widest SAR code over the mean step, 1000 instances, seed 2022 (python -m blocksizer.report montecarlo)
    :header-rows: 1
 
    * - DAC
@@ -360,7 +360,7 @@ tables. The single-ended DAC is worse by sqrt(2) than the differential DAC of
 the study for the same unit, and its unary carry sigma of 61.97 sigma_u is the
 62 sigma_u of the architecture.
 
-.. list-table:: Linearity of the port (python -m blocksizer.equations --report)
+.. list-table:: Linearity of the port (python -m blocksizer.report equations)
    :header-rows: 1
 
    * - Quantity
@@ -421,7 +421,7 @@ that the comparator's t1 row will be held against once the comparator's noise
 bench measures gm and t1. The metastability row needs at least 25.35 time
 constants of regeneration between Tamp and half a clock at the pins' LSB.
 
-.. list-table:: Noise and metastability of the port (python -m blocksizer.equations --report)
+.. list-table:: Noise and metastability of the port (python -m blocksizer.report equations)
    :header-rows: 1
 
    * - Quantity
@@ -478,7 +478,7 @@ systematic error is added to every code's abs DNL, in the sense that raises
 it, as in architecture section 4.1. Each figure is followed by the binomial
 standard error of the chance.
 
-.. list-table:: Chance that the worst of 40 samples exceeds 0.8 LSB, 2000 sets, seed 1024 (python -m blocksizer.montecarlo --report)
+.. list-table:: Chance that the worst of 40 samples exceeds 0.8 LSB, 2000 sets, seed 1024 (python -m blocksizer.report montecarlo)
    :header-rows: 1
 
    * - Unit (um^2)
@@ -576,7 +576,7 @@ SAR word on a code above the first code of the next word, so that codes
 repeat. The code widths do not show this, so it is counted on its own. The figures for the port at 9 um^2 are listed in
 the following table.
 
-.. list-table:: Whole 10-bit transfer of the port, 9 um^2 units, seed 1024 (python -m blocksizer.montecarlo --report)
+.. list-table:: Whole 10-bit transfer of the port, 9 um^2 units, seed 1024 (python -m blocksizer.report montecarlo)
    :header-rows: 1
 
    * - Quantity

@@ -284,8 +284,8 @@ def test_rounding_of_stated_figures():
         eq.rounding(0.0, 2)
 
 
-def test_report_without_flag_fails(capsys):
-    assert report.main("blocksizer.equations", []) == 2
+def test_report_without_a_name_fails(capsys):
+    assert report.main([]) == 2
 
 
 def test_cp_budget_takes_the_least_array():

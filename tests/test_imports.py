@@ -18,23 +18,16 @@ ALLOWED = {
 }
 
 
-def is_main_guard(node: ast.stmt) -> bool:
-    return isinstance(node, ast.If) and "__name__" in ast.unparse(node.test)
-
-
 def package_imports(path: Path) -> set:
-    """blocksizer modules a file imports, in functions too, its main guard left out."""
+    """blocksizer modules a file imports, in functions and its main guard too."""
     found = set()
-    for statement in ast.parse(path.read_text()).body:
-        if is_main_guard(statement):
-            continue
-        for node in ast.walk(statement):
-            if isinstance(node, ast.Import):
-                found |= {alias.name for alias in node.names}
-            elif isinstance(node, ast.ImportFrom) and node.module == "blocksizer":
-                found |= {f"blocksizer.{alias.name}" for alias in node.names}
-            elif isinstance(node, ast.ImportFrom) and node.module:
-                found.add(node.module)
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.Import):
+            found |= {alias.name for alias in node.names}
+        elif isinstance(node, ast.ImportFrom) and node.module == "blocksizer":
+            found |= {f"blocksizer.{alias.name}" for alias in node.names}
+        elif isinstance(node, ast.ImportFrom) and node.module:
+            found.add(node.module)
     return {name for name in found if name.split(".")[0] == "blocksizer"}
 
 
@@ -45,6 +38,11 @@ def test_module_imports_only_its_leaves(module):
 
 def test_reader_sees_an_import_in_a_function(tmp_path):
     path = tmp_path / "module.py"
-    path.write_text("def f():\n    from blocksizer.equations import lsb\n\n"
-                    "if __name__ == '__main__':\n    from blocksizer.report import main\n")
+    path.write_text("def f():\n    from blocksizer.equations import lsb\n")
     assert package_imports(path) == {"blocksizer.equations"}
+
+
+def test_reader_sees_an_import_in_a_main_guard(tmp_path):
+    path = tmp_path / "module.py"
+    path.write_text("if __name__ == '__main__':\n    from blocksizer.report import main\n")
+    assert package_imports(path) == {"blocksizer.report"}

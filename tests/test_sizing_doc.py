@@ -2,6 +2,7 @@
 # test_sizing_doc.py : sizing tables of the document against the commands
 # ============================================================================
 
+import os
 import re
 import subprocess
 import sys
@@ -51,21 +52,37 @@ def command(*words) -> subprocess.CompletedProcess:
 
 
 def test_equations_command_prints_the_report():
-    result = command("blocksizer.equations", "--report")
+    result = command("blocksizer.report", "equations")
     assert result.returncode == 0, result.stderr
     assert result.stdout == report.equations_report()
     assert result.stderr == ""
 
 
-@pytest.mark.parametrize("module", ["blocksizer.equations", "blocksizer.montecarlo"])
-def test_command_without_flag_prints_usage(module):
-    result = command(module)
+def test_command_without_a_report_prints_usage():
+    result = command("blocksizer.report")
     assert result.returncode == 2
-    assert result.stdout.startswith(f"usage: python -m {module} [-h] [--report]")
+    assert result.stdout.startswith("usage: python -m blocksizer.report [-h] report ...")
 
 
-def test_unknown_command_fails():
-    with pytest.raises(ValueError, match="blocksizer.equation"):
-        report.main("blocksizer.equation", ["--report"])
-    with pytest.raises(SystemExit):
-        report.main("blocksizer.montecarlo", ["--reprot"])
+@pytest.mark.parametrize("argv", [["equation"], ["montecarlo", "--reprot"], ["equations", "montecarlo"]],
+                         ids=["unknown", "flag", "two"])
+def test_unknown_command_fails(argv):
+    with pytest.raises(SystemExit) as failure:
+        report.main(argv)
+    assert failure.value.code == 2
+
+
+@pytest.mark.parametrize("name", ["equations", "montecarlo"])
+@pytest.mark.parametrize("setting, message", [
+    ({"PDK": "nokit"}, "blocksizer: kit 'nokit' is not supported"),
+    ({"PDK_ROOT": None}, "blocksizer: kit folder .* has no libs.tech/klayout"),
+], ids=["nokit", "empty_root"])
+def test_command_without_the_kit_fails_in_one_line(tmp_path, name, setting, message):
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    environment.update({key: value or str(tmp_path) for key, value in setting.items()})
+    result = subprocess.run([sys.executable, "-m", "blocksizer.report", name], cwd=PROJECT, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 2, result.stderr
+    assert result.stdout == ""
+    assert len(result.stderr.splitlines()) == 1, result.stderr
+    assert re.match(message, result.stderr), result.stderr

@@ -39,8 +39,8 @@ The tables of doc/sizing.rst are printed by two commands, which need the kit
 for its MIM mismatch.
 
 ```
-python -m blocksizer.equations --report
-python -m blocksizer.montecarlo --report
+python -m blocksizer.report equations
+python -m blocksizer.report montecarlo
 ```
 
 ## 2 Tools
