@@ -365,11 +365,10 @@ def _grid(name: str, value: float) -> float:
 
 def candidate(base: designs.Design, values: dict, study: designs.Study) -> designs.Design:
     """The design of one set of study variables."""
-    c = base.comparator
-    comparator = replace(c,
+    comparator = replace(base.comparator,
                          input_pair=Size(values["input_pair_width"], values["input_pair_length"], 1),
                          integrator=Size(values["integrator_width"], values["integrator_length"], 1),
-                         tail=Size(values["tail_width"], c.tail.length, 1),
+                         tail=Size(values["tail_width"], base.comparator.tail.length, 1),
                          latch_n=Size(values["latch_n_width"], values["latch_n_length"], 1),
                          latch_p=Size(values["latch_p_width"], values["latch_p_length"], 1))
     cdac = replace(base.cdac, unit_length=values["unit_length"])
@@ -381,13 +380,14 @@ def candidate(base: designs.Design, values: dict, study: designs.Study) -> desig
 
 def values_of(design: designs.Design) -> dict:
     """The study variables of a design."""
-    c = design.comparator
+    comparator = design.comparator
     return {"unit_length": design.cdac.unit_length,
-            "input_pair_width": c.input_pair.width, "input_pair_length": c.input_pair.length,
-            "integrator_width": c.integrator.width, "integrator_length": c.integrator.length,
-            "tail_width": c.tail.width, "latch_n_width": c.latch_n.width, "latch_n_length": c.latch_n.length,
-            "latch_p_width": c.latch_p.width, "latch_p_length": c.latch_p.length, "vcm": design.vcm,
-            "ladder_ohm": design.ladder.resistance, "gate_width": design.ladder.gate_width}
+            "input_pair_width": comparator.input_pair.width, "input_pair_length": comparator.input_pair.length,
+            "integrator_width": comparator.integrator.width, "integrator_length": comparator.integrator.length,
+            "tail_width": comparator.tail.width,
+            "latch_n_width": comparator.latch_n.width, "latch_n_length": comparator.latch_n.length,
+            "latch_p_width": comparator.latch_p.width, "latch_p_length": comparator.latch_p.length,
+            "vcm": design.vcm, "ladder_ohm": design.ladder.resistance, "gate_width": design.ladder.gate_width}
 
 
 @dataclass(frozen=True)

@@ -90,27 +90,31 @@ def raw(comparator: Comparator, vcm: float, corner: str, wires: dict) -> Raw:
     if corner not in CORNERS:
         raise ModelError(f"unknown corner {corner!r}, not one of {', '.join(CORNERS)}")
     vdd, temperature = CORNERS[corner].vdd_v, kelvin(corner)
-    c = comparator
     try:
-        pair = _pair_bias(c, vcm, corner)
-        side = pair.id_per_um * c.input_pair.width
-        latch_n = devicedata.by_vgs("nmos", corner, c.latch_n.length, 0.5 * vdd)
+        pair = _pair_bias(comparator, vcm, corner)
+        side = pair.id_per_um * comparator.input_pair.width
+        latch_n = devicedata.by_vgs("nmos", corner, comparator.latch_n.length, 0.5 * vdd)
 
         # p1: integration capacitor, junctions and wiring
-        c_p = (_gate("nmos", corner, c.integrator, 0.75 * vdd)
-               + JUNCTION * (c.input_pair.width + c.latch_n.width + c.reset.width) + wires["p1"])
+        c_p = (_gate("nmos", corner, comparator.integrator, 0.75 * vdd)
+               + JUNCTION * (comparator.input_pair.width + comparator.latch_n.width + comparator.reset.width)
+               + wires["p1"])
 
         # x1: cross-coupled gates, buffer gate, junctions and wiring
-        c_x = (_gate("nmos", corner, c.latch_n, 0.5 * vdd) + _gate("pmos", corner, c.latch_p, 0.5 * vdd)
-               + _gate("nmos", corner, c.buffer_n, 0.5 * vdd) + _gate("pmos", corner, c.buffer_p, 0.5 * vdd)
-               + JUNCTION * (c.latch_n.width + c.latch_p.width + c.reset.width) + wires["x1"])
+        c_x = (_gate("nmos", corner, comparator.latch_n, 0.5 * vdd)
+               + _gate("pmos", corner, comparator.latch_p, 0.5 * vdd)
+               + _gate("nmos", corner, comparator.buffer_n, 0.5 * vdd)
+               + _gate("pmos", corner, comparator.buffer_p, 0.5 * vdd)
+               + JUNCTION * (comparator.latch_n.width + comparator.latch_p.width + comparator.reset.width)
+               + wires["x1"])
 
         # clki and clkb: tail and reset gates, inverters and wiring
-        c_clock = (_gate("nmos", corner, c.tail, vdd) + 4 * _gate("pmos", corner, c.reset, vdd)
-                   + _gate("nmos", corner, c.clock_n, vdd) + _gate("pmos", corner, c.clock_p, vdd)
-                   + JUNCTION * 2 * (c.clock_n.width + c.clock_p.width) + wires["clki"] + wires["clkb"])
+        c_clock = (_gate("nmos", corner, comparator.tail, vdd) + 4 * _gate("pmos", corner, comparator.reset, vdd)
+                   + _gate("nmos", corner, comparator.clock_n, vdd) + _gate("pmos", corner, comparator.clock_p, vdd)
+                   + JUNCTION * 2 * (comparator.clock_n.width + comparator.clock_p.width)
+                   + wires["clki"] + wires["clkb"])
 
-        c_input = _gate("nmos", corner, c.input_pair, pair.vgs) + wires["INP"]
+        c_input = _gate("nmos", corner, comparator.input_pair, pair.vgs) + wires["INP"]
     except devicedata.DeviceDataError:
         raise
     except ValueError as error:
@@ -119,8 +123,8 @@ def raw(comparator: Comparator, vcm: float, corner: str, wires: dict) -> Raw:
     t1 = latch_n.vth * c_p / side
     gm = pair.gm_id * side
     noise = math.sqrt(4 * BOLTZMANN * temperature * pair.gamma / (gm * t1))
-    pair_offset = NMOS_AVT * math.sqrt(2) / math.sqrt(c.input_pair.width * c.input_pair.length)
-    latch_offset = NMOS_AVT * math.sqrt(2) / math.sqrt(c.latch_n.width * c.latch_n.length)
+    pair_offset = NMOS_AVT * math.sqrt(2) / math.sqrt(comparator.input_pair.width * comparator.input_pair.length)
+    latch_offset = NMOS_AVT * math.sqrt(2) / math.sqrt(comparator.latch_n.width * comparator.latch_n.length)
     tau = c_x / (latch_n.gm_id * side)
     charge = vdd * (2 * c_p + c_x + c_clock)
     return Raw(pair.vgs, side, pair.gm_id, pair.gamma, latch_n.vth, c_p, c_x, c_clock, c_input, t1, noise,
@@ -252,13 +256,14 @@ class Figures:
 def figures(comparator: Comparator, vcm: float, corner: str, path: Path = BENCHES) -> Figures:
     """The comparator's figures, the device model scaled by the bench calibration."""
     benches, factors = _default(str(path))
-    k = factors[corner]
+    calibration = factors[corner]
     model = raw(comparator, vcm, corner, benches.wires)
-    t1 = k.t1 * model.t1
-    offset = k.offset * _offset(model)
-    charge = model.charge + k.charge
+    t1 = calibration.t1 * model.t1
+    offset = calibration.offset * _offset(model)
+    charge = model.charge + calibration.charge
     area = comparator.input_pair.width * comparator.input_pair.length
-    return Figures(corner=corner, t1_ns=t1 * 1e9, noise_uv=k.noise * model.noise * 1e6, offset_mv=offset * 1e3,
-                   decide_ns=(t1 + k.tau * REGENERATION * model.tau) * 1e9,
-                   current_ua=charge * DECISIONS * CONVERSIONS * 1e6, kickback_lsb=k.kickback * area,
+    return Figures(corner=corner, t1_ns=t1 * 1e9, noise_uv=calibration.noise * model.noise * 1e6,
+                   offset_mv=offset * 1e3,
+                   decide_ns=(t1 + calibration.tau * REGENERATION * model.tau) * 1e9,
+                   current_ua=charge * DECISIONS * CONVERSIONS * 1e6, kickback_lsb=calibration.kickback * area,
                    input_ff=model.c_input * 1e15)

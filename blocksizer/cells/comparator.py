@@ -131,17 +131,17 @@ class Comparator:
 
     def tubs(self) -> list:
         """Clock buffer at the bottom, the strong-arm core in the middle, logic on top, all mirrored."""
-        d = self.device
+
+        def row(names: str, facing: int, pairs: int) -> Row:
+            return Row([self.device(name) for name in names.split()], facing, pairs=pairs)
+
         return [
-            Tub([Row([d("MCP1A"), d("MCP2A"), d("MCP2B"), d("MCP1B")], +1, pairs=2)], "VDD", self.ntap_ring),
-            Tub([Row([d("MC1"), d("MCN1A"), d("MCN2A"), d("MCN2B"), d("MCN1B"), d("MC2")], -1, pairs=3),
-                 Row([d("MDN1"), d("ML1"), d("MI1"), d("MT1"), d("MT2"), d("MI2"), d("ML2"), d("MDN2")], +1, pairs=4)],
-                "VSS", self.ptap_ring),
-            Tub([Row([d("MDP1"), d("MR3"), d("MR1"), d("ML3"), d("ML4"), d("MR2"), d("MR4"), d("MDP2")], -1, pairs=4),
-                 Row([d("MXP1"), d("MSP3"), d("MSP4"), d("MOP1"), d("MOP2"), d("MSP2"), d("MSP1"), d("MXP2")], +1, pairs=4)],
-                "VDD", self.ntap_ring),
-            Tub([Row([d("MXN1"), d("MSN3"), d("MSN4"), d("MON1"), d("MON2"), d("MSN2"), d("MSN1"), d("MXN2")], -1, pairs=4)],
-                "VSS", self.ptap_ring),
+            Tub([row("MCP1A MCP2A MCP2B MCP1B", +1, 2)], "VDD", self.ntap_ring),
+            Tub([row("MC1 MCN1A MCN2A MCN2B MCN1B MC2", -1, 3),
+                 row("MDN1 ML1 MI1 MT1 MT2 MI2 ML2 MDN2", +1, 4)], "VSS", self.ptap_ring),
+            Tub([row("MDP1 MR3 MR1 ML3 ML4 MR2 MR4 MDP2", -1, 4),
+                 row("MXP1 MSP3 MSP4 MOP1 MOP2 MSP2 MSP1 MXP2", +1, 4)], "VDD", self.ntap_ring),
+            Tub([row("MXN1 MSN3 MSN4 MON1 MON2 MSN2 MSN1 MXN2", -1, 4)], "VSS", self.ptap_ring),
         ]
 
     def layout(self) -> Canvas:
