@@ -139,7 +139,7 @@ def _number(value: float) -> str:
 
 
 def dumps(design: Design, figures: list = ()) -> str:
-    """The text of a design file; figures are (name, value, unit, note) lines for its header."""
+    """The text of a design file; figures are (name, text) pairs, one header line each."""
     comparator, cdac, ladder, study = design.comparator, design.cdac, design.ladder, design.study
     lines = [
         "# " + "=" * 76,

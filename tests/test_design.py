@@ -37,6 +37,21 @@ def test_dumps_reads_back_to_the_same_design():
     assert parse(dumps(design)) == design
 
 
+def test_dumps_writes_figures_as_aligned_header_lines():
+    design = load()
+    text = dumps(design, [("comparator_noise ss_hot", "250 uV (margin +4.0 %)"),
+                          ("column current ff_cold", "12.00 uA")])
+    lines = text.splitlines()
+    assert "#   comparator_noise ss_hot  250 uV (margin +4.0 %)" in lines
+    assert "#   column current ff_cold   12.00 uA" in lines
+    assert parse(text) == design
+
+
+def test_dumps_fails_on_a_figure_that_is_not_a_pair():
+    with pytest.raises(ValueError):
+        dumps(load(), [("comparator_noise ss_hot", 250, "uV", "model")])
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda text: text.replace("[bias]", "[biases]"), r"unknown tables \['biases'\]"),
     (lambda text: re.sub(r"^vcm = .*$", "", text, flags=re.M), r"\[bias\] lacks \['vcm'\]"),
