@@ -36,6 +36,7 @@ set num_threads = 1
 
 let frequency = 1meg
 let omega     = 2 * pi * frequency
+set ports     = ( vtop vref vbu1 vbu2 vbu3 vbu4 vbu5 vbu6 vbu7 vbb4 vbb2 vbb1 vbr )
 
 echo "record settings $&frequency"
 
@@ -44,25 +45,17 @@ echo "record settings $&frequency"
 *==============================================================================
 
 * A record holds the driven plate's own capacitance, then its capacitance to
-* each other port in the order of the sources above, all in F.
+* each port of ports, in the order of the sources above, all in F.
 foreach plate vtop vref
   alter $plate acmag = 1
   ac lin 1 $&frequency $&frequency
-  let own  = -imag(i($plate)) / omega
-  let ctop = imag(i(vtop)) / omega
-  let cref = imag(i(vref)) / omega
-  let cbu1 = imag(i(vbu1)) / omega
-  let cbu2 = imag(i(vbu2)) / omega
-  let cbu3 = imag(i(vbu3)) / omega
-  let cbu4 = imag(i(vbu4)) / omega
-  let cbu5 = imag(i(vbu5)) / omega
-  let cbu6 = imag(i(vbu6)) / omega
-  let cbu7 = imag(i(vbu7)) / omega
-  let cbb4 = imag(i(vbb4)) / omega
-  let cbb2 = imag(i(vbb2)) / omega
-  let cbb1 = imag(i(vbb1)) / omega
-  let cbr  = imag(i(vbr)) / omega
-  echo "record $plate $&own $&ctop $&cref $&cbu1 $&cbu2 $&cbu3 $&cbu4 $&cbu5 $&cbu6 $&cbu7 $&cbb4 $&cbb2 $&cbb1 $&cbr"
+  let own = -imag(i($plate)) / omega
+  set line = "$&own"
+  foreach port $ports
+    let capacitance = imag(i($port)) / omega
+    set line = "$line $&capacitance"
+  end
+  echo "record $plate $line"
   alter $plate acmag = 0
 end
 
