@@ -74,12 +74,12 @@ def test_unknown_command_fails(argv):
 
 @pytest.mark.parametrize("name", ["equations", "montecarlo"])
 @pytest.mark.parametrize("setting, message", [
-    ({"PDK": "nokit"}, "blocksizer: kit 'nokit' is not supported"),
-    ({"PDK_ROOT": None}, "blocksizer: kit folder .* has no libs.tech/klayout"),
+    (lambda empty: {"PDK": "nokit"}, "blocksizer: kit 'nokit' is not supported"),
+    (lambda empty: {"PDK_ROOT": str(empty)}, "blocksizer: kit folder .* has no libs.tech/klayout"),
 ], ids=["nokit", "empty_root"])
 def test_command_without_the_kit_fails_in_one_line(tmp_path, name, setting, message):
     environment = dict(os.environ, PDK="ihp-sg13g2")
-    environment.update({key: value or str(tmp_path) for key, value in setting.items()})
+    environment.update(setting(tmp_path))
     result = subprocess.run([sys.executable, "-m", "blocksizer.report", name], cwd=PROJECT, env=environment,
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 2, result.stderr
