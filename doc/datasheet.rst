@@ -1388,7 +1388,7 @@ drc,lvs,pex`` at commit 74a054e). Placed in a slice of 20 um, it leaves
 --------------------
 
 The bench cdac_weights (benches/cdac_weights.sp) runs on the netlist that
-signoff extracts with capacitance only. It drives the top plate and then the
+signoff extracts with wire resistance. It drives the top plate and then the
 reference plate with 1 V AC at 1 MHz, with every other port held by a
 source, and the post script blocksizer/bench/cdac.py takes each group's
 weight from the currents. A bottom plate that couples to REF moves the
@@ -1465,6 +1465,14 @@ of DNL.
 
 The three runs of cdac_weights took 0.3 s in all in the clean-clone CI run of
 section 12, where the pex group, which extracts both cells, took 3 s.
+
+The array was extracted with capacitance only up to commit 3ba38ef. With wire
+resistance (169 resistors in the extracted netlist), ``signoff sim
+signoff/adc.toml cdac_weights`` gave the same unit, array, Cp and group
+weights to the five digits printed at every corner, and the worst DNL at
+ss_hot moved from 0.0023121 LSB to 0.00231201 LSB (runs at commit 3ba38ef
+with the configuration's parasitics set to c and to rc). The resistance of the
+wiring is then part of every bench on the extracted array.
 
 The tests of tests/test_cdac_weights.py run the deck on ideal capacitors
 (tests/cases/cdac_standin.spice) and compare every figure with its value by
@@ -1880,8 +1888,7 @@ Its layout and LEF are release 3, and no bench runs on it yet.
 ===========
 
 ``signoff run signoff/adc.toml`` runs the kit's DRC and LVS on the built
-cells, extracts the comparator with wire resistance and the DAC with
-capacitance only, runs the benches of sections 6, 7 and 8.4 on the extracted
+cells, extracts the comparator and the DAC with wire resistance, runs the benches of sections 6, 7 and 8.4 on the extracted
 cells at tt, ss_hot and ff_cold, runs the switch bench of section 9.4 on the
 schematic of adc_switches at -40 C and 125 C at each corner, and plants
 three faults. adc_switches and adc_slice stand in the configuration with no
