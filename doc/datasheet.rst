@@ -1470,8 +1470,8 @@ The array was extracted with capacitance only up to commit 3ba38ef. With wire
 resistance (169 resistors in the extracted netlist), ``signoff sim
 signoff/adc.toml cdac_weights`` gave the same unit, array, Cp and group
 weights to the five digits printed at every corner, and the worst DNL at
-ss_hot moved from 0.0023121 LSB to 0.00231201 LSB (runs at commit 3ba38ef
-with the configuration's parasitics set to c and to rc). The resistance of the
+ss_hot moved from 0.0023121 LSB to 0.00231201 LSB (the c run at commit
+cd16fbd and the rc run at commit 3ba38ef, whose cells are the same). The resistance of the
 wiring is then part of every bench on the extracted array.
 
 The tests of tests/test_cdac_weights.py run the deck on ideal capacitors
