@@ -18,8 +18,9 @@ VDD   vdd    0      {vdd}
 VINN  inn    0      {vcm}
 
 * Top plate
-* A stand-in for the 64 units of about 14 fF (architecture section 1), whose
-* bottom plates sit on a low-impedance reference. An ideal conductance holds
+* A stand-in for the 64 units of 9 um2, the smallest of the study's range,
+* whose bottom plates sit on a low-impedance reference. The design point's
+* plate is larger, so its kicks are smaller. An ideal conductance holds
 * the plate at preset for the first decision, steps to level in the reset
 * phase before the second, and opens 7 ns before the second CLK edge, so that
 * the plate is charged while the cell runs and floats from then on.

@@ -633,9 +633,24 @@ records and ends with a completion line. A post script under
 blocksizer/bench/ works out the figures, and a missing, truncated or garbled
 log fails the run. The decks stand in for the slice with the 10-bit LSB of
 781.25 uV at VIN and the attenuation of 0.9 of the plan's noise budget, so
-1 LSB at VIN is 703.1 uV at the pins. Each deck runs with reltol 1e-4 and a
+1 LSB at VIN is 703.1 uV at the pins. They read both from
+build/spice/adc_bias.param, which ``make`` writes from the port's constants
+(blocksizer/equations.py, Port). Each deck runs with reltol 1e-4 and a
 200 ps maximum step. The check against a 10 ps maximum step is given in
 section 7.7.
+
+The stand-ins are bounds of the design point, not its values. The attenuation
+of 0.9 is the least that the Cp budget allows, while the extracted array of
+the design point gives 0.969 to 0.975 without the comparator (section 8.5).
+A smaller attenuation gives a smaller LSB at the pins, so a figure at the
+pins counts more LSB at VIN. The floating plate of the kickback deck is
+0.9 pF, the array of 64 units of 9 um2 (0.895 pF at cap_typ), which is the
+smallest unit of the study's range, while the design point's top plate is
+2.31 pF at ss_hot (section 9.2). A kick of the same charge moves a smaller
+plate further. Both stand-ins therefore overstate the kickback, offset,
+noise and metastability figures in LSB at the design point, and the rows
+hold them as bounds until the slice benches measure them on the slice's own
+plates.
 
 The decks type no device size. The twins of the noise benches take the sizes
 of MI1, ML1, ML3 and MR3 from build/spice/adc_comparator.param, which
