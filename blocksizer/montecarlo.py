@@ -241,6 +241,35 @@ def exceed_chance(set_worst: np.ndarray, limit: float, systematic: float = 0.0) 
     return float(np.mean(set_worst + systematic > limit))
 
 
+def chance_bound(count: int, trials: int, tail: float = 0.025) -> float:
+    """Clopper-Pearson upper bound of a chance seen count times in trials.
+
+    The bound is the chance at which count or fewer occur with probability
+    tail, so tail 0.025 gives the upper end of the two-sided 95 % interval.
+    """
+    trials = checks.count("trials", trials)
+    count = checks.count("count", count, minimum=0, maximum=trials)
+    tail = checks.values("tail", tail)
+    if not isinstance(tail, float) or tail >= 1.0:
+        raise ValueError(f"tail must be one number between 0 and 1, not {tail!r}")
+    if count == trials:
+        return 1.0
+
+    # binomial tail P(X <= count), falling in the chance
+    events = np.arange(count + 1)
+    ways = np.array([math.lgamma(trials + 1) - math.lgamma(k + 1) - math.lgamma(trials - k + 1) for k in events])
+
+    def below(chance: float) -> float:
+        return float(np.exp(ways + events * math.log(chance) + (trials - events) * math.log1p(-chance)).sum())
+
+    low, high = 0.0, 1.0
+    while True:
+        middle = 0.5 * (low + high)
+        if middle in (low, high):
+            return high
+        low, high = (middle, high) if below(middle) > tail else (low, middle)
+
+
 # ---------------------------------------------------------------- transfer ---
 
 RAMP_TAPS   = np.arange(1, 21) - 2    # decisions at taps 1 to 20, in steps above tap 2 (VREFN)
