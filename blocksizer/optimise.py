@@ -10,12 +10,12 @@ from pathlib import Path
 import numpy as np
 
 from blocksizer import design as designs
-from blocksizer import devicedata, ramp, settling, strongarm
+from blocksizer import checks, devicedata, ramp, settling, strongarm
 from blocksizer.devices import Size
 from blocksizer.equations import (BOLTZMANN, Port, lsb, quantisation_noise, rss, segmented_dnl_sigma,
                                   worst_of_samples_chance)
 from blocksizer.kit import mim
-from blocksizer.montecarlo import SEGMENTED, draw_units, units_transfer, worst_of_samples
+from blocksizer.montecarlo import SEGMENTED, chance_bound, draw_units, units_transfer, worst_of_samples
 
 SEED      = 2026
 TRIALS    = 600
@@ -32,7 +32,8 @@ PIN_LSB         = VIN_LSB * ATTENUATION   # V
 
 DNL_LIMIT       = 0.8                     # LSB, worst of 40 samples
 DNL_SHOWN       = 0.6                     # LSB, reported beside it
-DNL_CHANCE      = 0.01                    # at every corner
+DNL_CHANCE      = 0.01                    # at every corner, its upper bound
+DNL_TAIL        = 0.025                   # upper end of the two-sided 95 % interval
 SETS            = 1000
 SAMPLES         = 40
 DNL_SEED        = 1024
@@ -115,14 +116,43 @@ def unit_sigma(unit_area: float) -> float:
     return mim().sigma(unit_area)
 
 
-def dnl_chance(unit_area: float, systematic: float, limit: float = DNL_LIMIT) -> float:
-    """Chance that the worst DNL of 40 samples, plus a systematic error, exceeds limit."""
+@dataclass(frozen=True)
+class Chance:
+    """Sets of 40 samples whose worst DNL exceeds a limit, of the sets drawn."""
+
+    count: int
+    sets:  int
+
+    def __post_init__(self):
+        checks.count("sets", self.sets)
+        checks.count("count", self.count, minimum=0, maximum=self.sets)
+
+    @property
+    def share(self) -> float:
+        return self.count / self.sets
+
+    @property
+    def bound(self) -> float:
+        """Clopper-Pearson upper bound of the chance, DNL_TAIL above it."""
+        return chance_bound(self.count, self.sets, DNL_TAIL)
+
+    def text(self) -> str:
+        return f"{self.count} of {self.sets} sets, {self.share * 100:.2f} %, at most {self.bound * 100:.2f} %"
+
+
+def dnl_sets(unit_area: float, systematic: float, limit: float = DNL_LIMIT) -> Chance:
+    """Sets whose worst DNL of 40 samples, plus a systematic error, exceeds limit."""
     if not systematic >= 0:
         raise ValueError(f"systematic DNL {systematic!r} LSB must not be negative")
     if systematic >= limit:
-        return 1.0
+        return Chance(SETS, SETS)
     sets = worst_of_samples(_instance_worst() * unit_sigma(unit_area), SAMPLES)
-    return float(np.mean(sets + systematic > limit))
+    return Chance(int(np.count_nonzero(sets + systematic > limit)), sets.size)
+
+
+def dnl_chance(unit_area: float, systematic: float, limit: float = DNL_LIMIT) -> float:
+    """Share of the sets whose worst DNL of 40 samples, plus a systematic error, exceeds limit."""
+    return dnl_sets(unit_area, systematic, limit).share
 
 
 def dnl_hand_chance(unit_area: float, systematic: float = 0.0, limit: float = DNL_LIMIT) -> float:
@@ -244,20 +274,41 @@ class Check:
                 f"margin {self.margin * 100:+7.2f} %")
 
 
+@dataclass(frozen=True)
+class ChanceCheck(Check):
+    """A chance held by its upper bound, with the count it comes from."""
+
+    chance: Chance | None = None
+
+    def __post_init__(self):
+        if not isinstance(self.chance, Chance):
+            raise ValueError(f"a chance check needs the count of its sets, not {self.chance!r}")
+        if self.value != self.chance.bound:
+            raise ValueError(f"the figure {self.value!r} is not the bound {self.chance.bound!r} of its count")
+
+    @classmethod
+    def of(cls, name: str, where: str, chance: Chance, bound: float) -> "ChanceCheck":
+        return cls(name, where, chance.bound, bound, True, chance=chance)
+
+    def line(self) -> str:
+        return f"{super().line()}   {self.chance.count} of {self.chance.sets} sets"
+
+
 def comparator_figures(design: designs.Design) -> dict:
     return {corner: strongarm.figures(design.comparator, design.vcm, corner) for corner in CORNERS}
 
 
+def dnl_systematic(design: designs.Design, figures: dict, corner: str) -> float:
+    """Routing, kickback and the ramp's tap-to-tap spread at a corner, LSB."""
+    return ROUTING_LSB + figures[corner].kickback_lsb + ramp_spread(design, corner)
+
+
 def dnl_checks(design: designs.Design, figures: dict | None = None) -> list:
-    """The worst-of-40 DNL chance at every corner, with the systematic terms."""
+    """The bound of the worst-of-40 DNL chance at every corner, with the systematic terms."""
     figures = figures or comparator_figures(design)
     area = design.cdac.unit_width * design.cdac.unit_length
-    checks = []
-    for corner in CORNERS:
-        spread = ramp_spread(design, corner)
-        systematic = ROUTING_LSB + figures[corner].kickback_lsb + spread
-        checks.append(Check("dnl_chance", corner, dnl_chance(area, systematic), DNL_CHANCE, True))
-    return checks
+    return [ChanceCheck.of("dnl_chance", corner, dnl_sets(area, dnl_systematic(design, figures, corner)), DNL_CHANCE)
+            for corner in CORNERS]
 
 
 def noise_checks(design: designs.Design, figures: dict | None = None) -> list:
@@ -390,6 +441,30 @@ def values_of(design: designs.Design) -> dict:
             "ladder_ohm": design.ladder.resistance, "gate_width": design.ladder.gate_width}
 
 
+# -------------------------------------------------------- the unit's area ---
+
+def with_unit(design: designs.Design, unit_length: float) -> designs.Design:
+    """design with another unit length on the study's grid, built as a trial is."""
+    values = dict(values_of(design), unit_length=_grid("unit_length", unit_length))
+    return candidate(design, values, design.study)
+
+
+def first_failures(steps: list) -> dict:
+    """{constraint: (unit length, check)} where each constraint first fails along
+    steps of (unit length, checks), in the order of the steps."""
+    if not steps:
+        raise ValueError("no steps of the unit to look along")
+    found = {}
+    for length, held in steps:
+        if not held:
+            raise ValueError(f"no constraints at unit length {length!r}")
+        for check in held:
+            key = f"{check.name} {check.where}"
+            if not check.met and key not in found:
+                found[key] = (length, check)
+    return found
+
+
 @dataclass(frozen=True)
 class Result:
     """The chosen design, its checks and its current budget."""
@@ -406,17 +481,19 @@ class Result:
         lines += [f"  {name:<12} {value:7.2f} uA" for name, value in self.budget.items()]
         lines += ["constraints:"] + ["  " + check.line() for check in self.checks]
         area = self.design.cdac.unit_width * self.design.cdac.unit_length
-        lines.append(f"worst of 40 above {DNL_SHOWN} LSB, with the systematic terms: "
-                     + ", ".join(f"{corner} {chance * 100:.2f} %" for corner, chance in
-                                 self.shown_chances().items()))
+        lines.append(f"dnl_chance is the upper end of the two-sided {(1 - 2 * DNL_TAIL) * 100:g} % "
+                     f"Clopper-Pearson interval of its count")
+        lines.append(f"worst of 40 above {DNL_SHOWN} LSB, with the systematic terms:")
+        lines += [f"  {corner:<8} {chance.text()}" for corner, chance in self.shown_chances().items()]
         lines.append(f"unit {self.design.cdac.unit_width} um x {self.design.cdac.unit_length} um ({area:.3f} um2)")
         return "\n".join(lines)
 
     def shown_chances(self) -> dict:
+        """{corner: Chance} of the worst of 40 above DNL_SHOWN."""
         area = self.design.cdac.unit_width * self.design.cdac.unit_length
         figures = comparator_figures(self.design)
-        return {corner: dnl_chance(area, ROUTING_LSB + figures[corner].kickback_lsb
-                                   + ramp_spread(self.design, corner), DNL_SHOWN) for corner in CORNERS}
+        return {corner: dnl_sets(area, dnl_systematic(self.design, figures, corner), DNL_SHOWN)
+                for corner in CORNERS}
 
 
 def study(base: designs.Design, trials: int = TRIALS, seed: int = SEED, start: dict | None = None) -> Result:
@@ -462,12 +539,19 @@ def study(base: designs.Design, trials: int = TRIALS, seed: int = SEED, start: d
     return Result(design, constraints(design), current_budget(design), len(feasible))
 
 
+def figure_text(check: Check) -> str:
+    """A check's figure line of the design file, a chance with its count."""
+    margin = f"(margin {check.margin * 100:+.1f} %)"
+    if isinstance(check, ChanceCheck):
+        return f"{check.value:.4g} {margin}, {check.chance.count} of {check.chance.sets} sets"
+    return f"{check.value:.4g} {check.unit} {margin}"
+
+
 def size(path: Path = designs.DESIGN, trials: int | None = None, seed: int | None = None) -> Result:
     """Run the study from the design at path and write its result there whole."""
     base = designs.load(path)
     result = study(base, trials or TRIALS, SEED if seed is None else seed)
-    figures = [(check.name + " " + check.where, f"{check.value:.4g} {check.unit} (margin {check.margin * 100:+.1f} %)")
-               for check in result.checks]
+    figures = [(check.name + " " + check.where, figure_text(check)) for check in result.checks]
     figures.append(("column current ff_cold", f"{sum(result.budget.values()):.2f} uA"))
     designs.write(result.design, path, figures)
     return result

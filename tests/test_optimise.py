@@ -122,6 +122,92 @@ def test_dnl_chance_of_a_systematic_at_the_limit_is_one():
         optimise.dnl_chance(16.0, -0.01)
 
 
+def test_dnl_sets_count_the_share():
+    found = optimise.dnl_sets(9.0, 0.15)
+    assert found.sets == optimise.SETS and 0 < found.count < found.sets
+    assert found.share == optimise.dnl_chance(9.0, 0.15) == found.count / found.sets
+    assert optimise.dnl_sets(16.0, 0.8) == optimise.Chance(optimise.SETS, optimise.SETS)
+    assert optimise.dnl_sets(16.0, 0.8).bound == 1.0
+
+
+def test_dnl_bound_just_inside_and_past_one_percent():
+    """The bound crosses 1 % where the count of 1000 sets goes from 3 to 4."""
+    lengths = np.arange(6.0, 8.0 + GRID / 2, GRID)
+    found = [optimise.dnl_sets(2.4 * length, 0.15) for length in lengths]
+    first = next(index for index, chance in enumerate(found) if chance.bound <= 0.01)
+    assert first > 0
+    assert (found[first - 1].count, found[first].count) == (4, 3)
+    assert found[first - 1].bound > 0.01 >= found[first].bound
+    assert found[first].bound > found[first].share
+
+
+@pytest.mark.parametrize("count, sets", [(-1, 1000), (1001, 1000), (1, 0), (1.0, 1000), (1, None)],
+                         ids=["negative", "above_sets", "no_sets", "fraction", "missing"])
+def test_a_garbled_count_fails(count, sets):
+    with pytest.raises(ValueError):
+        optimise.Chance(count, sets)
+
+
+def test_a_chance_check_needs_its_count():
+    with pytest.raises(ValueError, match="count of its sets"):
+        optimise.ChanceCheck("dnl_chance", "tt", 0.005, 0.01, True)
+    with pytest.raises(ValueError, match="not the bound"):
+        optimise.ChanceCheck("dnl_chance", "tt", 0.001, 0.01, True, chance=optimise.Chance(1, 1000))
+
+
+@pytest.mark.parametrize("counts", [(3, 4, 0), (4, 3, 0)], ids=["second_past", "first_past"])
+def test_dnl_checks_hold_the_bound(design, monkeypatch, counts):
+    found = iter(counts)
+    monkeypatch.setattr(optimise, "dnl_sets", lambda area, systematic: optimise.Chance(next(found), 1000))
+    checks = optimise.dnl_checks(design, figures())
+    assert [check.chance.count for check in checks] == list(counts)
+    assert [check.met for check in checks] == [count <= 3 for count in counts]
+    assert all(check.value == check.chance.bound for check in checks)
+
+
+def test_report_and_figure_lines_carry_the_count(design):
+    checks = optimise.constraints(design)
+    result = optimise.Result(design, checks, optimise.current_budget(design), 1)
+    text = result.report()
+    for check in checks[:3]:
+        line = next(line for line in text.splitlines() if f"dnl_chance {check.where}" in " ".join(line.split()))
+        assert line.endswith(f"{check.chance.count} of {optimise.SETS} sets")
+        assert optimise.figure_text(check).endswith(f", {check.chance.count} of {optimise.SETS} sets")
+    assert "Clopper-Pearson" in text
+    assert text.count(f"of {optimise.SETS} sets, ") == 3
+    assert "sets" not in optimise.figure_text(named(checks, "noise_total"))
+
+
+# ------------------------------------------------------------ the unit's area ---
+
+def test_the_unit_at_its_own_length_is_the_design(design):
+    assert optimise.with_unit(design, design.cdac.unit_length) == design
+    smaller = optimise.with_unit(design, design.cdac.unit_length - 1.0)
+    assert smaller.cdac.unit_length == pytest.approx(design.cdac.unit_length - 1.0)
+    assert smaller.cdac.reference_length == optimise.reference_length(smaller.cdac)
+    assert smaller.cdac.reference_length < design.cdac.reference_length
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)], ids=["a_first", "b_first"])
+def test_first_failures_in_the_order_of_the_steps(order):
+    def held(failing):
+        return [Check(name, "tt", 2.0 if name in failing else 0.5, 1.0, True) for name in ("a", "b")]
+    fails = [{"a"}, {"b"}]
+    steps = [(8.0, held(set())), (7.0, held(fails[order[0]])), (6.0, held(fails[order[0]] | fails[order[1]])),
+             (5.0, held(set()))]
+    found = optimise.first_failures(steps)
+    first, second = ("a", "b") if order == (0, 1) else ("b", "a")
+    assert {key: length for key, (length, check) in found.items()} == {f"{first} tt": 7.0, f"{second} tt": 6.0}
+    assert all(not check.met for length, check in found.values())
+
+
+def test_first_failures_of_no_steps_fails():
+    with pytest.raises(ValueError, match="no steps"):
+        optimise.first_failures([])
+    with pytest.raises(ValueError, match="no constraints"):
+        optimise.first_failures([(8.0, [])])
+
+
 # ------------------------------------------------------------------- ramp ---
 
 def test_ramp_residue_just_inside_and_past(design):
