@@ -303,6 +303,13 @@ def dnl_systematic(design: designs.Design, figures: dict, corner: str) -> float:
     return ROUTING_LSB + figures[corner].kickback_lsb + ramp_spread(design, corner)
 
 
+def shown_chances(design: designs.Design) -> dict:
+    """{corner: Chance} of the worst of 40 above DNL_SHOWN, with the systematic terms."""
+    figures = comparator_figures(design)
+    area = design.cdac.unit_width * design.cdac.unit_length
+    return {corner: dnl_sets(area, dnl_systematic(design, figures, corner), DNL_SHOWN) for corner in CORNERS}
+
+
 def dnl_checks(design: designs.Design, figures: dict | None = None) -> list:
     """The bound of the worst-of-40 DNL chance at every corner, with the systematic terms."""
     figures = figures or comparator_figures(design)
@@ -489,11 +496,7 @@ class Result:
         return "\n".join(lines)
 
     def shown_chances(self) -> dict:
-        """{corner: Chance} of the worst of 40 above DNL_SHOWN."""
-        area = self.design.cdac.unit_width * self.design.cdac.unit_length
-        figures = comparator_figures(self.design)
-        return {corner: dnl_sets(area, dnl_systematic(self.design, figures, corner), DNL_SHOWN)
-                for corner in CORNERS}
+        return shown_chances(self.design)
 
 
 def study(base: designs.Design, trials: int = TRIALS, seed: int = SEED, start: dict | None = None) -> Result:
