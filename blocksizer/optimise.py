@@ -4,7 +4,7 @@
 
 import math
 from dataclasses import dataclass, replace
-from functools import lru_cache
+from functools import cached_property, lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -131,7 +131,7 @@ class Chance:
     def share(self) -> float:
         return self.count / self.sets
 
-    @property
+    @cached_property
     def bound(self) -> float:
         """Clopper-Pearson upper bound of the chance, DNL_TAIL above it."""
         return chance_bound(self.count, self.sets, DNL_TAIL)
