@@ -647,9 +647,10 @@ its command.
 The command wrote the committed file of commit 2c2d0ed. Run again by hand on
 the working tree after that commit, it wrote the same file in 156 s of wall
 time on one core. 164 of the 600 trials met every constraint. The
-study is not run to convergence: the best of 600 trials has a unit of
-19.57 um^2 where about 17 um^2 would meet the DNL constraint, because the
-objective changes by only about 0.07 uA per um^2 of unit.
+study is not run to convergence. The best of its 600 trials has a unit of
+19.57 um^2, while with the other sizes of the design point the DNL
+constraint holds down to 17.0 um^2 (section 4.4), because the objective
+changes by only 0.071 uA per um^2 of unit.
 
 4.2 Constraints
 ---------------
@@ -666,7 +667,7 @@ model is calibrated at one point.
    * - Constraint
      - Bound
      - Source of the bound
-   * - chance that the worst DNL of 40 samples exceeds 0.8 LSB, each corner
+   * - 95 % upper bound of the chance that the worst DNL of 40 samples exceeds 0.8 LSB, each corner
      - at most 1 %
      - architecture section 4.1
    * - comparator noise at the pins, each corner
@@ -721,6 +722,21 @@ and scaled to each unit. A code's width is linear in sigma_u for the fixed
 draws, and a direct transfer at 16 um^2 agrees with the scaled one to 1e-6
 (test_scaled_sets_agree_with_a_direct_transfer). The same chance against
 0.6 LSB is printed beside it.
+
+The constraint holds an upper bound of the chance, not the share of the sets
+that exceed, because a share of a few sets in 1000 is not resolved. The bound
+is the upper end of the two-sided 95 % Clopper-Pearson interval of the count
+(chance_bound in blocksizer/montecarlo.py), the chance at which the count
+seen or fewer would occur with a probability of 2.5 %. A one-sided bound
+with 5 % in the tail would suffice for a greatest value. The tail of 2.5 % is
+kept because it is the customary 95 % interval and the stricter of the two.
+For 1000 sets the bound is 0.368 % for no set, 0.556 % for one, 0.874 % for
+three and 1.021 % for four, so the constraint accepts three sets or fewer,
+where the share alone accepted ten. The study prints the count of each
+corner beside its bound, and the design file's figure lines carry it. The
+bound is tested against its closed forms for no set, 1 - 0.025^(1/n), and
+for all sets but one, 0.975^(1/n), against the binomial tail summed in exact
+fractions, and with garbled counts (tests/test_chance.py).
 
 The chance is checked against the normal tail of seven unary carries of
 61.97 sigma_u in each of 40 samples (about 280 transitions). At 9 um^2 the
@@ -870,11 +886,15 @@ The design point of commit 2c2d0ed is given in the following table.
    * - tap gates
      - 90.5 um x 0.13 um, bootstrapped at every tap
 
-The margin of each constraint, as the study printed it, is given in the
-following table. The margins of the comparator are those of the model against
-its bound with 5 % kept back, and the DNL chance of 0.001 is one set of 1000.
+The margin of each constraint is given in the following table. The study
+printed these figures at 2c2d0ed, and tools/unit_margins.py prints the same
+figures for the committed file at a76fc3d, but for the DNL chance. At
+2c2d0ed the study held the share of the sets, 0.001 at every corner, which is
+one set of 1000. The DNL rows give the bound of section 4.2 instead. The
+margins of the comparator are those of the model against its bound with 5 %
+kept back.
 
-.. list-table:: Margins of the design point (python -m blocksizer size at 2c2d0ed)
+.. list-table:: Margins of the design point (python -m blocksizer size at 2c2d0ed, DNL rows from python3 tools/unit_margins.py at a76fc3d)
    :header-rows: 1
 
    * - Constraint
@@ -884,19 +904,19 @@ its bound with 5 % kept back, and the DNL chance of 0.001 is one set of 1000.
      - Margin
    * - dnl_chance
      - tt
-     - 0.001
+     - 0.00556
      - <= 0.01
-     - +90.0 %
+     - +44.4 %
    * - dnl_chance
      - ss_hot
-     - 0.001
+     - 0.00556
      - <= 0.01
-     - +90.0 %
+     - +44.4 %
    * - dnl_chance
      - ff_cold
-     - 0.001
+     - 0.00556
      - <= 0.01
-     - +90.0 %
+     - +44.4 %
    * - comparator_noise
      - tt
      - 205.9 uV
@@ -1035,9 +1055,112 @@ its bound with 5 % kept back, and the DNL chance of 0.001 is one set of 1000.
 
 The constraints that bind are the ramp's tap-to-tap spread, the comparator's
 offset and noise at ss_hot, and the slice width, which the lengths of the
-drawn devices set. Against 0.6 LSB in place of 0.8 LSB, the worst of 40
-samples with the same systematic terms exceeds the limit in 11.5 % of the sets
-at tt, 29.6 % at ss_hot and 10.3 % at ff_cold.
+drawn devices set.
+
+The count of sets behind the DNL chance at each corner is given in the
+following table, against 0.8 LSB and against 0.6 LSB, with the same
+systematic terms. One set of the 1000 exceeds 0.8 LSB at every corner.
+
+.. list-table:: Sets of 40 samples above the limit at the design point, of 1000 (python3 tools/unit_margins.py at a76fc3d)
+   :header-rows: 1
+
+   * - Corner
+     - Above 0.8 LSB
+     - Bound (%)
+     - Above 0.6 LSB
+     - Share (%)
+     - Bound (%)
+   * - tt
+     - 1
+     - 0.556
+     - 115
+     - 11.50
+     - 13.64
+   * - ss_hot
+     - 1
+     - 0.556
+     - 296
+     - 29.60
+     - 32.54
+   * - ff_cold
+     - 1
+     - 0.556
+     - 103
+     - 10.30
+     - 12.35
+
+The constraint that sets the unit's area is found by changing the unit's
+length of the committed file in steps of 0.05 um, from 3.75 um to 10.415 um.
+The reference plate and the switches follow the unit as in a trial of the
+study, and every other size is kept. Where a constraint first fails, the
+steps are repeated on the study's grid of 0.005 um. The length at which each
+constraint first fails is given in the following table. No other
+constraint fails between 9.0 um^2 and 25.0 um^2, and the total noise keeps
+4.8 % of margin at 9.0 um^2.
+
+.. list-table:: First failure of each constraint as the unit changes (python3 tools/unit_margins.py at a76fc3d)
+   :header-rows: 1
+
+   * - Constraint
+     - Unit
+     - Fails at (um)
+     - Area (um^2)
+     - Figure there
+   * - ramp_spread, ss_hot
+     - larger
+     - 8.160
+     - 19.584
+     - 0.05007 LSB
+   * - dnl_chance, ss_hot
+     - smaller
+     - 7.085
+     - 17.004
+     - 4 sets of 1000, bound 1.021 %
+   * - dnl_chance, ff_cold
+     - smaller
+     - 6.380
+     - 15.312
+     - 4 sets of 1000, bound 1.021 %
+   * - dnl_chance, tt
+     - smaller
+     - 6.305
+     - 15.132
+     - 4 sets of 1000, bound 1.021 %
+   * - share of the sets above 1 %, ss_hot
+     - smaller
+     - 5.895
+     - 14.148
+     - 11 sets of 1000
+   * - attenuation, cap_bcs
+     - smaller
+     - 5.340
+     - 12.816
+     - below 0.9
+
+The unit sits at the edge of the ramp's tap-to-tap spread. The spread grows
+with the ramp's load, which is the array, so with the ladder and tap gates of
+the design point a unit one grid step longer fails it. The study has no
+reason to take a larger unit either, because the column current at ff_cold
+rises by 0.071 uA per um^2 of unit, the current that charges the array. A
+smaller unit meets every constraint down to 17.0 um^2, where the bound of
+the DNL chance at ss_hot fails first, and would draw 0.18 uA less. The area
+of 19.57 um^2 is therefore set by the ramp's spread with the ladder that the
+study chose, and not by the DNL chance. The share of the sets alone, which
+the study held before the bound, passes 1 % at 14.1 um^2. The attenuation
+follows at 12.8 um^2.
+
+The committed file was written before the study held the bound, and its
+point meets the bound at every corner. Run on a copy of the file at commit
+76b2fff with the bound, the study wrote a unit of 2.4 um x 9.145 um
+(21.95 um^2) and 48.24 uA at ff_cold, against the 47.72 uA of the committed
+point. One set of 1000 exceeds 0.8 LSB at ss_hot and none at tt or ff_cold.
+The run took 354 s of wall time and 338 s of user time on one core of a
+loaded machine, and 115 of its 600 trials met every constraint. The same run
+at commit ee85cc1, before the bound, wrote a unit of 2.4 um x 7.05 um
+(16.92 um^2) and 47.43 uA at ff_cold, with four sets of 1000 above 0.8 LSB
+at ss_hot, which the bound does not accept. Neither run writes the
+committed file. The design point moves with small changes of the constraints
+because the study is not run to convergence.
 
 4.5 The Current Budget
 ----------------------
