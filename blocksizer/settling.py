@@ -47,9 +47,7 @@ RATIOS     = (1.0, 1.5, 2.0, 3.0)    # pmos over nmos width of a transmission ga
 STEP_UM    = 0.01
 
 VREFN_V, VREFP_V = ramp.VREFN_V, ramp.VREFP_V
-VIN_LEVELS   = [round(VREFN_V + 0.05 * k, 2) for k in range(17)]
-RAMP_LEVELS  = [round(0.05 * k, 2) for k in range(21)]
-PLATE_LEVELS = VIN_LEVELS
+from blocksizer.switch_levels import PLATE_LEVELS, RAMP_LEVELS, VIN_LEVELS  # noqa: E402
 
 
 @dataclass(frozen=True)
