@@ -7,10 +7,10 @@
 * voltages and then the currents of the plates BU1 to BR, TOP and REF, each
 * current as ngspice gives it (into the source's positive node).
 *
-* The readings are zeroed before the operating point, and every plot is
-* destroyed after it. A failed operating point then leaves no vector to
-* read, and its record holds the zero currents, which the post script
-* rejects.
+* The readings are made, or zeroed, in the constants plot before the
+* operating point, and every plot is destroyed after it. A failed operating
+* point then leaves no vector to read, and its record holds the zero
+* currents, which the post script rejects.
 let pin_volts   = 0
 let pin_current = 0
 let volts       = vector(13) * 0
