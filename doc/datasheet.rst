@@ -1708,20 +1708,42 @@ ramp unit's VIN gate and VREFN switch 1/8.
 
 The bench benches/switches_ron.sp holds every plate and every pin of
 adc_switches with its own source and sets the logic inputs for each state.
-It reads 73 operating points: the VIN gates at 17 levels from 0.10 V to
-0.90 V with each plate 10 mV above, the VREFP and VREFN switches with the
-plates at 17 levels from VREFN to VREFP, the RAMP gate at 21 levels from 0 V
-to 1.0 V, and the VCM switches at VCM. The post script
-(blocksizer/bench/switch.py) refers each group's resistance to an 8-unit
-group by its units over 8, takes the worst over levels and groups, and fails
-a state whose plate currents do not reach its intended pin within 1 % and
-50 nA (a second closed switch carries microamperes, while the pins' junctions
-leak tens of nanoamperes at ff and 125 C). It writes every reading to
-switch_ron.csv in its run folder. The rows run at -40 C and 125 C at every
-corner (``at = {temp = [-40, 125]}``), on the schematic until adc_switches is
-laid out. The figures of ``signoff sim signoff/adc.toml switches_ron
---schematic`` at commit 3be0b74, the same again at da7d3a9, are given in the
-following table, with the limits of section 9.2.
+VREFP and VREFN, and every level derived from them, come from the bias
+parameters that the generator writes from the port's equations
+(build/spice/adc_bias.param). The bench first reads 73 operating points at
+the levels of the sizing (section 9.3, blocksizer/switch_levels.py): the VIN
+gates at 17 levels from VREFN to VREFP with each plate 10 mV above, the VREFP
+and VREFN switches with the plates at 17 levels from VREFN to VREFP, the RAMP
+gate at 21 levels from 0 V to the ladder's top at 1.0 V, and the VCM
+switches at VCM.
+
+The on-resistance of a transmission gate peaks where its nmos fades and its
+pmos takes over, and at ss and -40 C that peak is narrow enough to fall
+between two 50 mV levels. The deck therefore keeps the level of each VIN
+gate's largest reading and reads the VIN gates again in 1 mV steps over the
+50 mV on each side of each such level, without the coarse levels (98 points
+about a level inside the range, 49 about an end). The RAMP gate is read the
+same way. A smooth peak lies between the two coarse neighbours of the
+largest coarse reading, so the fine steps reach it within 0.5 mV. In the
+run below at ss and -40 C, the readings 1 mV from the worst point of BB4's
+VIN gate and of the RAMP gate are at most 0.013 % below it (switch_ron.csv
+of that run), so the figures are well within 0.2 % of the peaks.
+
+The post script (blocksizer/bench/switch.py) takes the plates, the groups
+and their units from the group table of adc_cdac, and refers each group's
+resistance to an 8-unit group (the port's group size) by its units over 8.
+It derives the fine levels again from the coarse readings and fails a fine
+record that is missing, extra or outside those levels, and a record of no
+state or one that cannot be read. It takes the worst over all levels,
+coarse and fine, and over the groups, and fails a state whose plate
+currents do not reach its intended pin within 1 % and 50 nA (a second
+closed switch carries microamperes, while the pins' junctions leak tens of
+nanoamperes at ff and 125 C). It writes every reading to switch_ron.csv in
+its run folder. The rows run at -40 C and 125 C at every corner (``at =
+{temp = [-40, 125]}``), on the schematic until adc_switches is laid out. The
+figures of ``signoff sim signoff/adc.toml switches_ron --schematic`` at
+commit b6a8073 are given in the following table, with the limits of
+section 9.2.
 
 .. list-table:: On-resistance on the schematic (Ohm, groups referred to 8 units)
    :header-rows: 1
@@ -1733,34 +1755,34 @@ following table, with the limits of section 9.2.
      - RAMP
      - TOP and REF
    * - tt, -40 C
-     - 8821
+     - 8977
      - 4734
      - 3144
-     - 33370
+     - 33485
      - 870
    * - tt, 125 C
      - 9090
      - 4070
      - 3338
-     - 34465
+     - 34547
      - 1612
    * - ss_hot, -40 C
-     - 22256
+     - 22529
      - 6437
      - 6448
-     - 87528
+     - 92573
      - 1617
    * - ss_hot, 125 C
-     - 14910
+     - 14936
      - 5401
      - 6122
-     - 58547
+     - 58721
      - 2512
    * - ff_cold, -40 C
      - 5518
      - 3514
      - 1829
-     - 20601
+     - 20730
      - 617
    * - ff_cold, 125 C
      - 6112
@@ -1776,14 +1798,57 @@ following table, with the limits of section 9.2.
      - 3210
 
 Every row is met with at least 8.8 % to spare (VREFN at ss and -40 C). The
-narrow switches of the binary groups are weaker for their width than the
-table's 1 um device, so they set the worst figures of the reference
+fine sweeps change only the VIN and RAMP figures. The same command at commit
+ee85cc1, with the 50 mV levels alone, gave the VIN and RAMP figures in the
+following table for the corners where one of them differs.
+
+.. list-table:: VIN and RAMP figures from the 50 mV levels alone (Ohm)
+   :header-rows: 1
+
+   * - Corner
+     - VIN
+     - RAMP
+   * - tt, -40 C
+     - 8821
+     - 33370
+   * - tt, 125 C
+     - 9090
+     - 34465
+   * - ss_hot, -40 C
+     - 22256
+     - 87528
+   * - ss_hot, 125 C
+     - 14910
+     - 58547
+   * - ff_cold, -40 C
+     - 5518
+     - 20601
+
+At ss and -40 C the worst VIN gate (BB4) peaks at 0.612 V, 1.2 % above its
+reading at 0.60 V, and the RAMP gate at 0.624 V, 5.8 % above. At ff_cold
+the worst VIN readings lie at the top of the range (0.90 V), as does the
+RAMP reading at 125 C (1.0 V), so those figures did not move.
+
+The narrow switches of the binary groups are weaker for their width than
+the table's 1 um device, so they set the worst figures of the reference
 switches. BB1's VREFP switch of 0.34 um reads 6437 Ohm referred to 8 units,
 while BU1's of 2.68 um reads 5795 Ohm against 5881 Ohm from the table (ss,
--40 C, plate at 0.10 V, from switch_ron.csv of that run). In the whole
-``signoff run signoff/adc.toml`` of commit 60f8d20 its six runs took 16.2 s
-of CPU (``python3 -m blocksizer.bench.times`` on that run), against 2493 s
-for all 145 bench runs.
+-40 C, plate at 0.10 V, from switch_ron.csv of the run at commit b6a8073).
+
+tools/switch_fine_check.sp is the second simulation of the fine sweep. It
+reads the VIN gates of every group in 1 mV steps over the whole range from
+VREFN to VREFP, and the RAMP gate from 0 V to 1.0 V, 1802 operating points
+behind the header of the ss_hot, -40 C run of the table above (the corner
+of the worst VIN figure), on the same schematic netlist. Run by hand at
+commit b6a8073, it gave 22528.7 Ohm for BB4's VIN gate at 0.612 V and
+92572.9 Ohm for the RAMP gate at 0.624 V, the bench's figures to the last
+digit, and no failed reading.
+
+Each operating point takes about 50 ms of CPU, so the fine sweeps, 98 to
+245 points a run, make the bench slower. Each run.sp of the two runs above,
+run again alone on one core with /usr/bin/time, took 79.8 s of CPU for the
+six runs at commit b6a8073 (1516 points), against 21.7 s at commit ee85cc1
+(438 points).
 
 9.5 Checks of the figures
 -------------------------
@@ -1820,11 +1885,10 @@ bench on adc_slice will.
 9.6 Crossings
 -------------
 
-The bench ran once, outside CI, at the crossings that the specification's
-ranges allow, defined in signoff/crossings.toml (``signoff sim
+The bench runs outside CI at the crossings that the specification's ranges
+allow, defined in signoff/crossings.toml. The figures of ``signoff sim
 signoff/crossings.toml switches_ron --schematic --corner NAME`` at commit
-3be0b74, the same again at da7d3a9, each at -40 C and 125 C). The figures are given in the following
-table.
+b6a8073, each at -40 C and 125 C, are given in the following table.
 
 .. list-table:: On-resistance at the crossings (Ohm, groups referred to 8 units)
    :header-rows: 1
@@ -1836,22 +1900,22 @@ table.
      - RAMP
      - TOP and REF
    * - ss, 1.08 V, -40 C
-     - 22256
+     - 22529
      - 6437
      - 6448
-     - 87528
+     - 92573
      - 1617
    * - ff, 1.08 V, 125 C
-     - 8679
+     - 8693
      - 2796
      - 3648
-     - 31755
+     - 31823
      - 1845
    * - ss, 1.08 V, res and cap bcs, -40 C and 125 C (worst)
-     - 22256
+     - 22529
      - 6437
      - 6448
-     - 87528
+     - 92573
      - 2512
    * - ff, 1.32 V, res and cap wcs, -40 C and 125 C (worst)
      - 6112
