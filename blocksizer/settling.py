@@ -7,6 +7,7 @@ from dataclasses import dataclass, replace
 
 from blocksizer import devicedata, extracted, kit, ramp, strongarm
 from blocksizer.kit import RULES, on_grid
+from blocksizer.switch_levels import PLATE_LEVELS, RAMP_LEVELS, VIN_LEVELS
 from blocksizer.devices import Size
 from blocksizer.equations import Port, lsb
 
@@ -36,9 +37,6 @@ MARGIN     = 1.2                      # on every limit, for layout and the steps
 RATIOS     = (1.0, 1.5, 2.0, 3.0)    # pmos over nmos width of a transmission gate
 
 VREFN_V, VREFP_V = Port.vrefn, Port.vrefp
-VIN_LEVELS   = [round(VREFN_V + 0.05 * k, 2) for k in range(17)]
-RAMP_LEVELS  = [round(0.05 * k, 2) for k in range(21)]
-PLATE_LEVELS = VIN_LEVELS
 
 
 @dataclass(frozen=True)

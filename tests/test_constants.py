@@ -24,6 +24,7 @@ from blocksizer.netlist import bias
 print(json.dumps({
     "tap_step": ramp.TAP_STEP_V,
     "settling_vrefp": settling.VREFP_V,
+    "vin_levels": settling.VIN_LEVELS,
     "bias": bias(0.41),
     "pin_lsb_bench": bench.PIN_LSB_V,
     "pin_lsb_study": optimise.PIN_LSB,
@@ -67,10 +68,11 @@ def test_the_port_as_built(plain):
 
 
 def test_references_are_followed(tmp_path, plain):
-    found = read(tmp_path, "    vrefp            = 0.90", "    vrefp            = 0.95")
-    assert found["tap_step"] == pytest.approx(0.85 / 16)
-    assert found["settling_vrefp"] == 0.95
-    assert ".param vrefp       = 0.95" in found["bias"]
+    found = read(tmp_path, "    vrefp            = 0.90", "    vrefp            = 0.70")
+    assert found["tap_step"] == pytest.approx(0.6 / 16)
+    assert found["settling_vrefp"] == 0.7
+    assert found["vin_levels"] == pytest.approx([0.1 + 0.05 * k for k in range(13)])
+    assert ".param vrefp       = 0.7\n" in found["bias"]
     assert ".param vrefp       = 0.9\n" in plain["bias"]
 
 
