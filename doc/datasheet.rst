@@ -1605,14 +1605,18 @@ since the long gates meet their limits at ss, 1.08 V and -40 C
 9.2 Settling and the on-resistance limits
 -----------------------------------------
 
-Each switch's limit follows from one settling requirement at ss_hot, with the
-unit of the extracted adc_cdac at ss_hot (33.88 fF, cdac_weights at commit
-42457f1, 2.2 % above the kit's 33.14 fF for the same MIM), the array's own
-top-plate parasitics (56.4 fF in the same run) and the input of the extracted
-comparator (82.6 fF at ss_hot with CLK high, against 17.3 fF with CLK low,
-from tools/comparator_input.sp run by hand on the extracted adc_comparator
-of the same run, behind the header of its comparator_trip run at ss_hot).
-An 8-unit group is then 271.0 fF and the whole top plate 2307 fF. The
+Each switch's limit follows from one settling requirement at ss_hot, with
+three extracted figures. They are kept once, in blocksizer/data/extracted.toml,
+which tools/extracted_figures.py writes from a signoff run of cdac_weights and
+comparator_trip at ss_hot and which the study reads too. The figures of the
+run at commit cd16fbd are the unit of the extracted adc_cdac (33.88 fF, 2.2 %
+above the kit's 33.14 fF for the same MIM), the array's own top-plate
+parasitics (56.4 fF), and the input of the extracted comparator (82.6 fF with
+CLK high, against 17.3 fF with CLK low, from tools/comparator_input.sp behind
+the header of the comparator_trip run). The same figures came from the run
+of commit 42457f1. For another input pair, as in a trial of the study, the
+comparator's input moves by what the comparator model gives between the two
+pairs. An 8-unit group is then 271.0 fF and the whole top plate 2307 fF. The
 calculation is blocksizer/settling.py, and its figures are given in the
 following table.
 
