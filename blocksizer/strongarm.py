@@ -15,6 +15,7 @@ from blocksizer.design import SIZED
 from blocksizer.equations import BOLTZMANN
 
 BENCHES = Path(__file__).resolve().parent / "data" / "comparator_benches.toml"
+HELDOUT = Path(__file__).resolve().parent / "data" / "comparator_heldout.toml"
 
 WIRED   = ("p1", "x1", "tail", "clki", "clkb", "INP")
 FIGURES = ("current_ua", "t1_ns", "noise_uv", "offset_mv", "decide_ns", "kickback_lsb")
@@ -25,6 +26,12 @@ DECISIONS    = 27          # a conversion
 CONVERSIONS  = 1e6         # a second
 REGENERATION = 7.0         # ln of half VDD over the latch's starting imbalance
 LATCH_GAIN   = 2.0         # gain to the latch nmos over (gm/Id) Vth, measured 2.1 by hand
+
+# seeds that signoff draws for --seed 0, the first 40 of which gate comparator_offset
+GATE_SEEDS     = range(1, 10001)
+SEED_STRIDE    = 10000     # first sample seed of --seed S is S * SEED_STRIDE + 1
+SEED_WRAP      = 100000    # signoff takes --seed modulo this
+HELDOUT_LEAST  = 100       # held-out samples at each corner
 
 
 class ModelError(ValueError):
@@ -139,6 +146,19 @@ class Benches:
     measured:   dict       # corner: {figure: value in the unit of its name}
 
 
+@dataclass(frozen=True)
+class HeldOut:
+    """Offset samples of one extracted comparator, drawn apart from the gate's seeds."""
+
+    comparator: Comparator
+    vcm:        float
+    wires:      dict       # net: F
+    seed:       int        # signoff's --seed
+    samples:    dict       # corner: count
+    sigma:      dict       # corner: V
+    mean:       dict       # corner: V
+
+
 def _number(table: dict, key: str, path: Path) -> float:
     value = table.get(key)
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -146,21 +166,29 @@ def _number(table: dict, key: str, path: Path) -> float:
     return float(value)
 
 
+def _whole(value) -> bool:
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def _comparator(table: dict, where: str) -> Comparator:
+    sizes = {}
+    for name in SIZED:
+        value = table.get(name)
+        if not isinstance(value, list) or len(value) != 3:
+            raise ModelError(f"{where}: design.{name} must be [width, length, fingers], not {value!r}")
+        sizes[name] = Size(*value)
+    try:
+        return Comparator(**sizes)
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"{where}: {error}") from None
+
+
 def _run(run: dict, index: int, path: Path) -> Benches:
     where = f"{path}: run {index + 1}"
     for table in ("design", "wiring", *CORNERS):
         if not isinstance(run.get(table), dict):
             raise ModelError(f"{where}: the table [run.{table}] is missing")
-    sizes = {}
-    for name in SIZED:
-        value = run["design"].get(name)
-        if not isinstance(value, list) or len(value) != 3:
-            raise ModelError(f"{where}: design.{name} must be [width, length, fingers], not {value!r}")
-        sizes[name] = Size(*value)
-    try:
-        comparator = Comparator(**sizes)
-    except (TypeError, ValueError) as error:
-        raise ModelError(f"{where}: {error}") from None
+    comparator = _comparator(run["design"], where)
     wires = {net: _number(run["wiring"], net, path) * 1e-15 for net in WIRED}
     measured = {corner: {name: _number(run[corner], name, path) for name in FIGURES} for corner in CORNERS}
     for corner, values in measured.items():
@@ -184,6 +212,82 @@ def read_benches(path: Path = BENCHES) -> list:
     return [_run(run, index, path) for index, run in enumerate(runs)]
 
 
+def check_extracted(comparator: Comparator, table: dict, where: str) -> None:
+    """Fails unless the run's extracted devices have the widths and lengths of the comparator's."""
+    devices = {device.name: device for device in comparator.devices()}
+    if set(table) != set(devices):
+        missing, extra = sorted(set(devices) - set(table)), sorted(set(table) - set(devices))
+        raise ModelError(f"{where}: the extracted devices are not those of the comparator "
+                         f"(missing {', '.join(missing) or 'none'}, extra {', '.join(extra) or 'none'})")
+    for name, device in devices.items():
+        value = table[name]
+        if (not isinstance(value, list) or len(value) != 2
+                or any(isinstance(part, bool) or not isinstance(part, (int, float)) for part in value)):
+            raise ModelError(f"{where}: extracted.{name} must be [width, length], not {value!r}")
+        if abs(value[0] - device.width) > 1e-6 or abs(value[1] - device.length) > 1e-6:
+            raise ModelError(f"{where}: the run's extracted {name} is {value[0]} um x {value[1]} um, "
+                             f"not the {device.width} um x {device.length} um of its sizes")
+
+
+def _seeds(data: dict, where: str) -> tuple:
+    """(seed argument, first seed, last seed), failing on a seed that the gate draws."""
+    seed, seeds = data.get("seed"), data.get("seeds")
+    if not _whole(seed):
+        raise ModelError(f"{where}: seed must be the whole number given to signoff's --seed, not {seed!r}")
+    if not isinstance(seeds, list) or len(seeds) != 2 or not all(map(_whole, seeds)) or seeds[0] > seeds[1]:
+        raise ModelError(f"{where}: seeds must be [first, last] of the sample seeds, not {seeds!r}")
+    first, last = seeds
+    if first < GATE_SEEDS.stop and last >= GATE_SEEDS.start:
+        raise ModelError(f"{where}: seeds {first} to {last} meet those of --seed 0, which gate "
+                         f"comparator_offset, so the samples are not held out")
+    drawn = abs(seed) % SEED_WRAP * SEED_STRIDE + 1
+    if first != drawn:
+        raise ModelError(f"{where}: --seed {seed} draws from seed {drawn}, not {first}")
+    return seed, first, last
+
+
+def read_heldout(path: Path = HELDOUT) -> HeldOut:
+    """The held-out offset samples; a missing file, table or figure, too few samples or a gate seed fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no held-out offset samples; run tools/offset_calibration.py")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ModelError(f"{path}: not TOML ({error})") from None
+    for key in ("commit", "command", "date"):
+        if not isinstance(data.get(key), str) or not data[key].strip():
+            raise ModelError(f"{path}: {key} must name the run, not {data.get(key)!r}")
+    for table in ("design", "extracted", "wiring", *CORNERS):
+        if not isinstance(data.get(table), dict):
+            raise ModelError(f"{path}: the table [{table}] is missing")
+    seed, first, last = _seeds(data, str(path))
+
+    # sizes, checked against the run's extracted devices
+    comparator = _comparator(data["design"], str(path))
+    check_extracted(comparator, data["extracted"], str(path))
+    vcm = _number(data["design"], "vcm", path)
+    wires = {net: _number(data["wiring"], net, path) * 1e-15 for net in WIRED}
+
+    # offset at each corner
+    samples, sigma, mean = {}, {}, {}
+    for corner in CORNERS:
+        table, where = data[corner], f"{path}: [{corner}]"
+        count = table.get("samples")
+        if not _whole(count):
+            raise ModelError(f"{where}: samples must be a whole number, not {count!r}")
+        if count < HELDOUT_LEAST:
+            raise ModelError(f"{where}: {count} samples, fewer than {HELDOUT_LEAST}")
+        if count != last - first + 1:
+            raise ModelError(f"{where}: {count} samples, but the seeds {first} to {last} are {last - first + 1}")
+        samples[corner] = count
+        sigma[corner] = _number(table, "sigma_mv", where) * 1e-3
+        mean[corner] = _number(table, "mean_mv", where) * 1e-3
+        if sigma[corner] <= 0:
+            raise ModelError(f"{where}: sigma_mv is not positive")
+    return HeldOut(comparator, vcm, wires, seed, samples, sigma, mean)
+
+
 @dataclass(frozen=True)
 class Factors:
     """Measured over modelled, at one corner."""
@@ -200,19 +304,25 @@ def _offset(model: Raw) -> float:
     return math.sqrt(model.pair ** 2 + (model.latch / (LATCH_GAIN * model.gain)) ** 2)
 
 
-def calibrate(runs: list) -> dict:
-    """{corner: Factors} of the last bench run, the one nearest the design point.
+def calibrate(runs: list, heldout: HeldOut) -> dict:
+    """{corner: Factors} of the last bench run, the one nearest the design point,
+    with the offset of the held-out samples.
 
-    The sigma of 40 samples is uncertain by about 11 % against the true sigma,
-    but the samples draw the same mismatch for nearby sizes, so the last run's
-    factor carries its own draw to the next design."""
+    The offset factor is the held-out sigma over the model's at the held-out
+    run's sizes, so the 40 samples that gate comparator_offset do not set it.
+    The sigma of 100 samples is uncertain by about 7 % against the true sigma,
+    and nearby sizes draw the same mismatch, so the factor carries the
+    held-out draw to the next design."""
     runs = list(runs)
     if not runs:
         raise ModelError("no bench runs to calibrate on")
+    if not isinstance(heldout, HeldOut):
+        raise ModelError(f"the offset needs held-out samples, not {heldout!r}")
     last = runs[-1]
     factors = {}
     for corner in CORNERS:
         model = raw(last.comparator, last.vcm, corner, last.wires)
+        held = raw(heldout.comparator, heldout.vcm, corner, heldout.wires)
         measured = last.measured[corner]
         t1 = measured["t1_ns"] * 1e-9
         charge = measured["current_ua"] * 1e-6 / (DECISIONS * CONVERSIONS)
@@ -221,16 +331,20 @@ def calibrate(runs: list) -> dict:
             raise ModelError(f"{corner}: the decision time does not exceed t1")
         area = last.comparator.input_pair.width * last.comparator.input_pair.length
         factors[corner] = Factors(t1=t1 / model.t1, noise=measured["noise_uv"] * 1e-6 / model.noise,
-                                  offset=measured["offset_mv"] * 1e-3 / _offset(model),
+                                  offset=heldout.sigma[corner] / _offset(held),
                                   charge=charge - model.charge, tau=regeneration / (REGENERATION * model.tau),
                                   kickback=measured["kickback_lsb"] / area)
     return factors
 
 
-@lru_cache(maxsize=4)
 def _default(path: str) -> tuple:
+    return _calibrated(path, str(HELDOUT))
+
+
+@lru_cache(maxsize=4)
+def _calibrated(path: str, heldout: str) -> tuple:
     runs = read_benches(Path(path))
-    return runs[-1], calibrate(runs)
+    return runs[-1], calibrate(runs, read_heldout(Path(heldout)))
 
 
 # ------------------------------------------------------------------ figures ---

@@ -12,7 +12,7 @@ from blocksizer import strongarm
 from blocksizer.cells.comparator import Size
 from blocksizer.design import load
 from blocksizer.equations import BOLTZMANN
-from blocksizer.strongarm import CORNERS, ModelError, calibrate, figures, raw, read_benches
+from blocksizer.strongarm import CORNERS, ModelError, calibrate, figures, raw, read_benches, read_heldout
 
 BENCHES = strongarm.BENCHES
 
@@ -34,18 +34,20 @@ def test_calibration_gives_back_the_last_run(benches, corner):
     found = figures(benches.comparator, benches.vcm, corner)
     measured = benches.measured[corner]
     for name in strongarm.FIGURES:
-        assert getattr(found, name) == pytest.approx(measured[name], rel=1e-9), name
+        # offset: from the held-out samples, tests/test_offset_heldout.py
+        if name != "offset_mv":
+            assert getattr(found, name) == pytest.approx(measured[name], rel=1e-9), name
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["as_written", "reversed"])
 def test_calibration_follows_the_last_run_in_either_order(runs, order):
     ordered = runs[::order]
-    factors = calibrate(ordered)
+    factors = calibrate(ordered, read_heldout())
     last = ordered[-1]
     for corner in CORNERS:
         model = raw(last.comparator, last.vcm, corner, last.wires)
         assert factors[corner].t1 * model.t1 == pytest.approx(last.measured[corner]["t1_ns"] * 1e-9)
-    assert calibrate(runs[::-1])["tt"].t1 != pytest.approx(calibrate(runs)["tt"].t1)
+    assert calibrate(runs[::-1], read_heldout())["tt"].t1 != pytest.approx(calibrate(runs, read_heldout())["tt"].t1)
 
 
 def test_the_data_file_names_its_runs(runs):
@@ -90,7 +92,7 @@ def test_a_decision_no_later_than_t1_fails(tmp_path):
     path = tmp_path / "benches.toml"
     path.write_text(text[:last] + re.sub(r"decide_ns +=.*", "decide_ns    = 0.5", text[last:], count=1))
     with pytest.raises(ModelError, match=r"tt: the decision time does not exceed t1"):
-        calibrate(read_benches(path))
+        calibrate(read_benches(path), read_heldout())
 
 
 # ------------------------------------------------------- hand calculation ---
