@@ -765,8 +765,63 @@ benches. tools/comparator_calibration.py reads the values of a whole
 ``signoff run signoff/adc.toml``, the extracted wiring and the run's sizes
 into blocksizer/data/comparator_benches.toml. The model is calibrated on the
 last run of that file, a factor for each figure and corner, and an added
-charge. The sigma of 40 offset samples is uncertain by about 11 %, but nearby
-sizes draw the same mismatch, so the factor carries the run's own draw.
+charge. The offset is the exception, and is calibrated on held-out samples.
+
+The row comparator_offset is judged on the sigma of 40 mismatch samples with
+the seeds 1 to 40. A factor taken from those samples would carry their draw
+into the margin of the design point. tools/offset_calibration.py therefore
+reads the values of a ``signoff sim`` of the offset bench with a seed
+argument other than 0 into blocksizer/data/comparator_heldout.toml, together
+with the sizes, the extracted devices and the extracted wiring of that run.
+The tool and the model's reader fail on a sample seed that ``--seed 0`` can
+draw, on fewer than 100 samples at a corner and on extracted devices that
+differ from the sizes. The offset factor at each corner is the held-out
+sigma over the model's sigma at the held-out sizes. The sigma of 100 samples
+is uncertain by about 7 % against the true sigma, and that of 40 samples by
+about 11 %.
+
+The offset sigma of the gate's samples and of the held-out samples is given
+in the following table. The held-out samples were run at commit ee85cc1 with
+``signoff sim signoff/adc.toml comparator_offset --corner tt,ss_hot,ff_cold
+--samples 100 --seed 7 -j 3`` (seeds 70001 to 70100) on the extracted
+comparator. Its sizes are those of 2c2d0ed, which ee85cc1 keeps. The gate's
+figures are those of ``signoff run signoff/adc.toml`` at each commit.
+
+.. list-table:: Offset sigma of the gate's and the held-out samples
+   :header-rows: 1
+
+   * - Samples
+     - Sizes of
+     - tt (mV)
+     - ss_hot (mV)
+     - ff_cold (mV)
+   * - 40 (seeds 1 to 40), run at c76e67a, the last run of the bench data
+     - c76e67a
+     - 1.631
+     - 1.728
+     - 1.664
+   * - 40 (seeds 1 to 40), run at 2c2d0ed
+     - 2c2d0ed
+     - 1.804
+     - 1.865
+     - 1.762
+   * - 100 (seeds 70001 to 70100), run at ee85cc1, held out
+     - 2c2d0ed
+     - 2.185
+     - 2.292
+     - 2.185
+
+The held-out mean is +0.04 mV at tt, +0.09 mV at ss_hot and +0.03 mV at
+ff_cold, and the samples lie from -5.22 mV to +5.22 mV at each corner. At the
+sizes of 2c2d0ed the held-out sigma is above the 2.10 mV of the row
+comparator_offset at every corner. The row itself is judged on the 40 samples
+of ``--seed 0``.
+
+From commit 604fb60 the study's model is calibrated on these held-out
+samples. Its offset factor is 1.074 at tt, 1.097 at ss_hot and 1.075 at
+ff_cold, where the gate's samples of c76e67a gave 0.921, 0.948 and 0.941. At
+the sizes of 2c2d0ed the model gives the held-out sigma, in place of the
+1.873 mV, 1.980 mV and 1.913 mV that it gave before.
 
 The charge a decision shows the calibration. At the hand-set sizes of commit
 91da9f5 the model gives 395.7 fC at tt, and the extracted cell drew 564.9 fC
@@ -777,7 +832,7 @@ The schematic alone drew 412 fC at tt (design review finding 18), so a model of 
 current 40 % low. The calibration of the last run (commit c76e67a) adds
 176 fC at tt, 193 fC at ss_hot and 185 fC at ff_cold.
 
-The study was run three times, each time on the calibration of the runs
+The study was run four times, each time on the calibration of the runs
 before it. The attempts are given in the following table, with the figures of
 ``signoff run signoff/adc.toml`` at each commit.
 
@@ -799,6 +854,9 @@ before it. The attempts are given in the following table, with the figures of
    * - 2c2d0ed
      - c76e67a
      - every comparator row met except comparator_trnoise, which was open before (0.945 against at most 0.919), and the stretch row comparator_meta reads 1.88e-8 at ss_hot against 1.67e-8
+   * - (none)
+     - c76e67a, offset on the held-out samples of ee85cc1
+     - no trial of 600 met every constraint (``python -m blocksizer size`` on a copy of the design file at 604fb60), and the design point of 2c2d0ed misses the study's comparator_offset bound of 1.995 mV by 9.5 % at tt, 14.9 % at ss_hot and 9.5 % at ff_cold
 
 The model's error at the design point, from the figures of the run at
 2c2d0ed against those it predicted, is given in the following table.
