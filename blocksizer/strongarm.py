@@ -12,7 +12,7 @@ from blocksizer import devicedata
 from blocksizer.ramp import CORNERS
 from blocksizer.cells.comparator import Comparator, Size
 from blocksizer.cells.comparator import SIZED
-from blocksizer.equations import BOLTZMANN
+from blocksizer.equations import BOLTZMANN, Port
 
 BENCHES = Path(__file__).resolve().parent / "data" / "comparator_benches.toml"
 HELDOUT = Path(__file__).resolve().parent / "data" / "comparator_heldout.toml"
@@ -23,7 +23,6 @@ FIGURES = ("current_ua", "t1_ns", "noise_uv", "offset_mv", "decide_ns", "kickbac
 NMOS_AVT     = 3.9e-3      # V um, threshold mismatch of sg13_lv_nmos
 JUNCTION     = 0.5e-15     # F per um of drain or source width
 DECISIONS    = 27          # a conversion
-CONVERSIONS  = 1e6         # a second
 REGENERATION = 7.0         # ln of half VDD over the latch's starting imbalance
 LATCH_GAIN   = 2.0         # gain to the latch nmos over (gm/Id) Vth, measured 2.1 by hand
 
@@ -329,7 +328,7 @@ def calibrate(runs: list, heldout: HeldOut) -> dict:
         held = raw(heldout.comparator, heldout.vcm, corner, heldout.wires)
         measured = last.measured[corner]
         t1 = measured["t1_ns"] * 1e-9
-        charge = measured["current_ua"] * 1e-6 / (DECISIONS * CONVERSIONS)
+        charge = measured["current_ua"] * 1e-6 / (DECISIONS * Port.conversion_rate)
         regeneration = measured["decide_ns"] * 1e-9 - t1
         if regeneration <= 0:
             raise ModelError(f"{corner}: the decision time does not exceed t1")
@@ -379,5 +378,5 @@ def figures(comparator: Comparator, vcm: float, corner: str, path: Path = BENCHE
     return Figures(corner=corner, t1_ns=t1 * 1e9, noise_uv=calibration.noise * model.noise * 1e6,
                    offset_mv=offset * 1e3,
                    decide_ns=(t1 + calibration.tau * REGENERATION * model.tau) * 1e9,
-                   current_ua=charge * DECISIONS * CONVERSIONS * 1e6, kickback_lsb=calibration.kickback * area,
+                   current_ua=charge * DECISIONS * Port.conversion_rate * 1e6, kickback_lsb=calibration.kickback * area,
                    input_ff=model.c_input * 1e15)
