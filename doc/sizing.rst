@@ -676,7 +676,7 @@ model is calibrated at one point.
    * - total noise at 125 C, quantisation, 2 kT/C of the array, the comparator and 0.05 LSB for the ladder and references
      - at most 0.52 LSB
      - architecture section 4.2
-   * - attenuation of the array at cap_bcs with the other capacitance of the top plate (57.4 fF) and the comparator's input
+   * - attenuation of the array at cap_bcs with the other capacitance of the top plate (56.4 fF, blocksizer/data/extracted.toml) and the comparator model's input
      - at least 0.9
      - Cp budget of architecture section 4.2, finding 24
    * - comparator offset sigma, each corner

@@ -103,7 +103,7 @@ The repository is laid out as follows.
 
 | path | contents |
 |------|----------|
-| blocksizer/ | the package: kit facts, design equations, Monte Carlo, the design file's reader and writer, the optimiser and its comparator and ramp models, devices, cells/ (one module a cell and the registry that `make` builds), layout/, netlist/, extracted-netlist figures, device figures read from the tables in data/ that tools/mos_table.py, tools/switch_table.py and tools/switch_ron.py write, the comparator's bench figures in data/ that tools/comparator_calibration.py writes, and bench/ (the benches' post scripts) |
+| blocksizer/ | the package: kit facts, design equations, Monte Carlo, the design file's reader and writer, the optimiser and its comparator and ramp models, devices, cells/ (one module a cell and the registry that `make` builds), layout/, netlist/, extracted-netlist figures, device figures read from the tables in data/ that tools/mos_table.py, tools/switch_table.py and tools/switch_ron.py write, the comparator's bench figures in data/ that tools/comparator_calibration.py writes, its held-out offset samples that tools/offset_calibration.py writes, the extracted figures of the sizing that tools/extracted_figures.py writes, and bench/ (the benches' post scripts) |
 | design/ | adc.toml, the design point that `blocksizer size` writes |
 | signoff/ | adc.toml, the locked adc.limits.toml, crossings.toml for runs outside CI and the pending list |
 | benches/ | ngspice decks that signoff runs on the extracted cells (comparator trip point, offset, noise, transient noise, metastability, kickback and current; DAC plate capacitances; switch on-resistance), and in benches/parts/ the deck parts that several decks include |
