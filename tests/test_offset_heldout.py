@@ -389,5 +389,5 @@ def test_the_tool_on_a_missing_tail_half_fails(tool, run, tmp_path):
 def test_the_tool_on_a_deck_of_another_vcm_fails(tool, run, tmp_path):
     deck = run / "spec" / "comparator_offset" / "ss_hot_sample_70001" / "run.sp"
     deck.write_text(re.sub(r"vcm\s*=\s*\S+", "vcm = 0.45", deck.read_text()))
-    with pytest.raises(SystemExit, match=r"hold VCM \[0.41, 0.45\]|decks hold VCM 0.45"):
+    with pytest.raises(SystemExit, match=rf"hold VCM \[{load().vcm:g}, 0.45\]|decks hold VCM 0.45"):
         tool.main(["--run", str(run), "--commit", "HEAD", "--command", COMMAND, "--out", str(tmp_path / "out.toml")])
