@@ -189,7 +189,7 @@ in the following table with their status in this project.
      - medium
      - The 9 um2 array is 0.8955 pF, so the Cp budget of 100 fF gives an attenuation of 0.8995, and with the capacitors at cap_bcs (0.809 pF) 0.9 needs Cp of 89.9 fF or less. Offset, noise and meta figures referred to VIN would read about 1 % high at ff_cold against a budget that assumed 0.9.
      - Set the Cp budget from the chosen unit at cap_bcs (Ctot / 9), and hold it where the extracted slice gives Cp.
-     - met in the study: its attenuation constraint takes the array at cap_bcs with 57.4 fF of the drawn array's other capacitance and the comparator's input, and gives 0.932 at the design point (sizing, section 4.2).
+     - met in the study: its attenuation constraint takes the array at cap_bcs with 56.4 fF of the drawn array's other capacitance (blocksizer/data/extracted.toml) and the comparator model's input, and gives 0.919 at the design point of commit 79fa620 (sizing, section 4.4).
    * - 25
      - medium
      - The chance that the worst of 40 samples exceeds 0.8 LSB is 2.4 % from the SAR steps and 3.9 % from the whole transfer at 9 um2, because the ramp unit's own mismatch adds to every code at a SAR boundary. The architecture's figures match the SAR steps at 9 um2 and the whole transfer at 16 um2.
@@ -254,6 +254,25 @@ this project.
      - With ladder taps 2 and 18 forced from the reference pins, the ramp's step charge flows in the nets that hold the bottom plates, so the top plates move with the tap and the SAR word.
      - The ladder's taps are forced from their own lines, RAMP_REFP and RAMP_REFN, and the refs bench loads them with the ladder's step currents.
      - not built yet (plan:adc_ramp, plan:refs).
+
+Rerunning the comparator's offset on samples other than the 40 that gate its
+row found one more fault in the method (35). It is listed in the following
+table with its status in this project.
+
+.. list-table:: Finding of the held-out reruns
+   :header-rows: 1
+   :widths: 4 8 30 26 32
+
+   * - No
+     - Severity
+     - Failing case
+     - Fix
+     - Status
+   * - 35
+     - medium
+     - The comparator model was calibrated on the offset bench's runs, whose 40 fixed seeds also gate the row comparator_offset, so the design point's margin was partly the luck of those draws.
+     - Calibrate mismatch on a separate seed set, and keep each extracted constant once with its run.
+     - met in the study: the offset factor comes from 100 samples a corner with the seeds 70001 to 70100 (blocksizer/data/comparator_heldout.toml), which gave 2.19 mV to 2.29 mV at the sizes of 2c2d0ed, where the gate's 40 gave 1.76 mV to 1.87 mV; the extracted figures of the sizing are in blocksizer/data/extracted.toml (sizing, section 4.3).
 
 5 Pending Rows
 ==============
