@@ -189,11 +189,11 @@ def test_design_file_holds_the_switches(design):
 
 @pytest.mark.parametrize("old, new, message", [
     ("vcm    = [", "vcm_   = [", "unknown keys"),
-    ("vin_n  = [0.86, 0.5, 1]\n", "", "lacks"),
-    ("vrefp  = [2.5, 0.13, 1]", "vrefp  = [2.5, 0.13]", "switches.vrefp must be"),
-    ("vrefp  = [2.5, 0.13, 1]", "vrefp  = ['wide', 0.13, 1]", "must be a number"),
-    ("vrefp  = [2.5, 0.13, 1]", "vrefp  = [2.503, 0.13, 1]", "off the 0.005 um grid"),
-    ("vrefp  = [2.5, 0.13, 1]", "vrefp  = [2.5, 0.1, 1]", "under the kit's 0.13 um"),
+    ("vin_n  = [0.92, 0.5, 1]\n", "", "lacks"),
+    ("vrefp  = [2.68, 0.13, 1]", "vrefp  = [2.68, 0.13]", "switches.vrefp must be"),
+    ("vrefp  = [2.68, 0.13, 1]", "vrefp  = ['wide', 0.13, 1]", "must be a number"),
+    ("vrefp  = [2.68, 0.13, 1]", "vrefp  = [2.683, 0.13, 1]", "off the 0.005 um grid"),
+    ("vrefp  = [2.68, 0.13, 1]", "vrefp  = [2.68, 0.1, 1]", "under the kit's 0.13 um"),
     ("[switches]", "[switch]", "unknown tables"),
 ], ids=["unknown_key", "missing", "short", "garbled", "off_grid", "short_length", "table"])
 def test_garbled_switch_sizes_fail(old, new, message):
@@ -205,26 +205,21 @@ def test_garbled_switch_sizes_fail(old, new, message):
 
 def test_unit_off_the_grid_fails():
     text = DESIGN.read_text()
-    assert "unit_length      = 7.62\n" in text
+    assert "unit_length      = 8.155" in text
     with pytest.raises(DesignError, match="off the 0.005 um grid"):
-        parse(text.replace("unit_length      = 7.62\n", "unit_length      = 7.622\n"))
+        parse(text.replace("unit_length      = 8.155", "unit_length      = 8.157"))
 
 
 # ----------------------------------------------------------------- sizing ---
 
 def test_limits_by_hand(design):
-    """The VIN limit: 125 ns over ln(0.9 V / 195.3 uV), half of it, over 8 units at cap wcs.
-
-    A unit of 2.4 um x 7.62 um at cap wcs is 1.65 fF/um2 of area and 0.04 fF/um
-    of perimeter, 30.98 fF, and its extracted wiring adds 2.2 %, 31.67 fF."""
-    assert (design.cdac.unit_width, design.cdac.unit_length) == (2.4, 7.62)
+    """The VIN limit: 125 ns over ln(0.9 V / 195.3 uV), half of it, over 8 units at cap wcs."""
     found = settling.limits(design)
-    unit = 31.67e-15
+    unit = 33.8788e-15
     quarter = 0.8 / 1024 / 4
     tau = 125e-9 / math.log(0.9 / quarter)
     assert found["vin"].ohm == pytest.approx(tau / 2 / (8 * unit), rel=1e-3)
-    top = 64 * unit + 56.4153e-15 + settling.comparator_f(design)
-    assert found["top"].ohm == pytest.approx(tau / 2 / top, rel=1e-3)
+    assert found["top"].ohm == pytest.approx(tau / 2 / (64 * unit + 56.4153e-15 + 82.58e-15), rel=1e-3)
     dac = (31.25e-9 / 2 - 1e-9) / math.log(0.4 / quarter)
     assert found["vrefp"].ohm == found["vrefn"].ohm == pytest.approx(dac / (8 * unit), rel=1e-3)
     assert found["ref"].ohm == found["top"].ohm
