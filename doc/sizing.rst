@@ -637,20 +637,30 @@ capacitors, tail and both latch pairs of the comparator, VCM, and the
 ladder's total resistance and tap-gate width. Its objective is the column's
 supply current at ff_cold, where the current is largest. The design point is
 written to design/adc.toml, which ``make`` reads to build every cell. The
-study depends on its seed and trial count alone, so the file is repeated by
-its command.
+study follows from its seed, its trial count and the data files of
+blocksizer/data, which hold the calibration of the comparator model
+(section 4.3), the extracted figures of the array and the comparator's input,
+and the device tables. Its command repeats the file only while these and
+the code are unchanged.
 
 ::
 
    python -m blocksizer size
 
-The command wrote the committed file of commit 2c2d0ed. Run again by hand on
-the working tree after that commit, it wrote the same file in 156 s of wall
-time on one core. 164 of the 600 trials met every constraint. The
-study is not run to convergence. The best of its 600 trials has a unit of
-19.57 um^2, while with the other sizes of the design point the DNL
-constraint holds down to 17.0 um^2 (section 4.4), because the objective
-changes by only 0.071 uA per um^2 of unit.
+The command wrote the committed file of commit 79fa620 in 375 s of wall time
+and 374 s of CPU time on one core (``taskset -c 5``). 183 of its 600 trials
+met every constraint. Run again at commit 4ed94b8 on a copy of the design file
+of commit 7973d5c (``python -m blocksizer size --design`` with the copy), it
+wrote the same file in 438 s of wall time and 418 s of CPU time. The file of
+the design point before it, that of commit 2c2d0ed, was not what the command
+wrote at commit ee85cc1. Run there on a copy of the design file, the study
+wrote a unit of 2.4 um x 7.05 um (16.92 um^2). The cause was not traced.
+
+The study is not run to convergence. With the other sizes of its best trial,
+every constraint is met by a unit from 17.59 um^2 to 18.68 um^2 (section
+4.4). The study chose 18.29 um^2, which draws 0.049 uA more than the least
+unit of that range, because the objective changes by only 0.071 uA per um^2
+of unit.
 
 4.2 Constraints
 ---------------
@@ -848,8 +858,8 @@ The schematic alone drew 412 fC at tt (design review finding 18), so a model of 
 current 40 % low. The calibration of the last run (commit c76e67a) adds
 176 fC at tt, 193 fC at ss_hot and 185 fC at ff_cold.
 
-The study was run four times, each time on the calibration of the runs
-before it. The attempts are given in the following table, with the figures of
+The study was run on five calibrations, each made from the runs before it.
+The attempts are given in the following table, with the figures of
 ``signoff run signoff/adc.toml`` at each commit.
 
 .. list-table:: Attempts of the study
@@ -873,9 +883,13 @@ before it. The attempts are given in the following table, with the figures of
    * - (none)
      - c76e67a, offset on the held-out samples of ee85cc1
      - no trial of 600 met every constraint (``python -m blocksizer size`` on a copy of the design file at 604fb60), and the design point of 2c2d0ed misses the study's comparator_offset bound of 1.995 mV by 9.5 % at tt, 14.9 % at ss_hot and 9.5 % at ff_cold
+   * - 79fa620
+     - 7973d5c (the comparator and DAC of 2c2d0ed), offset on the held-out samples of ee85cc1
+     - 183 of 600 trials met every constraint, and the best is the design point of section 4.4, whose figures after extraction are given in datasheet sections 7.8 and 8.5
 
-The model's error at the design point, from the figures of the run at
-2c2d0ed against those it predicted, is given in the following table.
+The model's error at the design point of 2c2d0ed, from the figures of the
+run at 2c2d0ed against those that the model predicted on the calibration of
+c76e67a, is given in the following table.
 
 .. list-table:: The model against the extracted comparator at 2c2d0ed
    :header-rows: 1
@@ -910,49 +924,66 @@ The model's error at the design point, from the figures of the run at
      - 8.27
 
 The noise reads 3 % to 6 % low, more than its 5 % of margin at ss_hot, so
-the row comparator_noise is met by 0.7 uV. The next calibration should add
-the run of 2c2d0ed.
+the row comparator_noise is met by 0.7 uV. The calibration of 79fa620 adds
+the run of 7973d5c, whose comparator and DAC are those of 2c2d0ed.
 
 4.4 The Design Point
 --------------------
 
-The design point of commit 2c2d0ed is given in the following table.
+The design point of commit 79fa620 is given in the following table, with
+that of commit 2c2d0ed beside it. The switches follow the unit and the input
+pair (datasheet section 9.3), and design/adc.toml holds their sizes.
 
-.. list-table:: Design point of the study (design/adc.toml at 2c2d0ed)
+.. list-table:: Design point of the study (design/adc.toml at 79fa620 and at 2c2d0ed)
    :header-rows: 1
 
    * - Variable
-     - Value
+     - 79fa620
+     - 2c2d0ed
    * - unit of adc_cdac
+     - 2.4 um x 7.62 um (18.288 um^2)
      - 2.4 um x 8.155 um (19.572 um^2)
    * - reference plate
+     - 11.28 um x 109.255 um
      - 11.28 um x 116.665 um
    * - input pair MI1, MI2 (W x L)
+     - 8.5 um x 1.3 um
      - 4.9 um x 1.65 um
    * - integration capacitors MC1, MC2
+     - 8.9 um x 0.5 um
      - 7.9 um x 0.5 um
    * - tail MT1 and MT2 together
+     - 1.0 um x 0.13 um
      - 3.94 um x 0.13 um
    * - latch nmos ML1, ML2
+     - 5.6 um x 0.65 um
      - 5.9 um x 0.3 um
    * - latch pmos ML3, ML4
+     - 2.2 um x 0.48 um
      - 1.3 um x 0.3 um
    * - VCM
+     - 0.37 V
      - 0.41 V
-   * - ladder, whole
-     - 630 Ohm at res_typ and 27 C
-   * - tap gates
-     - 90.5 um x 0.13 um, bootstrapped at every tap
+   * - ladder, whole, at res_typ and 27 C
+     - 610 Ohm
+     - 630 Ohm
+   * - tap gates, bootstrapped at every tap
+     - 45.5 um x 0.13 um
+     - 90.5 um x 0.13 um
+
+The input pair of 79fa620 has 11.05 um^2 of gate against 8.085 um^2, because
+the offset factors of the held-out samples put the point of 2c2d0ed 9.5 % to
+14.9 % over the study's offset bound (section 4.3). The pair's offset sigma
+falls as the inverse square root of its area, and the larger pair brings the
+offset within its bound at every corner. The unit is 6.6 % smaller.
 
 The margin of each constraint is given in the following table. The study
-printed these figures at 2c2d0ed, and tools/unit_margins.py prints the same
-figures for the committed file at a76fc3d, but for the DNL chance. At
-2c2d0ed the study held the share of the sets, 0.001 at every corner, which is
-one set of 1000. The DNL rows give the bound of section 4.2 instead. The
-margins of the comparator are those of the model against its bound with 5 %
-kept back.
+printed these figures for the committed file, and ``python3
+tools/unit_margins.py --step 0.043`` prints the same figures for it at commit
+4ed94b8. The margins of the comparator are those of the model against its
+bound with 5 % kept back.
 
-.. list-table:: Margins of the design point (python -m blocksizer size at 2c2d0ed, DNL rows from python3 tools/unit_margins.py at a76fc3d)
+.. list-table:: Margins of the design point (python -m blocksizer size, the run that wrote the file of 79fa620)
    :header-rows: 1
 
    * - Constraint
@@ -962,164 +993,168 @@ kept back.
      - Margin
    * - dnl_chance
      - tt
-     - 0.00556
+     - 0.005559
      - <= 0.01
-     - +44.4 %
+     - +44.41 %
    * - dnl_chance
      - ss_hot
-     - 0.00556
+     - 0.008742
      - <= 0.01
-     - +44.4 %
+     - +12.58 %
    * - dnl_chance
      - ff_cold
-     - 0.00556
+     - 0.005559
      - <= 0.01
-     - +44.4 %
+     - +44.41 %
    * - comparator_noise
      - tt
-     - 205.9 uV
+     - 193.4 uV
      - <= 266.9 uV
-     - +22.9 %
+     - +27.55 %
    * - comparator_noise
      - ss_hot
-     - 263.9 uV
+     - 262.4 uV
      - <= 266.9 uV
-     - +1.1 %
+     - +1.69 %
    * - comparator_noise
      - ff_cold
-     - 173.1 uV
+     - 158.1 uV
      - <= 266.9 uV
-     - +35.2 %
+     - +40.77 %
    * - noise_total
      - ss_hot
-     - 0.485 LSB
+     - 0.484 LSB
      - <= 0.52 LSB
-     - +6.7 %
+     - +6.93 %
    * - attenuation
      - cap_bcs
-     - 0.9319
+     - 0.9192
      - >= 0.9
-     - +3.5 %
+     - +2.14 %
    * - comparator_offset
      - tt
-     - 1.873 mV
+     - 1.831 mV
      - <= 1.995 mV
-     - +6.1 %
+     - +8.23 %
    * - comparator_t1
      - tt
-     - 1.567 ns
+     - 1.397 ns
      - >= 0.8526 ns
-     - +83.8 %
+     - +63.83 %
    * - comparator_kickback
      - tt
-     - 0.02571 LSB
+     - 0.04036 LSB
      - <= 0.0475 LSB
-     - +45.9 %
+     - +15.02 %
    * - comparator_current
      - tt
-     - 12.44 uA
+     - 12.62 uA
      - <= 15.2 uA
-     - +18.1 %
+     - +16.96 %
    * - comparator_offset
      - ss_hot
-     - 1.98 mV
+     - 1.912 mV
      - <= 1.995 mV
-     - +0.7 %
+     - +4.14 %
    * - comparator_t1
      - ss_hot
-     - 1.953 ns
+     - 1.484 ns
      - >= 0.8526 ns
-     - +129.0 %
+     - +74.02 %
    * - comparator_kickback
      - ss_hot
-     - 0.04091 LSB
+     - 0.04385 LSB
      - <= 0.0475 LSB
-     - +13.9 %
+     - +7.68 %
    * - comparator_current
      - ss_hot
-     - 11.87 uA
+     - 11.65 uA
      - <= 15.2 uA
-     - +21.9 %
+     - +23.36 %
    * - comparator_offset
      - ff_cold
-     - 1.913 mV
+     - 1.827 mV
      - <= 1.995 mV
-     - +4.1 %
+     - +8.44 %
    * - comparator_t1
      - ff_cold
-     - 1.129 ns
+     - 1.092 ns
      - >= 0.8526 ns
-     - +32.4 %
+     - +28.03 %
    * - comparator_kickback
      - ff_cold
-     - 0.03615 LSB
+     - 0.04379 LSB
      - <= 0.0475 LSB
-     - +23.9 %
+     - +7.81 %
    * - comparator_current
      - ff_cold
-     - 13.79 uA
+     - 14.31 uA
      - <= 15.2 uA
-     - +9.3 %
+     - +5.84 %
    * - comparator_decide
      - ss_hot
-     - 8.209 ns
+     - 11.24 ns
      - <= 14.82 ns
-     - +44.6 %
+     - +24.13 %
    * - ramp_residue
      - ss_hot
-     - 0.05 LSB
+     - 0.04736 LSB
      - <= 0.125 LSB
-     - +60.0 %
+     - +62.11 %
    * - ramp_spread
      - ss_hot
-     - 0.05 LSB
+     - 0.04736 LSB
      - <= 0.05 LSB
-     - +0.0 %
+     - +5.29 %
    * - switch_overdrive
      - ss_cold
-     - 0.2521 V
+     - 0.2966 V
      - >= 0.15 V
-     - +68.1 %
+     - +97.71 %
    * - top_plate_floor
      - ss_hot
-     - 0.41 V
+     - 0.37 V
      - >= 0.36 V
-     - +13.9 %
+     - +2.78 %
    * - top_plate_ceiling
      - ss_hot
-     - 0.77 V
+     - 0.73 V
      - <= 1.08 V
-     - +28.7 %
+     - +32.41 %
    * - slice_width
      - layout
      - 19.64 um
      - <= 20 um
-     - +1.8 %
+     - +1.80 %
    * - supply_current
      - tt
-     - 46.34 uA
+     - 46.47 uA
      - <= 50 uA
-     - +7.3 %
+     - +7.06 %
    * - supply_current
      - ss_hot
-     - 45.74 uA
+     - 45.46 uA
      - <= 50 uA
-     - +8.5 %
+     - +9.08 %
    * - supply_current
      - ff_cold
-     - 47.72 uA
+     - 48.21 uA
      - <= 50 uA
-     - +4.6 %
+     - +3.57 %
 
-The constraints that bind are the ramp's tap-to-tap spread, the comparator's
-offset and noise at ss_hot, and the slice width, which the lengths of the
-drawn devices set.
+The least margins are those of the comparator's noise at ss_hot (1.7 %), the
+slice width (1.8 %), which the lengths of the drawn devices set, the
+attenuation (2.1 %) and the top plate's floor at VCM = 0.37 V (2.8 %). The
+DNL chance at ss_hot counts three sets of 1000, the most that its bound
+accepts.
 
 The count of sets behind the DNL chance at each corner is given in the
 following table, against 0.8 LSB and against 0.6 LSB, with the same
-systematic terms. One set of the 1000 exceeds 0.8 LSB at every corner.
+systematic terms. One set of the 1000 exceeds 0.8 LSB at tt and at ff_cold,
+and three sets exceed it at ss_hot. At the point of 2c2d0ed one set exceeded
+0.8 LSB at every corner.
 
-.. list-table:: Sets of 40 samples above the limit at the design point, of 1000 (python3 tools/unit_margins.py at a76fc3d)
+.. list-table:: Sets of 40 samples above the limit at the design point, of 1000 (python -m blocksizer size, the run that wrote the file of 79fa620)
    :header-rows: 1
 
    * - Corner
@@ -1131,32 +1166,32 @@ systematic terms. One set of the 1000 exceeds 0.8 LSB at every corner.
    * - tt
      - 1
      - 0.556
-     - 115
-     - 11.50
-     - 13.64
+     - 228
+     - 22.80
+     - 25.53
    * - ss_hot
-     - 1
-     - 0.556
-     - 296
-     - 29.60
-     - 32.54
+     - 3
+     - 0.874
+     - 387
+     - 38.70
+     - 41.80
    * - ff_cold
      - 1
      - 0.556
-     - 103
-     - 10.30
-     - 12.35
+     - 184
+     - 18.40
+     - 20.94
 
-The constraint that sets the unit's area is found by changing the unit's
-length of the committed file in steps of 0.05 um, from 3.75 um to 10.415 um.
-The reference plate and the switches follow the unit as in a trial of the
-study, and every other size is kept. Where a constraint first fails, the
-steps are repeated on the study's grid of 0.005 um. The length at which each
-constraint first fails is given in the following table. No other
-constraint fails between 9.0 um^2 and 25.0 um^2, and the total noise keeps
-4.8 % of margin at 9.0 um^2.
+The constraints that bound the unit's area are found by changing the unit's
+length of the committed file in steps of 0.043 um, which divide the range
+from 3.75 um to 10.415 um on either side of the unit. The reference plate
+and the switches follow the unit as in a trial of the study, and every other
+size is kept. Where a constraint first fails, the steps are repeated on the
+study's grid of 0.005 um. The length at which each constraint first fails is
+given in the following table. No other constraint fails between 9.0 um^2 and
+25.0 um^2, and the total noise keeps 5.1 % of margin at 9.0 um^2.
 
-.. list-table:: First failure of each constraint as the unit changes (python3 tools/unit_margins.py at a76fc3d)
+.. list-table:: First failure of each constraint as the unit changes (python3 tools/unit_margins.py --step 0.043 at 4ed94b8)
    :header-rows: 1
 
    * - Constraint
@@ -1166,69 +1201,71 @@ constraint fails between 9.0 um^2 and 25.0 um^2, and the total noise keeps
      - Figure there
    * - ramp_spread, ss_hot
      - larger
-     - 8.160
-     - 19.584
-     - 0.05007 LSB
+     - 7.790
+     - 18.696
+     - 0.05003 LSB
    * - dnl_chance, ss_hot
      - smaller
-     - 7.085
-     - 17.004
-     - 4 sets of 1000, bound 1.021 %
-   * - dnl_chance, ff_cold
-     - smaller
-     - 6.380
-     - 15.312
+     - 7.325
+     - 17.580
      - 4 sets of 1000, bound 1.021 %
    * - dnl_chance, tt
      - smaller
-     - 6.305
-     - 15.132
+     - 6.630
+     - 15.912
+     - 4 sets of 1000, bound 1.021 %
+   * - dnl_chance, ff_cold
+     - smaller
+     - 6.535
+     - 15.684
      - 4 sets of 1000, bound 1.021 %
    * - share of the sets above 1 %, ss_hot
      - smaller
-     - 5.895
-     - 14.148
+     - 6.030
+     - 14.472
      - 11 sets of 1000
    * - attenuation, cap_bcs
      - smaller
-     - 5.340
-     - 12.816
+     - 6.010
+     - 14.424
      - below 0.9
+   * - share of the sets above 1 %, tt
+     - smaller
+     - 5.665
+     - 13.596
+     - 11 sets of 1000
+   * - share of the sets above 1 %, ff_cold
+     - smaller
+     - 5.640
+     - 13.536
+     - 11 sets of 1000
 
-The unit sits at the edge of the ramp's tap-to-tap spread. The spread grows
-with the ramp's load, which is the array, so with the ladder and tap gates of
-the design point a unit one grid step longer fails it. The study has no
-reason to take a larger unit either, because the column current at ff_cold
-rises by 0.071 uA per um^2 of unit, the current that charges the array. A
-smaller unit meets every constraint down to 17.0 um^2, where the bound of
-the DNL chance at ss_hot fails first, and would draw 0.18 uA less. The area
-of 19.57 um^2 is therefore set by the ramp's spread with the ladder that the
-study chose, and not by the DNL chance. The share of the sets alone, which
-the study held before the bound, passes 1 % at 14.1 um^2. The attenuation
-follows at 12.8 um^2.
-
-The committed file was written before the study held the bound, and its
-point meets the bound at every corner. Run on a copy of the file at commit
-76b2fff with the bound, the study wrote a unit of 2.4 um x 9.145 um
-(21.95 um^2) and 48.24 uA at ff_cold, against the 47.72 uA of the committed
-point. One set of 1000 exceeds 0.8 LSB at ss_hot and none at tt or ff_cold.
-The run took 354 s of wall time and 338 s of user time on one core of a
-loaded machine, and 115 of its 600 trials met every constraint. The same run
-at commit ee85cc1, before the bound, wrote a unit of 2.4 um x 7.05 um
-(16.92 um^2) and 47.43 uA at ff_cold, with four sets of 1000 above 0.8 LSB
-at ss_hot, which the bound does not accept. Neither run writes the
-committed file. The design point moves with small changes of the constraints
-because the study is not run to convergence.
+Every constraint is met at the steps from 17.592 um^2 to 18.684 um^2 of unit.
+Below that window the bound of the DNL chance at ss_hot fails first, where a
+fourth set of 1000 exceeds 0.8 LSB. Above it the ramp's tap-to-tap spread
+fails, which grows with the ramp's load, the array. The committed unit of
+18.288 um^2 lies 0.70 um^2 above the lower end and 0.40 um^2 below the upper
+end, so neither constraint sets it. The column current at ff_cold rises by
+0.071 uA per um^2 of unit, the current that charges the array. The least unit
+of the window (2.4 um x 7.33 um) would draw 48.164 uA against the 48.214 uA of
+the committed point, which is 0.049 uA less (optimise.column_current of
+optimise.with_unit at 7.33 um on design/adc.toml at 4ed94b8). At 2c2d0ed the
+unit sat at the upper end of its window, set by the ramp's spread. The share
+of the sets alone, which the study held before the bound, passes 1 % at
+14.47 um^2 at ss_hot, and the attenuation fails at 14.42 um^2.
 
 4.5 The Current Budget
 ----------------------
 
-The column's current at each corner is given in the following table, in uA.
-The comparator's line is the model's; the extracted comparator of 2c2d0ed
-drew 11.65 uA, 10.84 uA and 13.16 uA. The drivers and the logic are the
-architecture's estimates of section 4.4, which the slice's current bench will
-replace. The reference line is the array swung by 0.8 V once a conversion,
-and the ladder line its current over 1024 columns.
+The column's current at each corner is given in the following table, in uA,
+from the study's model (optimise.current_budget on design/adc.toml at commit
+4ed94b8). The totals are the supply_current figures of section 4.4. The
+comparator's line is the model's. The ``signoff run signoff/adc.toml`` of this
+point is not yet in this document, and the model's error at 2c2d0ed is given
+in section 4.3. The drivers and the logic are the architecture's estimates of
+section 4.4, which the slice's current bench will replace. The reference line
+is the array swung by 0.8 V once a conversion, and the ladder line its current
+over 1024 columns.
 
 .. list-table:: Column current of the design point (uA)
    :header-rows: 1
@@ -1238,29 +1275,29 @@ and the ladder line its current over 1024 columns.
      - ss_hot
      - ff_cold
    * - comparator
-     - 12.44
-     - 11.87
-     - 13.79
+     - 12.62
+     - 11.65
+     - 14.31
    * - drivers
      - 8.80
      - 8.80
      - 8.80
    * - reference
-     - 1.55
-     - 1.70
-     - 1.40
+     - 1.45
+     - 1.59
+     - 1.31
    * - logic
      - 22.00
      - 22.00
      - 22.00
    * - ladder
-     - 1.55
-     - 1.38
-     - 1.74
+     - 1.60
+     - 1.43
+     - 1.80
    * - total
-     - 46.34
-     - 45.74
-     - 47.72
+     - 46.47
+     - 45.46
+     - 48.21
 
 5 Performance
 =============
