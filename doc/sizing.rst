@@ -647,20 +647,20 @@ the code are unchanged.
 
    python -m blocksizer size
 
-The command wrote the committed file of commit 79fa620 in 375 s of wall time
-and 374 s of CPU time on one core (``taskset -c 5``). 183 of its 600 trials
-met every constraint. Run again at commit 4ed94b8 on a copy of the design file
-of commit 7973d5c (``python -m blocksizer size --design`` with the copy), it
-wrote the same file in 438 s of wall time and 418 s of CPU time. The file of
-the design point before it, that of commit 2c2d0ed, was not what the command
-wrote at commit ee85cc1. Run there on a copy of the design file, the study
-wrote a unit of 2.4 um x 7.05 um (16.92 um^2). The cause was not traced.
+The committed file is the one that the command wrote at commit 2c2d0ed. It
+was not what the command wrote at commit ee85cc1, where a run on a copy of
+the design file wrote a unit of 2.4 um x 7.05 um (16.92 um^2). The cause was
+not traced.
 
-The study is not run to convergence. With the other sizes of its best trial,
-every constraint is met by a unit from 17.59 um^2 to 18.68 um^2 (section
-4.4). The study chose 18.29 um^2, which draws 0.049 uA more than the least
-unit of that range, because the objective changes by only 0.071 uA per um^2
-of unit.
+With the offset calibrated on held-out samples (section 4.3) the command no
+longer writes a point that meets the comparator's rows after extraction. At
+commit 79fa620 it wrote a point in 375 s of wall time and 374 s of CPU time
+on one core (``taskset -c 5``), with 183 of its 600 trials meeting every
+constraint, and a rerun at commit 4ed94b8 wrote the same file in 438 s. That
+point failed the row comparator_kickback after extraction (section 4.4), and
+the design file was set back to the point of 2c2d0ed at commit 4f32d52. The
+command therefore writes another file than the committed one, and the
+pending row plan:study says so.
 
 4.2 Constraints
 ---------------
@@ -858,7 +858,7 @@ The schematic alone drew 412 fC at tt (design review finding 18), so a model of 
 current 40 % low. The calibration of the last run (commit c76e67a) adds
 176 fC at tt, 193 fC at ss_hot and 185 fC at ff_cold.
 
-The study was run on five calibrations, each made from the runs before it.
+The study was run on seven calibrations, each made from the runs before it.
 The attempts are given in the following table, with the figures of
 ``signoff run signoff/adc.toml`` at each commit.
 
@@ -885,7 +885,58 @@ The attempts are given in the following table, with the figures of
      - no trial of 600 met every constraint (``python -m blocksizer size`` on a copy of the design file at 604fb60), and the design point of 2c2d0ed misses the study's comparator_offset bound of 1.995 mV by 9.5 % at tt, 14.9 % at ss_hot and 9.5 % at ff_cold
    * - 79fa620
      - 7973d5c (the comparator and DAC of 2c2d0ed), offset on the held-out samples of ee85cc1
-     - 183 of 600 trials met every constraint, and the best is the design point of section 4.4, whose figures after extraction are given in datasheet sections 7.8 and 8.5
+     - 183 of 600 trials met every constraint; after extraction comparator_kickback read 0.0524 LSB at ss_hot against 0.05 LSB, comparator_trnoise ran past its 30 minutes, and the fault tail_current_doubled made the noise bench's post fail instead of comparator_t1, so the design file went back to the point of 2c2d0ed
+   * - (none)
+     - 79fa620, offset on the held-out samples of ee85cc1
+     - no trial of 600 met every constraint (``python -m blocksizer size`` at commit 4ed94b8 with the run of 79fa620 added to the bench data, 404 s of wall time)
+
+Under the held-out calibration the comparator's own rows comparator_offset
+and comparator_kickback were not met together in three attempts, the last
+three of the table. The offset falls with the input pair's area and the
+kickback on the 0.9 pF plate rises with it, and at the committed point the
+held-out sigma is 2.19 mV to 2.29 mV against the row's 2.10 mV while the
+kickback is 0.032 LSB at ss_hot against 0.05 LSB. The model put the kickback
+of the point of 79fa620 at 0.0439 LSB at ss_hot, 16 % below the 0.0524 LSB
+that was measured, so the kickback does not scale with the pair's area alone.
+The row comparator_offset is met on its 40 samples at the committed point, so
+the miss of the held-out samples stands as the project's own pending row
+plan:study.
+
+The model against the extracted comparator of the point of 79fa620, from
+``signoff run signoff/adc.toml`` at that commit, is given in the following
+table. The offset is the sigma of the gate's 40 samples.
+
+.. list-table:: The model against the extracted comparator at 79fa620
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Model
+     - Extracted
+   * - current (uA)
+     - tt, ss_hot, ff_cold
+     - 12.62, 11.65, 14.31
+     - 13.87, 12.83, 15.88
+   * - t1 (ns)
+     - tt, ss_hot, ff_cold
+     - 1.397, 1.484, 1.092
+     - 1.497, 1.749, 1.156
+   * - noise (uV)
+     - tt, ss_hot, ff_cold
+     - 193.4, 262.4, 158.1
+     - 182.4, 239.3, 150.4
+   * - offset sigma (mV)
+     - tt, ss_hot, ff_cold
+     - 1.831, 1.912, 1.827
+     - 1.954, 2.029, 1.918
+   * - kickback (LSB)
+     - tt, ss_hot, ff_cold
+     - 0.0404, 0.0439, 0.0438
+     - 0.0342, 0.0524, 0.0437
+   * - decision time (ns)
+     - ss_hot
+     - 11.24
+     - 9.18
 
 The model's error at the design point of 2c2d0ed, from the figures of the
 run at 2c2d0ed against those that the model predicted on the calibration of
@@ -930,11 +981,14 @@ the run of 7973d5c, whose comparator and DAC are those of 2c2d0ed.
 4.4 The Design Point
 --------------------
 
-The design point of commit 79fa620 is given in the following table, with
-that of commit 2c2d0ed beside it. The switches follow the unit and the input
-pair (datasheet section 9.3), and design/adc.toml holds their sizes.
+The committed design point is that of commit 2c2d0ed, which design/adc.toml
+holds again from commit 4f32d52. The point that the study wrote at commit
+79fa620 under the held-out calibration failed the row comparator_kickback
+after extraction (section 4.3) and is not committed. Both are given in the
+following table. The switches follow the unit and the input pair (datasheet
+section 9.3).
 
-.. list-table:: Design point of the study (design/adc.toml at 79fa620 and at 2c2d0ed)
+.. list-table:: The study's point of 79fa620 and the committed point of 2c2d0ed (design/adc.toml at each commit)
    :header-rows: 1
 
    * - Variable
@@ -977,13 +1031,13 @@ the offset factors of the held-out samples put the point of 2c2d0ed 9.5 % to
 falls as the inverse square root of its area, and the larger pair brings the
 offset within its bound at every corner. The unit is 6.6 % smaller.
 
-The margin of each constraint is given in the following table. The study
-printed these figures for the committed file, and ``python3
-tools/unit_margins.py --step 0.043`` prints the same figures for it at commit
-4ed94b8. The margins of the comparator are those of the model against its
+The margin of each constraint at the point of 79fa620 is given in the
+following table. The study printed these figures for the file it wrote, and
+``python3 tools/unit_margins.py --step 0.043`` printed the same figures for
+that file at commit 4ed94b8. The margins of the comparator are those of the model against its
 bound with 5 % kept back.
 
-.. list-table:: Margins of the design point (python -m blocksizer size, the run that wrote the file of 79fa620)
+.. list-table:: Margins of the study's point of 79fa620 (python -m blocksizer size, the run that wrote it)
    :header-rows: 1
 
    * - Constraint
@@ -1154,7 +1208,7 @@ systematic terms. One set of the 1000 exceeds 0.8 LSB at tt and at ff_cold,
 and three sets exceed it at ss_hot. At the point of 2c2d0ed one set exceeded
 0.8 LSB at every corner.
 
-.. list-table:: Sets of 40 samples above the limit at the design point, of 1000 (python -m blocksizer size, the run that wrote the file of 79fa620)
+.. list-table:: Sets of 40 samples above the limit at the study's point of 79fa620, of 1000 (python -m blocksizer size, the run that wrote it)
    :header-rows: 1
 
    * - Corner
@@ -1183,7 +1237,7 @@ and three sets exceed it at ss_hot. At the point of 2c2d0ed one set exceeded
      - 20.94
 
 The constraints that bound the unit's area are found by changing the unit's
-length of the committed file in steps of 0.043 um, which divide the range
+length of the file of 79fa620 in steps of 0.043 um, which divide the range
 from 3.75 um to 10.415 um on either side of the unit. The reference plate
 and the switches follow the unit as in a trial of the study, and every other
 size is kept. Where a constraint first fails, the steps are repeated on the
@@ -1243,13 +1297,13 @@ given in the following table. No other constraint fails between 9.0 um^2 and
 Every constraint is met at the steps from 17.592 um^2 to 18.684 um^2 of unit.
 Below that window the bound of the DNL chance at ss_hot fails first, where a
 fourth set of 1000 exceeds 0.8 LSB. Above it the ramp's tap-to-tap spread
-fails, which grows with the ramp's load, the array. The committed unit of
+fails, which grows with the ramp's load, the array. The unit of 79fa620 of
 18.288 um^2 lies 0.70 um^2 above the lower end and 0.40 um^2 below the upper
 end, so neither constraint sets it. The column current at ff_cold rises by
 0.071 uA per um^2 of unit, the current that charges the array. The least unit
 of the window (2.4 um x 7.33 um) would draw 48.164 uA against the 48.214 uA of
-the committed point, which is 0.049 uA less (optimise.column_current of
-optimise.with_unit at 7.33 um on design/adc.toml at 4ed94b8). At 2c2d0ed the
+the point of 79fa620, which is 0.049 uA less (optimise.column_current of
+optimise.with_unit at 7.33 um on the design file of 4ed94b8). At 2c2d0ed the
 unit sat at the upper end of its window, set by the ramp's spread. The share
 of the sets alone, which the study held before the bound, passes 1 % at
 14.47 um^2 at ss_hot, and the attenuation fails at 14.42 um^2.
@@ -1257,17 +1311,17 @@ of the sets alone, which the study held before the bound, passes 1 % at
 4.5 The Current Budget
 ----------------------
 
-The column's current at each corner is given in the following table, in uA,
-from the study's model (optimise.current_budget on design/adc.toml at commit
-4ed94b8). The totals are the supply_current figures of section 4.4. The
-comparator's line is the model's. The ``signoff run signoff/adc.toml`` of this
-point is not yet in this document, and the model's error at 2c2d0ed is given
-in section 4.3. The drivers and the logic are the architecture's estimates of
-section 4.4, which the slice's current bench will replace. The reference line
-is the array swung by 0.8 V once a conversion, and the ladder line its current
-over 1024 columns.
+The column's current at each corner of the committed point is given in the
+following table, in uA, from the study's model (optimise.current_budget on
+design/adc.toml at commit 4f32d52). The model is calibrated on the run of
+7973d5c, whose comparator is that of the committed point, so its comparator
+line is the current that the extracted comparator drew in that run. The
+drivers and the logic are the architecture's estimates of section 4.4, which
+the slice's current bench will replace. The reference line is the array
+swung by 0.8 V once a conversion, and the ladder line its current over 1024
+columns.
 
-.. list-table:: Column current of the design point (uA)
+.. list-table:: Column current of the committed point (uA)
    :header-rows: 1
 
    * - Line
@@ -1275,29 +1329,32 @@ over 1024 columns.
      - ss_hot
      - ff_cold
    * - comparator
-     - 12.62
      - 11.65
-     - 14.31
+     - 10.84
+     - 13.16
    * - drivers
      - 8.80
      - 8.80
      - 8.80
    * - reference
-     - 1.45
-     - 1.59
-     - 1.31
+     - 1.55
+     - 1.70
+     - 1.40
    * - logic
      - 22.00
      - 22.00
      - 22.00
    * - ladder
-     - 1.60
-     - 1.43
-     - 1.80
+     - 1.55
+     - 1.38
+     - 1.74
    * - total
-     - 46.47
-     - 45.46
-     - 48.21
+     - 45.55
+     - 44.72
+     - 47.09
+
+The study's point of 79fa620 would have drawn 48.21 uA at ff_cold by the
+model, and its extracted comparator drew 15.88 uA there.
 
 5 Performance
 =============
