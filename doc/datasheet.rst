@@ -1271,6 +1271,62 @@ benches of the run took 2654 s of CPU in all, of which 953 s were the offset
 samples and 923 s the one trnoise run
 (``python3 -m blocksizer.bench.times build/signoff/adc/spec``).
 
+``signoff run signoff/adc.toml`` at commit 7973d5c, with the same cells,
+gave every figure of the table again. On the machine of that run its benches
+took 4329 s of CPU, 1485 s of them the offset samples and 1533 s the trnoise
+run, about 1.7 times the figures above. The same comparator_trip run at tt
+took 227.6 s at commit 95b49b2 and 231.5 s at commit 7973d5c on that machine,
+so the change is the machine's and not the benches'.
+
+The offset sigma of 100 samples a corner with seeds other than the gate's
+(seeds 70001 to 70100) is 2.185 mV at tt, 2.292 mV at ss_hot and 2.185 mV at
+ff_cold at these sizes, above the row's 2.10 mV, while the gate's 40 samples
+give 1.804 mV, 1.865 mV and 1.762 mV (sizing, section 4.3). The row is met on
+its samples, and the held-out miss stands in the pending list as plan:study.
+The study's point under the held-out calibration (commit 79fa620, sizing
+section 4.4) was signed off with ``signoff run signoff/adc.toml`` at that
+commit and not kept. Its figures are given in the following table.
+
+.. list-table:: Comparator rows of the study's point of 79fa620, not kept
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+   * - comparator_offset, sigma of 40 (mV)
+     - at most 2.10
+     - 1.954
+     - 2.029
+     - 1.918
+   * - comparator_kickback (LSB)
+     - at most 0.05
+     - 0.0342
+     - 0.0524
+     - 0.0437
+   * - comparator_noise (uV)
+     - at most 281
+     - 182.4
+     - 239.3
+     - 150.4
+   * - comparator_current (uA)
+     - at most 16
+     - 13.87
+     - 12.83
+     - 15.88
+   * - comparator_meta, stretch
+     - at most 1.67e-8
+     - 4.6e-9
+     - 2.1e-6
+     - 6.4e-13
+
+The kickback fails at ss_hot. The trnoise run at ss_hot did not end within
+its 30 minutes, and under the fault tail_current_doubled the noise bench's
+post script failed at ss_hot (the hold current of 42.19 uA at p1 against
+39.20 uA from C dV/dt) instead of the row comparator_t1, so that run ended in
+SIGNOFF FAIL. The design file was therefore set back to the point above.
+
 8 DAC adc_cdac
 ==============
 
