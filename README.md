@@ -28,8 +28,9 @@ The design file is written by the optimiser, an optuna study with a fixed
 seed and trial count (doc/sizing.rst, section 4), which also sizes the
 switches from their settling (doc/datasheet.rst, section 9). A change of
 sizing is then a diff of that one file. The study is run by hand, not in CI,
-and took 156 s on one core after commit 2c2d0ed and 201 s of wall time with
-the switch sizing at commit 60f8d20.
+and takes about 6 minutes on one core. Under the present calibration it
+writes another point than the committed one (signoff/pending, plan:study;
+doc/sizing.rst, section 4.1).
 
 ```
 python -m blocksizer size
