@@ -2149,14 +2149,17 @@ layout exist yet.
 
 CI (.ci/run) installs the package, builds every view, runs the tests and
 signoff, prints the offset summary and the bench times, and prints
-signoff/pending. On a clean clone of main with an empty HOME and a copy of
-the shared folder beside it, on this machine with the Python packages already
-installed and the run held to 2 cores (``taskset -c 0,1``), it took 1661 s of
-wall time and 2555 s of CPU (measured with /usr/bin/time around ``CI=true
-taskset -c 0,1 bash .ci/run`` at commit e5c6bcb on 2026-12-22), and ended with
-SIGNOFF OPEN and 3 of 3 faults caught. The 995 tests took 118 s. The spec
-group took 1517 s, most of it the 120 offset samples (774 s of CPU) and the
-one trnoise run (917 s), which ran side by side, while the six runs of
-switches_ron took 13.6 s. The same CI at commit c27a563, before the switch
-bench, took 1642 s on 2 cores, and at commit 0505380 1156 s on 8 cores. The
-plan sets 45 minutes on 2 cores for the final suite.
+signoff/pending. On a clean clone of main at commit 9e97cd6 with an empty
+HOME and a copy of the shared folder beside it, held to 2 cores
+(``CI=true taskset -c 0,1 bash .ci/run`` under /usr/bin/time on
+2026-12-23), it took 3393 s of wall time and ended with SIGNOFF OPEN and 3 of
+3 faults caught. The tests (1232 passed, 3 listed misses) took 264 s and the
+spec group 3077 s. At the same time a second clean clone ran on the other
+6 cores (``taskset -c 2-7``) in 2524 s, with a spec group of 2234 s. In both
+runs comparator_trnoise passed its 30 minutes and gave no value, which the
+pending row of comparator_trnoise covers. It took 1533 s of CPU alone at
+commit 7973d5c on the same machine, so the two runs side by side slowed each
+other. The 2-core run is under the 60 minutes of a CI run and over the 45
+minutes that the plan sets for the final suite. This machine runs the
+benches about 1.7 times slower than the one of the earlier records (section
+7.8), where the same CI took 1661 s on 2 cores at commit e5c6bcb.
