@@ -33,10 +33,16 @@ VDB1    db1    0  dc 0
 VRMP    rmp    0  dc 0
 
 * TRK and SMP drivers
-* Each pin is driven by the kit's weakest buffer. TRK is high from 10 ns to
-* 30 ns, and SMP is low from 50 ns to 70 ns.
-VTRKIN  trk_in 0  pulse(0 {vdd} 10n 50p 50p 20n 1)
-VSMPIN  smp_in 0  pulse({vdd} 0 50n 50p 50p 20n 1)
+* Each pin is driven by the kit's weakest buffer. TRK is high for one pulse
+* from 10 ns, and SMP is low for one pulse from 50 ns.
+.param trk_edge = 10n
+.param smp_edge = 50n
+.param pulse    = 20n
+.csparam trk_edge = {trk_edge}
+.csparam smp_edge = {smp_edge}
+.csparam pulse    = {pulse}
+VTRKIN  trk_in 0  pulse(0 {vdd} {trk_edge} 50p 50p {pulse} 1)
+VSMPIN  smp_in 0  pulse({vdd} 0 {smp_edge} 50p 50p {pulse} 1)
 XTRKDRV trk trk_in vdd 0 sg13g2_buf_1
 XSMPDRV smp smp_in vdd 0 sg13g2_buf_1
 
@@ -61,23 +67,23 @@ tran 1p $&stop 0 $&max_step
 
 * Each pin 4 ns after each edge of its driver's input, and its distance
 * from the driven rail as a fraction of VDD
-let high    = v(vdd)[0]
-let at_trk_high = 10n + delay
-let at_trk_low  = 30n + delay
-let at_smp_low  = 50n + delay
-let at_smp_high = 70n + delay
+let high        = v(vdd)[0]
+let at_trk_high = trk_edge + delay
+let at_trk_low  = trk_edge + pulse + delay
+let at_smp_low  = smp_edge + delay
+let at_smp_high = smp_edge + pulse + delay
 meas tran trk_high_v find v(trk) at=$&at_trk_high
 meas tran trk_low_v  find v(trk) at=$&at_trk_low
 meas tran smp_low_v  find v(smp) at=$&at_smp_low
 meas tran smp_high_v find v(smp) at=$&at_smp_high
 
-let pin_error = (high - trk_high_v) / high
+let pin_error = abs(high - trk_high_v) / high
 print pin_error
-let pin_error = trk_low_v / high
+let pin_error = abs(trk_low_v) / high
 print pin_error
-let pin_error = smp_low_v / high
+let pin_error = abs(smp_low_v) / high
 print pin_error
-let pin_error = (high - smp_high_v) / high
+let pin_error = abs(high - smp_high_v) / high
 print pin_error
 
 echo "bench complete"

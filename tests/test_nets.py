@@ -32,13 +32,7 @@ def test_a_port_and_a_net_of_another_name_are_not_found():
 
 # ------------------------------------------------------------------- cells ---
 
-# Listed miss: the buffers of adc_switches drive nets named trk and smp
-# (signoff/pending, adc:spec:slice_logic_pins/schematic).
-FOLDED_MISS = pytest.mark.xfail(strict=True, reason="adc_switches joins its buffers' outputs to TRK and SMP")
-
-
-@pytest.mark.parametrize("name", [pytest.param(name, marks=FOLDED_MISS) if name == "adc_switches" else name
-                                  for name in CELLS])
+@pytest.mark.parametrize("name", list(CELLS))
 def test_no_inner_net_of_a_cell_is_a_port_in_another_case(name):
     entry = CELLS[name]
     cell = entry.make(load())

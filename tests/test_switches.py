@@ -76,7 +76,18 @@ def test_switches_on_their_plates_and_pins(design):
             assert found["MAN_R"][2] == found["MAP_R"][2] == "RAMP"
         else:
             assert found[f"MRP_{group}"][2] == "VREFP"
-    assert found["MTOP"][:3] == ["TOP", "smp", "VCM"] and found["MREF"][:3] == ["REF", "smp", "VCM"]
+    assert found["MTOP"][:3] == ["TOP", switches.SAMPLE, "VCM"]
+    assert found["MREF"][:3] == ["REF", switches.SAMPLE, "VCM"]
+
+
+def test_trk_and_smp_each_drive_one_inverter(design):
+    """TRK and SMP are gates of their buffer's first inverter alone, and no
+    device's drain is on either pin."""
+    found = instances(design.switches.netlist())
+    for pin, first in (("TRK", {"MBN1", "MBP1"}), ("SMP", {"MBN3", "MBP3"})):
+        gates = {name for name, nodes, _, _ in found if nodes[1].upper() == pin}
+        ends = {name for name, nodes, _, _ in found if pin in (nodes[0].upper(), nodes[2].upper())}
+        assert (gates, ends) == (first, set()), pin
 
 
 def test_group_switches_scale_with_units(design):

@@ -19,6 +19,11 @@ INPUTS = {group: "RMP" if group == "R" else f"D{group}" for group in GROUPS}
 PORTS = (["VIN", "VREFP", "VREFN", "VCM", "RAMP", "TRK", "SMP"] + list(INPUTS.values())
          + list(GROUPS.values()) + ["TOP", "REF", "VDD", "VSS"])
 
+# Name the buffered nets apart from TRK and SMP, because a reader that folds
+# case would join them to the pins and latch each buffer on its own input.
+TRACK   = "trk_buf"
+SAMPLE  = "smp_buf"
+
 # sized fields and the switch each one is, as (kind, scaled with its group)
 SIZED = {
     "vin_n":  ("nmos", True),
@@ -83,22 +88,22 @@ class Switches:
             ("TRK and SMP buffers", [
                 nmos("MBN1", "trkb", "TRK", "VSS", self.buffer_n),
                 pmos("MBP1", "trkb", "TRK", "VDD", self.buffer_p),
-                nmos("MBN2", "trk", "trkb", "VSS", self.buffer_n),
-                pmos("MBP2", "trk", "trkb", "VDD", self.buffer_p),
+                nmos("MBN2", TRACK, "trkb", "VSS", self.buffer_n),
+                pmos("MBP2", TRACK, "trkb", "VDD", self.buffer_p),
                 nmos("MBN3", "smpb", "SMP", "VSS", self.buffer_n),
                 pmos("MBP3", "smpb", "SMP", "VDD", self.buffer_p),
-                nmos("MBN4", "smp", "smpb", "VSS", self.buffer_n),
-                pmos("MBP4", "smp", "smpb", "VDD", self.buffer_p)]),
+                nmos("MBN4", SAMPLE, "smpb", "VSS", self.buffer_n),
+                pmos("MBP4", SAMPLE, "smpb", "VDD", self.buffer_p)]),
             # One driver closes both, so that their charge injection is alike.
             ("top-plate and reference-plate switches to VCM", [
-                nmos("MTOP", "TOP", "smp", "VCM", self.vcm),
-                nmos("MREF", "REF", "smp", "VCM", self.vcm)]),
+                nmos("MTOP", "TOP", SAMPLE, "VCM", self.vcm),
+                nmos("MREF", "REF", SAMPLE, "VCM", self.vcm)]),
         ]
         for group, units in self.group_units:
             plate, control, tag = GROUPS[group], INPUTS[group], group.lower()
             pgate, ngate, inner = f"pg_{tag}", f"ng_{tag}", f"x_{tag}"
             devices = [
-                nmos(f"MIN_{group}", plate, "trk", "VIN", self.scaled(self.vin_n, units)),
+                nmos(f"MIN_{group}", plate, TRACK, "VIN", self.scaled(self.vin_n, units)),
                 pmos(f"MIP_{group}", plate, "trkb", "VIN", self.scaled(self.vin_p, units)),
                 nmos(f"MRN_{group}", plate, ngate, "VREFN", self.scaled(self.vrefn, units)),
             ]
@@ -116,9 +121,9 @@ class Switches:
                 pmos(f"MGP1_{group}", pgate, control, "VDD", self.gate_p),
                 pmos(f"MGP2_{group}", pgate, "trkb", "VDD", self.gate_p),
                 nmos(f"MGN3_{group}", ngate, control, "VSS", self.gate_n),
-                nmos(f"MGN4_{group}", ngate, "trk", "VSS", self.gate_n),
+                nmos(f"MGN4_{group}", ngate, TRACK, "VSS", self.gate_n),
                 pmos(f"MGP3_{group}", f"{inner}p", control, "VDD", self.gate_p),
-                pmos(f"MGP4_{group}", ngate, "trk", f"{inner}p", self.gate_p)]
+                pmos(f"MGP4_{group}", ngate, TRACK, f"{inner}p", self.gate_p)]
             what = "RAMP, VIN and VREFN" if group == "R" else "VIN, VREFP and VREFN"
             found.append((f"group {group} of {units} units, {what}, NAND and NOR drivers", devices))
         return found
