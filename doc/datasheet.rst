@@ -1644,7 +1644,10 @@ driven by a NAND of D and the inverted TRK (the pmos gate) and a NOR of D and
 TRK (the nmos gate), so both are open while TRK is high. One buffer of two
 inverters drives TRK to every VIN gate, and a second one drives SMP to the
 top-plate and reference-plate switches, which are equal so that their charge
-injection is alike. The top plate opens before the bottom plates, so the
+injection is alike. Each pin is the gate of its buffer's first inverter
+alone (nmos 1 um, pmos 2 um, L = 0.13 um), and the buffered nets are named
+apart from every port, so a logic cell of the kit can drive TRK and SMP
+(section 10). The top plate opens before the bottom plates, so the
 short overlap of a VIN gate and a reference switch when TRK falls moves no
 sampled charge.
 
@@ -1825,8 +1828,8 @@ nanoamperes at ff and 125 C). It writes every reading to switch_ron.csv in
 its run folder. The rows run at -40 C and 125 C at every corner (``at =
 {temp = [-40, 125]}``), on the schematic until adc_switches is laid out. The
 figures of ``signoff sim signoff/adc.toml switches_ron --schematic`` at
-commit b6a8073 are given in the following table, with the limits of
-section 9.2.
+commits b6a8073 and 83169ba, which agree to the digits printed, are given
+in the following table, with the limits of section 9.2.
 
 .. list-table:: On-resistance on the schematic (Ohm, groups referred to 8 units)
    :header-rows: 1
@@ -2020,8 +2023,53 @@ blocksizer/cells/column.py. The top plate drives INP of the comparator and
 the reference plate INN. Its ports are the pins of the plan's section 1,
 which are VIN, VREFP, VREFN, VCM, RAMP, CLK, the logic inputs TRK, SMP, DU1
 to DU7, DB4, DB2, DB1 and RMP of section 9.1, OUTP, OUTN, VDD and VSS. The
-slice checks that the switches serve the DAC's groups. It has a netlist only.
-Its layout and LEF are release 3, and no bench runs on it yet.
+slice checks that the switches serve the DAC's groups. It has a netlist only,
+and its layout and LEF are release 3.
+
+The bench benches/slice_logic_pins.sp drives TRK and SMP of adc_slice each
+from a kit sg13g2_buf_1 on the slice's VDD. VIN is at 0.5 V and RAMP at
+0.1 V, VREFP, VREFN and VCM come from the bias parameters, and CLK, the D
+inputs and RMP are low. TRK is high for 20 ns from 10 ns, and SMP is low for
+20 ns from 50 ns. Each pin is read 4 ns after each edge of its driver's
+input, and the row slice_logic_pins holds its distance from the driven rail
+within 0.1 of VDD. The row runs on the schematic of adc_slice, with the kit
+cell extracted from its layout, until the slice is laid out. The readings of
+``signoff sim signoff/adc.toml slice_logic_pins`` at commit 83169ba are given
+in the following table.
+
+.. list-table:: TRK and SMP driven by sg13g2_buf_1, 4 ns after each edge
+   :header-rows: 1
+
+   * - Corner
+     - TRK high
+     - TRK low
+     - SMP low
+     - SMP high
+     - Worst distance from the rail
+   * - tt
+     - 1.2 V
+     - 0.11 uV
+     - 0.09 uV
+     - 1.2 V
+     - 9.1e-8 of VDD
+   * - ss_hot
+     - 1.08 V
+     - 0.69 uV
+     - 0.67 uV
+     - 1.08 V
+     - 6.4e-7 of VDD
+   * - ff_cold
+     - 1.32 V
+     - 0.14 uV
+     - 0.12 uV
+     - 1.32 V
+     - 1.05e-7 of VDD
+
+Every pin reaches its rail, and each pin's only load is its buffer's first
+inverter (section 9.1). On the schematic of the kit cell (``--schematic``)
+the readings differ by 4 nV or less, and there a maximum time step of 5 ps
+instead of 10 ps moved every reading by less than 10 nV, far below 0.05 LSB
+(39 uV).
 
 11 Sign-off
 ===========
@@ -2029,10 +2077,11 @@ Its layout and LEF are release 3, and no bench runs on it yet.
 ``signoff run signoff/adc.toml`` runs the kit's DRC and LVS on the built
 cells, extracts the comparator and the DAC with wire resistance, runs the benches of sections 6, 7 and 8.4 on the extracted
 cells at tt, ss_hot and ff_cold, runs the switch bench of section 9.4 on the
-schematic of adc_switches at -40 C and 125 C at each corner, and plants
+schematic of adc_switches at -40 C and 125 C at each corner, runs the
+logic-pin bench of section 10 on the schematic of adc_slice, and plants
 three faults. adc_switches and adc_slice stand in the configuration with no
-layout, so signoff notes them as not laid out, and each switch row fails as
-met on the schematic until adc_switches is laid out. The patch of
+layout, so signoff notes them as not laid out, and each switch row and the row slice_logic_pins
+fail as met on the schematic until their cells are laid out. The patch of
 guard_ring_deleted (tests/faults/guard_ring_deleted.patch) removes every tap
 ring piece and keeps the Metal1 frame over them, and LVS of adc_comparator
 catches it, because the transistor bodies are left off VDD and VSS. The patch
@@ -2135,14 +2184,19 @@ attenuation of 0.9.
      - switches_ron.top_ron_ohm and ref_ron_ohm, at -40 C and 125 C
      - at most 3.21 kOhm
      - tracking settles to 1/4 LSB in 125 ns (section 9.2)
+   * - slice_logic_pins
+     - slice_logic_pins.pin_error
+     - at most 0.1 of VDD
+     - a kit logic cell drives TRK and SMP to their rails (section 10)
 
 At the design point of commit 2c2d0ed the row comparator_trnoise misses and
 stands in signoff/pending, and every other row of the comparator is met
 (section 7.8). The three rows of the DAC are met at every
 corner (section 8.4). The six switch rows are met on the schematic and stand
-in signoff/pending until the layout exists (section 9.4). The locked rows of
-the slice are open and listed there too, since no slice bench and no slice
-layout exist yet.
+in signoff/pending until the layout exists (section 9.4). The row slice_logic_pins is
+met on the schematic and stands there until adc_slice is laid out
+(section 10). The locked rows of the slice are open and listed there too,
+since none of their benches and no slice layout exist yet.
 
 12 CI
 =====

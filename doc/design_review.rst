@@ -274,6 +274,25 @@ table with its status in this project.
      - Calibrate mismatch on a separate seed set, and keep each extracted constant once with its run.
      - met in the study: the offset factor comes from 100 samples a corner with the seeds 70001 to 70100 (blocksizer/data/comparator_heldout.toml), which gave 2.19 mV to 2.29 mV at the sizes of 2c2d0ed, where the gate's 40 gave 1.76 mV to 1.87 mV; the extracted figures of the sizing are in blocksizer/data/extracted.toml (sizing, section 4.3).
 
+The first bench to drive a logic pin of the slice from a kit logic cell
+found one more fault (36). It is listed in the following table with its
+status in this project.
+
+.. list-table:: Finding of the logic-pin bench
+   :header-rows: 1
+   :widths: 4 8 30 26 32
+
+   * - No
+     - Severity
+     - Failing case
+     - Fix
+     - Status
+   * - 36
+     - high
+     - The TRK and SMP buffers drove nets named trk and smp, joined to their pins by ngspice, so sg13g2_buf_1 could not drive them.
+     - Name the buffered nets apart from every port.
+     - met on the schematic (datasheet section 10).
+
 5 Pending Rows
 ==============
 

@@ -68,7 +68,7 @@ signoff/adc.limits.toml is locked and is never edited.
 The benches of signoff/adc.toml run on the extracted cells, and on the
 schematic of a cell that is not laid out yet. They are listed in the
 following table with the rows that their figures feed (doc/datasheet.rst,
-sections 6, 7, 8.4 and 9.4).
+sections 6, 7, 8.4, 9.4 and 10).
 
 | bench | cell | what it measures | rows of signoff/adc.toml |
 |-------|------|------------------|--------------------------|
@@ -81,6 +81,7 @@ sections 6, 7, 8.4 and 9.4).
 | comparator_current | adc_comparator | supply current at 27 decisions a 1 us conversion | comparator_current |
 | cdac_weights | adc_cdac | plate capacitances by AC, group weights, systematic DNL, plate ratio and attenuation | cdac_dnl, cdac_plate, cdac_attenuation |
 | switches_ron | adc_switches | on-resistance of every switch over its voltage range, at -40 C and 125 C | switch_vin, switch_vrefp, switch_vrefn, switch_ramp, switch_top, switch_ref |
+| slice_logic_pins | adc_slice | TRK and SMP, each driven by a kit sg13g2_buf_1, 4 ns after each edge | slice_logic_pins |
 
 The corner crossings of the specification are run by hand, not in CI, with
 signoff/crossings.toml, which adds them as corners to signoff/adc.toml:
@@ -107,7 +108,7 @@ The repository is laid out as follows.
 | blocksizer/ | the package: kit facts, design equations, Monte Carlo, the design file's reader and writer, the optimiser and its comparator and ramp models, devices, cells/ (one module a cell and the registry that `make` builds), layout/, netlist/, extracted-netlist figures, device figures read from the tables in data/ that tools/mos_table.py, tools/switch_table.py and tools/switch_ron.py write, the comparator's bench figures in data/ that tools/comparator_calibration.py writes, its held-out offset samples that tools/offset_calibration.py writes, the extracted figures of the sizing that tools/extracted_figures.py writes, and bench/ (the benches' post scripts) |
 | design/ | adc.toml, the design point that `blocksizer size` writes |
 | signoff/ | adc.toml, the locked adc.limits.toml, crossings.toml for runs outside CI and the pending list |
-| benches/ | ngspice decks that signoff runs on the extracted cells (comparator trip point, offset, noise, transient noise, metastability, kickback and current; DAC plate capacitances; switch on-resistance), and in benches/parts/ the deck parts that several decks include |
+| benches/ | ngspice decks that signoff runs on the extracted cells (comparator trip point, offset, noise, transient noise, metastability, kickback and current; DAC plate capacitances; switch on-resistance; the slice's TRK and SMP driven by kit logic cells), and in benches/parts/ the deck parts that several decks include |
 | tests/ | pytest, tests/cases, tests/fixtures and the planted faults in tests/faults |
 | tools/ | ngspice decks and scripts run by hand for the kit's device facts, schematic checks and hand checks of bench figures |
 | benchmarks/ | timing scripts run by hand, each figure recorded in doc/sizing.rst |
