@@ -1734,6 +1734,9 @@ of the first ramp step of two taps after the 25 ns of a ramp step (plan
 section 4.5), with the unit in series with the rest of the floating top
 plate. The reference plate's switch takes the limit of the top-plate switch,
 since the reference plate is within 2 % of the top plate (row cdac_plate).
+The limits hold for VIN, VREFP, VREFN and VCM driven from sources of
+negligible resistance, because a source's resistance adds to the switch's in
+each time constant.
 
 The reference switches are held to their chord resistance, the voltage from
 the reference to the plate over the current, with the plate anywhere from

@@ -275,10 +275,11 @@ table with its status in this project.
      - met in the study: the offset factor comes from 100 samples a corner with the seeds 70001 to 70100 (blocksizer/data/comparator_heldout.toml), which gave 2.19 mV to 2.29 mV at the sizes of 2c2d0ed, where the gate's 40 gave 1.76 mV to 1.87 mV; the extracted figures of the sizing are in blocksizer/data/extracted.toml (sizing, section 4.3).
 
 The first bench to drive a logic pin of the slice from a kit logic cell
-found one more fault (36). It is listed in the following table with its
-status in this project.
+found one more fault (36), and conversions with resistive sources a gap in
+the datasheet (37). They are listed in the following table with their status
+in this project.
 
-.. list-table:: Finding of the logic-pin bench
+.. list-table:: Findings of the logic-pin bench and of resistive sources
    :header-rows: 1
    :widths: 4 8 30 26 32
 
@@ -292,6 +293,11 @@ status in this project.
      - The TRK and SMP buffers drove nets named trk and smp, joined to their pins by ngspice, so sg13g2_buf_1 could not drive them.
      - Name the buffered nets apart from every port.
      - met on the schematic (datasheet section 10).
+   * - 37
+     - medium
+     - Conversions through 20 kOhm of VIN source were reported to carry about 80 LSB of the previous input, and no document said the switch limits assume stiff sources.
+     - State it below the settling table.
+     - met (datasheet section 9.2).
 
 5 Pending Rows
 ==============
