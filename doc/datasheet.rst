@@ -2206,17 +2206,17 @@ since none of their benches and no slice layout exist yet.
 
 CI (.ci/run) installs the package, builds every view, runs the tests and
 signoff, prints the offset summary and the bench times, and prints
-signoff/pending. On a clean clone of main at commit 9e97cd6 with an empty
+signoff/pending. On a clean clone of main at commit bb53a96 with an empty
 HOME and a copy of the shared folder beside it, held to 2 cores
 (``CI=true taskset -c 0,1 bash .ci/run`` under /usr/bin/time on
-2026-12-23), it took 3393 s of wall time and ended with SIGNOFF OPEN and 3 of
-3 faults caught. The tests (1232 passed, 3 listed misses) took 264 s and the
-spec group 3077 s. At the same time a second clean clone ran on the other
-6 cores (``taskset -c 2-7``) in 2524 s, with a spec group of 2234 s. In both
-runs comparator_trnoise passed its 30 minutes and gave no value, which the
-pending row of comparator_trnoise covers. It took 1533 s of CPU alone at
-commit 7973d5c on the same machine, so the two runs side by side slowed each
-other. The 2-core run is under the 60 minutes of a CI run and over the 45
-minutes that the plan sets for the final suite. This machine runs the
-benches about 1.7 times slower than the one of the earlier records (section
-7.8), where the same CI took 1661 s on 2 cores at commit e5c6bcb.
+2026-12-23, with no other run on the machine), it took 1548 s of wall time
+and ended with SIGNOFF OPEN and 3 of 3 faults caught. The tests (1244
+passed, 3 listed misses) took 111 s and the spec group 1414 s. The benches
+took 2261 s of CPU in all, of which 861 s were the trnoise run, 700 s the
+offset samples and 41 s the three runs of slice_logic_pins
+(``python3 -m blocksizer.bench.times``). The run is under the 45 minutes
+that the plan sets for the final suite. Bench times differ between sessions
+by up to a factor of 1.8. The trnoise run took 1533 s of CPU at commit
+7973d5c and 861 s in the run above. The same CI at commit 9e97cd6, beside a
+second clean clone on the other 6 cores, took 3393 s, and there
+comparator_trnoise passed its 30 minutes and gave no value.
