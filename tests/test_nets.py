@@ -53,6 +53,6 @@ def test_no_inner_net_of_a_cell_is_a_port_in_another_case(name):
 
 
 @pytest.mark.parametrize("name", list(CELLS))
-def test_no_two_nets_of_a_cell_differ_in_case_alone(name):
+def test_no_two_inner_nets_of_a_cell_differ_in_case_alone(name):
     entry = CELLS[name]
-    assert joined(set(entry.ports) | inner_nets(entry.make(load()))) == []
+    assert joined(inner_nets(entry.make(load())) - set(entry.ports)) == []

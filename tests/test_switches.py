@@ -82,7 +82,7 @@ def test_switches_on_their_plates_and_pins(design):
 
 def test_trk_and_smp_each_drive_one_inverter(design):
     """TRK and SMP are gates of their buffer's first inverter alone, and no
-    device's drain is on either pin."""
+    device's drain or source is on either pin."""
     found = instances(design.switches.netlist())
     for pin, first in (("TRK", {"MBN1", "MBP1"}), ("SMP", {"MBN3", "MBP3"})):
         gates = {name for name, nodes, _, _ in found if nodes[1].upper() == pin}
